@@ -5,7 +5,12 @@ CONFIG  := signoff/sagrin.toml
 BENCHES := sp noise nfpen func p1db zap zapin leak clamp_ramp
 PYTHON  ?= python3
 
-.PHONY: all sizing params test pytest signoff clean
+.PHONY: all sizing params cells gds rules test pytest signoff clean
+
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN    := sagrin_esd sagrin_core sagrin_bias sagrin_clamp
+GDS      := $(DRAWN:%=build/gds/%.gds)
 
 all:
 	@mkdir -p build
@@ -27,6 +32,22 @@ sizing:
 	@mkdir -p build/sizing
 	$(PYTHON) sizing/match.py --out build/sizing/match.params
 
+# The finger-by-finger cells again, beside the committed ones (rebuilt check).
+cells:
+	@mkdir -p build/cells
+	$(PYTHON) cells/fingers.py --out-dir build/cells
+
+# The drawn blocks: one klayout.db script a block; no GDS is committed.
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/$*.py -rd out=$@
+
+# The project's own layout rules (LU.b, wide-metal spacing) on every drawn block.
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -36,7 +57,7 @@ signoff:
 	  echo "--- signoff/pending"; cat signoff/pending; \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && [ $$status -eq 0 ]
 
-test: sizing pytest signoff
+test: sizing cells pytest signoff
 
 clean:
 	rm -rf build spec

@@ -21,6 +21,7 @@ import re
 import sys
 
 LINE = re.compile(r"^(\S.*?)\s*=\s*(\S+)$")
+FINGER = re.compile(r"_\d+$")
 K_B = 1.380649e-23      # J/K
 T0 = 290.0              # K, the noise-figure reference temperature
 R_SOURCE = 50.0         # ohm
@@ -59,9 +60,12 @@ def device_totals(values):
 
 
 def device_label(name):
-    """onoise_n.xdut.xcore.xm1.nsg13_lv_nmos -> core_m1; onoise_r.xlg.r1 -> lg."""
+    """onoise_n.xdut.xcore.xm1_07.nsg13_lv_nmos -> core_m1; onoise_r.xlg.r1 -> lg.
+
+    A finger's number (xm1_07) is dropped, so a device written one instance
+    a finger is counted as one device."""
     parts = name[len("onoise_"):].split(".")
-    path = [part[1:] for part in parts if part.startswith("x") and part != "xdut"]
+    path = [FINGER.sub("", part[1:]) for part in parts if part.startswith("x") and part != "xdut"]
     return "_".join(path) or parts[-1]
 
 

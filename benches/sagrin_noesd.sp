@@ -5,8 +5,9 @@
 * product. benches/nfpen.py stops if these lines stop being the top's.
 .subckt sagrin_noesd RFIN RFOUT IREF VDD VSS
 XCwin  RFIN VSS cparasitic c=20f
-Xbias  IREF RFIN G2 ISNK VDD VSS sagrin_bias
-Xcore  RFIN S1 G2 D2 VDD VSS sagrin_core
+XRgb   RFIN G1 Rparasitic r=1.0
+Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias
+Xcore  G1 S1 G2 D2 VDD VSS sagrin_core
 Xls    S1 VSS coil l={ls_noesd} q={qls}
 Xld    VDD D2 coil l={sagrin_ld} q={qld}
 Xbuf   D2 RFOUT ISNK VDD VSS sagrin_buffer

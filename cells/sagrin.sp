@@ -9,6 +9,10 @@
 .include sagrin_clamp.sp
 .include match.params
 
+* XRgb: M1's gate bus as drawn, which extraction (capacitance only) loses:
+* a Metal2 feed of 20 um x 2 um (10 sq x 0.088 ohm/sq, 0.88 ohm) and the
+* Metal1 straps over the poly heads of the two 23-finger rows, fed at their
+* centres (about 0.12 ohm).
 * Ld: drain tank coil. 1.5 nH at Q 8 gives R_tank ~ 185 ohm and S21 near
 * 16 dB at tt: enough for 10 dB at ss_hot, little enough for the follower's
 * compression and for K (2.0 nH gave 18.6 dB).
@@ -17,8 +21,9 @@
 .subckt sagrin RFIN RFOUT IREF VDD VSS
 Xesd   RFIN VDD VSS sagrin_esd
 XCwin  RFIN VSS cparasitic c=20f              $ RFIN route, pad to M1's gate (estimate)
-Xbias  IREF RFIN G2 ISNK VDD VSS sagrin_bias
-Xcore  RFIN S1 G2 D2 VDD VSS sagrin_core
+XRgb   RFIN G1 Rparasitic r=1.0                $ M1's gate bus (see below)
+Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias
+Xcore  G1 S1 G2 D2 VDD VSS sagrin_core
 Xls    S1 VSS coil l={ls_esd} q={qls}         $ source degeneration, from the sizing script
 Xld    VDD D2 coil l={sagrin_ld} q={qld}      $ drain load; Cd across it sits in the core
 Xbuf   D2 RFOUT ISNK VDD VSS sagrin_buffer

@@ -4,8 +4,9 @@
 * and the ESD go into C_P instead. sizing/match.py stops if these lines stop
 * being the top's.
 .subckt sagrin_zi1 RFIN RFOUT IREF VDD VSS ls=1n
-Xbias  IREF RFIN G2 ISNK VDD VSS sagrin_bias
-Xcore  RFIN S1 G2 D2 VDD VSS sagrin_core
+XRgb   RFIN G1 Rparasitic r=1.0
+Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias
+Xcore  G1 S1 G2 D2 VDD VSS sagrin_core
 Xls    S1 VSS coil l={ls} q={qls}             $ the Ls under trial
 Xld    VDD D2 coil l={sagrin_ld} q={qld}
 Xbuf   D2 RFOUT ISNK VDD VSS sagrin_buffer

@@ -68,3 +68,16 @@ def test_garbled_input_fails(text, message):
 def test_missing_file_fails(tmp_path, capsys):
     assert noise_shares.main(["noise_shares", str(tmp_path / "absent.txt")]) == 1
     assert "absent.txt" in capsys.readouterr().err
+
+
+def test_fingers_count_as_one_device():
+    # Two fingers of M1 at densities whose squares are 1 and 3 units, and L_G
+    # at 2 units: gain 1, F - 1 = 6, so M1 carries 4 and L_G 2; a stray
+    # finger number must not split M1 into two devices.
+    unit = (4 * 1.380649e-23 * 290 * 50) ** 0.5
+    values = {"inoise_spectrum": unit * 6 ** 0.5, "onoise_spectrum": unit * 6 ** 0.5,
+              "onoise_n.xdut.xcore.xm1_01.nsg13_lv_nmos": unit,
+              "onoise_n.xdut.xcore.xm1_02.nsg13_lv_nmos": 3 ** 0.5 * unit,
+              "onoise_r.xdut.xlg.r1": 2 ** 0.5 * unit}
+    _, parts, _ = noise_shares.shares(values)
+    assert parts == pytest.approx({"core_m1": 4.0, "lg": 2.0}, rel=1e-9, abs=0)

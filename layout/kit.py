@@ -1,0 +1,83 @@
+# ==========================================================================
+#  kit.py  Layers, PCells and port labels of IHP SG13G2
+# ==========================================================================
+"""Shared by the layout scripts: the kit's GDS layer numbers, placing one
+of the kit's PCells, and a port label on metal. Run the scripts with
+`klayout -zz -r layout/CELL.py -rd out=build/gds/CELL.gds` and
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (make gds does)."""
+
+import klayout.db as db
+
+# --------------------------------------------------------------------------
+#  GDS layers (layer, datatype), from the kit's sg13g2.map
+# --------------------------------------------------------------------------
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "Metal1":      (8, 0),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "TopVia2":     (133, 0),
+    "TopMetal2":   (134, 0),
+}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+
+def new_layout(top_name):
+    """A layout in the kit's technology, with its top cell."""
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout, layout.create_cell(top_name)
+
+
+def layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def pcell(layout, name, **params):
+    """One of the kit's PCells (library SG13_dev); parameters as strings."""
+    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {name} in SG13_dev")
+    return cell
+
+
+def place(top, cell, x_um=0.0, y_um=0.0, rotation=0, mirror=False):
+    """An instance of cell at (x, y) um, turned by a multiple of 90 degrees."""
+    trans = db.DCplxTrans(1.0, rotation, mirror, x_um, y_um)
+    return top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def box(top, layout, name, x1, y1, x2, y2):
+    """A rectangle on a drawing layer, corners in um."""
+    top.shapes(layer(layout, name)).insert(db.DBox(x1, y1, x2, y2))
+
+
+def port(top, layout, metal, net, x1, y1, x2, y2):
+    """A port: the metal drawn, its pin shape, and the net's name on it."""
+    if metal not in METALS:
+        raise ValueError(f"a port is labelled on metal, not on {metal}")
+    number, _ = LAYERS[metal]
+    rect = db.DBox(x1, y1, x2, y2)
+    top.shapes(layer(layout, metal)).insert(rect)
+    top.shapes(layout.layer(number, PIN_DATATYPE)).insert(rect)
+    top.shapes(layout.layer(number, TEXT_DATATYPE)).insert(db.DText(net, db.DTrans(rect.center())))
+
+
+def write(layout, path):
+    layout.write(path)
