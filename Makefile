@@ -5,7 +5,7 @@ CONFIG  := signoff/sagrin.toml
 BENCHES := sp noise nfpen func p1db zap zapin leak clamp_ramp
 PYTHON  ?= python3
 
-.PHONY: all sizing params cells gds rules test pytest signoff clean
+.PHONY: all extract sizing params cells gds rules layout-png test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -22,15 +22,21 @@ all:
 	  for b in $(BENCHES); do tail -n +3 build/signoff/sagrin.sim.$$b/spec/table.md; done | sort -u; }; \
 	if [ -n "$$failed" ]; then echo "make: a row missed or a run failed in:$$failed (logs: build/make.BENCH.log)"; exit 1; fi
 
-# Rebuild the input match (Ls, L_G) from AC runs of the cells at tt.
-params:
-	$(PYTHON) sizing/match.py
+# The drawn blocks' netlists as the sign-off simulates them (Magic, through
+# signoff): build/extracted/CELL.spice.
+extract: $(GDS)
+	signoff extract $(CONFIG)
+
+# Rebuild the input match (Ls, L_G) from AC runs at tt: both variants on the
+# schematic, and the chip's match again on the extracted blocks.
+params: extract
+	$(PYTHON) sizing/match.py --extracted build/extracted
 
 # Build from source: the match again, beside the committed one, for the
 # rebuilt check of the sign-off.
-sizing:
+sizing: extract
 	@mkdir -p build/sizing
-	$(PYTHON) sizing/match.py --out build/sizing/match.params
+	$(PYTHON) sizing/match.py --extracted build/extracted --out build/sizing/match.params
 
 # The finger-by-finger cells again, beside the committed ones (rebuilt check).
 cells:
@@ -48,16 +54,27 @@ build/gds/%.gds: layout/%.py layout/kit.py
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
+# The drawn blocks side by side, for the docs (committed: doc/layout.png).
+layout-png: $(GDS)
+	$(PYTHON) layout/plot.py --out doc/layout.png $(GDS)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ (the chip, kind models, and each drawn
+# block, kind analog), one after the other; each must end PASS or OPEN.
+CONFIGS := signoff/sagrin.toml $(filter-out signoff/sagrin.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
 	@mkdir -p build
-	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; \
-	  echo "--- signoff/pending"; cat signoff/pending; \
-	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && [ $$status -eq 0 ]
+	@failed=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  signoff run $$c > build/signoff.$$n.log 2>&1; status=$$?; cat build/signoff.$$n.log; \
+	  tail -n 1 build/signoff.$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && [ $$status -eq 0 ] || failed="$$failed $$n"; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "make: sign-off did not end PASS or OPEN for:$$failed"; exit 1; fi
 
-test: sizing cells pytest signoff
+test: sizing cells gds rules pytest signoff
 
 clean:
 	rm -rf build spec

@@ -2,10 +2,16 @@
 """nfpen: noise-figure penalty of Sagrin's ESD at 2.45 GHz, on the schematic.
 
 A command bench of signoff: it reads $SIGNOFF_HEADER (models and the corner's
-.params), $SIGNOFF_NETLIST (the listed cells) and works in $SIGNOFF_DIR.
+.params) and works in $SIGNOFF_DIR. The specification judges the penalty on
+the schematic for both variants, so the cells come from their hand-written
+(or typed-out) files in cells/, not from $SIGNOFF_NETLIST, which holds the
+extracted blocks once they are drawn. The drawn blocks' schematics carry no
+wire loads (extraction gives those), the same in both variants.
 Two variants, each matched by sizing/match.py (cells/match.params):
 
-- esd:   the product, the top cell sagrin with ls_esd and L_G = lg_esd;
+- esd:   the product, the top cell sagrin with Ls and L_G sized on the
+         schematic (ls_esd_sch, lg_esd_sch; the chip's own ls_esd and lg_esd
+         are sized on the extracted blocks, which this bench does not use);
 - noesd: the same cells without sagrin_esd (benches/sagrin_noesd.sp), with
          ls_noesd and L_G = lg_noesd.
 
@@ -25,7 +31,6 @@ a simulation fails, or when the no-ESD reference is not matched (S11 above
 
 import math
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -48,7 +53,8 @@ BENCH = """\
 Sagrin nfpen, variant @VARIANT@: S11, Re{Zi1'} and NF at @FREQ@ Hz
 @HEADER@
 @NETLIST@
-.include @MATCH@
+* the match, from @MATCH@ (schematic sizing of both variants)
+@PARAMS@
 @TOP@
 .include @TWIN@
 
@@ -85,6 +91,22 @@ print inoise_spectrum onoise_spectrum
 .endc
 .end
 """
+
+
+# The match on the schematic, and the deck parameter each one sets.
+MATCH_NAMES = ("ls_esd_sch", "lg_esd_sch", "ls_noesd", "lg_noesd")
+DECK_PARAM = {"ls_esd_sch": "ls_esd", "lg_esd_sch": "lg_esd",
+              "ls_noesd": "ls_noesd", "lg_noesd": "lg_noesd"}
+
+
+def params_lines(values):
+    """The deck's .param lines: the product's schematic match under the names
+    that the top cell reads (ls_esd, lg_esd), and the reference's."""
+    return "\n".join(f".param {DECK_PARAM[k]} = {values[k]:.6g}" for k in MATCH_NAMES)
+
+
+# The schematic cells, as the top instantiates them (cells/CELL.sp).
+SCHEMATIC_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_buffer", "sagrin_clamp")
 
 
 class BenchError(Exception):
@@ -124,7 +146,7 @@ def penalty_db(nf_esd, nf_noesd):
 def read_match_params(text, what="cells/match.params"):
     raw = match.read_params(text, what)
     out = {}
-    for name in ("ls_esd", "lg_esd", "ls_noesd", "lg_noesd"):
+    for name in MATCH_NAMES:
         if name not in raw:
             raise BenchError(f"{what} holds no .param {name}: run python3 sizing/match.py")
         v = match.spice_number(raw[name][0], f"{what}: {name}")
@@ -149,29 +171,30 @@ def figures(log, variant):
 
 def run(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "match.params")):
     try:
-        header, netlist, rdir = (env[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        header, rdir = (env[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_DIR"))
     except KeyError as e:
         raise BenchError(f"{e.args[0]} is not set: nfpen runs under signoff's command benches") from None
-    for p in (header, netlist):
+    if not os.path.isfile(header):
+        raise BenchError(f"{header} does not exist")
+    cells = [os.path.join(ROOT, "cells", f"{c}.sp") for c in SCHEMATIC_CELLS]
+    for p in cells:
         if not os.path.isfile(p):
             raise BenchError(f"{p} does not exist")
     mp = os.path.abspath(match_params)
-    read_match_params(match.read_text(mp, "cells/match.params"))
+    values = read_match_params(match.read_text(mp, "cells/match.params"))
     top_text = match.read_text(os.path.join(ROOT, "cells", "sagrin.sp"), "cells/sagrin.sp")
     twin = os.path.join(ROOT, "benches", "sagrin_noesd.sp")
     match.check_twin(top_text, match.read_text(twin, "benches/sagrin_noesd.sp"),
                      "sagrin_noesd", {"xesd"}, "ls_noesd", "benches/sagrin_noesd.sp")
-    net_text = match.read_text(netlist, f"netlist {netlist}")
-    net_inc = f".include {os.path.abspath(netlist)}"
-    if not re.search(r"^\s*\.subckt\s+coil\b", net_text, re.IGNORECASE | re.MULTILINE):
-        net_inc += f"\n.include {os.path.join(ROOT, 'cells', 'coil.sp')}"
+    net_inc = "\n".join(f".include {p}" for p in cells + [os.path.join(ROOT, "cells", "coil.sp")])
     if runner is None:
         runner = match.ngspice_runner(rdir)
     out = {}
     for variant, subckt, _ls, lg in VARIANTS:
         deck = match.fill(BENCH, variant=variant, freq=f"{F_CARRIER:.10g}",
                           header=f".include {os.path.abspath(header)}", netlist=net_inc,
-                          match=mp, top=top_body(top_text), twin=twin, lg=lg, subckt=subckt)
+                          match=os.path.relpath(mp, ROOT), params=params_lines(values),
+                          top=top_body(top_text), twin=twin, lg=lg, subckt=subckt)
         out[variant] = figures(runner(f"nfpen_{variant}", deck), variant)
     return out
 

@@ -5,7 +5,7 @@
 * product. benches/nfpen.py stops if these lines stop being the top's.
 .subckt sagrin_noesd RFIN RFOUT IREF VDD VSS
 XCwin  RFIN VSS cparasitic c=20f
-XRgb   RFIN G1 Rparasitic r=1.0
+XRgb   RFIN G1 Rparasitic r=0.3
 Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias
 Xcore  G1 S1 G2 D2 VDD VSS sagrin_core
 Xls    S1 VSS coil l={ls_noesd} q={qls}

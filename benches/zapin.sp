@@ -3,7 +3,10 @@ Sagrin zapin: 2 kV HBM into RFIN in the four pin modes, M1's gate stress
 * at 0 V at the start), zapped on RFIN by the human-body model: 100 pF
 * charged to 2 kV, discharged through 1.5 kohm (1.33 A into a short) with
 * 2 uH in series for a 3 ns rise (the fast end of 2 to 10 ns; the peak into
-* the chip is about 1.28 A), decaying with 150 ns. Recorded to 1.5 us.
+* the chip is about 1.28 A), decaying with 150 ns. PS is recorded to 1.5 us
+* (the clamp's hold); NS, PD and ND to 300 ns, where the zap current has
+* fallen to 14% of its peak: their gate peaks come within 10 ns, and the
+* tail of a negative zap takes minutes with the rfmode fingers.
 * Modes (the grounded rail returns the zap; the other rail floats):
 *   PS  positive, VSS grounded     NS  negative, VSS grounded
 *   PD  positive, VDD grounded     ND  negative, VDD grounded
@@ -108,15 +111,15 @@ alterparam pol=-1
 alterparam rgs=1m
 alterparam rgd=1T
 reset
-tran 0.1n 1.5u 0 1n uic
+tran 0.1n 300n 0 1n uic
 let m1_vgs_ns_v = vecmax(abs(v(RFIN) - v(xdut.s1)))
 let m1_vgb_ns_v = vecmax(abs(v(RFIN) - v(VSS)))
 let vdd_ns_v = vecmax(abs(v(VDD) - v(VSS)))
 let hbm_ns_a = vecmax(abs(i(lhbm)))
-* a mode counts only if its transient reached 1.5 us and its figures exist
+* a mode counts only if its transient reached 300 ns and its figures exist
 * (a failed let leaves ok_ns at 0)
 let ok_ns = 0
-let ok_ns = (vecmax(time) gt 0.9999*1.5e-6) * (m1_vgs_ns_v gt -1) * (m1_vgb_ns_v gt -1) * (vdd_ns_v gt -1)
+let ok_ns = (vecmax(time) gt 0.9999*300e-9) * (m1_vgs_ns_v gt -1) * (m1_vgb_ns_v gt -1) * (vdd_ns_v gt -1)
 if ok_ns = 1
   print m1_vgs_ns_v m1_vgb_ns_v vdd_ns_v hbm_ns_a
   set g2 = "$&m1_vgs_ns_v"
@@ -133,15 +136,15 @@ alterparam pol=1
 alterparam rgs=1T
 alterparam rgd=1m
 reset
-tran 0.1n 1.5u 0 1n uic
+tran 0.1n 300n 0 1n uic
 let m1_vgs_pd_v = vecmax(abs(v(RFIN) - v(xdut.s1)))
 let m1_vgb_pd_v = vecmax(abs(v(RFIN) - v(VSS)))
 let vdd_pd_v = vecmax(abs(v(VDD) - v(VSS)))
 let hbm_pd_a = vecmax(abs(i(lhbm)))
-* a mode counts only if its transient reached 1.5 us and its figures exist
+* a mode counts only if its transient reached 300 ns and its figures exist
 * (a failed let leaves ok_pd at 0)
 let ok_pd = 0
-let ok_pd = (vecmax(time) gt 0.9999*1.5e-6) * (m1_vgs_pd_v gt -1) * (m1_vgb_pd_v gt -1) * (vdd_pd_v gt -1)
+let ok_pd = (vecmax(time) gt 0.9999*300e-9) * (m1_vgs_pd_v gt -1) * (m1_vgb_pd_v gt -1) * (vdd_pd_v gt -1)
 if ok_pd = 1
   print m1_vgs_pd_v m1_vgb_pd_v vdd_pd_v hbm_pd_a
   set g4 = "$&m1_vgs_pd_v"
@@ -158,15 +161,15 @@ alterparam pol=-1
 alterparam rgs=1T
 alterparam rgd=1m
 reset
-tran 0.1n 1.5u 0 1n uic
+tran 0.1n 300n 0 1n uic
 let m1_vgs_nd_v = vecmax(abs(v(RFIN) - v(xdut.s1)))
 let m1_vgb_nd_v = vecmax(abs(v(RFIN) - v(VSS)))
 let vdd_nd_v = vecmax(abs(v(VDD) - v(VSS)))
 let hbm_nd_a = vecmax(abs(i(lhbm)))
-* a mode counts only if its transient reached 1.5 us and its figures exist
+* a mode counts only if its transient reached 300 ns and its figures exist
 * (a failed let leaves ok_nd at 0)
 let ok_nd = 0
-let ok_nd = (vecmax(time) gt 0.9999*1.5e-6) * (m1_vgs_nd_v gt -1) * (m1_vgb_nd_v gt -1) * (vdd_nd_v gt -1)
+let ok_nd = (vecmax(time) gt 0.9999*300e-9) * (m1_vgs_nd_v gt -1) * (m1_vgb_nd_v gt -1) * (vdd_nd_v gt -1)
 if ok_nd = 1
   print m1_vgs_nd_v m1_vgb_nd_v vdd_nd_v hbm_nd_a
   set g6 = "$&m1_vgs_nd_v"

@@ -43,20 +43,27 @@ CORE = BANNER.format(file="sagrin_core.sp", title="Degenerated cascode, one inst
 
 * --- M1: 46 fingers of MB's 3 um x 0.18 um finger (23 units)
 * 20 units carry 4.0 mA; 3 more make up M1's lower Vds and Ls's DC drop.
-* L = 0.18 um: Cgs/Cgd near 2.8 with fT near 30 GHz.
+* L = 0.18 um: Cgs/Cgd near 2.8 with fT near 30 GHz. Drawn as two rows of
+* 23 fingers side by side, fed at the middle of their common gate strap.
 @m1@
 
 * --- M2: cascode, 24 fingers of 5 um x 0.13 um
-* About as wide as M1, so the Miller gain on M1's Cgd stays near 1.
+* About as wide as M1, so the Miller gain on M1's Cgd stays near 1. Drawn
+* as one row of 24 fingers.
 @m2@
+
+* --- Cex: G1 to S1, 8 um x 8 um (about 100 fF). M1's Cgs alone is too
+* small against C_P: on the extracted core, without Cex, Re{Zi1'} peaks
+* at 45.8 ohm (no Ls reaches 50 ohm). Cex adds input capacitance that
+* draws no current, so the match holds on both netlists.
+XCex G1 S1 cap_cmim w=8u l=8u
 
 * --- Cd: tunes the 1.5 nH Ld to 2.45 GHz, across Ld so the tank's
 * circulating current stays off the supply
 XCd D2 VDD cap_cmim w=41u l=41u
 
-* --- Wire loads, estimates until drawn
-XCwx X  VSS cparasitic c=10f
-XCwd D2 VSS cparasitic c=30f
+* --- Wire loads: none here. The core is drawn (layout/sagrin_core.py) and
+* extraction gives its wiring capacitance.
 .ends sagrin_core
 """
 

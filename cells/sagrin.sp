@@ -9,10 +9,11 @@
 .include sagrin_clamp.sp
 .include match.params
 
-* XRgb: M1's gate bus as drawn, which extraction (capacitance only) loses:
-* a Metal2 feed of 20 um x 2 um (10 sq x 0.088 ohm/sq, 0.88 ohm) and the
-* Metal1 straps over the poly heads of the two 23-finger rows, fed at their
-* centres (about 0.12 ohm).
+* XRgb: M1's gate bus, which extraction (capacitance only) loses, 0.3 ohm:
+* as drawn in the core, 0.2 ohm (1 sq of Metal2 feed, 0.09 ohm, and the
+* Metal1/Metal2 strap over both rows fed at its centre, 0.11 ohm), and the
+* RFIN route from the pad to G1, not drawn yet: about 0.1 ohm estimated
+* (TopMetal2, a few squares, and its via stack down to Metal2).
 * Ld: drain tank coil. 1.5 nH at Q 8 gives R_tank ~ 185 ohm and S21 near
 * 16 dB at tt: enough for 10 dB at ss_hot, little enough for the follower's
 * compression and for K (2.0 nH gave 18.6 dB).
@@ -21,7 +22,7 @@
 .subckt sagrin RFIN RFOUT IREF VDD VSS
 Xesd   RFIN VDD VSS sagrin_esd
 XCwin  RFIN VSS cparasitic c=20f              $ RFIN route, pad to M1's gate (estimate)
-XRgb   RFIN G1 Rparasitic r=1.0                $ M1's gate bus (see below)
+XRgb   RFIN G1 Rparasitic r=0.3                $ M1's gate bus and route (see above)
 Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias
 Xcore  G1 S1 G2 D2 VDD VSS sagrin_core
 Xls    S1 VSS coil l={ls_esd} q={qls}         $ source degeneration, from the sizing script

@@ -13,7 +13,7 @@
 * trigger is still on when the pulse has decayed, zapin at ss_hot) and
 * no firing on a 10 us power-up ramp at wcs (clamp_ramp at ss_cold).
 * Six segments of 0.5 um x 141 um (about 282 squares, 72 kohm each with
-* their heads), drawn as a serpentine.
+* their heads), drawn as six straight PCells joined head to head by Metal1.
 XRT1 VDD R1 VSS rppd w=0.5u l=141u
 XRT2 R1  R2 VSS rppd w=0.5u l=141u
 XRT3 R2  R3 VSS rppd w=0.5u l=141u
@@ -51,36 +51,83 @@ XN3 G N2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 * series with the PMOS diode on M1's gate: 10 mm takes about 0.4 V off
 * that stack against 6 mm (zapin, ss_hot). Its off-state leakage at 85 C
 * is the larger part of the clamp's (leak).
-XMC VDD G VSS VSS sg13_hv_nmos w=10000u l=0.45u ng=1000
+* Drawn as 20 units of 50 fingers (w=500u) in one row, each with its own
+* substrate tie: the same 20 instances here.
+XMC1 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC2 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC3 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC4 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC5 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC6 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC7 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC8 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC9 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC10 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC11 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC12 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC13 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC14 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC15 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC16 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC17 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC18 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC19 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+XMC20 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
 
 * --- Supply decap: 155 pF. VDD is the tank's RF ground behind a 1 nH,
 * 0.2 ohm bond wire; bare, 155 pF would resonate with it near 400 MHz.
-* C_A: 10 pF undamped (82 um x 82 um), the high-frequency path.
-XCA VDD VSS cap_cmim w=82u l=82u
-* C_B: 8 x 18 pF (110 um x 110 um), each with its own rppd of 24 ohm at tt
-* (8 um x 0.47 um, most of it the two heads): 145 pF behind 3 ohm, near
-* sqrt(L/C) of the bond wire, so the resonance is damped. |Z(VDD)| stays
-* under 4.1 ohm from 0.1 to 10 GHz at every corner (clamp alone).
-XCB1 VDD B1 cap_cmim w=110u l=110u
-XRB1 B1 VSS VSS rppd w=8u l=0.47u
-XCB2 VDD B2 cap_cmim w=110u l=110u
-XRB2 B2 VSS VSS rppd w=8u l=0.47u
-XCB3 VDD B3 cap_cmim w=110u l=110u
-XRB3 B3 VSS VSS rppd w=8u l=0.47u
-XCB4 VDD B4 cap_cmim w=110u l=110u
-XRB4 B4 VSS VSS rppd w=8u l=0.47u
-XCB5 VDD B5 cap_cmim w=110u l=110u
-XRB5 B5 VSS VSS rppd w=8u l=0.47u
-XCB6 VDD B6 cap_cmim w=110u l=110u
-XRB6 B6 VSS VSS rppd w=8u l=0.47u
-XCB7 VDD B7 cap_cmim w=110u l=110u
-XRB7 B7 VSS VSS rppd w=8u l=0.47u
-XCB8 VDD B8 cap_cmim w=110u l=110u
-XRB8 B8 VSS VSS rppd w=8u l=0.47u
+* The kit allows at most 5625 um2 in one MIM (MIM.g), so every cap larger
+* than that is drawn, and written, as equal MIMs in parallel.
+* C_A: 10 pF undamped (82 um x 82 um as two of 41 um x 82 um), the
+* high-frequency path.
+XCA1 VDD VSS cap_cmim w=41u l=82u
+XCA2 VDD VSS cap_cmim w=41u l=82u
+* C_B: 8 x 18 pF (110 um x 110 um, each as four of 55 um x 55 um), each
+* with its own rppd of 25 ohm at tt (8 um x 0.5 um, the PCell's shortest,
+* most of it the two heads): 145 pF behind 3.1 ohm, near sqrt(L/C) of the
+* bond wire, so the resonance is damped. |Z(VDD)| stays under 4.1 ohm
+* from 0.1 to 10 GHz at every corner (clamp alone, schematic before the
+* split; the sp bench judges it on the chip).
+XCB1a VDD B1 cap_cmim w=55u l=55u
+XCB1b VDD B1 cap_cmim w=55u l=55u
+XCB1c VDD B1 cap_cmim w=55u l=55u
+XCB1d VDD B1 cap_cmim w=55u l=55u
+XRB1 B1 VSS VSS rppd w=8u l=0.5u
+XCB2a VDD B2 cap_cmim w=55u l=55u
+XCB2b VDD B2 cap_cmim w=55u l=55u
+XCB2c VDD B2 cap_cmim w=55u l=55u
+XCB2d VDD B2 cap_cmim w=55u l=55u
+XRB2 B2 VSS VSS rppd w=8u l=0.5u
+XCB3a VDD B3 cap_cmim w=55u l=55u
+XCB3b VDD B3 cap_cmim w=55u l=55u
+XCB3c VDD B3 cap_cmim w=55u l=55u
+XCB3d VDD B3 cap_cmim w=55u l=55u
+XRB3 B3 VSS VSS rppd w=8u l=0.5u
+XCB4a VDD B4 cap_cmim w=55u l=55u
+XCB4b VDD B4 cap_cmim w=55u l=55u
+XCB4c VDD B4 cap_cmim w=55u l=55u
+XCB4d VDD B4 cap_cmim w=55u l=55u
+XRB4 B4 VSS VSS rppd w=8u l=0.5u
+XCB5a VDD B5 cap_cmim w=55u l=55u
+XCB5b VDD B5 cap_cmim w=55u l=55u
+XCB5c VDD B5 cap_cmim w=55u l=55u
+XCB5d VDD B5 cap_cmim w=55u l=55u
+XRB5 B5 VSS VSS rppd w=8u l=0.5u
+XCB6a VDD B6 cap_cmim w=55u l=55u
+XCB6b VDD B6 cap_cmim w=55u l=55u
+XCB6c VDD B6 cap_cmim w=55u l=55u
+XCB6d VDD B6 cap_cmim w=55u l=55u
+XRB6 B6 VSS VSS rppd w=8u l=0.5u
+XCB7a VDD B7 cap_cmim w=55u l=55u
+XCB7b VDD B7 cap_cmim w=55u l=55u
+XCB7c VDD B7 cap_cmim w=55u l=55u
+XCB7d VDD B7 cap_cmim w=55u l=55u
+XRB7 B7 VSS VSS rppd w=8u l=0.5u
+XCB8a VDD B8 cap_cmim w=55u l=55u
+XCB8b VDD B8 cap_cmim w=55u l=55u
+XCB8c VDD B8 cap_cmim w=55u l=55u
+XCB8d VDD B8 cap_cmim w=55u l=55u
+XRB8 B8 VSS VSS rppd w=8u l=0.5u
 
-* --- Wire loads (estimates until drawn): the rail pair across the clamp
-* and decap, the 10 mm gate net, the trigger node.
-XCwr VDD VSS cparasitic c=200f
-XCwg G   VSS cparasitic c=100f
-XCwt RC  VSS cparasitic c=10f
+* Drawn: the wire loads are in the extracted netlist, no longer estimated here.
 .ends sagrin_clamp

@@ -5,6 +5,10 @@
 * Both are reverse-biased at G1's bias (RFIN near 0.5 V), so their junction
 * capacitance is part of the shunt that the input match absorbs. as=ad=0:
 * the kit computes the junction areas from w and ng.
+* Drawn by layout/sagrin_esd.py (one PCell a device, ng=20 each), so the
+* cell carries no estimated wire load: extraction gives about 25 fF of
+* drain-stripe and bus wiring at RFIN, and the extracted cell reads 82 fF
+* at 2.45 GHz and 0.5 V (tt) against 74 fF for this schematic.
 .subckt sagrin_esd RFIN VDD VSS
 * MP: 100 um of drain edge carries the 1.33 A HBM peak at about 13 mA/um of
 * diode perimeter. 20 fingers of 5 um with shared drains (even ng: the ten

@@ -22,8 +22,14 @@ from an AC run of sagrin_esd at G1's bias. Both the product (C_P = C_ESD +
 C_PAD + route) and the no-ESD reference (C_P = C_PAD + route) are matched by
 the same procedure, and cells/match.params is written.
 
-    python3 sizing/match.py [--header FILE] [--netlist FILE] [--out FILE]
-                            [--run-dir DIR] [--freq HZ]
+With --extracted DIR (the folder that `signoff extract` writes), the product
+is sized a second time on the netlist that the sign-off simulates: each drawn
+cell from DIR, the rest from cells/. The chip then takes ls_esd and lg_esd
+from that run; ls_esd_sch and lg_esd_sch, sized on the schematic, stay for
+the penalty, which the specification judges on the schematic.
+
+    python3 sizing/match.py [--header FILE] [--netlist FILE] [--extracted DIR]
+                            [--out FILE] [--run-dir DIR] [--freq HZ]
 """
 
 import argparse
@@ -142,6 +148,17 @@ def lg_for(zi1p, f, c_dcb=C_DCB):
         raise SizingError(f"Im{{Zi1'}} = {zi1p.imag:.1f} ohm is inductive beyond the DC block: "
                           f"no positive L_G cancels it")
     return lg
+
+
+def s11_lossless(zi1p, lg, f, c_dcb=C_DCB, z0=Z0):
+    """S11 in dB at the board port: the ideal L_G and C_DCB in series with
+    Zi1' (no coil loss): (Zin - Z0)/(Zin + Z0), Zin = Zi1' + jwL_G + 1/(jwC_DCB)."""
+    w = omega(f)
+    zin = zi1p + 1j * w * lg + 1 / (1j * w * c_dcb)
+    g = abs((zin - z0) / (zin + z0))
+    if g == 0:
+        return -math.inf
+    return 20 * math.log10(g)
 
 
 def c_from_admittance(y, f, what="C_ESD"):
@@ -553,9 +570,28 @@ def params_text(res, sources):
         lines.append(f"* {label}: C_P {v['cp']*1e15:.2f} fF, Zi1 {_fmt_z(v['zi1'])}, "
                      f"Re{{Zi1'}} {v['zi1p'].real:.2f} ohm, Im{{Zi1'}} {v['zi1p'].imag:.2f} ohm "
                      f"({v['rule']}, {v['runs']} Ls points)")
+    x = res.get("ext")
+    if x:
+        lines += [
+            f"* product on the extracted netlist ({', '.join(x['drawn'])} from {x['where']}; "
+            f"the rest from cells/; runs {x['zi1_runs']} and esd_cap in {x['run_dir']}/):",
+            f"*   G1 bias {x['vg1']:.4f} V; C_ESD {x['c_esd']*1e15:.2f} fF; C_P {x['cp']*1e15:.2f} fF, "
+            f"Zi1 {_fmt_z(x['zi1'])}, Re{{Zi1'}} {x['zi1p'].real:.2f} ohm, "
+            f"Im{{Zi1'}} {x['zi1p'].imag:.2f} ohm ({x['rule']}, {x['runs']} Ls points)",
+            f"*   S11 without coil loss, this match: {x['s11_self_db']:.2f} dB on the extracted "
+            f"netlist, {x['s11_sch_db']:.2f} dB on the schematic (C_P {e['cp']*1e15:.2f} fF)",
+            "* ls_esd, lg_esd: the chip's match, sized on the extracted netlist;",
+            "* ls_esd_sch, lg_esd_sch: the product sized on the schematic, for the penalty.",
+        ]
+        ls_chip, lg_chip = x["ls"], x["lg"]
+    else:
+        lines.append("* ls_esd, lg_esd: sized on the schematic (no extracted netlist given).")
+        ls_chip, lg_chip = e["ls"], e["lg"]
     lines += [
-        f".param ls_esd = {e['ls']*1e9:.4f}n",
-        f".param lg_esd = {e['lg']*1e9:.4f}n",
+        f".param ls_esd = {ls_chip*1e9:.4f}n",
+        f".param lg_esd = {lg_chip*1e9:.4f}n",
+        f".param ls_esd_sch = {e['ls']*1e9:.4f}n",
+        f".param lg_esd_sch = {e['lg']*1e9:.4f}n",
         f".param ls_noesd = {n['ls']*1e9:.4f}n",
         f".param lg_noesd = {n['lg']*1e9:.4f}n",
     ]
@@ -578,6 +614,28 @@ def write_atomic(path, text):
         raise
 
 
+def extracted_netlist_text(extracted_dir, cells_dir=CELLS):
+    """coil.sp and the cells, each drawn one from extracted_dir (CELL.spice)."""
+    if not os.path.isdir(extracted_dir):
+        raise SizingError(f"extracted netlists: {extracted_dir} is not a folder")
+    parts = [read_text(os.path.join(cells_dir, "coil.sp"), "cells/coil.sp")]
+    drawn = []
+    for cell in (ESD_CELL,) + AMP_CELLS:
+        ext = os.path.join(extracted_dir, cell + ".spice")
+        if os.path.exists(ext):
+            text = read_text(ext, f"extracted netlist {ext}")
+            if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE):
+                raise SizingError(f"extracted netlist {ext} holds no .subckt {cell}")
+            parts.append(text)
+            drawn.append(cell)
+        else:
+            parts.append(read_text(os.path.join(cells_dir, cell + ".sp"), f"cells/{cell}.sp"))
+    if not drawn:
+        raise SizingError(f"extracted netlists: {extracted_dir} holds none of "
+                          f"{', '.join((ESD_CELL,) + AMP_CELLS)}")
+    return "\n".join(parts), drawn
+
+
 def netlist_text(netlist_path, cells_dir=CELLS):
     """The netlist to .include: the one given, or coil.sp and the cells concatenated."""
     if netlist_path:
@@ -598,7 +656,7 @@ def netlist_text(netlist_path, cells_dir=CELLS):
 
 
 def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None,
-               top=os.path.join(CELLS, "sagrin.sp")):
+               top=os.path.join(CELLS, "sagrin.sp"), extracted=None, runner_ext=None):
     """Everything but the argument parsing; writes `out` only when all succeeded."""
     omega(f)
     if header:
@@ -629,8 +687,34 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None
     esd = size_variant(amp, c_esd + c_noesd, f)
 
     res = dict(f=f, esd=esd, noesd=noesd, c_esd=c_esd, cpad=hp["cpad"], c_route=c_route,
-               vg1=amp.vg1, zi1_runs=f"zi1_00..zi1_{len(amp.cache)-1:02d}")
+               vg1=amp.vg1, zi1_runs=f"zi1_00..zi1_{len(amp.cache)-1:02d}", ext=None)
+
+    # The product again on the netlist that the sign-off simulates.
+    if extracted:
+        ext_dir = os.path.join(run_dir, "extracted")
+        os.makedirs(ext_dir, exist_ok=True)
+        net_e, drawn = extracted_netlist_text(extracted)
+        net_e_path = os.path.join(ext_dir, "netlist.sp")
+        with open(net_e_path, "w") as fh:
+            fh.write(net_e)
+        if runner_ext is None:
+            runner_ext = ngspice_runner(ext_dir)
+        amp_e = Amplifier(runner_ext, header_inc, f".include {os.path.abspath(net_e_path)}", f, ld)
+        amp_e.zi1(LS_START[0])              # G1's bias for the ESD run
+        c_esd_e = amp_e.c_esd(amp_e.vg1)
+        ext = size_variant(amp_e, c_esd_e + c_noesd, f)
+        res["ext"] = dict(ext, c_esd=c_esd_e, vg1=amp_e.vg1, drawn=drawn,
+                          zi1_runs=f"zi1_00..zi1_{len(amp_e.cache)-1:02d}")
+        # The other way round: the chip's match on the schematic (the kit's
+        # pre-layout gate capacitance), S11 at the board port without coil loss.
+        zs = zi1_prime(amp.zi1(ext["ls"]), esd["cp"], f)
+        res["ext"]["s11_sch_db"] = s11_lossless(zs, ext["lg"], f)
+        res["ext"]["s11_self_db"] = s11_lossless(ext["zi1p"], ext["lg"], f)
     where = os.path.relpath(run_dir, ROOT) if os.path.isabs(run_dir) else run_dir
+    if res["ext"]:
+        res["ext"]["where"] = (os.path.relpath(extracted, ROOT) if os.path.isabs(extracted)
+                               else extracted).rstrip("/") + "/"
+        res["ext"]["run_dir"] = where.rstrip("/") + "/extracted"
     sources = (f"{where}/ (header {'tt, built in' if not header else os.path.basename(header)}, "
                f"netlist {'cells/' if not netlist else os.path.basename(netlist)})")
     write_atomic(out, params_text(res, sources))
@@ -641,13 +725,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Size Ls and L_G of Sagrin's input match.")
     ap.add_argument("--header", help="SPICE header with models and corner .params (default: tt)")
     ap.add_argument("--netlist", help="netlist of the cells (default: cells/*.sp)")
+    ap.add_argument("--extracted", help="folder of extracted CELL.spice: size the product again on them")
     ap.add_argument("--out", default=os.path.join(CELLS, "match.params"))
     ap.add_argument("--run-dir", default=os.path.join(ROOT, "build", "sizing"))
     ap.add_argument("--freq", default=str(F_CARRIER), help="match frequency, Hz")
     a = ap.parse_args(argv)
     try:
         f = spice_number(a.freq, "--freq")
-        res = run_sizing(a.out, a.run_dir, f, a.header, a.netlist)
+        res = run_sizing(a.out, a.run_dir, f, a.header, a.netlist, extracted=a.extracted)
     except SizingError as e:
         print(f"match.py: error: {e}", file=sys.stderr)
         return 1
@@ -657,6 +742,13 @@ def main(argv=None):
         print(f"lg_{key} = {v['lg']:.6g}")
         print(f"rezi1p_{key}_ohm = {v['zi1p'].real:.4f}")
     print(f"c_esd = {res['c_esd']:.6g}")
+    if res["ext"]:
+        x = res["ext"]
+        print(f"ls_esd_extracted = {x['ls']:.6g}")
+        print(f"lg_esd_extracted = {x['lg']:.6g}")
+        print(f"rezi1p_esd_extracted_ohm = {x['zi1p'].real:.4f}")
+        print(f"c_esd_extracted = {x['c_esd']:.6g}")
+        print(f"s11_extracted_match_on_schematic_db = {x['s11_sch_db']:.3f}")
     print(f"wrote {a.out}", file=sys.stderr)
     return 0
 

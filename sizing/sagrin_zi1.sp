@@ -4,7 +4,7 @@
 * and the ESD go into C_P instead. sizing/match.py stops if these lines stop
 * being the top's.
 .subckt sagrin_zi1 RFIN RFOUT IREF VDD VSS ls=1n
-XRgb   RFIN G1 Rparasitic r=1.0
+XRgb   RFIN G1 Rparasitic r=0.3
 Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias
 Xcore  G1 S1 G2 D2 VDD VSS sagrin_core
 Xls    S1 VSS coil l={ls} q={qls}             $ the Ls under trial

@@ -2,7 +2,8 @@
 * place of the chip, following the deck's alterparam lines: pol (+1, -1)
 * and which rail is grounded (rgs or rgd = 1 mohm) name the mode.
 * In each mode, with tri a triangle 0 -> 1 at 5 ns -> 0 at 100 ns, tri2
-* one 0 -> 1 at 305 ns -> 0 at 400 ns and railu 0 -> 1 at 5 ns -> 0 at
+* one 0 -> 1 at 205 ns -> 0 at 290 ns (inside the 300 ns record of NS, PD
+* and ND) and railu 0 -> 1 at 5 ns -> 0 at
 * 605 ns, and the mode's own vgs, vgb, rail and h:
 *   RFIN    = pol*(vgb + voff)*tri
 *   xdut.s1 = RFIN + vgs*(tri - 0.5*tri2)   |RFIN - S1| peaks at vgs
@@ -31,7 +32,7 @@
 .param rps={2*rail_ps/3}
 
 Vtri  tri 0 PWL(0 0 5n 1 100n 0)
-Vtri2 tri2 0 PWL(0 0 300n 0 305n 1 400n 0)
+Vtri2 tri2 0 PWL(0 0 200n 0 205n 1 290n 0)
 Vrl   railu 0 PWL(0 0 5n 1 605n 0)
 Brf   RFIN 0 V = {pol*(vgb + voff)}*v(tri)
 Bs1   xdut.s1 0 V = v(RFIN) + {vgs}*(v(tri) - 0.5*v(tri2))

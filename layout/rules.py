@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# ==========================================================================
+#  rules.py  The project's own LU.b and wide-metal spacing checks
+# ==========================================================================
+"""Two of the kit's rules, measured by the project's own script on every
+drawn block, as the Sagrin specification asks (section 6, The check):
+
+  LU.b   every part of an N+ area outside a well lies within 20 um of a
+         substrate tie
+  wide   the space beside a wide line, over a parallel run:
+           Metal1     width > 0.30 um, run > 1 um   space >= 0.22 um
+           Metal2-5   width > 0.39 um, run > 1 um   space >= 0.24 um
+           Metal1-5   width > 10 um,   run > 10 um  space >= 0.60 um
+           TopMetal2  width > 5 um,    run > 50 um  space >= 5.0 um
+
+    python3 layout/rules.py build/gds/CELL.gds [...]
+
+Prints each violation with its place (um, in the top cell) and exits 1 if
+there is one; exits 2 if a layout is missing, unreadable or empty.
+
+Terms (IHP SG13G2 layers): N+ area = Activ not under pSD, outside NWell;
+substrate tie = Activ under pSD, outside NWell and GatPoly, with a contact.
+"Within 20 um" grows the ties by 20 um with cut corners (an octagon inside
+the circle, so it errs towards a violation). A wide line is the part of the
+metal that survives shrinking and regrowing by half the width bound.
+"""
+
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0),
+}
+
+# --------------------------------------------------------------------------
+#  Rule table: (metal, width above, run above, least space), um
+# --------------------------------------------------------------------------
+LU_B_REACH = 20.0
+WIDE_RULES = [
+    ("Metal1", 0.30, 1.0, 0.22),
+    ("Metal2", 0.39, 1.0, 0.24),
+    ("Metal3", 0.39, 1.0, 0.24),
+    ("Metal4", 0.39, 1.0, 0.24),
+    ("Metal5", 0.39, 1.0, 0.24),
+    ("Metal1", 10.0, 10.0, 0.60),
+    ("Metal2", 10.0, 10.0, 0.60),
+    ("Metal3", 10.0, 10.0, 0.60),
+    ("Metal4", 10.0, 10.0, 0.60),
+    ("Metal5", 10.0, 10.0, 0.60),
+    ("TopMetal2", 5.0, 50.0, 5.0),
+]
+
+
+class LayoutError(Exception):
+    """A layout that cannot be judged."""
+
+
+def load(path):
+    """The layout's top cell, flattened per layer into merged regions."""
+    if not os.path.isfile(path):
+        raise LayoutError(f"{path}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as err:
+        raise LayoutError(f"{path}: unreadable: {err}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"{path}: {len(tops)} top cells, expected one")
+    top = tops[0]
+    regions = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        region = db.Region()
+        if index is not None:
+            region = db.Region(top.begin_shapes_rec(index))
+        regions[name] = region.merged()
+    if all(r.is_empty() for r in regions.values()):
+        raise LayoutError(f"{path}: no shapes on the checked layers")
+    return top.name, layout.dbu, regions
+
+
+def to_dbu(um, dbu):
+    return int(round(um / dbu))
+
+
+def lu_b(regions, dbu):
+    """N+ areas (outside NWell) farther than 20 um from every substrate tie."""
+    nwell = regions["NWell"]
+    nplus = (regions["Activ"] - regions["pSD"]) - nwell
+    ties = ((regions["Activ"] & regions["pSD"]) - nwell) - regions["GatPoly"]
+    ties = ties.interacting(regions["Cont"])
+    reach = ties.sized(to_dbu(LU_B_REACH, dbu), to_dbu(LU_B_REACH, dbu), 2)
+    far = (nplus - reach).merged()
+    found = []
+    for poly in far.each():
+        box = poly.bbox()
+        found.append(("LU.b", box.center().x * dbu, box.center().y * dbu,
+                      f"N+ area {box.width() * dbu:.3f} x {box.height() * dbu:.3f} um "
+                      f"more than {LU_B_REACH:g} um from a substrate tie"))
+    return found
+
+
+def wide_spacing(regions, dbu):
+    """Spaces under the bound beside a wide line over a long enough run."""
+    found = []
+    for metal, width, run, space in WIDE_RULES:
+        shapes = regions[metal]
+        if shapes.is_empty():
+            continue
+        half = to_dbu(width / 2.0, dbu)
+        wide = shapes.sized(-half).sized(half) & shapes
+        if wide.is_empty():
+            continue
+        pairs = shapes.space_check(to_dbu(space, dbu), False, db.Metrics.Projection,
+                                   None, to_dbu(run, dbu) + 1, None)
+        for pair in pairs.each():
+            sides = [pair.first, pair.second]
+            if not any(not wide.interacting(db.Region(side.bbox().enlarged(1, 1))).is_empty()
+                       for side in sides):
+                continue
+            box = pair.bbox()
+            gap = pair.distance() * dbu
+            found.append((f"wide.{metal}", box.center().x * dbu, box.center().y * dbu,
+                          f"space {gap:.3f} um < {space:g} um beside a line wider than "
+                          f"{width:g} um over a run above {run:g} um"))
+    return found
+
+
+def check(path):
+    """All violations of one layout, as (rule, x, y, detail) in um."""
+    _, dbu, regions = load(path)
+    return lu_b(regions, dbu) + wide_spacing(regions, dbu)
+
+
+def main(argv):
+    if not argv:
+        print("rules: give one or more GDS files", file=sys.stderr)
+        return 2
+    total = 0
+    for path in argv:
+        try:
+            name, _, _ = load(path)
+            found = check(path)
+        except LayoutError as err:
+            print(f"rules: {err}", file=sys.stderr)
+            return 2
+        for rule, x, y, detail in found:
+            print(f"{name}: {rule} at ({x:.3f}, {y:.3f}) um: {detail}")
+        print(f"{name}: {len(found)} violation(s) of LU.b and wide-metal spacing")
+        total += len(found)
+    return 1 if total else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,215 @@
+# ==========================================================================
+#  sagrin_core.py  Degenerated cascode: M1, M2 and Cd
+# ==========================================================================
+"""Draws sagrin_core (ports G1 S1 G2 D2 VDD VSS) with the kit's PCells:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
+        klayout -zz -r layout/sagrin_core.py -rd out=build/gds/sagrin_core.gds
+
+From the bottom up: the G1 feed and gate strap, M1 (two nmos rows of 23
+fingers of 3 um x 0.18 um, side by side), the S1 bus, the X bus, M2 (one
+nmos row of 24 fingers of 5 um x 0.13 um), the G2 strap, the D2 bus and Cd
+(cap_cmim 41 um x 41 um, top plate D2, bottom plate VDD); Cex (cap_cmim
+8 um x 8 um, G1 to S1) right of M1. ptap1 strips
+on three sides tie the substrate (VSS).
+
+Each MOS has its gate bar on one side and both diffusions on the other:
+G1 faces away from X and D2 (no drain metal over M1's gate strap, so no
+added Cgd for the cascode to multiply), and D2 rises on Metal3 to the tank
+while X and S1 stay on Metal2 and Metal1 below it."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+# --- M1: two rows of 23 fingers (the mirror's 3 um x 0.18 um unit)
+M1_NG, M1_W, M1_L, M1_PITCH = 23, 3.0, 0.18, 0.56
+M1_ROW = 13.18          # active width of one row (from the PCell)
+M1_GAP = 1.0            # between the two rows
+# --- M2: one row of 24 fingers of 5 um x 0.13 um
+M2_NG, M2_W, M2_L, M2_PITCH = 24, 5.0, 0.13, 0.51
+M2_ROW = 12.54
+STRIPE0 = 0.15          # centre of a row's first diffusion stripe
+TAP = 1.0               # tie strip width
+CEX_W = 8.0             # Cex, G1 to S1: cap_cmim side (about 100 fF)
+
+
+def via_stack(layout, bottom, top_layer, cols, rows, cols_t=None, rows_t=None):
+    """The kit's via_stack PCell; it wants integer counts, which kit.pcell
+    (parameters as strings) cannot give."""
+    cols_t = cols if cols_t is None else cols_t
+    rows_t = rows if rows_t is None else rows_t
+    cell = layout.create_cell("via_stack", "SG13_dev", {
+        "b_layer": bottom, "t_layer": top_layer,
+        "vn_columns": cols, "vn_rows": rows,
+        "vt1_columns": cols_t, "vt1_rows": rows_t,
+        "vt2_columns": cols_t, "vt2_rows": rows_t})
+    if cell is None or cell.bbox().empty():
+        raise RuntimeError(f"via_stack {bottom}-{top_layer} {cols}x{rows} came out empty")
+    return cell
+
+
+def device(layout, name, **params):
+    """A kit PCell through kit.pcell; an empty one (a PCell that failed and
+    let KLayout go on) stops the script."""
+    cell = kit.pcell(layout, name, **params)
+    if cell.bbox().empty():
+        raise RuntimeError(f"PCell {name} {params} came out empty")
+    return cell
+
+
+def gate_bar(top, layout, x0, y0, ng, pitch, l_gate, w, up):
+    """Poly bar over the gate heads of a row at (x0, y0), 0.18 um off the
+    active area, with two contacts a finger (stacked along the finger);
+    the Metal1 strap the contacts land on is drawn by the caller."""
+    if up:
+        py1, py2, cy = y0 + w + 0.18, y0 + w + 0.90, y0 + w + 0.56
+    else:
+        py1, py2, cy = y0 - 0.90, y0 - 0.18, y0 - 0.56
+    kit.box(top, layout, "GatPoly", x0 + 0.34, py1, x0 + 0.34 + (ng - 1) * pitch + l_gate, py2)
+    con = via_stack(layout, "GatPoly", "Metal1", 1, 2)
+    for k in range(ng):
+        kit.place(top, con, x0 + 0.34 + k * pitch + l_gate / 2, cy)
+
+
+def main(out):
+    layout, top = kit.new_layout("sagrin_core")
+
+    # ------------------------------------------------------------------
+    #  M1: two rows side by side, gates down to the G1 strap, sources up
+    #  on Metal1 into the S1 bus, drains up on Metal2 across it to X.
+    # ------------------------------------------------------------------
+    m1 = device(layout, "nmos", w=f"{M1_NG * M1_W:g}u", l=f"{M1_L:g}u", ng=str(M1_NG))
+    rows = (0.0, M1_ROW + M1_GAP)
+    x_end = rows[1] + M1_ROW                      # right edge of the M1 rows
+    s1_y1, s1_y2 = M1_W + 0.30, M1_W + 2.30       # S1 bus, Metal1
+    x_y1, x_y2 = s1_y2 + 0.30, s1_y2 + 1.50       # X bus, Metal2
+    xdrain = via_stack(layout, "Metal1", "Metal2", 1, 7)
+    for x0 in rows:
+        kit.place(top, m1, x0, 0.0)
+        gate_bar(top, layout, x0, 0.0, M1_NG, M1_PITCH, M1_L, M1_W, up=False)
+        for k in range(M1_NG + 1):
+            xc = x0 + STRIPE0 + k * M1_PITCH
+            if k % 2 == 0:      # source: Metal1 up into the S1 bus
+                kit.box(top, layout, "Metal1", xc - 0.08, M1_W - 0.01, xc + 0.08, s1_y1 + 0.01)
+            else:               # drain: seven Via1, Metal2 up to the X bus
+                kit.place(top, xdrain, xc, M1_W / 2)
+                kit.box(top, layout, "Metal2", xc - 0.105, 0.2, xc + 0.105, x_y1 + 0.1)
+
+    # G1: Metal1 strap over both rows' poly bars, Metal2 strap on it (two
+    # rows of Via1 along its length), and a 2 um Metal2 feed from its centre
+    # down to the G1 port: the rows are fed at the strap's middle. Drawn
+    # gate bus (typical sheets, no contacts or vias counted): the feed is
+    # 1 sq of Metal2 from the port's centre (0.09 ohm); the strap is 1 um of
+    # Metal1 under 1 um of Metal2 (0.049 ohm/sq together), 13.6 sq each way
+    # from the middle, taps spread along it: 0.67/3 per half, the halves in
+    # parallel, 0.11 ohm. About 0.2 ohm in all.
+    g_y1, g_y2 = -1.30, -0.30
+    kit.box(top, layout, "Metal1", 0.04, g_y1, x_end - 0.04, g_y2)
+    kit.box(top, layout, "Metal2", 0.04, g_y1, x_end - 0.04, g_y2)
+    gv = via_stack(layout, "Metal1", "Metal2", 32, 2)
+    for x0 in rows:
+        kit.place(top, gv, x0 + M1_ROW / 2, (g_y1 + g_y2) / 2)
+    xm = x_end / 2
+    feed_y1 = g_y1 - 3.0
+    kit.box(top, layout, "Metal2", xm - 1.0, feed_y1, xm + 1.0, g_y1 + 0.01)
+    kit.port(top, layout, "Metal2", "G1", xm - 1.0, feed_y1, xm + 1.0, feed_y1 + 2.0)
+
+    # S1: the sources' Metal1 bus, 2 um wide over both rows.
+    kit.port(top, layout, "Metal1", "S1", 0.04, s1_y1, x_end - 0.04, s1_y2)
+    # X: Metal2 bus over the S1 bus for M1's drains, and a Metal1 strip on
+    # it (two rows of Via1) that M2's sources reach on Metal1: no X metal
+    # runs beside M2's drains above Metal1 (D2 to X is the cascode's
+    # feedback capacitance).
+    kit.box(top, layout, "Metal2", 0.04, x_y1, x_end - 0.04, x_y2)
+    kit.box(top, layout, "Metal1", 0.04, x_y2 - 0.9, x_end - 0.04, x_y2)
+    kit.place(top, via_stack(layout, "Metal1", "Metal2", 64, 2), x_end / 2, x_y2 - 0.45)
+
+    # ------------------------------------------------------------------
+    #  Cex: cap_cmim 8 um x 8 um right of M1, top plate G1, bottom plate
+    #  S1. G1 reaches it on Metal2 (the gate strap carried on over the
+    #  right tie) and a stack up to TopMetal1 beside the bottom plate; S1 on
+    #  Metal3 from a stack at the S1 bus's right end down onto Metal5.
+    # ------------------------------------------------------------------
+    cex = device(layout, "cmim", w=f"{CEX_W:g}u", l=f"{CEX_W:g}u")
+    ex, ey = x_end + 5.6, -3.0                    # MIM's lower left corner
+    kit.place(top, cex, ex, ey)
+    gx = x_end + 3.2                              # G1 stack, left of the bottom plate
+    kit.box(top, layout, "Metal2", x_end - 0.5, g_y1, gx + 0.5, g_y2)
+    kit.place(top, via_stack(layout, "Metal2", "TopMetal1", 2, 2, 1, 1), gx, (g_y1 + g_y2) / 2)
+    kit.box(top, layout, "TopMetal1", gx - 1.0, g_y1 - 0.6, ex + 2.0, g_y2 + 0.6)
+    sx = x_end + 0.35                             # S1 stack, right of the last drain
+    kit.box(top, layout, "Metal1", x_end - 0.5, s1_y1, sx + 0.3, s1_y2)
+    kit.place(top, via_stack(layout, "Metal1", "Metal3", 1, 3), sx, (s1_y1 + s1_y2) / 2)
+    kit.box(top, layout, "Metal3", sx - 0.3, s1_y1, ex + 3.0, s1_y2)
+    kit.place(top, via_stack(layout, "Metal3", "Metal5", 3, 3), ex + 2.0, (s1_y1 + s1_y2) / 2)
+
+    # ------------------------------------------------------------------
+    #  M2: one row centred over M1, sources down on Metal1 to X, drains up
+    #  on Metal3 across the G2 strap to the D2 bus.
+    # ------------------------------------------------------------------
+    m2 = device(layout, "nmos", w=f"{M2_NG * M2_W:g}u", l=f"{M2_L:g}u", ng=str(M2_NG))
+    x2 = (x_end - M2_ROW) / 2
+    y2 = x_y2 + 1.0
+    kit.place(top, m2, x2, y2)
+    gate_bar(top, layout, x2, y2, M2_NG, M2_PITCH, M2_L, M2_W, up=True)
+    d_y1 = y2 + M2_W + 1.9                        # D2 bus, Metal3
+    d_y2 = d_y1 + 2.5
+    xdrn = via_stack(layout, "Metal1", "Metal3", 1, 12)
+    for k in range(M2_NG + 1):
+        xc = x2 + STRIPE0 + k * M2_PITCH
+        if k % 2 == 0:          # source (X): Metal1 down to the X strip
+            kit.box(top, layout, "Metal1", xc - 0.08, x_y2 - 0.01, xc + 0.08, y2 + 0.01)
+        else:                   # drain (D2)
+            kit.place(top, xdrn, xc, y2 + M2_W / 2)
+            kit.box(top, layout, "Metal3", xc - 0.105, y2 + M2_W / 2, xc + 0.105, d_y1 + 0.1)
+    # G2 strap on the poly bar, out to the left edge for its port.
+    gs_y1, gs_y2 = y2 + M2_W + 0.30, y2 + M2_W + 1.30
+    kit.box(top, layout, "Metal1", x2 + 0.04, gs_y1, x2 + M2_ROW - 0.04, gs_y2)
+    kit.port(top, layout, "Metal1", "G2", 0.04, gs_y1, x2 + 0.05, gs_y2)
+
+    # D2: Metal3 bus, lifted to TopMetal1 at both ends of Cd's near edge.
+    kit.port(top, layout, "Metal3", "D2", 0.04, d_y1, x_end - 0.04, d_y2)
+    lift = via_stack(layout, "Metal3", "TopMetal1", 8, 4, 4, 2)
+    lifts_x = (x_end / 2 - 6.0, x_end / 2 + 6.0)
+    ly_c = (d_y1 + d_y2) / 2
+    for lx in lifts_x:
+        kit.place(top, lift, lx, ly_c)
+
+    # ------------------------------------------------------------------
+    #  Cd: cap_cmim 41 um x 41 um above, centred on the core; its top
+    #  plate (TopMetal1, D2) reaches down to the lifts, its bottom plate
+    #  (Metal5, VDD) gets a tab at the left for the VDD port.
+    # ------------------------------------------------------------------
+    cd = device(layout, "cmim", w="41u", l="41u")
+    cx = x_end / 2 - 20.5
+    cy = d_y2 + 3.5
+    kit.place(top, cd, cx, cy)
+    kit.box(top, layout, "TopMetal1", lifts_x[0] - 1.89, ly_c - 1.05, lifts_x[1] + 1.89, cy + 2.0)
+    kit.port(top, layout, "Metal5", "VDD", cx - 4.0, cy + 10.0, cx - 0.5, cy + 31.0)
+
+    # ------------------------------------------------------------------
+    #  Substrate ties (VSS): a ptap1 strip under the G1 strap and one at
+    #  each side up to M2's top; every N+ lies within 15 um of one (LU.b).
+    # ------------------------------------------------------------------
+    ty2 = feed_y1 + 1.0
+    ty1 = ty2 - TAP
+    xl, xr = -2.05, x_end + 1.05
+    kit.place(top, device(layout, "ptap1", w=f"{xr + TAP - xl:g}u", l=f"{TAP:g}u"), xl, ty1)
+    top_y = y2 + M2_W
+    for xs in (xl, xr):
+        kit.place(top, device(layout, "ptap1", w=f"{TAP:g}u", l=f"{top_y - ty2:g}u"), xs, ty2)
+        kit.box(top, layout, "Metal1", xs + 0.08, ty1 + 0.18, xs + 0.92, top_y - 0.18)
+    kit.port(top, layout, "Metal1", "VSS", xl + 0.08, ty1 + 0.18, xr + 0.92, ty2 - 0.18)
+
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    kit.write(layout, out)
+
+
+try:
+    out  # noqa: F821  (set by klayout -rd out=PATH)
+except NameError:
+    raise RuntimeError("sagrin_core.py: give the output with -rd out=PATH")
+main(out)  # noqa: F821

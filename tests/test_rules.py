@@ -1,0 +1,107 @@
+# ==========================================================================
+#  test_rules.py  Known answers for layout/rules.py (LU.b, wide metal)
+# ==========================================================================
+"""Small layouts built here from the shape lists in tests/cases/rules/
+(layer x1 y1 x2 y2, um), each a step inside or outside one rule."""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+import klayout.db as db  # noqa: E402
+import rules  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "rules")
+EXTRA = {"TopMetal1": (126, 0)}
+
+
+def build(name, tmp_path):
+    """Writes the case's shapes into a one-cell GDS and returns its path."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("CASE")
+    with open(os.path.join(CASES, name + ".shapes")) as handle:
+        for line in handle:
+            line = line.split("#")[0].split()
+            if not line:
+                continue
+            number, datatype = rules.LAYERS.get(line[0]) or EXTRA[line[0]]
+            x1, y1, x2, y2 = (float(v) for v in line[1:])
+            top.shapes(layout.layer(number, datatype)).insert(db.DBox(x1, y1, x2, y2))
+    path = str(tmp_path / (name + ".gds"))
+    layout.write(path)
+    return path
+
+
+def found(name, tmp_path):
+    return [f[0] for f in rules.check(build(name, tmp_path))]
+
+
+@pytest.mark.parametrize("name, expect", [
+    ("lub_near", []),
+    ("lub_far", ["LU.b"]),
+    ("lub_far_left", ["LU.b"]),
+    ("lub_in_well", []),
+    ("lub_tie_no_contact", ["LU.b"]),
+    ("m1_wide_ok", []),
+    ("m1_wide_close", ["wide.Metal1"]),
+    ("m1_wide_close_left", ["wide.Metal1"]),
+    ("m1_narrow", []),
+    ("m1_short_run", []),
+    ("m1_long_run", ["wide.Metal1"]),
+    ("m2_wide_ok", []),
+    ("m2_wide_close", ["wide.Metal2"]),
+    ("m3_huge_ok", []),
+    ("m3_huge_close", ["wide.Metal3"]),
+    ("tm2_ok", []),
+    ("tm2_close", ["wide.TopMetal2"]),
+])
+def test_known_answer(name, expect, tmp_path):
+    assert found(name, tmp_path) == expect
+
+
+def test_place_is_the_violation(tmp_path):
+    """The reported place lies in the gap, not at the origin."""
+    (rule, x, y, detail), = rules.check(build("m1_wide_close", tmp_path))
+    assert 0.4 <= x <= 0.61 and 0 <= y <= 5
+    assert "0.210 um" in detail
+
+
+def test_far_n_plus_is_located(tmp_path):
+    (rule, x, y, _), = rules.check(build("lub_far", tmp_path))
+    assert 0 <= x <= 2 and 0 <= y <= 2
+
+
+def test_both_files_in_both_orders(tmp_path, capsys):
+    good = build("m1_wide_ok", tmp_path)
+    bad = build("m1_wide_close", tmp_path)
+    assert rules.main([good, bad]) == 1
+    assert rules.main([bad, good]) == 1
+    assert rules.main([good]) == 0
+    out = capsys.readouterr().out
+    assert "wide.Metal1 at (" in out
+
+
+def test_missing_layout_fails(tmp_path, capsys):
+    assert rules.main([str(tmp_path / "nothing.gds")]) == 2
+    assert "no such layout" in capsys.readouterr().err
+
+
+def test_garbled_layout_fails(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_text("this is not a layout\n")
+    assert rules.main([str(path)]) == 2
+    assert "unreadable" in capsys.readouterr().err
+
+
+def test_empty_layout_fails(tmp_path, capsys):
+    assert rules.main([build("empty", tmp_path)]) == 2
+    assert "no shapes" in capsys.readouterr().err
+
+
+def test_no_arguments_fails(capsys):
+    assert rules.main([]) == 2

@@ -43,14 +43,23 @@ whole amplifier, tank included, so Ls follows the final Cd. Kept as a
 watch item for the corners (S11 met at all five, `sp`).
 
 **The no-ESD reference came out noisier than the product.**
-Symptom: `nfpen` at tt: NF 2.67 dB with the ESD, 2.77 dB without it:
-penalty -0.10 dB, where the plan expected +0.2 to +0.4 dB.
-Cause: M1's gate resistance (rfmode=1) is the largest noise generator of
-the input stage, and the product's larger Re{Zi1} (noiseless gm Ls/Cgs)
-dilutes it; the plan's penalty formula counted channel noise only.
-Fix: none in the circuit; the penalty row is met, and the figure is kept
-as measured. Diagnostic runs: copies of the nfpen decks with a noise
-summary, tt (M1 in all 0.58 of F - 1 with the ESD, 0.69 without).
+Symptom: `nfpen` at tt, first cut: NF 2.67 dB with the ESD, 2.77 dB
+without it: penalty -0.10 dB, where the plan expected +0.2 to +0.4 dB.
+Cause: the netlist, not the circuit. M1 and M2 were single rfmode=1
+instances of 46 and 24 fingers, and the kit adds a fixed 40 ohm of gate
+resistance (rgo) to every instance whatever its ng: M1 carried about 40 ohm
+in its gate that no drawn device has. That resistor was the largest noise
+generator of the input stage, and the product's larger Re{Zi1} diluted it.
+(The first cut's note blamed M1's gate resistance as if it were physical;
+it was the per-instance rgo.)
+Fix: M1, M2 and M3 are typed out one ng=1 instance a finger by
+cells/fingers.py, as the extracted layout is simulated, and M1's gate bus
+is a drawn-metal estimate (1.0 ohm) in the top. The match was sized again
+on this core (Ls 1.91 nH, L_G 9.23 nH; reference 1.13 and 9.31 nH). `nfpen`
+at tt on this schematic: NF 1.6045 dB with the ESD, 1.3308 dB without,
+penalty +0.2737 dB (limit 0.5, target 0.35). Shares of F - 1 (`noise`, tt):
+Ld 0.109, M1 0.098, L_G 0.098, M2 0.033, M3 0.033, Ls 0.015, R_B 0.011,
+ESD NMOS 0.011, gate bus 0.008, ESD PMOS 0.006.
 
 ## Benches and measurements
 
@@ -118,9 +127,43 @@ Second attempt: a 20 mm clamp NMOS (a PS-only copy of `zapin`, ss_hot,
 in a scratch folder): 4.52 V, 0.24 V better for twice the clamp's area and
 leakage; the rail still peaked at 2.41 V, early in the edge, and the diode
 branch (drop plus 1.3 ohm at 1.29 A) carried 2.1 V. Not adopted.
-Fix: not found yet; 10 mm clamp and 100 um diodes kept. On the pending list
-with its best figure. The largest term, the diode's on-resistance, is a
-hand estimate that pulsed measurements of the drawn cell will replace.
+Third attempt, the peak split into its parts: a PS-only copy of `zapin`
+at ss_hot (signoff's own deck for the corner, run by hand in a scratch
+folder, finger-by-finger schematic), every node of the diode branch saved.
+At the peak (6.3 ns, 1.29 A in the zap, 4.76 V gate to bulk):
+
+| Part | Volts | Share |
+|---|---|---|
+| PMOS junction drop (ideal junction at the kit's saturation current) | 1.02 | 21% |
+| Diode on-resistance, 1.0 ohm hand estimate (1.2 ohm at 85 C) | 1.52 | 32% |
+| Rail straps, 0.3 ohm (0.36 ohm at 85 C) | 0.46 | 10% |
+| Clamp NMOS, VDD to VSS (its gate follows VDD: Vgs = Vds) | 1.76 | 37% |
+| Clamp turn-on overshoot (rail above its plateau) | 0 | 0% |
+
+An earlier peak of 4.60 V at 1.0 ns, while the trigger chain turns the
+clamp on, is the turn-on part; it stays below the plateau. The largest
+part is the clamp: its gate can rise no higher than the rail it clamps,
+so 10 mm at Vgs = 1.76 V is what 1.29 A needs at ss_hot. Structural change
+at that part, with no capacitance added at G1: a boosted clamp driver.
+Ten of the PMOS diode's 100 um (the same drain edge at RFIN) get their own
+n-well, BOOST, which feeds the third inverter's PMOS; BOOST is tied to VDD
+through 10 kohm of rppd in operation, and under a positive zap it rises
+to RFIN less one diode drop, so the clamp's gate goes above the rail.
+Results (same deck, ss_hot): the plateau fell from 4.76 to 3.49 V (clamp
+0.32 V at 1.29 A); the turn-on part became the largest, 4.48 V at 0.9 ns,
+because the second inverter, still on VDD, holds the third inverter's PMOS
+off for the first nanosecond. Variants: 20 um of boost diode 4.53 V; a
+1600 um third-inverter PMOS 4.68 V; a 5 mm clamp 4.76 V. Not adopted: the
+best, 4.48 V, still misses 3.2 V by 1.28 V, and it adds a port to the ESD
+and clamp cells that the architecture does not have. A boosted trigger
+(all three inverters on BOOST) or a gate-coupled turn-on would be the next
+step at the turn-on part; both need a clamp redesign and its layout.
+The 3.2 V limit is 0.8 of a 4.0 V pulsed breakdown of the thin gate oxide;
+4.0 V is an estimate (no primary source for this kit's oxide was read),
+so the row's margin is uncertain in either direction.
+Fix: none; 10 mm clamp and 100 um diodes kept. The row stays on the
+pending list after three attempts, with 4.76 V (ss_hot) as the design's
+figure and 4.48 V as the best trial.
 
 **Rail overshoot under a fast HBM edge.**
 Symptom: `zapin`, 3.5 V on the rail about 1 ns into the zap (ss_hot, 6 mm
@@ -144,10 +187,16 @@ Fix: `zapin` also prints trig_hold_ns, the last time the gate is within
 10% of the rail while the rail is above 0.3 V; the clamp_hold row reads it.
 
 **A 1.5 us HBM record takes minutes.**
-Symptom: `zapin` takes about 4 minutes a corner.
+Symptom: `zapin` took about 4 minutes a corner with single rfmode
+instances, and more than 7 minutes at tt with M1, M2 and M3 finger by
+finger, nearly all of it in NS after the first 300 ns.
 Cause: in NS and ND, M1 and M2 with rfmode=1 took 490 000 iterations
-against 13 000 with rfmode=0.
-Fix: none; the four modes run in one deck, the corners in parallel.
+against 13 000 with rfmode=0 (first cut); the tail of a negative zap is
+slow with the rfmode fingers.
+Fix: NS, PD and ND are recorded to 300 ns (the zap current is down to 14%
+of its peak and their gate peaks come within 10 ns); PS keeps 1.5 us for
+the clamp's hold. `zapin` at tt (`signoff sim`): 54 s; NS's gate peak
+2.66 V at 6.3 ns, PS's figures as before (4.27 V).
 
 ## Sizing script
 
