@@ -23,9 +23,13 @@ all:
 	if [ -n "$$failed" ]; then echo "make: a row missed or a run failed in:$$failed (logs: build/make.BENCH.log)"; exit 1; fi
 
 # The drawn blocks' netlists as the sign-off simulates them (Magic, through
-# signoff): build/extracted/CELL.spice.
+# signoff): build/extracted/CELL.spice. The clamp's is taken through its own
+# configuration (the chip's names the merged file, which comes after), then
+# its parallel fingers are merged.
 extract: $(GDS)
-	signoff extract $(CONFIG)
+	signoff extract signoff/sagrin_clamp.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/sagrin_clamp.spice build/extracted/merged/sagrin_clamp.spice
+	signoff extract $(CONFIG) sagrin_esd sagrin_core sagrin_bias
 
 # Rebuild the input match (Ls, L_G) from AC runs at tt: both variants on the
 # schematic, and the chip's match again on the extracted blocks.

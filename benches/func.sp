@@ -1,14 +1,14 @@
 Sagrin func: the whole chip from power-up, then a 2.45 GHz tone
 * VDD ramps from 0 V to {vdd} in 10 us through the 1 nH, 0.2 ohm bond wire,
-* and the board reference ramps with it. The chip then idles 4 us: more than
-* 8 R_B C_DCB (R_B ~ 33 kohm at tt, up to ~ 40 kohm at wcs, with the 10 pF
-* board DC block) so G1 has settled. Idle power and currents come from this
+* and the board reference ramps with it. The chip then idles 5 us: more than
+* 8 R_B C_DCB (R_B ~ 33 kohm at tt, up to ~ 52 kohm with wcs passives at
+* -40 C, 4.2 us with the 10 pF board DC block) so G1 has settled. Idle power and currents come from this
 * transient (1 us window before the tone). The tone: 2.45 GHz, -40 dBm
 * available from 50 ohm, envelope ramped over 2 ns; gain is read from the
 * fundamental at RFOUT over the last 24 cycles.
 .include ../cells/sagrin.sp
 .param vdd=1.2 cpad=100f cload=150f iref=200u qlg=30 qls=10 qld=8
-.param tramp=10u tidle=4u ftone=2.45e9 ptone_dbm=-40
+.param tramp=10u tidle=5u ftone=2.45e9 ptone_dbm=-40
 .param ton={tramp+tidle} tend={ton+20n}
 * source EMF amplitude for the available power into 50 ohm: P = V^2/(8 R)
 .param vemf={sqrt(8*50*1e-3*10**(ptone_dbm/10))}
@@ -19,6 +19,11 @@ Vsup  vsup 0 dc {vdd} PWL(0 0 {tramp} {vdd})
 Lbond vsup vb 1n
 Rbond vb VDD 0.2
 Iref  vsup IREF dc {iref} PWL(0 0 {tramp} {iref})
+
+* Starting guess for the operating point at full supply: without it, ngspice
+* can settle on a false solution with G1 and ISNK above the rail (seen at
+* ff, -40 C, bcs passives: G1 6.8 V, 37 mA in M1); released once solved.
+.nodeset v(xdut.g1)=0.6 v(xdut.isnk)=0.6
 
 .include tone.inc
 .include fundamental.inc

@@ -24,7 +24,9 @@ resistor and the port-2 load noiseless so that the source counts as 4kT0R at
 T0 = 290 K whatever the temperature.
 
 Prints, as 'name = number' on stdout: nf_esd_db, nf_noesd_db, rezi1_esd_ohm,
-rezi1_noesd_ohm, s11_esd_db, s11_noesd_db, penalty_db. Exits non-zero when
+rezi1_noesd_ohm, s11_esd_db, s11_noesd_db, penalty_db, and each variant's
+noise shares (share_esd_<device>, share_noesd_<device>; benches/noise_shares.py
+over the noise run's nfpen_<variant>_spectra.txt). Exits non-zero when
 a simulation fails, or when the no-ESD reference is not matched (S11 above
 -15 dB), since the penalty against an unmatched reference reads low.
 """
@@ -36,6 +38,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import match  # noqa: E402  (the sizing script's parsers and ngspice runner)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import noise_shares  # noqa: E402  (each generator's share of F - 1)
 
 K_B = 1.380649e-23      # J/K
 T0 = 290.0              # K, the noise-figure reference temperature
@@ -86,8 +90,9 @@ let zp_re = real(zp)
 let zp_im = imag(zp)
 print s11_re s11_im zp_re zp_im
 delete all
-noise v(RFOUT) vs lin 1 @FREQ@ @FREQ@
+noise v(RFOUT) vs lin 1 @FREQ@ @FREQ@ 1
 print inoise_spectrum onoise_spectrum
+print all > nfpen_@VARIANT@_spectra.txt
 .endc
 .end
 """
@@ -196,6 +201,17 @@ def run(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "m
                           match=os.path.relpath(mp, ROOT), params=params_lines(values),
                           top=top_body(top_text), twin=twin, lg=lg, subckt=subckt)
         out[variant] = figures(runner(f"nfpen_{variant}", deck), variant)
+        spectra = os.path.join(rdir, f"nfpen_{variant}_spectra.txt")
+        try:
+            with open(spectra) as fh:
+                text = fh.read()
+            out[variant]["shares"] = noise_shares.report(
+                noise_shares.read_spectra(text), prefix=f"share_{variant}_",
+                total=f"nf_shares_{variant}_db")
+        except OSError as e:
+            raise BenchError(f"{spectra}: the noise run's densities can't be read: {e.strerror}") from None
+        except noise_shares.NoiseFileError as e:
+            raise BenchError(f"{spectra}: {e}") from None
     return out
 
 
@@ -212,6 +228,8 @@ def main(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "
     for v in ("esd", "noesd"):
         print(f"s11_{v}_db = {out[v]['s11_db']:.3f}")
     print(f"penalty_db = {penalty_db(out['esd']['nf_db'], out['noesd']['nf_db']):.4f}")
+    for v in ("esd", "noesd"):
+        print("\n".join(out[v]["shares"]))
     if out["noesd"]["s11_db"] > S11_REF_MAX_DB:
         print(f"nfpen: error: the no-ESD reference is not matched: S11 "
               f"{out['noesd']['s11_db']:.2f} dB above {S11_REF_MAX_DB:g} dB", file=sys.stderr)

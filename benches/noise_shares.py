@@ -11,6 +11,11 @@ and gate noise, are printed beside it by ngspice and are not counted twice).
 Prints `share_<path> = x` for each device above 0.001, share_rest, and
 nf_shares_db, which must agree with F.
 
+An extracted block's MOS are Magic's X0, X1, ...: with the run's
+cells.spice beside the spectra, each is counted under its block and gate
+net (core_g1 is M1, every finger; core_g2 is M2), as the schematic counts
+its instances by name.
+
 Run by signoff after each noise run (post), in the run's folder; also
 `python3 benches/noise_shares.py FILE`.
 """
@@ -22,6 +27,7 @@ import sys
 
 LINE = re.compile(r"^(\S.*?)\s*=\s*(\S+)$")
 FINGER = re.compile(r"_\d+$")
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 K_B = 1.380649e-23      # J/K
 T0 = 290.0              # K, the noise-figure reference temperature
 R_SOURCE = 50.0         # ohm
@@ -59,17 +65,46 @@ def device_totals(values):
             if not any(name != other and name.startswith(other + "_") for other in names)}
 
 
-def device_label(name):
+def gate_nets(cells_text):
+    """{subcircuit: {instance: name}} of a SPICE netlist (lower case): a MOS
+    by its gate net, any other X device by its model and first two nets."""
+    nets, current = {}, None
+    for line in cells_text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = nets.setdefault(words[1], {})
+        elif words[0].startswith(".ends"):
+            current = None
+        elif current is not None and words[0].startswith("x") and len(words) >= 6 \
+                and MOS_MODEL.match(words[5]):
+            current[words[0]] = words[2]
+        elif current is not None and words[0].startswith("x") and len(words) >= 4:
+            model = [w for w in words[3:] if "=" not in w][-1:]
+            model = model[0] if model else None
+            if model:
+                current[words[0]] = f"{model}_{words[1]}_{words[2]}"
+    return nets
+
+
+def device_label(name, gates=None):
     """onoise_n.xdut.xcore.xm1_07.nsg13_lv_nmos -> core_m1; onoise_r.xlg.r1 -> lg.
 
     A finger's number (xm1_07) is dropped, so a device written one instance
-    a finger is counted as one device."""
+    a finger is counted as one device. An extracted MOS (xcore.x24) is
+    named by its gate net from `gates` (core_g1) when the netlist gives it."""
     parts = name[len("onoise_"):].split(".")
-    path = [FINGER.sub("", part[1:]) for part in parts if part.startswith("x") and part != "xdut"]
+    xs = [part for part in parts if part.startswith("x") and part != "xdut"]
+    path = [FINGER.sub("", part[1:]) for part in xs]
+    if gates and len(xs) >= 2 and re.fullmatch(r"x\d+", xs[-1]):
+        gate = gates.get("sagrin_" + xs[-2][1:], {}).get(xs[-1])
+        if gate:
+            path[-1] = gate
     return "_".join(path) or parts[-1]
 
 
-def shares(values, rs=R_SOURCE, t0=T0):
+def shares(values, rs=R_SOURCE, t0=T0, gates=None):
     """(nf_db, {label: share of F - 1}, nf from the shares in dB)."""
     for needed in ("inoise_spectrum", "onoise_spectrum"):
         if needed not in values:
@@ -81,27 +116,32 @@ def shares(values, rs=R_SOURCE, t0=T0):
     nf_db = 10 * math.log10(1 + inoise ** 2 / (4 * K_B * t0 * rs))
     parts = {}
     for name, density in device_totals(values).items():
-        label = device_label(name)
+        label = device_label(name, gates)
         parts[label] = parts.get(label, 0.0) + density ** 2 / source_out_sq
     return nf_db, parts, 10 * math.log10(1 + sum(parts.values()))
 
 
-def report(values, floor=1e-3):
-    nf_db, parts, nf_sum_db = shares(values)
+def report(values, floor=1e-3, gates=None, prefix="share_", total="nf_shares_db"):
+    nf_db, parts, nf_sum_db = shares(values, gates=gates)
     if abs(nf_sum_db - nf_db) > 0.02:
         raise NoiseFileError(f"the shares add up to {nf_sum_db:.3f} dB, not the total {nf_db:.3f} dB")
-    lines = [f"share_{label} = {share:.5f}" for label, share in sorted(parts.items(), key=lambda item: -item[1]) if share >= floor]
-    lines.append(f"share_rest = {sum(share for share in parts.values() if share < floor):.5f}")
-    lines.append(f"nf_shares_db = {nf_sum_db:.4f}")
+    lines = [f"{prefix}{label} = {share:.5f}" for label, share in sorted(parts.items(), key=lambda item: -item[1]) if share >= floor]
+    lines.append(f"{prefix}rest = {sum(share for share in parts.values() if share < floor):.5f}")
+    lines.append(f"{total} = {nf_sum_db:.4f}")
     return lines
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_spectra.txt")
+    cells = os.path.join(os.path.dirname(os.path.abspath(path)), "cells.spice")
     try:
         with open(path) as handle:
             text = handle.read()
-        print("\n".join(report(read_spectra(text))))
+        gates = None
+        if os.path.exists(cells):
+            with open(cells) as handle:
+                gates = gate_nets(handle.read())
+        print("\n".join(report(read_spectra(text), gates=gates)))
     except (OSError, NoiseFileError) as error:
         print(f"noise_shares: {path}: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ Sagrin sagrin_core block: input impedance Zi1 at G1 and M1's drain current
 *  sagrin_core_block.sp  The cascode core alone, biased as in the chip
 * ==========================================================================
 * The core with its coils: Ls = ls_esd (Q = qls) from S1 to VSS, Ld =
-* 1.5 nH (Q = qld) from VDD to D2, and the follower's gate (about 70 fF)
+* 1.7 nH (Q = qld) from VDD to D2, and the follower's gate (about 70 fF)
 * on D2. Supply {vdd} through the 1 nH, 0.2 ohm bond wire onto 50 pF of
 * on-die decap (the clamp's). G2 sits at VDD through R_CAS (11 kohm) and is
 * held there at RF by C_CAS (1.3 pF), as the bias block does. G1 gets its
@@ -36,7 +36,7 @@ Ccas  G2 VDD 1.3p
 Xcore G1 S1 G2 D2 VDD 0 sagrin_core
 Xls   S1 sx coil l={ls_esd} q={qls}
 Vls   sx 0 0
-Xld   VDD D2 coil l=1.5n q={qld}
+Xld   VDD D2 coil l=1.7n q={qld}
 Cbuf  D2 0 70f
 
 .control

@@ -58,9 +58,9 @@ CORE = BANNER.format(file="sagrin_core.sp", title="Degenerated cascode, one inst
 * draws no current, so the match holds on both netlists.
 XCex G1 S1 cap_cmim w=8u l=8u
 
-* --- Cd: tunes the 1.5 nH Ld to 2.45 GHz, across Ld so the tank's
+* --- Cd: tunes the 1.7 nH Ld to 2.45 GHz, across Ld so the tank's
 * circulating current stays off the supply
-XCd D2 VDD cap_cmim w=41u l=41u
+XCd D2 VDD cap_cmim w=38u l=38u
 
 * --- Wire loads: none here. The core is drawn (layout/sagrin_core.py) and
 * extraction gives its wiring capacitance.

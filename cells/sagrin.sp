@@ -14,10 +14,10 @@
 * Metal1/Metal2 strap over both rows fed at its centre, 0.11 ohm), and the
 * RFIN route from the pad to G1, not drawn yet: about 0.1 ohm estimated
 * (TopMetal2, a few squares, and its via stack down to Metal2).
-* Ld: drain tank coil. 1.5 nH at Q 8 gives R_tank ~ 185 ohm and S21 near
-* 16 dB at tt: enough for 10 dB at ss_hot, little enough for the follower's
-* compression and for K (2.0 nH gave 18.6 dB).
-.param sagrin_ld = 1.5n
+* Ld: drain tank coil, 1.7 nH at Q 8 (R_tank ~ 210 ohm). Cex costs the
+* input stage's Gm; 1.5 nH left S21 at 10.9 dB at ss_hot (short passives
+* tune the tank 6% high), 1.7 nH gives it back about 0.8 dB there.
+.param sagrin_ld = 1.7n
 
 .subckt sagrin RFIN RFOUT IREF VDD VSS
 Xesd   RFIN VDD VSS sagrin_esd

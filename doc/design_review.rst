@@ -9,7 +9,7 @@ its result and the run that made that result.
 
 Runs named here:
 
-- **sign-off**: ``signoff run signoff/sagrin.toml`` of @RUNDATE@, at the five
+- **sign-off**: ``signoff run signoff/sagrin.toml`` of 2026-12-24, at the five
   locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and 30 mismatch
   samples at tt, with esd, core, bias and clamp extracted from their drawn
   layouts (capacitance only) and the buffer on its schematic. nfpen is on
@@ -18,11 +18,16 @@ Runs named here:
   block (DRC, LVS, extraction and the block's own row at tt, ss_hot and
   ff_cold).
 - **crossings**: ``signoff sim crossings/sagrin_crossings.toml BENCH --corner
-  NAME``, once, outside CI, on the finger-by-finger schematic
+  NAME``, once, outside CI, on the same netlist as the sign-off (blocks
+  extracted), at the six corners that the locked five leave out
   (docs/design-notes.md, "Crossings").
+- **sizing**: ``make params`` (``python3 sizing/match.py --extracted
+  build/extracted``) at tt: both variants on the schematic, the chip's
+  match on the extracted blocks (cells/match.params).
 - **zapin breakdown**: a PS-only copy of the ss_hot ``zapin`` deck, run by
   hand in a scratch folder on the finger-by-finger schematic
   (docs/attempts/m1_gate_zap-3.md).
+- **pytest**: ``python3 -m pytest tests`` (part of ``make test``).
 
 Severity: *serious* would fail a row or damage the chip as used; *moderate*
 costs margin or leaves a figure unshown; *minor* is documentation.
@@ -38,4 +43,125 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - Test or run
      - Result
      - Run
-@ROWS@
+   * - DR-1 The ESD's noise cost is in gain; the penalty row was missed
+     - nfpen at tt with the plan's first shares: penalty 0.7 dB against 0.5 dB
+     - serious
+     - The penalty is a sizing target: both variants matched by the same procedure; Cex (G1 to S1) lowers the shunt's share of the input capacitance; the later stages' shares kept low (follower 2 mA, Ld at Q 8)
+     - ``nfpen`` prints both NFs, both Re{Zi1'} and both variants' noise shares; ``noise`` prints the chip's shares
+     - Met: +0.296 dB at tt (NF 1.651 dB with the ESD, 1.356 dB without), limit 0.5, target 0.35. Shares of F - 1, product: Ld 0.126, M1 0.121, L_G 0.085, M2 0.032, M3 0.031, Ls 0.020, R_B 0.009, ESD NMOS 0.009, ESD PMOS 0.004; reference: M1 0.102, L_G 0.084, Ld 0.083, M2 0.028, M3 0.021, Ls 0.019
+     - sign-off (nfpen, schematic, both variants)
+   * - DR-2 The sizing script left out Cgd; Re{Zi1'} has a ceiling
+     - Script cuts from gm and Cgs alone: S11 -7 to -9 dB; an unmatched reference makes the penalty read low; a shunt near 500 fF has no match at all
+     - serious
+     - Zi1 from AC runs of the whole amplifier (Cgd, cascode, tank), Ls iterated, both variants by one procedure; on the extracted core the ceiling (45.8 ohm) was below 50 ohm, so Cex was added and the chip's match is sized on the extracted blocks
+     - sizing; tests/test_match.py (C_P = 0 against gm Ls/Cgs, one step in C_P and a Zi1 with Cgd against hand answers, the ceiling error, the extracted run); ``nfpen`` refuses a reference above -15 dB
+     - Chip (extracted): C_P 202.3 fF, Zi1 148.5 - j213.6 ohm, Ls 2.551 nH, L_G 9.652 nH, Re{Zi1'} 49.71 ohm. Schematic: Ls 1.994 nH, L_G 7.957 nH; reference Ls 1.322 nH, L_G 7.928 nH, S11 -28.0 dB. Tests pass
+     - sizing; sign-off (nfpen); pytest
+   * - DR-3 VDD is the tank's RF ground behind a 1 nH bond wire
+     - Cd to VSS: -9 dB and a bond-wire resonance at 1.1 to 1.6 GHz with Q 35 to 50, a loop that K cannot see
+     - serious
+     - Cd across Ld (D2 to VDD, in the core); 155 pF decap, 145 pF of it behind about 3 ohm (clamp)
+     - ``sp`` prints zvdd_max_ohm (row supply_impedance, at most 5 ohm), mu and S21 with the bond wire shorted; ``func`` prints RFOUT's idle swing
+     - ``|Z(VDD)|`` 3.72 ohm at tt, 3.97 ohm worst (ss_hot); S21 with 1 nH and 0 nH 0.215 dB apart at worst (ss_hot); RFOUT idle swing under 2e-6 mV; K at least 17.98, mu at least 1.072 (crossings: 3.96 ohm, mu 1.066)
+     - sign-off (sp, func); crossings (sp)
+   * - DR-4 The function bench would read a starved M1
+     - R_B = 29 kohm with a 100 pF DC block: 17 us to settle; a short settle reads 15 to 50% low
+     - serious
+     - C_DCB 10 pF (in L_G); ``func`` idles 5 us after the 10 us ramp (8 R_B C_DCB is 4.2 us with wcs passives at -40 C); a starting guess for its operating point
+     - ``func`` prints G1's drift before the tone, the current against the operating point and the gain against an AC run at the same bias
+     - Gain within 0.097 dB of the AC gain (worst ss_cold), M1's current within 0.01% of the operating point, G1 drift at most 0.022 mV, at all five corners. Crossing ff -40 C bcs: the operating point first came out false (G1 6.8 V, 37 mA); mended with .nodeset (design notes)
+     - sign-off (func); crossings (func)
+   * - DR-5 The clamp binds at ss_hot and after layout
+     - A clamp sized at tt gives 3.2 to 3.5 V at ss_hot; extraction hides 0.2 to 0.5 V of strap drop
+     - serious
+     - 10 mm hv NMOS (20 units of 50 fingers, drawn); 0.15 ohm hand strap resistance each way in the benches; VDD peak held to 3.0 V at the worst corner
+     - ``zap`` on the whole chip, unpowered; the clamp's own row (1 A step on the clamp alone) in its block run
+     - Chip, extracted: 1.93 V at tt, 2.15 V at ss_hot (worst), against 3.0 V aimed and the 3.3 V row. Clamp alone: 1.94 V at tt, 2.15 V at ss_hot, 1.74 V at ff_cold (row 3.0 V)
+     - sign-off (zap); block run (sagrin_clamp)
+   * - DR-6 Slow MOS was paired with slow passives only
+     - ss MOS with bcs passives detunes the tank by +4.7% (2.0 dB of S21); no corner held it
+     - serious
+     - The locked corners give each MOS extreme both passive extremes; the crossings add six more
+     - Every row at the five locked corners in CI; the crossings once
+     - Every row met at all five corners but m1_gate_zap and model_s21 (pending). S21 worst 11.54 dB (ss_hot), NF worst 2.115 dB (ss_hot); crossings: all met but m1_gate_zap, S21 least 12.05 dB
+     - sign-off; crossings
+   * - DR-7 A positive zap on RFIN stresses M1's thin gate oxide
+     - 1.33 A from RFIN to VSS puts 5 to 6 V on a 2.2 nm oxide
+     - serious
+     - 100 um hv diodes, 10 mm clamp; three attempts recorded (wider diodes, a 20 mm clamp, a boosted clamp driver, best 4.48 V); none adopted
+     - ``zapin``: 2 kV HBM in PS, NS, PD, ND with hand high-current diode branches; project row m1_gate_zap at 0.8 of a 4.0 V pulsed breakdown (an estimate)
+     - Missed: 4.30 V at tt, 4.78 V at ss_hot (PS) against 3.2 V; NS, PD, ND 2.28 to 2.89 V. On the pending list, 3 of 3 (docs/attempts/)
+     - sign-off (zapin); crossings (zapin, 3.91 to 4.71 V)
+   * - DR-8 Low-voltage devices sit on the zapped rail
+     - M2's drain at 3.3 V with its gate held at 0 V; M3 about 3 V; rated 1.5 V
+     - serious
+     - C_CAS returns to VDD so G2 follows the rail
+     - ``zap`` prints M2's, M3's and M4's peak voltages
+     - Worst over the five corners: M2 Vgd 0.046 V, Vds 0.63 V; M3 Vgs and Vds 1.10 V (ff_hot); M4 Vgs 0.14 V, Vds 1.44 V (ss_hot): under 1.5 V
+     - sign-off (zap); crossings (zap, M4 Vds 1.43 V)
+   * - DR-9 The gain budget was low
+     - Ld of 3 to 5 nH gives 18 to 26 dB; input P1dB falls to -28 to -36 dBm
+     - serious
+     - Ld 1.7 nH at Q 8 (1.5 nH before Cex); S21 14 to 16 dB at tt
+     - ``sp`` at every corner, ``p1db`` at tt
+     - S21 14.43 dB at tt, 13.71 dB at ff_cold, 11.54 dB at ss_hot; input P1dB -23.0 dBm at tt (stretch -28 dBm)
+     - sign-off (sp, p1db)
+   * - Second review: the clamp's trigger may release at 110 ns while half the HBM current flows
+     - A short trigger lets the rail rise again in the zap's tail
+     - serious
+     - Trigger RC 2.2 us (rppd); project row clamp_hold (gate within 10% of the rail for 1 us, PS); clamp_ramp (10 us power-up draws under 1 mA)
+     - ``zapin`` records PS to 1.5 us; ``clamp_ramp``
+     - Hold 1500 ns (end of record) at four corners, 1395 ns at ff_hot; ramp current 0.025 mA at worst (ss_cold); crossings 1395 to 1500 ns, 0.026 mA
+     - sign-off (zapin, clamp_ramp); crossings
+   * - Second review: the zap benches keep the supply source connected
+     - A source on VDD holds the rail and hides the clamp
+     - serious
+     - ``zap`` and ``zapin`` have no supply source: VDD floats or returns the zap; project row clamp_fires
+     - ``zap``: the clamp's gate must rise above 1 V under the 1 A step
+     - Clamp gate 1.47 V at tt, 1.31 V at worst (ff_cold)
+     - sign-off (zap)
+   * - R-1 The match rests on 40 ohm of gate resistance that no drawn M1 has
+     - With M1 and M2 finger by finger and 20% more gate capacitance, the first cut's match gives S11 -8.05 dB at ss_hot with a 120 fF pad
+     - serious
+     - M1, M2 and M3 one ng=1 instance a finger (cells/fingers.py); M1's gate bus 0.3 ohm from the drawn metal, in the top; Cex; the match sized again on the extracted core (S11 there had moved from -27.8 to -13.1 dB)
+     - ``sp`` at every corner and pad on the extracted blocks
+     - S11 -16.73 dB at tt, -15.52 dB worst (ff_cold, 80 fF pad), target -12 dB; crossings -16.66 dB worst
+     - sign-off (sp); crossings (sp)
+   * - R-2 The penalty's sign and margin came from the same 40 ohm
+     - nfpen, both variants finger by finger: +0.35 dB; M1 alone physical +0.63 dB
+     - serious
+     - Judged on the finger-by-finger schematic; C_P over the input capacitance lowered with Cex; the design notes' cause corrected (per-instance rgo)
+     - ``nfpen`` at tt; both variants' shares
+     - +0.296 dB at tt, at or below the 0.35 dB target
+     - sign-off (nfpen)
+   * - R-3 M1's gate still sees 4.3 to 4.8 V under a PS zap
+     - zapin PS at ss_hot: 4.76 V against 3.2 V
+     - serious
+     - Third attempt: the peak split at ss_hot (junction 1.02 V, diode resistance 1.52 V, straps 0.46 V, clamp 1.76 V, turn-on 0); a boosted clamp driver at the largest part gave 4.48 V, not adopted; the 4.0 V breakdown is an estimate. Unmet, 3 of 3
+     - ``zapin`` at every corner
+     - Missed: 4.78 V at ss_hot, 4.30 V at tt (extracted)
+     - sign-off (zapin); zapin breakdown
+   * - R-4 IREF and RFOUT have no ESD protection
+     - A 2 kV zap into IREF puts 1.33 A through MB's 6 um drain
+     - moderate
+     - None in the IP: IREF and RFOUT are on-chip nets (the receiver's bias and the mixer); the README's pin table says which pins are pads and that a bonded IREF or RFOUT needs its own diode pair
+     - None (a document)
+     - Pin table in the README
+     - none
+   * - R-5 The review table is not in the file the specification names
+     - The findings were in a markdown file elsewhere
+     - minor
+     - This table; the old file is gone
+     - None (a document)
+     - Done
+     - none
+
+Lesser points of the plan review: rfmode=1 on the RF devices, and the
+extraction's pre_layout=0 that takes the kit's overlap terms out of them
+(signoff/pending, a "tool:" row, with the sizing script's S11 of the
+chip's match on the schematic, -16.0 dB, as the own check); the coils' DC
+drop (M1 is 23 units of MB; 3.83 mA at tt, ``func``); the constant-R coil
+(``|Z(VDD)|`` and mu kept as rows beside K); IREF off in the zap benches; MB
+beside M1's fingers (the bias block's common-centroid array is drawn; M1
+sits in the core, so a systematic M1-to-MB offset is not in the mismatch
+samples).

@@ -17,6 +17,31 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Benches that simulate the schematic whatever netlist the sign-off passes
+# them: nfpen runs both variants from cells/ (benches/nfpen.py).
+SCHEMATIC_BENCHES = {"nfpen": "schematic, both variants"}
+
+
+def drawn_cells(config=ROOT / "signoff" / "sagrin.toml"):
+    """The cells that the configuration gives a layout: the benches take their extracted netlists."""
+    data = tomllib.loads(Path(config).read_text())
+    return [c["name"] for c in data.get("cell", []) if c.get("layout")]
+
+
+def netlist_text(label, drawn):
+    """What a values.csv netlist label means here. signoff writes 'schematic'
+    when any cell of the bench is on its schematic (the buffer) and
+    'configured' when the deck names its own cells; the drawn ones are
+    extracted in both."""
+    names = ", ".join(c.removeprefix("sagrin_") for c in drawn)
+    if not drawn:
+        return label
+    if label == "schematic":
+        return f"extracted ({names}), buffer schematic"
+    if label == "configured":
+        return "extracted (the deck's blocks)"
+    return label
+
 
 class TableError(Exception):
     pass
@@ -61,7 +86,7 @@ def limit_text(low, high):
     return " and ".join(parts) or "reported"
 
 
-def table(rows, values, run):
+def table(rows, values, run, drawn=()):
     lines = [f"From `{run}`; tt is the typical corner, Worst the value furthest on the failing side and Where its corner.", "",
              "| Row | Figure | Limit | Unit | tt | Worst | Where | From |",
              "|---|---|---|---|---|---|---|---|"]
@@ -74,6 +99,7 @@ def table(rows, values, run):
         at_tt = [point for point in points if point[0] == "tt" or point[0].startswith("tt ")]
         tt_text = f"{worst(at_tt, low, high)[1]:.4g}" if at_tt else ""
         where, value, netlist = worst(points, low, high)
+        netlist = SCHEMATIC_BENCHES.get(figure.split(".")[0], netlist_text(netlist, drawn))
         lines.append(f"| {label} | {figure} | {limit_text(low, high)} | {unit} | {tt_text} | {value:.4g} | {where} | {netlist} |")
     return "\n".join(lines)
 
@@ -82,7 +108,7 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else ROOT / "build" / "signoff" / "sagrin" / "spec" / "values.csv"
     run = argv[2] if len(argv) > 2 else "signoff run signoff/sagrin.toml"
     try:
-        print(table(rows_of(), read_values(path), run))
+        print(table(rows_of(), read_values(path), run, drawn_cells()))
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,11 @@
 # ==========================================================================
 #  plot.py  The drawn blocks side by side, as a PNG for the docs
 # ==========================================================================
-"""Places each built GDS (build/gds/CELL.gds) in one row, labels it with its
-name, and renders the row with the kit's layer colours.
+"""Places each built GDS (build/gds/CELL.gds) in one picture, each scaled on
+its own (the clamp is a hundred times the area of the esd block), labels it
+with its name, drawn size and scale, and renders it with the kit's layer
+colours: the blocks but the last in one row at a common height, the last
+(the clamp) below them at the row's width.
 
     python3 layout/plot.py --out doc/layout.png build/gds/sagrin_esd.gds ...
 
@@ -22,36 +25,62 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
+ROW_H = 100.0            # picture units: the height of the upper row
+
+
+def _read(layout, path):
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"{path}: no such layout (run make gds)")
+    part = db.Layout()
+    part.read(path)
+    tops = part.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
+    cell = layout.create_cell(tops[0].name)
+    cell.copy_tree(tops[0])
+    if cell.dbbox().empty():
+        raise ValueError(f"{path}: the top cell is empty")
+    return cell
+
+
+def _place(layout, top, cell, x, y, mag):
+    box = cell.dbbox()
+    trans = db.DCplxTrans(mag, 0, False, x - box.left * mag, y - box.bottom * mag)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    text = db.DText(f"{cell.name} {box.width():.0f}x{box.height():.0f} um",
+                    db.DTrans(x, y + box.height() * mag + 4.0))
+    text.size = 3.5
+    top.shapes(layout.layer(63, 0)).insert(text)
+
+
 def assemble(paths):
-    """One layout holding each GDS's top cell, left to right."""
+    """One layout: each GDS's top cell scaled, the last one below the rest."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("sagrin_blocks")
+    cells = [_read(layout, p) for p in paths]
+    upper, lower = (cells[:-1], cells[-1]) if len(cells) > 1 else (cells, None)
+    gap = 0.2 * ROW_H
     x = 0.0
-    for path in paths:
-        if not os.path.isfile(path):
-            raise FileNotFoundError(f"{path}: no such layout (run make gds)")
-        part = db.Layout()
-        part.read(path)
-        tops = part.top_cells()
-        if len(tops) != 1:
-            raise ValueError(f"{path}: {len(tops)} top cells, expected one")
-        cell = layout.create_cell(tops[0].name)
-        cell.copy_tree(tops[0])
-        box = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        text = db.DText(tops[0].name, db.DTrans(x, box.height() + 10.0))
-        text.size = 12.0
-        top.shapes(layout.layer(63, 0)).insert(text)
-        x += box.width() + GAP_UM
+    for cell in upper:
+        mag = ROW_H / cell.dbbox().height()
+        _place(layout, top, cell, x, 0.0, mag)
+        x += cell.dbbox().width() * mag + gap
+    if lower is not None:
+        width = max(x - gap, ROW_H)
+        mag = width / lower.dbbox().width()
+        _place(layout, top, lower, 0.0, -lower.dbbox().height() * mag - 2 * gap, mag)
     return layout, top
 
 
-def render(layout, top, out, width=1600, height=700):
+def render(layout, top, out, width=1400, height=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-font", "1")
+    view.set_config("text-visible", "true")
+    view.set_config("apply-text-trans", "true")
+    view.set_config("text-color", "#000000")
     index = view.show_layout(layout, False)
     view.active_cellview_index = index
     view.select_cell(top.cell_index(), index)

@@ -9,7 +9,7 @@
 From the bottom up: the G1 feed and gate strap, M1 (two nmos rows of 23
 fingers of 3 um x 0.18 um, side by side), the S1 bus, the X bus, M2 (one
 nmos row of 24 fingers of 5 um x 0.13 um), the G2 strap, the D2 bus and Cd
-(cap_cmim 41 um x 41 um, top plate D2, bottom plate VDD); Cex (cap_cmim
+(cap_cmim 38 um x 38 um, top plate D2, bottom plate VDD); Cex (cap_cmim
 8 um x 8 um, G1 to S1) right of M1. ptap1 strips
 on three sides tie the substrate (VSS).
 
@@ -33,6 +33,7 @@ M2_NG, M2_W, M2_L, M2_PITCH = 24, 5.0, 0.13, 0.51
 M2_ROW = 12.54
 STRIPE0 = 0.15          # centre of a row's first diffusion stripe
 TAP = 1.0               # tie strip width
+CD_W = 38.0             # Cd, D2 to VDD: cap_cmim side (tunes 1.7 nH)
 CEX_W = 8.0             # Cex, G1 to S1: cap_cmim side (about 100 fF)
 
 
@@ -179,12 +180,12 @@ def main(out):
         kit.place(top, lift, lx, ly_c)
 
     # ------------------------------------------------------------------
-    #  Cd: cap_cmim 41 um x 41 um above, centred on the core; its top
+    #  Cd: cap_cmim 38 um x 38 um above, centred on the core; its top
     #  plate (TopMetal1, D2) reaches down to the lifts, its bottom plate
     #  (Metal5, VDD) gets a tab at the left for the VDD port.
     # ------------------------------------------------------------------
-    cd = device(layout, "cmim", w="41u", l="41u")
-    cx = x_end / 2 - 20.5
+    cd = device(layout, "cmim", w=f"{CD_W:g}u", l=f"{CD_W:g}u")
+    cx = x_end / 2 - CD_W / 2
     cy = d_y2 + 3.5
     kit.place(top, cd, cx, cy)
     kit.box(top, layout, "TopMetal1", lifts_x[0] - 1.89, ly_c - 1.05, lifts_x[1] + 1.89, cy + 2.0)

@@ -451,12 +451,26 @@ def _nfpen_env(tmp_path):
     return env, str(mp)
 
 
+def _spectra(tmp_path, name, parts):
+    """The noise run's densities as `print all` writes them: a generator for
+    each (label, units of 4kT0R at the output), gain 1."""
+    unit = math.sqrt(4 * K_B * 290 * 50)
+    total = math.sqrt(sum(parts.values())) * unit
+    lines = [f"inoise_spectrum = {total!r}", f"onoise_spectrum = {total!r}"]
+    lines += [f"onoise_{label} = {math.sqrt(u) * unit!r}" for label, u in parts.items()]
+    (tmp_path / f"{name}_spectra.txt").write_text("\n".join(lines) + "\n")
+
+
 def test_nfpen_refuses_an_unmatched_reference(tmp_path, capsys):
     # Both variants read cases/nfpen_known.log: S11 -13.98 dB, above the
     # reference's -15 dB bound, so the bench prints its figures and fails.
     env, mp = _nfpen_env(tmp_path)
     log = case("nfpen_known.log")
-    assert nfpen.main(env, lambda name, deck: log, mp) == 1
+
+    def runner(name, deck):
+        _spectra(tmp_path, name, {"r.xdut.xlg.r1": 1.0})
+        return log
+    assert nfpen.main(env, runner, mp) == 1
     out, err = capsys.readouterr()
     assert "s11_noesd_db = -13.979" in out and "penalty_db = 0.0000" in out
     assert "not matched" in err
@@ -475,6 +489,12 @@ def test_nfpen_penalty_from_two_variants(tmp_path, capsys):
         # the product on the schematic match, not the chip's extracted one
         assert ".param ls_esd = 1.5e-09" in deck and ".param lg_esd = 9.9e-09" in deck
         assert "2.5e-09" not in deck
+        assert f"print all > {name}_spectra.txt" in deck
+        # shares: product M1 1.5 and L_G 0.5 units; reference M1 1.0
+        _spectra(tmp_path, name, {"n.xdut.xcore.xm1_01.nsg13_lv_nmos": 0.75,
+                                  "n.xdut.xcore.xm1_02.nsg13_lv_nmos": 0.75,
+                                  "r.xdut.xlg.r1": 0.5} if name == "nfpen_esd"
+                 else {"n.xdut.xcore.xm1_01.nsg13_lv_nmos": 1.0})
         return (f"s11_re = 0.1\ns11_im = 0.0\nzp_re = 50.0\nzp_im = -140.0\n"
                 f"inoise_spectrum = {logs[name]!r}\n")
     assert nfpen.main(env, runner, mp) == 0
@@ -482,6 +502,17 @@ def test_nfpen_penalty_from_two_variants(tmp_path, capsys):
     assert "nf_esd_db = 4.7712" in out and "nf_noesd_db = 3.0103" in out
     assert "penalty_db = 1.7609" in out
     assert "s11_esd_db = -20.000" in out
+    assert "share_esd_core_m1 = 1.50000" in out and "share_esd_lg = 0.50000" in out
+    assert "share_noesd_core_m1 = 1.00000" in out
+    assert "nf_shares_esd_db = 4.7712" in out and "nf_shares_noesd_db = 3.0103" in out
+
+
+def test_nfpen_without_noise_densities_fails(tmp_path, capsys):
+    env, mp = _nfpen_env(tmp_path)
+    log = (f"s11_re = 0.1\ns11_im = 0.0\nzp_re = 50.0\nzp_im = -140.0\n"
+           f"inoise_spectrum = {math.sqrt(4 * K_B * 290 * 50)!r}\n")
+    assert nfpen.main(env, lambda name, deck: log, mp) == 1
+    assert "densities can't be read" in capsys.readouterr().err
 
 
 def test_nfpen_failed_simulation_exits_nonzero(tmp_path, capsys):

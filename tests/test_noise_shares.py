@@ -81,3 +81,39 @@ def test_fingers_count_as_one_device():
               "onoise_r.xdut.xlg.r1": 2 ** 0.5 * unit}
     _, parts, _ = noise_shares.shares(values)
     assert parts == pytest.approx({"core_m1": 4.0, "lg": 2.0}, rel=1e-9, abs=0)
+
+
+def test_extracted_fingers_counted_by_gate_net():
+    # Magic's X3 and X7 are M1 fingers (gate G1), X5 is an M2 finger (G2):
+    # squares 1 and 3 units on G1, 2 on G2, gain 1, F - 1 = 6.
+    cells = (".subckt sagrin_core G1 S1 G2 D2 VDD VSS\n"
+             "X3 x G1 S1 VSS sg13_lv_nmos w=3u l=0.18u\n"
+             "X5 D2 G2 x VSS sg13_lv_nmos w=5u l=0.13u\n"
+             "X7 S1 G1 x VSS sg13_lv_nmos w=3u l=0.18u\n"
+             "X9 D2 VDD cap_cmim w=38u l=38u\n"
+             ".ends\n")
+    gates = noise_shares.gate_nets(cells)
+    assert gates == {"sagrin_core": {"x3": "g1", "x5": "g2", "x7": "g1", "x9": "cap_cmim_d2_vdd"}}
+    unit = (4 * 1.380649e-23 * 290 * 50) ** 0.5
+    values = {"inoise_spectrum": unit * 6 ** 0.5, "onoise_spectrum": unit * 6 ** 0.5,
+              "onoise_n.xdut.xcore.x3.nsg13_lv_nmos": unit,
+              "onoise_n.xdut.xcore.x7.nsg13_lv_nmos": 3 ** 0.5 * unit,
+              "onoise_n.xdut.xcore.x5.nsg13_lv_nmos": 2 ** 0.5 * unit}
+    _, parts, _ = noise_shares.shares(values, gates=gates)
+    assert parts == pytest.approx({"core_g1": 4.0, "core_g2": 2.0}, rel=1e-9, abs=0)
+    # without the netlist each finger stays on its own
+    _, parts, _ = noise_shares.shares(values)
+    assert set(parts) == {"core_3", "core_5", "core_7"}
+
+
+def test_main_reads_cells_beside_the_spectra(tmp_path, capsys):
+    unit = (4 * 1.380649e-23 * 290 * 50) ** 0.5
+    (tmp_path / "noise_spectra.txt").write_text(
+        f"inoise_spectrum = {unit!r}\nonoise_spectrum = {unit!r}\n"
+        f"onoise_n.xdut.xcore.x3.nsg13_lv_nmos = {unit!r}\n"
+        f"onoise_n.xdut.xcore.x4.nsg13_lv_nmos = 0.0\n")
+    (tmp_path / "cells.spice").write_text(
+        ".subckt sagrin_core G1 S1\nX3 x G1 S1 VSS sg13_lv_nmos w=3u l=0.18u\n.ends\n")
+    assert noise_shares.main(["noise_shares", str(tmp_path / "noise_spectra.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "share_core_g1 = 1.00000" in out and "nf_shares_db = 3.0103" in out

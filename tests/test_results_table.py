@@ -45,3 +45,22 @@ def test_missing_and_garbled_input_fail(tmp_path):
     empty.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(results_table.TableError, match="measured nothing"):
         results_table.read_values(empty)
+
+
+def test_nfpen_is_named_schematic_whatever_the_run_says():
+    rows = [("nf_penalty", "nfpen.penalty_db", None, 0.5, "dB", False),
+            ("s21", "sp.s21_db", 10, None, "dB", False)]
+    values = {"nf_penalty": [("tt", 0.32, "configured")], "s21": [("tt", 13.4, "extracted")]}
+    text = results_table.table(rows, values, "run")
+    assert "| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.32 | 0.32 | tt | schematic, both variants |" in text
+    assert "| s21 | sp.s21_db | >= 10 | dB | 13.4 | 13.4 | tt | extracted |" in text
+
+
+def test_netlist_named_from_the_drawn_cells():
+    drawn = ["sagrin_esd", "sagrin_core"]
+    assert results_table.netlist_text("schematic", drawn) == "extracted (esd, core), buffer schematic"
+    assert results_table.netlist_text("configured", drawn) == "extracted (the deck's blocks)"
+    assert results_table.netlist_text("schematic", []) == "schematic"
+    rows = [("s21", "sp.s21_db", 10, None, "dB", False)]
+    text = results_table.table(rows, {"s21": [("tt", 13.4, "schematic")]}, "run", drawn)
+    assert "| tt | extracted (esd, core), buffer schematic |" in text

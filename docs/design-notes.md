@@ -54,14 +54,91 @@ generator of the input stage, and the product's larger Re{Zi1} diluted it.
 it was the per-instance rgo.)
 Fix: M1, M2 and M3 are typed out one ng=1 instance a finger by
 cells/fingers.py, as the extracted layout is simulated, and M1's gate bus
-is a drawn-metal estimate (1.0 ohm) in the top. The match was sized again
-on this core (Ls 1.91 nH, L_G 9.23 nH; reference 1.13 and 9.31 nH). `nfpen`
-at tt on this schematic: NF 1.6045 dB with the ESD, 1.3308 dB without,
-penalty +0.2737 dB (limit 0.5, target 0.35). Shares of F - 1 (`noise`, tt):
-Ld 0.109, M1 0.098, L_G 0.098, M2 0.033, M3 0.033, Ls 0.015, R_B 0.011,
-ESD NMOS 0.011, gate bus 0.008, ESD PMOS 0.006.
+is a resistor in the top (first 1.0 ohm estimated, then 0.3 ohm from the
+drawn core, below). `nfpen` at tt on this schematic, before Cex: NF
+1.6045 dB with the ESD, 1.3308 dB without, penalty +0.2737 dB (limit 0.5,
+target 0.35). Shares of F - 1 (`noise`, tt): Ld 0.109, M1 0.098, L_G
+0.098, M2 0.033, M3 0.033, Ls 0.015, R_B 0.011, ESD NMOS 0.011, gate bus
+0.008, ESD PMOS 0.006. With Cex and Ld 1.7 nH (notes below) the penalty is
++0.296 dB (`signoff run signoff/sagrin.toml`, nfpen, schematic).
+
+**The gate bus was a guess of 1.0 ohm.**
+Symptom: XRgb, 1.0 ohm in the top, stood for a Metal2 feed of 10 squares
+that the drawn core does not have.
+Cause: the estimate came before the core was drawn.
+Fix: from the drawn core (layout/sagrin_core.py): 1 square of Metal2 feed
+(0.09 ohm) and the Metal1/Metal2 strap fed at its centre (0.11 ohm), plus
+about 0.1 ohm estimated for the RFIN route from the pad, not drawn: 0.3 ohm.
+
+**On the extracted core Re{Zi1'} could not reach 50 ohm.**
+Symptom: with the four blocks extracted, S11 at tt moved from -27.8 dB
+(schematic) to -13.1 dB, -9.6 dB with an 80 fF pad (`signoff sim
+signoff/sagrin.toml sp --corner tt`, extracted). Sizing the match on the
+extracted blocks (`python3 sizing/match.py --extracted build/extracted`)
+stopped: Re{Zi1'} peaks at 45.8 ohm (Ls 2.90 nH), below 50 ohm.
+Cause: the shunt at G1 grew against M1's capacitance. signoff's extraction
+gives each rfmode MOS pre_layout=0, which takes out the kit's pre-layout
+overlap and charge-length terms (lov, dlq) on the understanding that the
+extraction adds them back; Magic's capacitance extraction does not, so
+G1's capacitance fell from 288 fF (schematic) to 221 fF, while C_ESD rose
+from 73.5 to 82.3 fF with the drawn drain edges and their straps.
+Fix: Cex, a cap_cmim of 8 um x 8 um (about 100 fF) from G1 to S1 in the
+core: input capacitance that draws no current. Trials with an ideal
+capacitor on the extracted core: 30 fF, ceiling 48.0 ohm; 60 fF, Ls
+2.89 nH (close to the ceiling); 90 fF, Ls 2.46 nH. The chip's match is now
+sized on the extracted blocks: Ls 2.551 nH, L_G 9.652 nH with Ld 1.7 nH
+(cells/match.params names the netlist); the penalty's two variants stay
+sized on the schematic (Ls 1.994 nH, L_G 7.957 nH; reference 1.322 and
+7.928 nH).
+With the chip's match on the schematic, the script's lossless estimate of
+S11 is -16.0 dB, so the match holds whichever of the two gate capacitances
+the silicon has. Cost (Ld 1.5 nH, `signoff sim ... nfpen --corner tt`): NF at tt on the
+schematic rose from 1.60 to 1.74 dB and the penalty from 0.274 to
+0.321 dB; with Ld 1.7 nH, 1.651 dB and 0.296 dB.
+
+**S21 at ss_hot fell to 10.9 dB with Cex.**
+Symptom: `sp` on the extracted blocks, Ld 1.5 nH: S21 13.46 dB at tt and
+10.88 dB at ss_hot against the 11 dB aimed for there (limit 10 dB); the
+crossing x_ss_hot_wcs read 10.65 dB.
+Cause: Cex adds to the input capacitance, and the input stage's Gm goes
+as 1/(omega (Cgs + Cex)): about 2 dB at every corner. At ss_hot the short
+passives also tune the tank about 6% high (peak 12.9 dB at 2.60 GHz, from
+a copy of signoff's tt and ss_hot sp decks swept by hand).
+Fix: Ld 1.7 nH at the same Q (R_tank up 13%), Cd 38 um x 38 um to keep the
+tank at 2.45 GHz. Trial on copies of signoff's extracted sp decks, before
+the match was sized again: S21 14.54 dB at tt, 11.65 dB at ss_hot, 12.41
+dB at ff_hot, 13.8 dB at ff_cold; K and mu unchanged (mu 1.072 at ff_hot).
 
 ## Benches and measurements
+
+**Transients on the extracted clamp took ten minutes a corner.**
+Symptom: `signoff run`, first with all four blocks extracted: `func` took
+8.7 minutes at tt and over 9 at the other corners, `zapin` over 4, and the
+run over 40 minutes.
+Cause: Magic extracts each finger of the clamp's 20 units of 50 as its own
+hv NMOS: 1,056 MOS instances against 36 in the schematic, each a full PSP
+evaluation at every time step.
+Fix: layout/merge_fingers.py writes the clamp's extracted netlist with
+parallel fingers merged (same four nets, drain and source in either order,
+the same sizes, m set to the count; end fingers kept apart): 1,056 fingers
+as 11 instances, Magic's capacitances unchanged. The chip's configuration
+names it as the clamp's extracted netlist; signoff's LVS judges it against
+the schematic. `zap` at tt: 40 s.
+
+**A false operating point in func.**
+Symptom: crossing x_ff_cold_bcs (ff, -40 C, bcs passives): `func` printed
+icore_op_ma 37.3 against 3.93 mA in the transient, and the AC gain it
+compares with 54.7 dB off; every row still met, since the rows read the
+transient.
+Cause: ngspice's operating point at full supply settled on a false
+solution, G1 at 6.8 V and ISNK at 4.4 V on a 1.26 V supply (an op-only copy
+of the deck, run by hand).
+Fix: .nodeset of G1 and ISNK at 0.6 V in `func` (released once solved):
+icore_op_ma 3.9272, within 0.0001% of the transient, and the gain 0.055 dB
+under the AC gain at that crossing (`signoff sim
+crossings/sagrin_crossings.toml func --corner x_ff_cold_bcs`). The idle
+before the tone is now 5 us: R_B reaches about 52 kohm with wcs passives
+at -40 C, and 8 R_B C_DCB is 4.2 us.
 
 **The transient gain read 0.7 dB low.**
 Symptom: `func` at tt read 15.3 dB where an AC run at the same bias gave
@@ -198,7 +275,50 @@ of its peak and their gate peaks come within 10 ns); PS keeps 1.5 us for
 the clamp's hold. `zapin` at tt (`signoff sim`): 54 s; NS's gate peak
 2.66 V at 6.3 ns, PS's figures as before (4.27 V).
 
+## Crossings
+
+The corners that the five locked ones leave out, once, outside CI, on the
+netlist that the sign-off simulates (esd, core, bias and clamp extracted,
+the buffer on its schematic), with the locked params line:
+
+    signoff sim crossings/sagrin_crossings.toml BENCH --corner NAME --samples 0
+
+for BENCH in sp, noise, zap, zapin, clamp_ramp, leak and func, and NAME in
+the six corners below (ss 85 C with wcs passives at 1.14 V; ff -40 C with
+bcs at 1.26 V; ff 85 C at 1.14 V with bcs; ss -40 C at 1.26 V with wcs;
+tt at -40 C and 85 C). Every case meets its row but m1_gate_zap, which is
+on the pending list (3 of 3); the func case at x_ff_cold_bcs was rerun after
+the fix above. leak runs at the rows' own 85 C and 1.26 V, so its crossing
+figures repeat the locked corners' (clamp 3.5 to 74.7 nA, ESD at most
+1.20 nA).
+
+| Corner | S11 worst dB | S21 dB | K | mu | Z(VDD) ohm | NF dB | zap VDD V | clamp gate V | M1 gate (zapin) V | hold ns | ramp mA | func gain dB | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| x_ss_hot_wcs | -20.52 | 12.08 | 24.6 | 1.113 | 3.61 | 2.195 | 2.09 | 1.64 | 4.71 (miss) | 1500 | 0.022 | 11.99 | 6.62 |
+| x_ff_cold_bcs | -16.66 | 13.39 | 18.1 | 1.066 | 3.94 | 1.254 | 1.78 | 1.31 | 3.91 (miss) | 1500 | 0.024 | 13.34 | 7.82 |
+| x_ff_hot_lowv | -22.06 | 12.05 | 22.5 | 1.073 | 3.96 | 2.020 | 1.84 | 1.44 | 4.45 (miss) | 1395 | 0.019 | 11.99 | 7.16 |
+| x_ss_cold_highv | -20.58 | 13.67 | 18.0 | 1.100 | 3.63 | 1.345 | 2.02 | 1.51 | 4.25 (miss) | 1500 | 0.026 | 13.58 | 7.31 |
+| x_tt_cold | -19.77 | 14.97 | 19.1 | 1.084 | 3.72 | 1.269 | 1.89 | 1.41 | 4.07 (miss) | 1500 | 0.025 | 14.87 | 7.03 |
+| x_tt_hot | -22.99 | 13.78 | 23.9 | 1.092 | 3.72 | 1.996 | 1.97 | 1.53 | 4.56 (miss) | 1500 | 0.022 | 13.69 | 7.41 |
+
+Limits: S11 at most -9 dB (worst over the band and the 80, 100 and 120 fF
+pads), S21 at least 10 dB, K and mu at least 1, Z(VDD) at most 5 ohm, NF
+at most 4 dB, VDD at most 3.3 V, the clamp's gate at least 1 V, M1's gate
+at most 3.2 V, hold at least 1000 ns, ramp at most 1 mA, function gain at
+least 10 dB; power is bounded at tt only. Largest low-voltage stress under
+the 1 A step: M4 Vds 1.43 V, M3 Vds 1.10 V (both under 1.5 V).
+
 ## Sizing script
+
+**The match sized on one netlist, judged on another.**
+Symptom: the match sized on the schematic missed on the extracted core
+(note above).
+Cause: the sizing script ran the schematic cells only.
+Fix: `make params` and `make sizing` run `signoff extract` first and give
+the script the extracted blocks (--extracted): both variants are sized on
+the schematic (ls_esd_sch, lg_esd_sch, ls_noesd, lg_noesd, for the
+penalty), the chip's ls_esd and lg_esd on the extracted blocks with the
+buffer on its schematic, as the sign-off simulates them.
 
 **$PDK_ROOT not expanded in an included header.**
 Symptom: "unknown subckt sg13_hv_nmos" in the script's runs.
