@@ -9,7 +9,8 @@ its result and the run that made that result.
 
 Runs named here:
 
-- **sign-off**: ``signoff run signoff/sagrin.toml`` of 2026-12-24, at the five
+- **sign-off**: ``signoff run signoff/sagrin.toml`` of 2026-12-24 (``make
+  test`` in a clean clone, as CI runs it), at the five
   locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and 30 mismatch
   samples at tt, with esd, core, bias and clamp extracted from their drawn
   layouts (capacitance only) and the buffer on its schematic. nfpen is on
@@ -69,7 +70,7 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - serious
      - C_DCB 10 pF (in L_G); ``func`` idles 5 us after the 10 us ramp (8 R_B C_DCB is 4.2 us with wcs passives at -40 C); a starting guess for its operating point
      - ``func`` prints G1's drift before the tone, the current against the operating point and the gain against an AC run at the same bias
-     - Gain within 0.097 dB of the AC gain (worst ss_cold), M1's current within 0.01% of the operating point, G1 drift at most 0.022 mV, at all five corners. Crossing ff -40 C bcs: the operating point first came out false (G1 6.8 V, 37 mA); mended with .nodeset (design notes)
+     - Gain within 0.097 dB of the AC gain (worst ss_cold), M1's current within 0.002% of the operating point, G1 drift at most 0.004 mV over the last idle microsecond, at all five corners. Crossing ff -40 C bcs: the operating point first came out false (G1 6.8 V, 37 mA); mended with .nodeset (design notes)
      - sign-off (func); crossings (func)
    * - DR-5 The clamp binds at ss_hot and after layout
      - A clamp sized at tt gives 3.2 to 3.5 V at ss_hot; extraction hides 0.2 to 0.5 V of strap drop

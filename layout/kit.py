@@ -63,6 +63,33 @@ def place(top, cell, x_um=0.0, y_um=0.0, rotation=0, mirror=False):
     return top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
+def device(layout, name, **params):
+    """pcell(), and an empty cell (a PCell that failed and let KLayout go
+    on) stops the script."""
+    cell = pcell(layout, name, **params)
+    if cell.bbox().empty():
+        raise RuntimeError(f"PCell {name} {params} came out empty")
+    return cell
+
+
+def via_stack(layout, bottom, top_layer, cols, rows, vt1=None, vt2=None):
+    """The kit's via_stack PCell, from `bottom` up to `top_layer`: cols x
+    rows of the lower vias, vt1 and vt2 (columns, rows) of TopVia1 and
+    TopVia2 where the stack reaches them (the PCell's own default where
+    None). It wants integer counts, which pcell() (strings) cannot give."""
+    params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": cols, "vn_rows": rows}
+    if vt1 is not None:
+        params.update(vt1_columns=vt1[0], vt1_rows=vt1[1])
+    if vt2 is not None:
+        params.update(vt2_columns=vt2[0], vt2_rows=vt2[1])
+    cell = layout.create_cell("via_stack", "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("the kit has no PCell via_stack in SG13_dev")
+    if cell.bbox().empty():
+        raise RuntimeError(f"via_stack {bottom}-{top_layer} {cols}x{rows} came out empty")
+    return cell
+
+
 def box(top, layout, name, x1, y1, x2, y2):
     """A rectangle on a drawing layer, corners in um."""
     top.shapes(layer(layout, name)).insert(db.DBox(x1, y1, x2, y2))
@@ -79,5 +106,16 @@ def port(top, layout, metal, net, x1, y1, x2, y2):
     top.shapes(layout.layer(number, TEXT_DATATYPE)).insert(db.DText(net, db.DTrans(rect.center())))
 
 
+def out_path(script_globals, cell):
+    """The GDS path given by `klayout -rd out=PATH`; none stops the script."""
+    path = script_globals.get("out")
+    if not path:
+        raise RuntimeError(f"no output path: run with -rd out=build/gds/{cell}.gds")
+    return path
+
+
 def write(layout, path):
+    """The layout to path, its folder made first."""
+    import os
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)

@@ -41,15 +41,9 @@ STRIP_PAD = 0.29    # Metal1 widened around Via1 (strips are 0.16)
 
 
 def via_stack(layout, lower, upper, columns, rows):
-    """The kit's via_stack PCell. Its counts are integers, which kit.pcell
-    (strings only) cannot pass."""
-    cell = layout.create_cell("via_stack", "SG13_dev", {
-        "b_layer": lower, "t_layer": upper,
-        "vn_columns": columns, "vn_rows": rows,
-        "vt1_columns": 2, "vt1_rows": 2})
-    if cell is None:
-        raise RuntimeError("the kit has no PCell via_stack in SG13_dev")
-    if cell.dbbox().empty() or not boxes(layout, cell, upper):
+    """The kit's via_stack with 2 x 2 TopVia1; it must reach `upper`."""
+    cell = kit.via_stack(layout, lower, upper, columns, rows, vt1=(2, 2))
+    if not boxes(layout, cell, upper):
         raise RuntimeError(f"via_stack {lower} to {upper}: the PCell drew nothing")
     return cell
 
@@ -231,8 +225,4 @@ def main(out):
     kit.write(layout, out)
 
 
-try:
-    out  # noqa: F821 (set by -rd out=PATH)
-except NameError:
-    raise RuntimeError("no output path: run with -rd out=build/gds/sagrin_bias.gds")
-main(out)  # noqa: F821
+main(kit.out_path(globals(), "sagrin_bias"))

@@ -38,17 +38,10 @@ def rect(name, x1, y1, x2, y2):
 
 
 def via(b, t, x, y, cols=1, rows=1, t1=1, t2=1):
-    """A via_stack PCell centred at (x, y). The kit's via_stack wants
-    integer counts, so it is created here rather than through kit.pcell,
-    which passes every parameter as a string."""
+    """A via_stack PCell centred at (x, y); t1 x t1 TopVia1, t2 x t2 TopVia2."""
     key = (b, t, cols, rows, t1, t2)
     if key not in _vias:
-        cell = layout.create_cell("via_stack", "SG13_dev", {
-            "b_layer": b, "t_layer": t, "vn_columns": cols, "vn_rows": rows,
-            "vt1_columns": t1, "vt1_rows": t1, "vt2_columns": t2, "vt2_rows": t2})
-        if cell is None or cell.bbox().empty():
-            raise RuntimeError(f"via_stack {key} drew nothing")
-        _vias[key] = cell
+        _vias[key] = kit.via_stack(layout, b, t, cols, rows, (t1, t1), (t2, t2))
     kit.place(top, _vias[key], x, y)
 
 
@@ -308,9 +301,6 @@ for m in ("Metal2", "Metal3"):
 for j in range(8):
     via("Metal1", "Metal3", G_X1 + 1.0 + 1.5 * j, (out3.bottom + out3.top) / 2, 1, 2)
 
-top_path = globals().get("out") or os.environ.get("OUT")
-if not top_path:
-    raise RuntimeError("no output path: run with -rd out=build/gds/sagrin_clamp.gds")
-os.makedirs(os.path.dirname(os.path.abspath(top_path)), exist_ok=True)
+top_path = kit.out_path(globals(), CELL)
 kit.write(layout, top_path)
 print(f"{CELL}: wrote {top_path}")

@@ -38,27 +38,12 @@ CEX_W = 8.0             # Cex, G1 to S1: cap_cmim side (about 100 fF)
 
 
 def via_stack(layout, bottom, top_layer, cols, rows, cols_t=None, rows_t=None):
-    """The kit's via_stack PCell; it wants integer counts, which kit.pcell
-    (parameters as strings) cannot give."""
-    cols_t = cols if cols_t is None else cols_t
-    rows_t = rows if rows_t is None else rows_t
-    cell = layout.create_cell("via_stack", "SG13_dev", {
-        "b_layer": bottom, "t_layer": top_layer,
-        "vn_columns": cols, "vn_rows": rows,
-        "vt1_columns": cols_t, "vt1_rows": rows_t,
-        "vt2_columns": cols_t, "vt2_rows": rows_t})
-    if cell is None or cell.bbox().empty():
-        raise RuntimeError(f"via_stack {bottom}-{top_layer} {cols}x{rows} came out empty")
-    return cell
+    """The kit's via_stack; cols_t x rows_t at the TopVia levels."""
+    top_count = (cols if cols_t is None else cols_t, rows if rows_t is None else rows_t)
+    return kit.via_stack(layout, bottom, top_layer, cols, rows, top_count, top_count)
 
 
-def device(layout, name, **params):
-    """A kit PCell through kit.pcell; an empty one (a PCell that failed and
-    let KLayout go on) stops the script."""
-    cell = kit.pcell(layout, name, **params)
-    if cell.bbox().empty():
-        raise RuntimeError(f"PCell {name} {params} came out empty")
-    return cell
+device = kit.device
 
 
 def gate_bar(top, layout, x0, y0, ng, pitch, l_gate, w, up):
@@ -205,12 +190,7 @@ def main(out):
         kit.box(top, layout, "Metal1", xs + 0.08, ty1 + 0.18, xs + 0.92, top_y - 0.18)
     kit.port(top, layout, "Metal1", "VSS", xl + 0.08, ty1 + 0.18, xr + 0.92, ty2 - 0.18)
 
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     kit.write(layout, out)
 
 
-try:
-    out  # noqa: F821  (set by klayout -rd out=PATH)
-except NameError:
-    raise RuntimeError("sagrin_core.py: give the output with -rd out=PATH")
-main(out)  # noqa: F821
+main(kit.out_path(globals(), "sagrin_core"))

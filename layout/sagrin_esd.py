@@ -33,25 +33,11 @@ TAP = 1.0               # tie strip width (NBL.a wants 1 um on the ntap1)
 
 
 def via_stack(layout, bottom, top_layer, cols, rows):
-    """The kit's via_stack PCell; it wants integer counts, which kit.pcell
-    (parameters as strings) cannot give."""
-    cell = layout.create_cell("via_stack", "SG13_dev", {
-        "b_layer": bottom, "t_layer": top_layer,
-        "vn_columns": cols, "vn_rows": rows,
-        "vt1_columns": cols, "vt1_rows": rows,
-        "vt2_columns": cols, "vt2_rows": rows})
-    if cell is None or cell.bbox().empty():
-        raise RuntimeError(f"via_stack {bottom}-{top_layer} {cols}x{rows} came out empty")
-    return cell
+    """The kit's via_stack, the same count at every level."""
+    return kit.via_stack(layout, bottom, top_layer, cols, rows, (cols, rows), (cols, rows))
 
 
-def device(layout, name, **params):
-    """A kit PCell through kit.pcell; an empty one (a PCell that failed and
-    let KLayout go on) stops the script."""
-    cell = kit.pcell(layout, name, **params)
-    if cell.bbox().empty():
-        raise RuntimeError(f"PCell {name} {params} came out empty")
-    return cell
+device = kit.device
 
 
 def esd_device(top, layout, name, x0, y0, length, pitch, l_gate, bar_up):
@@ -154,12 +140,7 @@ def main(out):
     kit.place(top, via_stack(layout, "Metal1", "Metal2", 40, 3), 7.95, (yp + FW + 0.6 + ty2 - 0.18) / 2)
     kit.port(top, layout, "Metal2", "VDD", -1.97, yp + FW + 0.6, 17.87, ty2 - 0.18)
 
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     kit.write(layout, out)
 
 
-try:
-    out  # noqa: F821  (set by klayout -rd out=PATH)
-except NameError:
-    raise RuntimeError("sagrin_esd.py: give the output with -rd out=PATH")
-main(out)  # noqa: F821
+main(kit.out_path(globals(), "sagrin_esd"))

@@ -655,6 +655,17 @@ def netlist_text(netlist_path, cells_dir=CELLS):
     return "\n".join(p for p in parts if p)
 
 
+def amplifier_in(run_dir, net_text, runner, header_inc, f, ld):
+    """An Amplifier whose runs .include net_text, written to run_dir/netlist.sp."""
+    os.makedirs(run_dir, exist_ok=True)
+    net_path = os.path.join(run_dir, "netlist.sp")
+    with open(net_path, "w") as fh:
+        fh.write(net_text)
+    if runner is None:
+        runner = ngspice_runner(run_dir)
+    return Amplifier(runner, header_inc, f".include {os.path.abspath(net_path)}", f, ld)
+
+
 def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None,
                top=os.path.join(CELLS, "sagrin.sp"), extracted=None, runner_ext=None):
     """Everything but the argument parsing; writes `out` only when all succeeded."""
@@ -671,14 +682,7 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None
     ld = top_ld(top_text)
     check_twin(top_text, read_text(os.path.join(SIZING, "sagrin_zi1.sp"), "sizing/sagrin_zi1.sp"),
                "sagrin_zi1", {"xesd", "xcwin", "xclamp"}, "ls", "sizing/sagrin_zi1.sp")
-    os.makedirs(run_dir, exist_ok=True)
-    net = netlist_text(netlist)
-    net_path = os.path.join(run_dir, "netlist.sp")
-    with open(net_path, "w") as fh:
-        fh.write(net)
-    if runner is None:
-        runner = ngspice_runner(run_dir)
-    amp = Amplifier(runner, header_inc, f".include {os.path.abspath(net_path)}", f, ld)
+    amp = amplifier_in(run_dir, netlist_text(netlist), runner, header_inc, f, ld)
 
     # The no-ESD reference first: its runs also give G1's bias for the ESD run.
     c_noesd = hp["cpad"] + c_route
@@ -691,15 +695,8 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None
 
     # The product again on the netlist that the sign-off simulates.
     if extracted:
-        ext_dir = os.path.join(run_dir, "extracted")
-        os.makedirs(ext_dir, exist_ok=True)
         net_e, drawn = extracted_netlist_text(extracted)
-        net_e_path = os.path.join(ext_dir, "netlist.sp")
-        with open(net_e_path, "w") as fh:
-            fh.write(net_e)
-        if runner_ext is None:
-            runner_ext = ngspice_runner(ext_dir)
-        amp_e = Amplifier(runner_ext, header_inc, f".include {os.path.abspath(net_e_path)}", f, ld)
+        amp_e = amplifier_in(os.path.join(run_dir, "extracted"), net_e, runner_ext, header_inc, f, ld)
         amp_e.zi1(LS_START[0])              # G1's bias for the ESD run
         c_esd_e = amp_e.c_esd(amp_e.vg1)
         ext = size_variant(amp_e, c_esd_e + c_noesd, f)

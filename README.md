@@ -82,7 +82,7 @@ review findings and the runs that answer them are in doc/design_review.rst;
 each drawn block's own run (DRC, LVS, extraction, its row) is in
 signoff/sagrin_CELL.toml.
 
-From `signoff run signoff/sagrin.toml, 2026-12-24`; tt is the typical corner, Worst the value furthest on the failing side and Where its corner.
+From `signoff run signoff/sagrin.toml, 2026-12-24 (make test in a clean clone)`; tt is the typical corner, Worst the value furthest on the failing side and Where its corner.
 
 | Row | Figure | Limit | Unit | tt | Worst | Where | From |
 |---|---|---|---|---|---|---|---|
