@@ -2,8 +2,8 @@ Sagrin func: the whole chip from power-up, then a 2.45 GHz tone
 * VDD ramps from 0 V to {vdd} in 10 us through the 1 nH, 0.2 ohm bond wire,
 * and the board reference ramps with it. The chip then idles 5 us: more than
 * 8 R_B C_DCB (R_B ~ 33 kohm at tt, up to ~ 52 kohm with wcs passives at
-* -40 C, 4.2 us with the 10 pF board DC block) so G1 has settled. Idle power and currents come from this
-* transient (1 us window before the tone). The tone: 2.45 GHz, -40 dBm
+* -40 C, 4.2 us with the 10 pF board DC block) so G1 has settled. Idle
+* power and currents come from this transient (1 us window before the tone). The tone: 2.45 GHz, -40 dBm
 * available from 50 ohm, envelope ramped over 2 ns; gain is read from the
 * fundamental at RFOUT over the last 24 cycles.
 .include ../cells/sagrin.sp

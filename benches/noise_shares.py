@@ -77,14 +77,13 @@ def gate_nets(cells_text):
             current = nets.setdefault(words[1], {})
         elif words[0].startswith(".ends"):
             current = None
-        elif current is not None and words[0].startswith("x") and len(words) >= 6 \
-                and MOS_MODEL.match(words[5]):
-            current[words[0]] = words[2]
         elif current is not None and words[0].startswith("x") and len(words) >= 4:
-            model = [w for w in words[3:] if "=" not in w][-1:]
-            model = model[0] if model else None
-            if model:
-                current[words[0]] = f"{model}_{words[1]}_{words[2]}"
+            if len(words) >= 6 and MOS_MODEL.match(words[5]):
+                current[words[0]] = words[2]
+            else:
+                models = [w for w in words[3:] if "=" not in w]
+                if models:
+                    current[words[0]] = f"{models[-1]}_{words[1]}_{words[2]}"
     return nets
 
 

@@ -692,6 +692,7 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None
 
     res = dict(f=f, esd=esd, noesd=noesd, c_esd=c_esd, cpad=hp["cpad"], c_route=c_route,
                vg1=amp.vg1, zi1_runs=f"zi1_00..zi1_{len(amp.cache)-1:02d}", ext=None)
+    where = os.path.relpath(run_dir, ROOT) if os.path.isabs(run_dir) else run_dir
 
     # The product again on the netlist that the sign-off simulates.
     if extracted:
@@ -701,17 +702,15 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None
         c_esd_e = amp_e.c_esd(amp_e.vg1)
         ext = size_variant(amp_e, c_esd_e + c_noesd, f)
         res["ext"] = dict(ext, c_esd=c_esd_e, vg1=amp_e.vg1, drawn=drawn,
-                          zi1_runs=f"zi1_00..zi1_{len(amp_e.cache)-1:02d}")
+                          zi1_runs=f"zi1_00..zi1_{len(amp_e.cache)-1:02d}",
+                          where=(os.path.relpath(extracted, ROOT) if os.path.isabs(extracted)
+                                 else extracted).rstrip("/") + "/",
+                          run_dir=where.rstrip("/") + "/extracted")
         # The other way round: the chip's match on the schematic (the kit's
         # pre-layout gate capacitance), S11 at the board port without coil loss.
         zs = zi1_prime(amp.zi1(ext["ls"]), esd["cp"], f)
         res["ext"]["s11_sch_db"] = s11_lossless(zs, ext["lg"], f)
         res["ext"]["s11_self_db"] = s11_lossless(ext["zi1p"], ext["lg"], f)
-    where = os.path.relpath(run_dir, ROOT) if os.path.isabs(run_dir) else run_dir
-    if res["ext"]:
-        res["ext"]["where"] = (os.path.relpath(extracted, ROOT) if os.path.isabs(extracted)
-                               else extracted).rstrip("/") + "/"
-        res["ext"]["run_dir"] = where.rstrip("/") + "/extracted"
     sources = (f"{where}/ (header {'tt, built in' if not header else os.path.basename(header)}, "
                f"netlist {'cells/' if not netlist else os.path.basename(netlist)})")
     write_atomic(out, params_text(res, sources))
