@@ -27,7 +27,7 @@ set gss = 0
 set found = 0
 set prevp = 0
 set prevg = 0
-foreach p -40 -34 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6
+foreach p -40 -30 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6
   if $found = 0
     alterparam ptone_dbm = $p
     reset
