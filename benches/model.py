@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# ==========================================================================
+#  model.py  Model bench: transistors, parameter table, model
+# ==========================================================================
+"""signoff command bench `model` (one run a corner).
+
+The sp, noise and p1db decks run on the corner's netlist ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST), their S21, NF and P1dB go into the model's parameter
+table, and the real-number model (model/sagrin_lna.sv) runs in Icarus on it.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "sizing"))
+import match  # noqa: E402  (the `name = value` reader)
+
+# --------------------------------------------------------------------------
+#  Transistor decks and the figures they print
+# --------------------------------------------------------------------------
+DECKS = (
+    # deck              figure      parameter
+    ("benches/sp.sp",    "s21_db",    "gain_db"),
+    ("benches/noise.sp", "nf_db",     "nf_db"),
+    ("benches/p1db.sp",  "ip1db_dbm", "ip1db_dbm"),
+)
+TOP_INCLUDE = re.compile(r"^\s*\.include\s+\.\./cells/sagrin\.sp\s*$", re.IGNORECASE)
+LOCAL_INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+MODEL_SOURCES = ("model/sagrin_lna.sv", "model/sagrin_lna_tb.sv")
+MODEL_FIGURES = ("gain_db", "nf_db", "ip1db_dbm")
+UNITS = {"gain_db": "dB", "nf_db": "dB", "ip1db_dbm": "dBm"}
+WHAT = {"gain_db": "S21 at 2.45 GHz, sp deck",
+        "nf_db": "NF at 2.45 GHz from .noise, noise deck",
+        "ip1db_dbm": "input 1 dB point of a 2.45 GHz tone, p1db deck"}
+CELL_LINE = re.compile(r"^\*\s+(sagrin_\w+)(?:,\s+(extracted by .+?))?\s*$")
+
+
+class BenchError(Exception):
+    """A missing input or a failed simulation."""
+
+
+# --------------------------------------------------------------------------
+#  Netlist and decks
+# --------------------------------------------------------------------------
+def netlist_origin(netlist_text, cells):
+    """Each listed cell's origin as the netlist's comments give it: the
+    extractor, or the schematic."""
+    origin = {}
+    for line in netlist_text.splitlines():
+        m = CELL_LINE.match(line)
+        if m and m.group(1) in cells and m.group(1) not in origin:
+            origin[m.group(1)] = m.group(2) or "schematic"
+    defined = {m.group(1).lower() for m in
+               re.finditer(r"^\s*\.subckt\s+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE)}
+    missing = [c for c in cells if c.lower() not in defined]
+    if missing:
+        raise BenchError(f"the netlist defines no {', '.join(missing)}")
+    for c in cells:
+        origin.setdefault(c, "schematic")
+    return origin
+
+
+def describe_netlist(origin):
+    """One line: which blocks are extracted and which are schematic."""
+    groups = {}
+    for cell, how in origin.items():
+        groups.setdefault(how, []).append(cell.removeprefix("sagrin_"))
+    return "; ".join(f"{', '.join(names)} {how}" for how, names in sorted(groups.items()))
+
+
+def top_lines(top_text):
+    """cells/sagrin.sp with its cell includes dropped (the netlist has them)
+    and its coil and match includes made absolute."""
+    out = []
+    for line in top_text.splitlines():
+        m = LOCAL_INCLUDE.match(line)
+        if not m:
+            out.append(line)
+        elif m.group(2) in ("coil.sp", "match.params"):
+            out.append(f".include {os.path.join(ROOT, 'cells', m.group(2))}")
+    return out
+
+
+def transistor_deck(deck_text, deck_path, header, netlist, top_text):
+    """A sign-off deck on the corner's netlist: its top include becomes the
+    netlist and top cell, its own includes absolute, and the corner's header
+    follows the deck's default .params so that the corner's win."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise BenchError(f"{deck_path} is empty")
+    body, found = [], False
+    for line in lines[1:]:
+        if TOP_INCLUDE.match(line):
+            body += [f".include {netlist}"] + top_lines(top_text)
+            found = True
+            continue
+        m = LOCAL_INCLUDE.match(line)
+        if m and not os.path.isabs(m.group(2)):
+            line = m.group(1) + os.path.join(ROOT, "benches", m.group(2))
+        if line.strip().lower() == ".control":
+            body.append(f".include {header}")
+        body.append(line)
+    if not found:
+        raise BenchError(f"{deck_path} does not include ../cells/sagrin.sp")
+    if f".include {header}" not in body:
+        raise BenchError(f"{deck_path} has no .control section")
+    return "\n".join([lines[0] + " (model bench)"] + body) + "\n"
+
+
+# --------------------------------------------------------------------------
+#  Parameter table
+# --------------------------------------------------------------------------
+def params_text(corner, values, netlist_line):
+    """The model's parameter table (model/params/CORNER.params)."""
+    for name in MODEL_FIGURES:
+        v = values.get(name)
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise BenchError(f"no finite {name} for the parameter table: {v!r}")
+    rows = [f"{name:<12}{values[name]:>10.4f}  {UNITS[name]:<4}  "
+            f"{WHAT[name]}, model bench at {corner}: {netlist_line}"
+            for name in MODEL_FIGURES]
+    return "\n".join([
+        "# " + "=" * 74,
+        f"#  {corner}.params  Sagrin model parameters at corner {corner}",
+        "# " + "=" * 74,
+        "# Generated by benches/model.py (make model-params); not edited.",
+        f"# {'name':<10}{'value':>10}  unit  source",
+        *rows]) + "\n"
+
+
+def s21_error_db(model_gain_db, transistor_s21_db):
+    """|model - transistors|, S21 at 2.45 GHz."""
+    for v in (model_gain_db, transistor_s21_db):
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise BenchError(f"S21 error of a value that is not a finite number: {v!r}")
+    return abs(model_gain_db - transistor_s21_db)
+
+
+# --------------------------------------------------------------------------
+#  Runs
+# --------------------------------------------------------------------------
+def run_tool(argv, cwd, log, what):
+    """Runs one tool to its end; its output goes to log and is returned."""
+    if shutil.which(argv[0]) is None:
+        raise BenchError(f"{argv[0]} is not on PATH")
+    p = subprocess.run(argv, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as fh:
+        fh.write(p.stdout)
+    if p.returncode != 0:
+        raise BenchError(f"{what}: {argv[0]} exited {p.returncode} (see {log})")
+    return p.stdout
+
+
+def run_model(params_path, rdir):
+    """Icarus on the model's testbench with this table: its three figures."""
+    image = os.path.join(rdir, "sagrin_lna.vvp")
+    sources = [os.path.join(ROOT, s) for s in MODEL_SOURCES]
+    run_tool(["iverilog", "-g2012", "-o", image] + sources, rdir,
+             os.path.join(rdir, "iverilog.log"), "model build")
+    out = run_tool(["vvp", "-n", image, f"+sagrin_params={params_path}"], rdir,
+                   os.path.join(rdir, "model.log"), "model run")
+    try:
+        return match.read_figures(out, MODEL_FIGURES, "model run")
+    except match.SizingError as e:
+        raise BenchError(str(e)) from None
+
+
+def run(env=os.environ):
+    try:
+        header, netlist, rdir, corner = (env[k] for k in
+            ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"))
+    except KeyError as e:
+        raise BenchError(f"{e.args[0]} is not set: the model bench runs under signoff") from None
+    header, netlist, rdir = (os.path.abspath(p) for p in (header, netlist, rdir))
+    netlist_text = match.read_text(netlist, "$SIGNOFF_NETLIST")
+    origin = netlist_origin(netlist_text, ("sagrin_esd", "sagrin_core", "sagrin_bias",
+                                           "sagrin_clamp", "sagrin_buffer"))
+    top_text = match.read_text(os.path.join(ROOT, "cells", "sagrin.sp"), "cells/sagrin.sp")
+
+    transistors = {}
+    for deck_path, figure, parameter in DECKS:
+        name = os.path.splitext(os.path.basename(deck_path))[0]
+        deck = transistor_deck(match.read_text(os.path.join(ROOT, deck_path), deck_path),
+                               deck_path, header, netlist, top_text)
+        with open(os.path.join(rdir, f"{name}.sp"), "w") as fh:
+            fh.write(deck)
+        log = run_tool(["ngspice", "-b", f"{name}.sp"], rdir,
+                       os.path.join(rdir, f"{name}.log"), deck_path)
+        try:
+            transistors[parameter] = match.read_figures(log, (figure,), deck_path)[figure]
+        except match.SizingError as e:
+            raise BenchError(str(e)) from None
+
+    params_path = os.path.join(rdir, f"{corner}.params")
+    with open(params_path, "w") as fh:
+        fh.write(params_text(corner, transistors, describe_netlist(origin)))
+    model = run_model(params_path, rdir)
+    return transistors, model
+
+
+def main(env=os.environ):
+    try:
+        transistors, model = run(env)
+        error = s21_error_db(model["gain_db"], transistors["gain_db"])
+    except (BenchError, match.SizingError) as e:
+        print(f"model: error: {e}", file=sys.stderr)
+        return 1
+    print(f"s21_transistors_db = {transistors['gain_db']:.4f}")
+    print(f"nf_transistors_db = {transistors['nf_db']:.4f}")
+    print(f"ip1db_transistors_dbm = {transistors['ip1db_dbm']:.4f}")
+    for name in MODEL_FIGURES:
+        print(f"{name} = {model[name]:.4f}")
+    print(f"s21_error_db = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+Sagrin tiny: no control section
+.include ../cells/sagrin.sp
+XDUT RFIN RFOUT IREF VDD 0 sagrin
+.end
