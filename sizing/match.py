@@ -1,36 +1,7 @@
 #!/usr/bin/env python3
-"""Input-match sizing of Sagrin: Ls for Re{Zi1'} = 50 ohm, then L_G.
-
-The pad and ESD capacitance C_P shunts the gate G1 (= RFIN). Ls is chosen so
-that the core's own input impedance Zi1 = R1 + jX1 lies above 50 ohm by just
-what the shunt takes away:
-
-    Zi1' = 1/(1/Zi1 + jwC_P)
-    Re{Zi1'} = R1*M / (R1^2 + (X1 - w*C_P*M)^2),   M = R1^2 + X1^2
-
-("New Matching Methodology of Low-Noise Amplifier with ESD Protection",
-Section III; its printed form drops the w on C_P, restored here as in the
-specification, section 1.) The off-chip L_G, in series with the 10 pF board
-DC block, then cancels what reactance is left:
-
-    w*L_G - 1/(w*C_DCB) + Im{Zi1'} = 0
-
-Zi1 is not the closed form R1 = gm*Ls/Cgs, X1 = w*Ls - 1/(w*Cgs) (kept for
-the tests): it is V(G1)/I from an AC run of the amplifier without ESD, pad
-and RFIN route, so M1's Cgd seen through the cascode is in it. C_ESD comes
-from an AC run of sagrin_esd at G1's bias. Both the product (C_P = C_ESD +
-C_PAD + route) and the no-ESD reference (C_P = C_PAD + route) are matched by
-the same procedure, and cells/match.params is written.
-
-With --extracted DIR (the folder that `signoff extract` writes), the product
-is sized a second time on the netlist that the sign-off simulates: each drawn
-cell from DIR, the rest from cells/. The chip then takes ls_esd and lg_esd
-from that run; ls_esd_sch and lg_esd_sch, sized on the schematic, stay for
-the penalty, which the specification judges on the schematic.
-
-    python3 sizing/match.py [--header FILE] [--netlist FILE] [--extracted DIR]
-                            [--out FILE] [--run-dir DIR] [--freq HZ]
-"""
+# ==========================================================================
+#  match.py  Input match of Sagrin: Ls and L_G
+# ==========================================================================
 
 import argparse
 import math
@@ -41,25 +12,37 @@ import subprocess
 import sys
 import tempfile
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZING = os.path.join(ROOT, "sizing")
-CELLS = os.path.join(ROOT, "cells")
+CELLS  = os.path.join(ROOT, "cells")
 
-F_CARRIER = 2.45e9      # Hz, the carrier
-C_DCB = 10e-12          # F, the board DC block (architecture, bench conditions)
-Z0 = 50.0               # ohm, the source
-TOL = 0.5               # ohm, how close Re{Zi1'} must come to Z0
-LS_START = (0.4e-9, 0.8e-9)   # H, first two Ls runs, both below any root met so far
-LS_MAX = 10e-9          # H, no on-chip Ls of Q 10 beyond this
-MAX_RUNS = 30           # AC runs per variant at most
+# --------------------------------------------------------------------------
+#  Board and search
+# --------------------------------------------------------------------------
+F_CARRIER = 2.45e9              # Hz
+C_DCB     = 10e-12              # F, board DC block
+Z0        = 50.0                # ohm, source
+TOL       = 0.5                 # ohm, Re{Zi1'} band around Z0
+LS_START  = (0.4e-9, 0.8e-9)    # H, below every root met so far
+LS_MAX    = 10e-9               # H, no on-chip coil beyond
+MAX_RUNS  = 30                  # Zi1 runs per variant
 
-# Leaf cells of the amplifier in the Zi1 run, and the ESD cell.
-AMP_CELLS = ("sagrin_core", "sagrin_bias", "sagrin_buffer")
-ESD_CELL = "sagrin_esd"
-# Parameters read from the header (the corner's copy); never restated here.
-HEADER_PARAMS = ("vdd", "cpad", "cload", "iref", "qls", "qld")
+# --------------------------------------------------------------------------
+#  Netlists, as the sign-off simulates them
+# --------------------------------------------------------------------------
+LEAF_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_buffer", "sagrin_clamp")
+ESD_CELL   = "sagrin_esd"
 
-# The tt header when none is given: that corner's copy of the locked file.
+# Extracted netlist of each drawn cell, within the extraction folder. The
+# clamp's parallel fingers are merged after extraction.
+DRAWN = {
+    "sagrin_esd":   "sagrin_esd.spice",
+    "sagrin_core":  "sagrin_core.spice",
+    "sagrin_bias":  "sagrin_bias.spice",
+    "sagrin_clamp": os.path.join("merged", "sagrin_clamp.spice"),
+}
+
+# tt header when none is given
 TT_HEADER = """\
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -77,70 +60,53 @@ class SizingError(Exception):
     """A missing or garbled input, or a match that can't be made."""
 
 
-# ---------------------------------------------------------------- numbers
-
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
-           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$",
-                  re.IGNORECASE)
-
-
-def spice_number(text, what="value"):
-    """A SPICE number ('20f', '1.4n', '1e-13', '1meg') as a float."""
-    m = _NUM.match(text.strip())
-    if not m:
-        raise SizingError(f"{what} is not a number: {text.strip()!r}")
-    value = float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise SizingError(f"{what} is not a finite number: {text.strip()!r}")
-    return value
-
+# ==========================================================================
+#  Equations
+# ==========================================================================
 
 def omega(f):
-    """Angular frequency; a frequency must be positive and finite."""
     if not isinstance(f, (int, float)) or not math.isfinite(f) or f <= 0:
         raise SizingError(f"frequency must be a positive number of Hz, got {f!r}")
     return 2 * math.pi * f
 
 
-def _capacitance(c, what):
-    if not math.isfinite(c) or c < 0:
+def capacitance(c, what):
+    if not isinstance(c, (int, float)) or not math.isfinite(c) or c < 0:
         raise SizingError(f"{what} must be a non-negative capacitance, got {c!r} F")
     return c
 
 
-# ---------------------------------------------------------------- the match
-
 def zi1_closed(gm, cgs, ls, f):
-    """Closed-form Zi1 of a degenerated stage: gm*Ls/Cgs + j(w*Ls - 1/(w*Cgs))."""
+    """Zi1 = R1 + jX1 of a degenerated stage alone"""
     w = omega(f)
-    return complex(gm * ls / cgs, w * ls - 1 / (w * cgs))
+    R1 = gm * ls / cgs
+    X1 = w * ls - 1 / (w * cgs)
+    return complex(R1, X1)
 
 
-def re_zi1_prime(zi1, cp, f):
-    """Re{Zi1'} = R1*M/(R1^2 + (X1 - w*C_P*M)^2), M = R1^2 + X1^2."""
+def re_zi1_prime(zi1, c_p, f):
+    """Re{Zi1'} = R1*M / (R1^2 + (X1 - w*C_P*M)^2)"""
     w = omega(f)
-    _capacitance(cp, "C_P")
-    r1, x1 = zi1.real, zi1.imag
-    m = r1 * r1 + x1 * x1
-    xs = x1 - w * cp * m
-    d = r1 * r1 + xs * xs
-    if d == 0:
+    capacitance(c_p, "C_P")
+    R1, X1 = zi1.real, zi1.imag
+    M = R1**2 + X1**2
+    denominator = R1**2 + (X1 - w * c_p * M)**2
+    if denominator == 0:
         raise SizingError("Zi1 is zero: no input impedance to match")
-    return r1 * (m / d)   # m/d is exactly 1 when C_P = 0
+    return R1 * (M / denominator)       # M/denominator is exactly 1 at C_P = 0
 
 
-def zi1_prime(zi1, cp, f):
-    """Zi1 seen through the shunt: 1/(1/Zi1 + jwC_P)."""
+def zi1_prime(zi1, c_p, f):
+    """Zi1' = 1/(1/Zi1 + jwC_P)"""
     w = omega(f)
-    _capacitance(cp, "C_P")
-    return 1 / (1 / zi1 + 1j * w * cp)
+    capacitance(c_p, "C_P")
+    return 1 / (1 / zi1 + 1j * w * c_p)
 
 
 def lg_for(zi1p, f, c_dcb=C_DCB):
-    """L_G with w*L_G - 1/(w*C_DCB) + Im{Zi1'} = 0; it must come out positive."""
+    """L_G from w*L_G - 1/(w*C_DCB) + Im{Zi1'} = 0"""
     w = omega(f)
-    _capacitance(c_dcb, "C_DCB")
+    capacitance(c_dcb, "C_DCB")
     if c_dcb == 0:
         raise SizingError("C_DCB must be positive")
     lg = (1 / (w * c_dcb) - zi1p.imag) / w
@@ -151,51 +117,29 @@ def lg_for(zi1p, f, c_dcb=C_DCB):
 
 
 def s11_lossless(zi1p, lg, f, c_dcb=C_DCB, z0=Z0):
-    """S11 in dB at the board port: the ideal L_G and C_DCB in series with
-    Zi1' (no coil loss): (Zin - Z0)/(Zin + Z0), Zin = Zi1' + jwL_G + 1/(jwC_DCB)."""
+    """S11 in dB at the board port, coils lossless"""
     w = omega(f)
     zin = zi1p + 1j * w * lg + 1 / (1j * w * c_dcb)
-    g = abs((zin - z0) / (zin + z0))
-    if g == 0:
+    gamma = abs((zin - z0) / (zin + z0))
+    if gamma == 0:
         return -math.inf
-    return 20 * math.log10(g)
+    return 20 * math.log10(gamma)
 
 
-def c_from_admittance(y, f, what="C_ESD"):
-    """Capacitance Im(Y)/w of a port admittance; a negative one is refused."""
-    c = y.imag / omega(f)
-    if not math.isfinite(c) or c < 0:
-        raise SizingError(f"{what} = Im(Y)/w = {c:.4g} F is negative: the admittance "
-                          f"Y = {y:.4g} S is not capacitive")
-    return c
-
-
-# ---------------------------------------------------------------- the Ls solve
+# ==========================================================================
+#  Ls search
+# ==========================================================================
 
 class LsSolution:
     def __init__(self, ls, re, rule, points):
-        self.ls = ls            # H
-        self.re = re            # ohm, Re{Zi1'} at ls
-        self.rule = rule        # 'smaller root' or 'peak'
+        self.ls     = ls        # H
+        self.re     = re        # ohm, Re{Zi1'} at ls
+        self.rule   = rule      # 'smaller root' or 'peak'
         self.points = points    # {ls: Re{Zi1'}} of every run
 
 
 def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_runs=MAX_RUNS):
-    """Ls with |Re{Zi1'}(Ls) - target| <= tol, each Re{Zi1'} one run.
-
-    Re{Zi1'}(Ls) rises from 0 at Ls = 0 to a ceiling and falls beyond it, so
-    up to two roots exist. Rule: the smaller-Ls root is taken (the smaller
-    Re{Zi1}, hence the larger input-stage Gm, the lower NF and ESD penalty,
-    and the smaller, less lossy coil). It is too close to the peak when the
-    ceiling itself lies within tol of the target: root and peak can't be
-    told apart at that tolerance, and the peak (flat top, where Ls errors
-    move Re{Zi1'} least) is taken. A ceiling below target - tol stops with
-    an error naming it.
-
-    Search: secant steps up the rising side (each step at most x2.5), a
-    regula falsi (Illinois) once a run lands above the band, a golden-section
-    search for the peak once the curve turns down below it.
-    """
+    """Smaller Ls with |Re{Zi1'} - target| <= tol, one run a point"""
     pts = {}
 
     def run(ls):
@@ -214,7 +158,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
         return abs(r - target) <= tol
 
     def root_in(lo, hi):
-        """Illinois regula falsi between f(lo) < target and f(hi) > target."""
+        # Illinois regula falsi, f(lo) < target < f(hi)
         flo, fhi = pts[lo] - target, pts[hi] - target
         side = 0
         while True:
@@ -234,7 +178,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
                 side = 1
 
     def peak_in(a, c):
-        """Golden-section search for the ceiling in [a, c]."""
+        # golden-section search for the ceiling
         g = (math.sqrt(5) - 1) / 2
         b = c - g * (c - a)
         d = a + g * (c - a)
@@ -260,7 +204,8 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
     lo0, hi0 = sorted(start)
     if not 0 < lo0 < hi0:
         raise SizingError(f"start values of Ls must be two different positive values, got {start!r}")
-    # Both starts below the band, so the climb begins on the rising side.
+
+    # both starts below the band
     while run(lo0) >= target - tol:
         lo0 /= 2
         if lo0 < 1e-13:
@@ -268,6 +213,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
     hi0 = max(hi0, 2 * lo0)
     run(hi0)
 
+    # secant climb, at most x2.5 a step
     while True:
         xs = sorted(pts)
         above = [x for x in xs if pts[x] > target + tol]
@@ -281,13 +227,13 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
         b = xs[-1]
         a = xs[-2]
         if within(pts[b]):
-            # In the band: the rising side, or the top itself? One run past it tells.
+            # One run past b tells the rising side from the top.
             c = b * 1.05
             if run(c) >= pts[b]:
                 return LsSolution(b, pts[b], "smaller root", pts)
-            return peak_in(a, c)   # the top lies between a and c
+            return peak_in(a, c)
         if pts[b] <= pts[a]:
-            # The curve turned down below the band: the peak is left of b.
+            # turned down below the band
             left = [p for p in xs if p < a]
             return peak_in(left[-1] if left else a / 2, b)
         if b >= ls_max:
@@ -297,60 +243,81 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
         run(min(max(b + step, 1.05 * b), 2.5 * b, ls_max))
 
 
-# ---------------------------------------------------------------- inputs
+# ==========================================================================
+#  Text inputs
+# ==========================================================================
 
-_PARAM_PAIR = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$",
+                     re.IGNORECASE)
+_NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
-def read_params(text, what):
-    """Every .param name=value of a SPICE text; a later one wins."""
-    found = {}
-    for line in text.splitlines():
+def spice_number(text, what="value"):
+    """'20f', '1.4n', '1e-13' or '1meg' as a float"""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        raise SizingError(f"{what} is not a number: {text.strip()!r}")
+    value = float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise SizingError(f"{what} is not a finite number: {text.strip()!r}")
+    return value
+
+
+def read_figures(log_text, names, what):
+    """'name = number' lines of an ngspice log, one for each of names"""
+    if not log_text or not log_text.strip():
+        raise SizingError(f"{what}: no simulation output")
+    for line in log_text.splitlines():
         s = line.strip()
-        if not s.lower().startswith(".param"):
+        if re.match(r"^(error|fatal)\b", s, re.IGNORECASE) or "simulation interrupted" in s.lower():
+            raise SizingError(f"{what}: simulation failed: {s}")
+    found = {}
+    for line in log_text.splitlines():
+        m = _NAME_VALUE.match(line)
+        if not m or m.group(1).lower() not in names:
             continue
-        for name, val in _PARAM_PAIR.findall(s[6:]):
-            found[name.lower()] = (val, what)
+        key = m.group(1).lower()
+        if key in found:
+            raise SizingError(f"{what}: {key} printed twice")
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise SizingError(f"{what}: {key} is not a number: {m.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise SizingError(f"{what}: {key} is not a finite number: {m.group(2)!r}")
+        found[key] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SizingError(f"{what}: no {', '.join(missing)} in the simulation output")
     return found
 
 
-def header_params(text, what="header"):
-    """vdd, cpad, cload, iref, qls, qld from the header, as numbers."""
-    raw = read_params(text, what)
-    out = {}
-    for name in HEADER_PARAMS:
-        if name not in raw:
-            raise SizingError(f"{what} holds no .param {name}")
-        out[name] = spice_number(raw[name][0], f"{what}: .param {name}")
-    for name in ("cpad", "cload"):
-        _capacitance(out[name], f"{what}: {name}")
-    for name in ("vdd", "iref", "qls", "qld"):
-        if out[name] <= 0:
-            raise SizingError(f"{what}: {name} must be positive, got {out[name]!r}")
-    return out
+def read_params(text, what):
+    """.param name = value lines of a generated file, the later winning"""
+    found = {}
+    for line in text.splitlines():
+        s = line.strip()
+        if s.lower().startswith(".param"):
+            for name, value in re.findall(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|[^\s{}]+)", s[6:]):
+                found[name.lower()] = (value, what)
+    return found
 
 
-_ROUTE = re.compile(r"^\s*XCwin\s+RFIN\s+VSS\s+cparasitic\s+(?:.*\s)?c\s*=\s*(\S+)",
-                    re.IGNORECASE | re.MULTILINE)
+def read_text(path, what):
+    try:
+        with open(path) as fh:
+            return fh.read()
+    except OSError as e:
+        raise SizingError(f"{what} can't be read: {e}") from None
 
 
-def top_route_load(top_text, what="cells/sagrin.sp"):
-    """c= of the RFIN route load XCwin that the top places."""
-    m = _ROUTE.search(_strip_comments(top_text))
-    if not m:
-        raise SizingError(f"{what} holds no RFIN route load 'XCwin RFIN VSS cparasitic c=...'")
-    return _capacitance(spice_number(m.group(1), f"{what}: XCwin c"), f"{what}: XCwin c")
-
-
-def top_ld(top_text, what="cells/sagrin.sp"):
-    raw = read_params(_strip_comments(top_text), what)
-    if "sagrin_ld" not in raw:
-        raise SizingError(f"{what} holds no .param sagrin_ld (Ld)")
-    ld = spice_number(raw["sagrin_ld"][0], f"{what}: sagrin_ld")
-    if ld <= 0:
-        raise SizingError(f"{what}: sagrin_ld must be positive, got {ld!r}")
-    return ld
-
+# --------------------------------------------------------------------------
+#  Twin of the top cell
+# --------------------------------------------------------------------------
+# A twin (the top less a few instances) can't be run from the top itself,
+# so its lines are compared with the top's before each run.
 
 def _strip_comments(text):
     out = []
@@ -362,7 +329,7 @@ def _strip_comments(text):
 
 
 def subckt_instances(text, name, what):
-    """Element lines of .subckt NAME, comments gone, spaces normalised."""
+    """Element lines of .subckt NAME, spaces normalised"""
     lines = []
     for line in _strip_comments(text).splitlines():
         if line.strip().startswith("+") and lines:
@@ -390,65 +357,30 @@ def subckt_instances(text, name, what):
 
 
 def check_twin(top_text, twin_text, twin, drop, ls_param, what):
-    """The twin must hold the top's instances, less `drop`, with Ls from {ls_param}."""
-    top = subckt_instances(top_text, "sagrin", "cells/sagrin.sp")
-    want = []
-    for line in top:
-        if line.split()[0].lower() in drop:
-            continue
-        want.append(line.replace("{ls_esd}", "{" + ls_param + "}"))
+    """The twin must be the top less `drop`, with Ls from {ls_param}"""
+    want = [line.replace("{ls_esd}", "{" + ls_param + "}")
+            for line in subckt_instances(top_text, "sagrin", "cells/sagrin.sp")
+            if line.split()[0].lower() not in drop]
     have = subckt_instances(twin_text, twin, what)
-    missing = [l for l in want if l not in have]
-    extra = [l for l in have if l not in want]
+    missing = [line for line in want if line not in have]
+    extra = [line for line in have if line not in want]
     if missing or extra:
         raise SizingError(f"{what} ({twin}) is no longer the top cell less {', '.join(sorted(drop))}: "
-                          + "; ".join([f"missing '{l}'" for l in missing] + [f"extra '{l}'" for l in extra]))
+                          + "; ".join([f"missing '{line}'" for line in missing]
+                                      + [f"extra '{line}'" for line in extra]))
 
 
-_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-
-
-def read_figures(log_text, names, what):
-    """'name = number' lines of a simulation log, for each of names."""
-    if not log_text or not log_text.strip():
-        raise SizingError(f"{what}: no simulation output")
-    for line in log_text.splitlines():
-        s = line.strip()
-        if re.match(r"^(error|fatal)\b", s, re.IGNORECASE) or "simulation interrupted" in s.lower():
-            raise SizingError(f"{what}: simulation failed: {s}")
-    found = {}
-    for line in log_text.splitlines():
-        m = _FIGURE.match(line)
-        if m and m.group(1).lower() in names:
-            key = m.group(1).lower()
-            if key in found:
-                raise SizingError(f"{what}: {key} printed twice")
-            try:
-                v = float(m.group(2))
-            except ValueError:
-                raise SizingError(f"{what}: {key} is not a number: {m.group(2)!r}") from None
-            if not math.isfinite(v):
-                raise SizingError(f"{what}: {key} is not a finite number: {m.group(2)!r}")
-            found[key] = v
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise SizingError(f"{what}: no {', '.join(missing)} in the simulation output")
-    return found
-
-
-# ---------------------------------------------------------------- ngspice
+# ==========================================================================
+#  ngspice
+# ==========================================================================
 
 def spiceinit_text():
-    """The kit's .spiceinit OSDI lines with $PDK_ROOT/$PDK expanded, one thread."""
+    """The kit's osdi lines, $PDK_ROOT expanded, one thread"""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SizingError("PDK_ROOT is not set: the kit's models can't be found")
     init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    try:
-        with open(init) as fh:
-            text = fh.read()
-    except OSError as e:
-        raise SizingError(f"the kit's .spiceinit can't be read: {e}") from None
+    text = read_text(init, "the kit's .spiceinit")
     lines = ["set num_threads=1"]
     for line in text.splitlines():
         if line.strip().lower().startswith("osdi"):
@@ -460,14 +392,14 @@ def spiceinit_text():
 
 
 def ngspice_runner(run_dir):
-    """A function (name, deck) -> log text that runs ngspice -b in run_dir."""
+    """A function (name, deck) -> log text, ngspice -b in run_dir"""
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on PATH")
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
     with open(os.path.join(run_dir, ".spiceinit"), "w") as fh:
         fh.write(spiceinit_text())
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=os.path.abspath(run_dir))
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=run_dir)
 
     def run(name, deck):
         sp = os.path.join(run_dir, name + ".sp")
@@ -489,94 +421,127 @@ def ngspice_runner(run_dir):
 
 
 def fill(template, **fields):
-    """@NAME@ fields of a deck template."""
+    """@NAME@ fields of a deck template"""
     out = template
-    for k, v in fields.items():
-        out = out.replace("@" + k.upper() + "@", str(v))
+    for key, value in fields.items():
+        out = out.replace("@" + key.upper() + "@", str(value))
     left = re.findall(r"@[A-Z_]+@", out)
     if left:
         raise SizingError(f"deck template field(s) {', '.join(sorted(set(left)))} not filled")
     return out
 
 
-def read_text(path, what):
-    try:
-        with open(path) as fh:
-            return fh.read()
-    except OSError as e:
-        raise SizingError(f"{what} can't be read: {e}") from None
+# ==========================================================================
+#  Runs
+# ==========================================================================
+
+def netlist_files(extracted=None, cells_dir=CELLS):
+    """coil.sp and the leaf cells, each drawn one extracted when asked"""
+    files = [os.path.join(cells_dir, "coil.sp")]
+    drawn = []
+    if extracted is not None and not os.path.isdir(extracted):
+        raise SizingError(f"extracted netlists: {extracted} is not a folder")
+    for cell in LEAF_CELLS:
+        if extracted is not None and cell in DRAWN:
+            path = os.path.join(extracted, DRAWN[cell])
+            drawn.append(cell)
+        else:
+            path = os.path.join(cells_dir, cell + ".sp")
+        if not os.path.isfile(path):
+            raise SizingError(f"netlist of {cell} is missing: {path} (make extract writes the drawn ones)")
+        files.append(os.path.abspath(path))
+    return files, drawn
+
+
+def top_values(runner, header_inc, cells_dir=CELLS):
+    """C_PAD, the RFIN route load and Ld, as ngspice reads them from the top"""
+    deck = fill(read_text(os.path.join(SIZING, "top.sp"), "sizing/top.sp"),
+                header=header_inc, cells=cells_dir)
+    got = read_figures(runner("top", deck), ("c_pad", "c_route", "l_d"), "top run")
+    capacitance(got["c_pad"], "top run: c_pad")
+    capacitance(got["c_route"], "top run: c_route")
+    if got["l_d"] <= 0:
+        raise SizingError(f"top run: l_d must be positive, got {got['l_d']!r}")
+    return got
 
 
 class Amplifier:
-    """The two AC runs: C_ESD, and Zi1(Ls) (cached: Zi1 doesn't depend on C_P)."""
+    """C_ESD run, and Zi1(Ls) runs cached since Zi1 does not depend on C_P"""
 
-    def __init__(self, runner, header_inc, netlist_inc, f, ld):
+    def __init__(self, runner, header_inc, files, f, ld):
         self.runner = runner
         self.f = f
-        self.fields = dict(header=header_inc, netlist=netlist_inc, sizing=SIZING,
-                           freq=f"{f:.10g}", ld=f"{ld:.10g}")
-        self.zi1_t = read_text(os.path.join(SIZING, "zi1.sp"), "sizing/zi1.sp")
-        self.esd_t = read_text(os.path.join(SIZING, "esd_cap.sp"), "sizing/esd_cap.sp")
+        self.fields = dict(header=header_inc, sizing=SIZING, freq=f"{f:.10g}", ld=f"{ld:.10g}",
+                           netlist="\n".join(f".include {p}" for p in files))
+        self.zi1_template = read_text(os.path.join(SIZING, "zi1.sp"), "sizing/zi1.sp")
+        self.esd_template = read_text(os.path.join(SIZING, "esd_cap.sp"), "sizing/esd_cap.sp")
         self.cache = {}
         self.vg1 = None
-        self.runs = []
 
     def zi1(self, ls):
         if ls not in self.cache:
             name = f"zi1_{len(self.cache):02d}"
-            deck = fill(self.zi1_t, ls=f"{ls:.10g}", **self.fields)
+            deck = fill(self.zi1_template, ls=f"{ls:.10g}", **self.fields)
             got = read_figures(self.runner(name, deck), ("vg1_dc", "zi1_re", "zi1_im"),
                                f"Zi1 run {name} (Ls = {ls*1e9:.4f} nH)")
             self.cache[ls] = complex(got["zi1_re"], got["zi1_im"])
             self.vg1 = got["vg1_dc"]
-            self.runs.append(name)
         return self.cache[ls]
 
     def c_esd(self, vg1):
-        deck = fill(self.esd_t, vg1=f"{vg1:.10g}", **self.fields)
-        got = read_figures(self.runner("esd_cap", deck), ("y_re", "y_im"), "C_ESD run esd_cap")
-        self.runs.append("esd_cap")
-        return c_from_admittance(complex(got["y_re"], got["y_im"]), self.f)
+        deck = fill(self.esd_template, vg1=f"{vg1:.10g}", **self.fields)
+        got = read_figures(self.runner("esd_cap", deck), ("c_esd",), "C_ESD run esd_cap")
+        if not got["c_esd"] >= 0:
+            raise SizingError(f"C_ESD run esd_cap: C_ESD = {got['c_esd']:.4g} F is negative, "
+                              f"the ESD's admittance is not capacitive")
+        return got["c_esd"]
 
 
-def size_variant(amp, cp, f):
-    """Ls, L_G and the figures of one variant with shunt C_P."""
-    sol = solve_ls(lambda ls: re_zi1_prime(amp.zi1(ls), cp, f))
-    z = amp.zi1(sol.ls)
-    zp = zi1_prime(z, cp, f)
-    return dict(ls=sol.ls, lg=lg_for(zp, f), cp=cp, zi1=z, zi1p=zp, rule=sol.rule,
-                runs=len(sol.points))
+def size_variant(amp, c_p, f):
+    """Ls, L_G and the figures of one variant with shunt C_P"""
+    solution = solve_ls(lambda ls: re_zi1_prime(amp.zi1(ls), c_p, f))
+    z = amp.zi1(solution.ls)
+    zp = zi1_prime(z, c_p, f)
+    return dict(ls=solution.ls, lg=lg_for(zp, f), cp=c_p, zi1=z, zi1p=zp, rule=solution.rule,
+                runs=len(solution.points))
 
 
-def _fmt_z(z):
+# ==========================================================================
+#  match.params
+# ==========================================================================
+
+def _impedance(z):
     return f"{z.real:.2f} {'+' if z.imag >= 0 else '-'} j{abs(z.imag):.2f} ohm"
 
 
 def params_text(res, sources):
-    """cells/match.params: generated, stable across reruns (no date)."""
     e, n = res["esd"], res["noesd"]
     lines = [
-        "* match.params: generated by `python3 sizing/match.py`; do not edit by hand.",
+        "* ==========================================================================",
+        "*  match.params  Input match of Sagrin, from sizing/match.py",
+        "* ==========================================================================",
+        "* Generated by `python3 sizing/match.py`; do not edit by hand.",
         f"* From the schematic, AC runs at {res['f']/1e9:.4g} GHz: {sources}.",
         f"* Re{{Zi1'}} = Re{{1/(1/Zi1 + jwC_P)}} within {TOL:g} ohm of {Z0:g} ohm; "
         "L_G cancels Im{Zi1'} with the 10 pF C_DCB.",
         f"* Zi1 runs: {res['zi1_runs']} (Ls-dependent, shared by both variants); "
-        "C_ESD run: esd_cap.",
+        "C_ESD run: esd_cap; top values: top.",
         f"* G1 bias {res['vg1']:.4f} V; C_ESD {res['c_esd']*1e15:.2f} fF; "
         f"C_PAD {res['cpad']*1e15:.2f} fF; RFIN route {res['c_route']*1e15:.2f} fF.",
     ]
     for key, label in (("esd", "product (ESD)"), ("noesd", "no-ESD reference")):
         v = res[key]
-        lines.append(f"* {label}: C_P {v['cp']*1e15:.2f} fF, Zi1 {_fmt_z(v['zi1'])}, "
+        lines.append(f"* {label}: C_P {v['cp']*1e15:.2f} fF, Zi1 {_impedance(v['zi1'])}, "
                      f"Re{{Zi1'}} {v['zi1p'].real:.2f} ohm, Im{{Zi1'}} {v['zi1p'].imag:.2f} ohm "
                      f"({v['rule']}, {v['runs']} Ls points)")
     x = res.get("ext")
     if x:
         lines += [
-            f"* product on the extracted netlist ({', '.join(x['drawn'])} from {x['where']}; "
+            f"* product on the extracted netlist ({', '.join(DRAWN[c] for c in x['drawn'])} "
+            f"from {x['where']}; "
             f"the rest from cells/; runs {x['zi1_runs']} and esd_cap in {x['run_dir']}/):",
             f"*   G1 bias {x['vg1']:.4f} V; C_ESD {x['c_esd']*1e15:.2f} fF; C_P {x['cp']*1e15:.2f} fF, "
-            f"Zi1 {_fmt_z(x['zi1'])}, Re{{Zi1'}} {x['zi1p'].real:.2f} ohm, "
+            f"Zi1 {_impedance(x['zi1'])}, Re{{Zi1'}} {x['zi1p'].real:.2f} ohm, "
             f"Im{{Zi1'}} {x['zi1p'].imag:.2f} ohm ({x['rule']}, {x['runs']} Ls points)",
             f"*   S11 without coil loss, this match: {x['s11_self_db']:.2f} dB on the extracted "
             f"netlist, {x['s11_sch_db']:.2f} dB on the schematic (C_P {e['cp']*1e15:.2f} fF)",
@@ -599,8 +564,8 @@ def params_text(res, sources):
 
 
 def write_atomic(path, text):
-    d = os.path.dirname(os.path.abspath(path))
-    fd, tmp = tempfile.mkstemp(prefix=".match.", dir=d)
+    folder = os.path.dirname(os.path.abspath(path))
+    fd, tmp = tempfile.mkstemp(prefix=".match.", dir=folder)
     try:
         with os.fdopen(fd, "w") as fh:
             fh.write(text)
@@ -614,105 +579,68 @@ def write_atomic(path, text):
         raise
 
 
-def extracted_netlist_text(extracted_dir, cells_dir=CELLS):
-    """coil.sp and the cells, each drawn one from extracted_dir (CELL.spice)."""
-    if not os.path.isdir(extracted_dir):
-        raise SizingError(f"extracted netlists: {extracted_dir} is not a folder")
-    parts = [read_text(os.path.join(cells_dir, "coil.sp"), "cells/coil.sp")]
-    drawn = []
-    for cell in (ESD_CELL,) + AMP_CELLS:
-        ext = os.path.join(extracted_dir, cell + ".spice")
-        if os.path.exists(ext):
-            text = read_text(ext, f"extracted netlist {ext}")
-            if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE):
-                raise SizingError(f"extracted netlist {ext} holds no .subckt {cell}")
-            parts.append(text)
-            drawn.append(cell)
-        else:
-            parts.append(read_text(os.path.join(cells_dir, cell + ".sp"), f"cells/{cell}.sp"))
-    if not drawn:
-        raise SizingError(f"extracted netlists: {extracted_dir} holds none of "
-                          f"{', '.join((ESD_CELL,) + AMP_CELLS)}")
-    return "\n".join(parts), drawn
+def _relative(path):
+    return os.path.relpath(path, ROOT) if os.path.isabs(path) else path
 
 
-def netlist_text(netlist_path, cells_dir=CELLS):
-    """The netlist to .include: the one given, or coil.sp and the cells concatenated."""
-    if netlist_path:
-        text = read_text(netlist_path, f"netlist {netlist_path}")
-        if not text.strip():
-            raise SizingError(f"netlist {netlist_path} is empty")
-    else:
-        text = ""
-    parts = [text]
-    if not re.search(r"^\s*\.subckt\s+coil\b", text, re.IGNORECASE | re.MULTILINE):
-        parts.append(read_text(os.path.join(cells_dir, "coil.sp"), "cells/coil.sp"))
-    for cell in (ESD_CELL,) + AMP_CELLS:
-        if not re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE):
-            if netlist_path:
-                raise SizingError(f"netlist {netlist_path} holds no .subckt {cell}")
-            parts.append(read_text(os.path.join(cells_dir, cell + ".sp"), f"cells/{cell}.sp"))
-    return "\n".join(p for p in parts if p)
+# ==========================================================================
+#  Sizing
+# ==========================================================================
 
-
-def amplifier_in(run_dir, net_text, runner, header_inc, f, ld):
-    """An Amplifier whose runs .include net_text, written to run_dir/netlist.sp."""
-    os.makedirs(run_dir, exist_ok=True)
-    net_path = os.path.join(run_dir, "netlist.sp")
-    with open(net_path, "w") as fh:
-        fh.write(net_text)
-    if runner is None:
-        runner = ngspice_runner(run_dir)
-    return Amplifier(runner, header_inc, f".include {os.path.abspath(net_path)}", f, ld)
-
-
-def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None,
-               top=os.path.join(CELLS, "sagrin.sp"), extracted=None, runner_ext=None):
-    """Everything but the argument parsing; writes `out` only when all succeeded."""
+def run_sizing(out, run_dir, f=F_CARRIER, header=None, runner=None, extracted=None,
+               runner_ext=None, top=os.path.join(CELLS, "sagrin.sp")):
+    """Both variants on the schematic, the product again on the extracted
+    blocks when given; writes `out` only when all succeeded"""
     omega(f)
     if header:
-        header_text = read_text(header, f"header {header}")
+        read_text(header, f"header {header}")
         header_inc = f".include {os.path.abspath(header)}"
     else:
-        header_text = TT_HEADER
         header_inc = TT_HEADER.rstrip()
-    hp = header_params(header_text, f"header {header}" if header else "tt header")
-    top_text = read_text(top, "cells/sagrin.sp")
-    c_route = top_route_load(top_text)
-    ld = top_ld(top_text)
-    check_twin(top_text, read_text(os.path.join(SIZING, "sagrin_zi1.sp"), "sizing/sagrin_zi1.sp"),
+    check_twin(read_text(top, "cells/sagrin.sp"),
+               read_text(os.path.join(SIZING, "sagrin_zi1.sp"), "sizing/sagrin_zi1.sp"),
                "sagrin_zi1", {"xesd", "xcwin", "xclamp"}, "ls", "sizing/sagrin_zi1.sp")
-    amp = amplifier_in(run_dir, netlist_text(netlist), runner, header_inc, f, ld)
+    files, _ = netlist_files()
+    if extracted is not None:
+        files_ext, drawn = netlist_files(extracted)
+    os.makedirs(run_dir, exist_ok=True)
+    if runner is None:
+        runner = ngspice_runner(run_dir)
+    top = top_values(runner, header_inc)
+    c_pad, c_route, ld = top["c_pad"], top["c_route"], top["l_d"]
+    amp = Amplifier(runner, header_inc, files, f, ld)
 
-    # The no-ESD reference first: its runs also give G1's bias for the ESD run.
-    c_noesd = hp["cpad"] + c_route
-    noesd = size_variant(amp, c_noesd, f)
+    # no-ESD reference first, for G1's bias
+    c_p_noesd = c_pad + c_route
+    noesd = size_variant(amp, c_p_noesd, f)
     c_esd = amp.c_esd(amp.vg1)
-    esd = size_variant(amp, c_esd + c_noesd, f)
+    esd = size_variant(amp, c_esd + c_p_noesd, f)
 
-    res = dict(f=f, esd=esd, noesd=noesd, c_esd=c_esd, cpad=hp["cpad"], c_route=c_route,
+    res = dict(f=f, esd=esd, noesd=noesd, c_esd=c_esd, cpad=c_pad, c_route=c_route,
                vg1=amp.vg1, zi1_runs=f"zi1_00..zi1_{len(amp.cache)-1:02d}", ext=None)
-    where = os.path.relpath(run_dir, ROOT) if os.path.isabs(run_dir) else run_dir
+    where = _relative(run_dir)
 
-    # The product again on the netlist that the sign-off simulates.
-    if extracted:
-        net_e, drawn = extracted_netlist_text(extracted)
-        amp_e = amplifier_in(os.path.join(run_dir, "extracted"), net_e, runner_ext, header_inc, f, ld)
+    # product on the extracted blocks
+    if extracted is not None:
+        run_ext = os.path.join(run_dir, "extracted")
+        os.makedirs(run_ext, exist_ok=True)
+        if runner_ext is None:
+            runner_ext = ngspice_runner(run_ext)
+        amp_e = Amplifier(runner_ext, header_inc, files_ext, f, ld)
         amp_e.zi1(LS_START[0])              # G1's bias for the ESD run
         c_esd_e = amp_e.c_esd(amp_e.vg1)
-        ext = size_variant(amp_e, c_esd_e + c_noesd, f)
+        ext = size_variant(amp_e, c_esd_e + c_p_noesd, f)
         res["ext"] = dict(ext, c_esd=c_esd_e, vg1=amp_e.vg1, drawn=drawn,
                           zi1_runs=f"zi1_00..zi1_{len(amp_e.cache)-1:02d}",
-                          where=(os.path.relpath(extracted, ROOT) if os.path.isabs(extracted)
-                                 else extracted).rstrip("/") + "/",
+                          where=_relative(extracted).rstrip("/") + "/",
                           run_dir=where.rstrip("/") + "/extracted")
-        # The other way round: the chip's match on the schematic (the kit's
-        # pre-layout gate capacitance), S11 at the board port without coil loss.
+        # The chip's match on the schematic's gate capacitance.
         zs = zi1_prime(amp.zi1(ext["ls"]), esd["cp"], f)
         res["ext"]["s11_sch_db"] = s11_lossless(zs, ext["lg"], f)
         res["ext"]["s11_self_db"] = s11_lossless(ext["zi1p"], ext["lg"], f)
+
     sources = (f"{where}/ (header {'tt, built in' if not header else os.path.basename(header)}, "
-               f"netlist {'cells/' if not netlist else os.path.basename(netlist)})")
+               f"netlist cells/)")
     write_atomic(out, params_text(res, sources))
     return res
 
@@ -720,7 +648,6 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, netlist=None, runner=None
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Size Ls and L_G of Sagrin's input match.")
     ap.add_argument("--header", help="SPICE header with models and corner .params (default: tt)")
-    ap.add_argument("--netlist", help="netlist of the cells (default: cells/*.sp)")
     ap.add_argument("--extracted", help="folder of extracted CELL.spice: size the product again on them")
     ap.add_argument("--out", default=os.path.join(CELLS, "match.params"))
     ap.add_argument("--run-dir", default=os.path.join(ROOT, "build", "sizing"))
@@ -728,7 +655,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         f = spice_number(a.freq, "--freq")
-        res = run_sizing(a.out, a.run_dir, f, a.header, a.netlist, extracted=a.extracted)
+        res = run_sizing(a.out, a.run_dir, f, a.header, extracted=a.extracted)
     except SizingError as e:
         print(f"match.py: error: {e}", file=sys.stderr)
         return 1

@@ -1,13 +1,13 @@
-* sagrin_zi1: the top cell sagrin less its ESD (Xesd), its RFIN route load
-* (XCwin) and its rail clamp (Xclamp), with Ls as a parameter. Hand-written.
-* The sizing script's Zi1 run drives it at RFIN (= G1); the pad, the route
-* and the ESD go into C_P instead. sizing/match.py stops if these lines stop
-* being the top's.
+* ==========================================================================
+*  sagrin_zi1.sp  Top cell less ESD, route load and clamp
+* ==========================================================================
+* Hand-written twin of sagrin for the Zi1 runs, with Ls as a parameter.
+* sizing/match.py stops when its lines stop being the top's.
 .subckt sagrin_zi1 RFIN RFOUT IREF VDD VSS ls=1n
 XRgb   RFIN G1 Rparasitic r=0.3
 Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias
 Xcore  G1 S1 G2 D2 VDD VSS sagrin_core
-Xls    S1 VSS coil l={ls} q={qls}             $ the Ls under trial
+Xls    S1 VSS coil l={ls} q={qls}             $ Ls under trial
 Xld    VDD D2 coil l={sagrin_ld} q={qld}
 Xbuf   D2 RFOUT ISNK VDD VSS sagrin_buffer
 .ends sagrin_zi1

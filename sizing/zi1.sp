@@ -1,20 +1,23 @@
-Sagrin Zi1: input impedance at G1 of the amplifier without ESD, pad or RFIN route
-* Deck template of sizing/match.py (fields between at-signs are filled per run).
-* An AC current of 1 A into G1: V(G1) is Zi1 = R1 + jX1, with M1's Cgd seen
-* through the cascode and R_B's shunt in it. The amplifier is biased as in
-* the product: iref into IREF, the 50 ohm || cload port at RFOUT; VDD is the
-* ideal {vdd} (the bond wire and the clamp are left out of Zi1).
+Sagrin Zi1: input impedance at G1 without ESD, pad or RFIN route
+* ==========================================================================
+*  zi1.sp  Zi1 = V(G1) for 1 A into G1
+* ==========================================================================
+* Deck template of sizing/match.py; fields between at-signs are filled per
+* run. VDD is ideal, so the bond wire and the clamp stay out of Zi1.
 @HEADER@
 @NETLIST@
 .include @SIZING@/sagrin_zi1.sp
 .param sagrin_ld = @LD@
 
-Vdd   VDD 0 {vdd}
-Iref  VDD IREF DC {iref}
-Xamp  G1 RFOUT IREF VDD 0 sagrin_zi1 ls=@LS@
-Rload RFOUT 0 50
-Cload RFOUT 0 {cload}
-Iin   0 G1 DC 0 AC 1
+* --------------------------------------------------------------------------
+*  Amplifier at the product's bias
+* --------------------------------------------------------------------------
+Vdd   VDD   0     {vdd}
+Iref  VDD   IREF  DC {iref}
+Xamp  G1    RFOUT IREF VDD 0 sagrin_zi1 ls=@LS@
+Rload RFOUT 0     50
+Cload RFOUT 0     {cload}
+Iin   0     G1    DC 0 AC 1
 
 .control
 set numdgt=12

@@ -28,7 +28,6 @@ match = _load("match", os.path.join(ROOT, "sizing", "match.py"))
 nfpen = _load("nfpen", os.path.join(ROOT, "benches", "nfpen.py"))
 
 F = 2.45e9
-W = 15393804002.589987          # 2*pi*2.45e9, rad/s
 
 
 def case(name):
@@ -99,10 +98,31 @@ def test_lg_cancels_the_remaining_reactance():
         match.lg_for(complex(50, 20), F)
 
 
-def test_c_from_admittance():
-    assert match.c_from_admittance(complex(1e-6, W * 60e-15), F) == pytest.approx(60e-15, rel=1e-9, abs=0)
-    with pytest.raises(match.SizingError, match="negative"):
-        match.c_from_admittance(complex(1e-6, -W * 60e-15), F)
+def test_esd_run_gives_c_esd_from_hand_cells(tmp_path):
+    # sagrin_esd of cases/hand_cells.sp is 60 fF alone: the deck's Im(Y)/w
+    # must print 60 fF. A dropped 2*pi reads 377 fF, a sign slip -60 fF.
+    runner = match.ngspice_runner(str(tmp_path))
+    amp = match.Amplifier(runner, f".include {os.path.join(CASES, 'hand_header.sp')}",
+                          [os.path.join(CASES, "hand_cells.sp")], F, 1.5e-9)
+    assert amp.c_esd(0.6) == pytest.approx(60e-15, rel=1e-9, abs=0)
+
+
+def test_top_run_prints_what_the_top_holds(tmp_path):
+    # A hand top with a 33 fF route load and Ld 2.2 nH, at tt (cap_cpara 1);
+    # the pad capacitance is the header's 100 fF.
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "sagrin.sp").write_text(
+        ".param sagrin_ld = 2.2n\n"
+        ".subckt sagrin RFIN RFOUT IREF VDD VSS\n"
+        "XCwin RFIN VSS cparasitic c=33f\n"
+        "R1 RFIN VSS 1k\n"
+        ".ends sagrin\n")
+    runner = match.ngspice_runner(str(tmp_path / "run"))
+    got = match.top_values(runner, match.TT_HEADER.rstrip(), cells_dir=str(cells))
+    assert got["c_pad"] == pytest.approx(100e-15, rel=1e-9, abs=0)
+    assert got["c_route"] == pytest.approx(33e-15, rel=1e-9, abs=0)
+    assert got["l_d"] == pytest.approx(2.2e-9, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------ the Ls solver
@@ -194,18 +214,17 @@ def test_read_figures_non_number_and_failed_run():
         match.read_figures(case("zi1_failed.log"), ("zi1_re",), "failed")
 
 
-def test_header_garbled_or_missing_parameter():
-    with pytest.raises(match.SizingError, match="cpad is not a number"):
-        match.header_params(case("header_garbled.sp"))
-    with pytest.raises(match.SizingError, match="no .param cpad"):
-        match.header_params(case("header_no_cpad.sp"))
-    hp = match.header_params(case("hand_header.sp"))
-    assert hp["cpad"] == pytest.approx(100e-15, rel=1e-9, abs=0) and hp["iref"] == pytest.approx(200e-6, rel=1e-9, abs=0)
-
-
-def test_top_without_route_load_fails():
-    with pytest.raises(match.SizingError, match="no RFIN route load"):
-        match.top_route_load(case("top_no_route.sp"))
+def test_top_run_garbled_or_missing_value():
+    fake = "c_pad = 1e-13\nc_route = 2e-14\nl_d = 1.7e-9\n"
+    runner = lambda name, deck: fake.replace("c_pad = 1e-13", "c_pad = 1x0f")
+    with pytest.raises(match.SizingError, match="c_pad is not a number"):
+        match.top_values(runner, "")
+    runner = lambda name, deck: fake.replace("c_route = 2e-14\n", "")
+    with pytest.raises(match.SizingError, match="no c_route"):
+        match.top_values(runner, "")
+    runner = lambda name, deck: fake.replace("c_pad = 1e-13", "c_pad = -1e-13")
+    with pytest.raises(match.SizingError, match="c_pad must be a non-negative"):
+        match.top_values(runner, "")
 
 
 def test_spice_numbers():
@@ -238,13 +257,20 @@ def test_twin_check_finds_a_changed_top():
 GM, CGS, C_ESD = 40e-3, 400e-15, 60e-15
 
 
-def fake_runner(zi1_log=None, esd_log=None):
-    """Stands in for ngspice: the closed-form amplifier and a 60 fF ESD."""
+ROUTE = 20e-15
+
+
+def fake_runner(zi1_log=None, esd_log=None, top_log=None):
+    """Stands in for ngspice: the closed-form amplifier and a 60 fF ESD"""
     def run(name, deck):
+        if name == "top":
+            if top_log is not None:
+                return top_log
+            return f"c_pad = 1e-13\nc_route = {ROUTE!r}\nl_d = 1.7e-9\n"
         if name == "esd_cap":
             if esd_log is not None:
                 return esd_log
-            return f"y_re = 1e-7\ny_im = {W * C_ESD!r}\n"
+            return f"c_esd = {C_ESD!r}\n"
         if zi1_log is not None:
             return zi1_log
         ls = float(re.search(r"sagrin_zi1 ls=(\S+)", deck).group(1))
@@ -255,8 +281,7 @@ def fake_runner(zi1_log=None, esd_log=None):
 
 def sizing(tmp_path, **kw):
     out = tmp_path / "match.params"
-    args = dict(header=os.path.join(CASES, "hand_header.sp"),
-                netlist=os.path.join(CASES, "hand_cells.sp"), runner=fake_runner())
+    args = dict(header=os.path.join(CASES, "hand_header.sp"), runner=fake_runner())
     args.update(kw)
     return out, match.run_sizing(str(out), str(tmp_path / "run"), **args)
 
@@ -264,7 +289,7 @@ def sizing(tmp_path, **kw):
 def test_run_sizing_writes_both_variants(tmp_path):
     out, res = sizing(tmp_path)
     text = out.read_text()
-    route = match.top_route_load(case_top())
+    route = ROUTE
     # No-ESD reference: C_P = 100 fF pad + route; product: + 60 fF.
     assert res["noesd"]["cp"] == pytest.approx(100e-15 + route, rel=1e-9, abs=0)
     assert res["esd"]["cp"] == pytest.approx(160e-15 + route, rel=1e-9, abs=0)
@@ -274,7 +299,7 @@ def test_run_sizing_writes_both_variants(tmp_path):
         z = match.zi1_closed(GM, CGS, v["ls"], F)
         assert abs(match.re_zi1_prime(z, v["cp"], F) - 50) <= 0.5
     assert res["esd"]["ls"] > res["noesd"]["ls"]      # the ESD asks for a larger Re{Zi1}
-    assert text.startswith("* match.params: generated by `python3 sizing/match.py`")
+    assert "* Generated by `python3 sizing/match.py`" in text
     for name in ("ls_esd", "lg_esd", "ls_esd_sch", "lg_esd_sch", "ls_noesd", "lg_noesd"):
         assert re.search(rf"^\.param {name} = [\d.]+n$", text, re.MULTILINE)
     # no extracted netlist: the chip's match is the schematic's
@@ -288,21 +313,21 @@ def test_run_sizing_writes_both_variants(tmp_path):
 def test_run_sizing_on_extracted_cells(tmp_path):
     # The extracted run sees a 90 fF ESD instead of 60 fF: a larger C_P asks
     # for a larger Ls; the chip takes that one, the penalty keeps _sch.
-    ext = tmp_path / "ext"
-    ext.mkdir()
-    (ext / "sagrin_esd.spice").write_text(".subckt sagrin_esd RFIN VDD VSS\n.ends\n")
+    ext = extracted_folder(tmp_path)
     calls = []
 
     def runner_ext(name, deck):
         calls.append(name)
+        assert f".include {ext / 'merged' / 'sagrin_clamp.spice'}" in deck
+        assert f".include {ext / 'sagrin_core.spice'}" in deck
         if name == "esd_cap":
-            return f"y_re = 1e-7\ny_im = {W * 90e-15!r}\n"
+            return f"c_esd = {90e-15!r}\n"
         return fake_runner()(name, deck)
     out, res = sizing(tmp_path, extracted=str(ext), runner_ext=runner_ext)
     text = out.read_text()
     x = res["ext"]
     assert x["c_esd"] == pytest.approx(90e-15, rel=1e-9, abs=0)
-    assert x["drawn"] == ["sagrin_esd"]
+    assert x["drawn"] == ["sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp"]
     assert x["ls"] > res["esd"]["ls"]
     z = match.zi1_closed(GM, CGS, x["ls"], F)
     assert abs(match.re_zi1_prime(z, x["cp"], F) - 50) <= 0.5
@@ -327,22 +352,30 @@ def test_s11_lossless_known_answers():
     assert match.s11_lossless(complex(50, 50), lg, F) == pytest.approx(-6.9897, abs=1e-3)
 
 
-def test_run_sizing_extracted_folder_missing_or_empty(tmp_path):
+def extracted_folder(tmp_path):
+    ext = tmp_path / "ext"
+    (ext / "merged").mkdir(parents=True)
+    for cell in ("sagrin_esd", "sagrin_core", "sagrin_bias"):
+        (ext / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    (ext / "merged" / "sagrin_clamp.spice").write_text(".subckt sagrin_clamp VDD VSS\n.ends\n")
+    return ext
+
+
+def test_run_sizing_extracted_folder_missing_or_incomplete(tmp_path):
     with pytest.raises(match.SizingError, match="is not a folder"):
         sizing(tmp_path, extracted=str(tmp_path / "none"))
-    (tmp_path / "empty").mkdir()
-    with pytest.raises(match.SizingError, match="holds none of"):
-        sizing(tmp_path, extracted=str(tmp_path / "empty"))
-    bad = tmp_path / "bad"
-    bad.mkdir()
-    (bad / "sagrin_core.spice").write_text("* no subcircuit here\n")
-    with pytest.raises(match.SizingError, match="holds no .subckt sagrin_core"):
-        sizing(tmp_path, extracted=str(bad))
+    ext = extracted_folder(tmp_path)
+    (ext / "merged" / "sagrin_clamp.spice").unlink()
+    with pytest.raises(match.SizingError, match="netlist of sagrin_clamp is missing"):
+        sizing(tmp_path, extracted=str(ext))
 
 
-def case_top():
-    with open(os.path.join(ROOT, "cells", "sagrin.sp")) as fh:
-        return fh.read()
+def test_run_sizing_failed_extracted_run(tmp_path):
+    # a garbled extracted netlist stops ngspice, and the run says so
+    ext = extracted_folder(tmp_path)
+    with pytest.raises(match.SizingError, match="simulation failed"):
+        sizing(tmp_path, extracted=str(ext), runner_ext=lambda name, deck: case("zi1_failed.log"))
+    assert not (tmp_path / "match.params").exists()
 
 
 @pytest.mark.parametrize("kw, message", [
@@ -351,8 +384,9 @@ def case_top():
     (dict(runner=fake_runner(esd_log=case("esd_negative.log"))), "negative"),
     (dict(runner=fake_runner(esd_log=case("empty.log"))), "no simulation output"),
     (dict(f=0.0), "frequency"),
-    (dict(header=os.path.join(CASES, "header_garbled.sp")), "not a number"),
-    (dict(netlist=os.path.join(CASES, "empty.log")), "empty"),
+    (dict(runner=fake_runner(top_log="c_pad = 1x0f\nc_route = 2e-14\nl_d = 1.7e-9\n")), "not a number"),
+    (dict(runner=fake_runner(top_log=case("zi1_failed.log"))), "simulation failed"),
+    (dict(header=os.path.join(CASES, "none.sp")), "can't be read"),
 ])
 def test_run_sizing_garbled_input_writes_nothing(tmp_path, kw, message):
     out = tmp_path / "match.params"
