@@ -1,8 +1,8 @@
-* sagrin_noesd: the no-ESD reference of the nfpen bench. Bench-only,
-* hand-written: the top cell sagrin less its ESD (Xesd), with Ls from
-* {ls_noesd}; the pad, the RFIN route and everything else stay. Its L_G is
-* {lg_noesd}: the sizing script matches it by the same procedure as the
-* product. benches/nfpen.py stops if these lines stop being the top's.
+* ==========================================================================
+*  sagrin_noesd.sp  Top cell less its ESD, for nfpen
+* ==========================================================================
+* Hand-written twin of sagrin. benches/nfpen.py stops when its lines stop
+* being the top's.
 .subckt sagrin_noesd RFIN RFOUT IREF VDD VSS
 XCwin  RFIN VSS cparasitic c=20f
 XRgb   RFIN G1 Rparasitic r=0.3

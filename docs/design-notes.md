@@ -356,3 +356,129 @@ now handle:
   shorted S21 only when the bond inductance reads below 1 pH.
 - **`>` in a control expression is a redirect.** Symptom: "ambiguous
   output redirect" in the fixture runs. Fix: gt and lt in control lines.
+
+## Reasons for the cell sizes
+
+The comments beside the devices in cells/ name each size. The longer
+reasons are kept here, one block a cell. Figures are from the schematic at
+tt unless a corner or the extracted layout is named.
+
+### sagrin (top level)
+
+RFIN is M1's gate (G1). The off-chip L_G and the 10 pF board DC block feed
+it, and R_B in the bias block sets its DC level. XRgb (0.3 ohm) stands for
+the gate bus that extraction, capacitance only, loses: 0.2 ohm as drawn in
+the core (one square of Metal2 feed, 0.09 ohm, and the Metal1/Metal2 strap
+over both rows fed at its centre, 0.11 ohm), and about 0.1 ohm estimated
+for the RFIN route from the pad to G1 (TopMetal2, a few squares, and its
+via stack down to Metal2), which is not drawn yet. Ld is 1.7 nH at Q 8
+(R_tank about 210 ohm). Cex costs the input stage's Gm, and with 1.5 nH
+S21 fell to 10.9 dB at ss_hot, where the short passives tune the tank 6%
+high. 1.7 nH gives back about 0.8 dB there.
+
+### coil
+
+The series R is 2 pi 2.45 GHz L/Q, so the coil has its specified Q at the
+carrier. The same R is its DC resistance, and the source coil's drop
+degenerates M1.
+
+### sagrin_esd
+
+The two thick-oxide MOS are held off. The PMOS's P+ drain in its n-well is
+the diode from RFIN to VDD (forward in a positive zap), and the NMOS's N+
+drain in the substrate the diode from VSS to RFIN (forward in a negative
+one). Both are reverse-biased at G1's bias (RFIN near 0.5 V), so their
+junction capacitance is part of the shunt that the input match absorbs.
+Each has 100 um of drain edge, 20 fingers of 5 um with shared drains (even
+ng, so the ten drain stripes sit between gates and RFIN sees the least
+drain area for its edge), which carries the 1.33 A HBM peak at about
+13 mA/um of diode perimeter. L is the thick-oxide minimum (0.4 um PMOS,
+0.45 um NMOS). Each device is about 37 fF at 2.45 GHz and G1's bias. A
+150 um PMOS would lower M1's peak gate voltage in a positive zap by about
+0.4 V (zapin, ss_hot) for 18 fF more at G1, and 200 um by 0.5 V for
+37 fF; the shunt budget at G1 keeps it at 100 um. Drawn by
+layout/sagrin_esd.py (one PCell a device, ng=20 each), the extracted cell
+reads 82 fF at 2.45 GHz and 0.5 V (tt) against 74 fF for the schematic,
+about 25 fF of it drain-stripe and bus wiring at RFIN.
+
+### sagrin_bias
+
+IREF (200 uA from the board) flows into MB, the unit of 2 fingers of
+3 um x 0.18 um (M1's finger), diode-connected. M1 (20 units, in the core)
+copies it through R_B, and M4 (10 separate units, each its own mismatch
+draw) sinks the follower's 2 mA. C_B holds MB's gate at RF and filters
+MB's noise before R_B. R_B is 22 squares of rhigh, 36 kohm at tt (24 kohm
+at ss_hot, 52 kohm at ff_cold), and its noise current at the gate costs
+under 0.05 dB next to the 50 ohm source. R_CAS and C_CAS hold G2 at VDD
+for DC and at RF, so G2 follows the rail under a zap on VDD and M2's gate
+oxide is not stressed. The drawn block is one row of 13 units with a dummy
+at each end, MB at the centre and five M4 units on either side. The
+dummies have gate, source and drain at VSS, so LVS drops them and the
+schematic does not list them.
+
+### sagrin_core and sagrin_buffer
+
+M1 is 46 fingers of MB's 3 um x 0.18 um finger (23 units). 20 units carry
+4.0 mA, and 3 more make up M1's lower Vds and Ls's DC drop. At L =
+0.18 um, Cgs/Cgd is near 2.8 with fT near 30 GHz. M1 is drawn as two rows
+of 23 fingers side by side, fed at the middle of their common gate strap.
+M2 (24 fingers of 5 um x 0.13 um, one row) is about as wide as M1, so the
+Miller gain on M1's Cgd stays near 1. Cex (8 um x 8 um, about 100 fF, G1
+to S1) is needed because M1's Cgs alone is too small against C_P: on the
+extracted core without Cex, Re{Zi1'} peaks at 45.8 ohm and no Ls reaches
+50 ohm. Cex adds input capacitance that draws no current, so the match
+holds on both netlists. Cd tunes the 1.7 nH Ld to 2.45 GHz and sits
+across Ld, so the tank's circulating current stays off the supply. In the
+buffer, M3 (32 fingers of 5 um x 0.13 um, drain at VDD) has gm near 25 mS
+at 2 mA, so about 40 ohm out and about 70 fF on the tank, and C_OUT (8 pF)
+is 8 ohm at 2.45 GHz against the 50 ohm load. Ls, Ld and the gate bus are
+instances in the top.
+
+### sagrin_clamp
+
+A fast rise of VDD (a zap) leaves RC low for the trigger time, and three
+inverters then hold the clamp NMOS gate at VDD. A power-up ramp lets RC
+follow VDD, so the gate stays low. In steady state RC = VDD, G = VSS and
+the clamp is off.
+
+- RC trigger: tau = 430 kohm x 5.05 pF = 2.2 us at tt. rppd is used rather
+  than rhigh because its spread and temperature drift are small (0.82x at
+  bcs and 85 C, 1.2x at wcs and -40 C, against 0.59x and 1.58x for rhigh).
+  One tau then gives both the hold under an HBM pulse at bcs (zapin,
+  ss_hot) and no firing on a 10 us power-up ramp at wcs (clamp_ramp,
+  ss_cold). The resistor is six segments of 0.5 um x 141 um (about 282
+  squares, 72 kohm each with their heads), drawn as six straight PCells
+  joined head to head by Metal1. C_T is 58 um x 58 um of MIM at 1.5 fF/um2.
+- INV1: P:N = 8:4 um puts its trip point near VDD/2. A stronger PMOS (8:1)
+  lifts the trip point and lengthens the hold, but then a 10 us ramp at
+  ff_hot half-opens the clamp (10 mA drawn); at 8:4 it draws 21 uA.
+- INV2: a strong NMOS pulls N2 low fast while VDD is still low at the
+  start of a zap, so INV3's PMOS turns on early.
+- INV3: the 400 um PMOS charges the clamp gate (about 20 pF) to VDD within
+  about 2 ns of a zap's start. Under an HBM edge (3 ns rise) the damped
+  decap first holds VDD only through its 3 ohm, so the clamp must be on
+  early. With INV1 at 2:1 um, INV2 at 8:4 um and a 160 um INV3 the rail
+  overshot to 3.5 V at ss_hot, and with this chain to 3.0 V (6 mm clamp,
+  the PS zap of zapin). The 40 um NMOS holds G at VSS in operation against
+  coupling from VDD.
+- Clamp NMOS: 10 mm, 1000 fingers of 10 um at the 0.45 um minimum. With
+  its gate at VDD it carries 1 A at about 1.65 V at ss_hot (0.1 mA/um, the
+  weakest corner, 0.72x of tt at 85 C), 2.04 V at the pin with the straps
+  (zap). 3 to 4 mm would hold the 1 A step under 3.0 V, but a positive zap
+  on RFIN with VSS grounded (PS) puts this clamp's voltage in series with
+  the PMOS diode on M1's gate, and 10 mm takes about 0.4 V off that stack
+  against 6 mm (zapin, ss_hot). Its off-state leakage at 85 C is the larger
+  part of the clamp's (leak). It is drawn as 20 units of 50 fingers
+  (w=500u) in one row, each with its own substrate tie, and written as the
+  same 20 instances.
+- Supply decap: 155 pF. VDD is the tank's RF ground behind a 1 nH, 0.2 ohm
+  bond wire, and a bare 155 pF would resonate with it near 400 MHz. The kit
+  allows at most 5625 um2 in one MIM (MIM.g), so every larger cap is drawn,
+  and written, as equal MIMs in parallel. C_A is 10 pF undamped (82 um x
+  82 um as two of 41 um x 82 um), the high-frequency path. C_B is 8 x 18 pF
+  (110 um x 110 um, each as four of 55 um x 55 um), each with its own rppd
+  of 25 ohm at tt (8 um x 0.5 um, the PCell's shortest, most of it the two
+  heads): 145 pF behind 3.1 ohm, near sqrt(L/C) of the bond wire, so the
+  resonance is damped. |Z(VDD)| stayed under 4.1 ohm from 0.1 to 10 GHz at
+  every corner (clamp alone, schematic before the split); the sp bench
+  judges it on the chip.
