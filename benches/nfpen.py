@@ -1,35 +1,7 @@
 #!/usr/bin/env python3
-"""nfpen: noise-figure penalty of Sagrin's ESD at 2.45 GHz, on the schematic.
-
-A command bench of signoff: it reads $SIGNOFF_HEADER (models and the corner's
-.params) and works in $SIGNOFF_DIR. The specification judges the penalty on
-the schematic for both variants, so the cells come from their hand-written
-(or typed-out) files in cells/, not from $SIGNOFF_NETLIST, which holds the
-extracted blocks once they are drawn. The drawn blocks' schematics carry no
-wire loads (extraction gives those), the same in both variants.
-Two variants, each matched by sizing/match.py (cells/match.params):
-
-- esd:   the product, the top cell sagrin with Ls and L_G sized on the
-         schematic (ls_esd_sch, lg_esd_sch; the chip's own ls_esd and lg_esd
-         are sized on the extracted blocks, which this bench does not use);
-- noesd: the same cells without sagrin_esd (benches/sagrin_noesd.sp), with
-         ls_noesd and L_G = lg_noesd.
-
-Each sits on the same board: 50 ohm source, C_DCB 10 pF, L_G with series R
-for Q = {qlg}, the pad C_PAD = {cpad} from RFIN to VSS, and 50 ohm || {cload}
-at RFOUT; {vdd} through the 1 nH, 0.2 ohm bond wire, {iref} from the board.
-One ngspice run per variant: an AC run for S11 and for Re{Zi1'} (V/I at
-RFIN looking into the chip and the pad), and .noise for NF, with the source
-resistor and the port-2 load noiseless so that the source counts as 4kT0R at
-T0 = 290 K whatever the temperature.
-
-Prints, as 'name = number' on stdout: nf_esd_db, nf_noesd_db, rezi1_esd_ohm,
-rezi1_noesd_ohm, s11_esd_db, s11_noesd_db, penalty_db, and each variant's
-noise shares (share_esd_<device>, share_noesd_<device>; benches/noise_shares.py
-over the noise run's nfpen_<variant>_spectra.txt). Exits non-zero when
-a simulation fails, or when the no-ESD reference is not matched (S11 above
--15 dB), since the penalty against an unmatched reference reads low.
-"""
+# ==========================================================================
+#  nfpen.py  Noise-figure penalty of Sagrin's ESD, on the schematic
+# ==========================================================================
 
 import math
 import os
@@ -37,15 +9,15 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
-import match  # noqa: E402  (the sizing script's parsers and ngspice runner)
+import match  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-import noise_shares  # noqa: E402  (each generator's share of F - 1)
+import noise_shares  # noqa: E402
 
-K_B = 1.380649e-23      # J/K
-T0 = 290.0              # K, the noise-figure reference temperature
-Z0 = 50.0               # ohm, both ports
-F_CARRIER = 2.45e9      # Hz
-S11_REF_MAX_DB = -15.0  # dB: the no-ESD reference must be matched at least this well
+K_B            = 1.380649e-23   # J/K
+T0             = 290.0          # K, noise-figure reference
+Z0             = 50.0           # ohm, both ports
+F_CARRIER      = 2.45e9         # Hz
+S11_REF_MAX_DB = -15.0          # dB, reference matched at least this well
 
 VARIANTS = (
     # name, subcircuit, Ls parameter, L_G parameter
@@ -110,7 +82,9 @@ def params_lines(values):
     return "\n".join(f".param {DECK_PARAM[k]} = {values[k]:.6g}" for k in MATCH_NAMES)
 
 
-# The schematic cells, as the top instantiates them (cells/CELL.sp).
+# The penalty is judged on the schematic for both variants, so the cells
+# come from cells/ and not from $SIGNOFF_NETLIST, which holds the drawn
+# blocks' extracted netlists.
 SCHEMATIC_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_buffer", "sagrin_clamp")
 
 

@@ -1,24 +1,8 @@
-"""Each noise generator's share of the noise factor, from the noise bench.
-
-The noise bench prints every generator's output noise density (V/sqrt(Hz))
-to noise_spectra.txt in its run folder, with the 50 ohm source noiseless.
-The source counts as 4 k T0 R (T0 = 290 K) at its EMF; the gain from the
-EMF to the output is onoise_spectrum / inoise_spectrum. A device's share of
-F - 1 is its output density squared over the source's output density
-squared, 4 k T0 R (onoise / inoise)^2, and F = 1 + inoise^2 / (4 k T0 R).
-Shares are summed per device (a device's own parts, such as a MOS's channel
-and gate noise, are printed beside it by ngspice and are not counted twice).
-Prints `share_<path> = x` for each device above 0.001, share_rest, and
-nf_shares_db, which must agree with F.
-
-An extracted block's MOS are Magic's X0, X1, ...: with the run's
-cells.spice beside the spectra, each is counted under its block and gate
-net (core_g1 is M1, every finger; core_g2 is M2), as the schematic counts
-its instances by name.
-
-Run by signoff after each noise run (post), in the run's folder; also
-`python3 benches/noise_shares.py FILE`.
-"""
+# ==========================================================================
+#  noise_shares.py  Each noise generator's share of F - 1
+# ==========================================================================
+# The source is noiseless in the run and counts as 4 k T0 R at its EMF,
+# so a device's share is (onoise_device / onoise_source)^2.
 
 import math
 import os
@@ -28,9 +12,9 @@ import sys
 LINE = re.compile(r"^(\S.*?)\s*=\s*(\S+)$")
 FINGER = re.compile(r"_\d+$")
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
-K_B = 1.380649e-23      # J/K
-T0 = 290.0              # K, the noise-figure reference temperature
-R_SOURCE = 50.0         # ohm
+K_B      = 1.380649e-23     # J/K
+T0       = 290.0            # K, noise-figure reference
+R_SOURCE = 50.0             # ohm
 
 
 class NoiseFileError(Exception):
@@ -65,6 +49,8 @@ def device_totals(values):
             if not any(name != other and name.startswith(other + "_") for other in names)}
 
 
+# Magic names an extracted block's MOS X0, X1 and so on, so each is counted
+# under its block and gate net (core_g1 is every finger of M1).
 def gate_nets(cells_text):
     """{subcircuit: {instance: name}} of a SPICE netlist (lower case): a MOS
     by its gate net, any other X device by its model and first two nets."""

@@ -1,10 +1,6 @@
 # ==========================================================================
 #  kit.py  Layers, PCells and port labels of IHP SG13G2
 # ==========================================================================
-"""Shared by the layout scripts: the kit's GDS layer numbers, placing one
-of the kit's PCells, and a port label on metal. Run the scripts with
-`klayout -zz -r layout/CELL.py -rd out=build/gds/CELL.gds` and
-KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (make gds does)."""
 
 import klayout.db as db
 

@@ -2,20 +2,6 @@
 # ==========================================================================
 #  merge_fingers.py  Parallel MOS fingers of an extracted netlist, merged
 # ==========================================================================
-"""Writes an extracted netlist with its parallel MOS fingers merged.
-
-Magic extracts every finger of a drawn MOS as its own instance: the rail
-clamp's 20 units of 50 fingers become 1,000 hv NMOS instances, and each
-transient of the chip then takes minutes more. Fingers that share all four
-nets (drain and source in either order), the model and every size
-(w, l, and ad/as/pd/ps once drain and source are put in one order) are
-the same device in parallel; they are written as one instance with m set
-to their count, which ngspice multiplies exactly. Every other line, and
-every finger unlike the rest (the row's end fingers, whose outer diffusion
-is not shared), is kept as it was. The capacitances stay as extracted.
-
-    python3 layout/merge_fingers.py IN.spice OUT.spice
-"""
 
 import os
 import re

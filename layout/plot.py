@@ -2,16 +2,6 @@
 # ==========================================================================
 #  plot.py  The drawn blocks side by side, as a PNG for the docs
 # ==========================================================================
-"""Places each built GDS (build/gds/CELL.gds) in one picture, each scaled on
-its own (the clamp is a hundred times the area of the esd block), labels it
-with its name, drawn size and scale, and renders it with the kit's layer
-colours: the blocks but the last in one row at a common height, the last
-(the clamp) below them at the row's width.
-
-    python3 layout/plot.py --out doc/layout.png build/gds/sagrin_esd.gds ...
-
-Writes the PNG from the build; exits 2 if a layout is missing or unreadable.
-"""
 
 import argparse
 import os
@@ -93,7 +83,7 @@ def render(layout, top, out, width=1400, height=900):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="The drawn blocks side by side, as a PNG.")
     parser.add_argument("--out", required=True)
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)

@@ -2,28 +2,6 @@
 # ==========================================================================
 #  rules.py  The project's own LU.b and wide-metal spacing checks
 # ==========================================================================
-"""Two of the kit's rules, measured by the project's own script on every
-drawn block, as the Sagrin specification asks (section 6, The check):
-
-  LU.b   every part of an N+ area outside a well lies within 20 um of a
-         substrate tie
-  wide   the space beside a wide line, over a parallel run:
-           Metal1     width > 0.30 um, run > 1 um   space >= 0.22 um
-           Metal2-5   width > 0.39 um, run > 1 um   space >= 0.24 um
-           Metal1-5   width > 10 um,   run > 10 um  space >= 0.60 um
-           TopMetal2  width > 5 um,    run > 50 um  space >= 5.0 um
-
-    python3 layout/rules.py build/gds/CELL.gds [...]
-
-Prints each violation with its place (um, in the top cell) and exits 1 if
-there is one; exits 2 if a layout is missing, unreadable or empty.
-
-Terms (IHP SG13G2 layers): N+ area = Activ not under pSD, outside NWell;
-substrate tie = Activ under pSD, outside NWell and GatPoly, with a contact.
-"Within 20 um" grows the ties by 20 um with cut corners (an octagon inside
-the circle, so it errs towards a violation). A wide line is the part of the
-metal that survives shrinking and regrowing by half the width bound.
-"""
 
 import os
 import sys

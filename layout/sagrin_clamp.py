@@ -1,24 +1,6 @@
 # ==========================================================================
 #  sagrin_clamp.py  RC-triggered rail clamp and damped supply decap
 # ==========================================================================
-"""The rail clamp drawn with the kit's PCells (cells/sagrin_clamp.sp).
-
-Floor plan (um, x to the right, y up):
-  y -27..-7   VSS rail, TopMetal2, under the whole block
-  y   0..19   clamp NMOS: 20 units of nmosHV w=500u ng=50 in one row at a
-              46 um pitch; VDD bus (Metal1) below, substrate tie (VSS)
-              above each unit; the gate line G (Metal2 + Metal3) between
-              the VDD bus and the gates
-  y  19..25   the eight damping rppd, each between a unit's tie and its
-              C_B bottom plate
-  y  25..139  C_B: eight blocks of 2 x 2 MIM of 55 um x 55 um
-  y 142..162  VDD rail, TopMetal2; VDD stripes (18 um) run down from it
-              over the C_B caps to the clamp's VDD bus, VSS stripes run up
-              from the VSS rail to the ties, interleaved 5 um apart
-  x < 0       C_A (2 x 41 um x 82 um), C_T, the six trigger rppd, and the
-              three inverters
-Run: klayout -zz -r layout/sagrin_clamp.py -rd out=build/gds/sagrin_clamp.gds
-"""
 
 import os
 import sys

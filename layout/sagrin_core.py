@@ -1,22 +1,6 @@
 # ==========================================================================
 #  sagrin_core.py  Degenerated cascode: M1, M2 and Cd
 # ==========================================================================
-"""Draws sagrin_core (ports G1 S1 G2 D2 VDD VSS) with the kit's PCells:
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
-        klayout -zz -r layout/sagrin_core.py -rd out=build/gds/sagrin_core.gds
-
-From the bottom up: the G1 feed and gate strap, M1 (two nmos rows of 23
-fingers of 3 um x 0.18 um, side by side), the S1 bus, the X bus, M2 (one
-nmos row of 24 fingers of 5 um x 0.13 um), the G2 strap, the D2 bus and Cd
-(cap_cmim 38 um x 38 um, top plate D2, bottom plate VDD); Cex (cap_cmim
-8 um x 8 um, G1 to S1) right of M1. ptap1 strips
-on three sides tie the substrate (VSS).
-
-Each MOS has its gate bar on one side and both diffusions on the other:
-G1 faces away from X and D2 (no drain metal over M1's gate strap, so no
-added Cgd for the cascode to multiply), and D2 rises on Metal3 to the tank
-while X and S1 stay on Metal2 and Metal1 below it."""
 
 import os
 import sys

@@ -1,18 +1,6 @@
 # ==========================================================================
 #  sagrin_esd.py  Input ESD of RFIN: hv PMOS and hv NMOS drain diodes
 # ==========================================================================
-"""Draws sagrin_esd (ports RFIN VDD VSS) with the kit's PCells:
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
-        klayout -zz -r layout/sagrin_esd.py -rd out=build/gds/sagrin_esd.gds
-
-From the bottom up: the VSS strap over a ptap1 strip, MN (nmosHV, 20
-fingers of 5 um), the RFIN bus, MP (pmosHV, 20 fingers of 5 um), the VDD
-strap over an ntap1 strip. Both devices turn their drains (the ten stripes
-between gates) to the RFIN bus between them, and their gates and sources
-(the eleven outer and even stripes) away from it, to their own rail: RFIN
-meets no rail on any layer, and the diode current of a zap takes the
-shortest way, drain junction to the tie beside it."""
 
 import os
 import sys

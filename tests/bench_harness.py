@@ -1,16 +1,6 @@
-"""Runs a bench deck's own measurements over a fixture netlist.
-
-The deck's .control block is taken verbatim, with its .param and .csparam
-lines, and placed after a netlist from tests/cases/BENCH_fixture.sp that
-drives the node names the chip would drive with known waveforms. ngspice
-then runs in batch mode in a scratch folder, on one thread and without the
-kit's models (the fixtures are ideal sources, R, L and C), and the figures
-are read from its output as 'name = number' lines.
-
-Anything that keeps the run from being read fails loudly: a missing deck,
-block or fixture, ngspice missing or timing out, a figure printed twice or
-not as a number, and (unless a test asks for a broken run) any error line.
-"""
+# ==========================================================================
+#  bench_harness.py  A deck's control block over a fixture
+# ==========================================================================
 
 import math
 import re

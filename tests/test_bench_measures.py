@@ -1,14 +1,6 @@
-"""Known-answer tests of the measurements written in the benches' .control
-blocks (func, p1db, sp, zap, zapin, leak, clamp_ramp).
-
-Each run takes a deck's own .control block and its .param/.csparam lines
-verbatim (bench_harness.py) and puts them after a fixture netlist,
-cases/BENCH_fixture.sp, whose ideal sources drive the node names the chip
-would drive with known waveforms. The hand answer is beside each check.
-Where a figure is the worst of several, the worst is put in each place in
-turn; where an input is missing or its run stops part-way, the figure must
-be missing from the output, not printed as a number.
-"""
+# ==========================================================================
+#  test_bench_measures.py  Known answers of the benches' measures
+# ==========================================================================
 
 import re
 import sys

@@ -1,7 +1,6 @@
-"""Tests of the input-match sizing (sizing/match.py) and of the noise-penalty
-bench's figures (benches/nfpen.py). No simulator runs here: the one ngspice
-output used (cases/zi1_hand.log) is stored, and the sizing runs are replaced
-by a closed-form amplifier."""
+# ==========================================================================
+#  test_match.py  Known answers of the match sizing and nfpen
+# ==========================================================================
 
 import importlib.util
 import math

@@ -1,4 +1,6 @@
-"""Tests of the noise bench's share measurement (benches/noise_shares.py)."""
+# ==========================================================================
+#  test_noise_shares.py  Known answers of benches/noise_shares.py
+# ==========================================================================
 
 import importlib.util
 import math

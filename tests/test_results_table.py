@@ -1,4 +1,6 @@
-"""Tests of the README's results table (docs/results_table.py)."""
+# ==========================================================================
+#  test_results_table.py  Known answers of the results table
+# ==========================================================================
 
 import importlib.util
 from pathlib import Path

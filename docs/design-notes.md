@@ -396,7 +396,7 @@ drain area for its edge), which carries the 1.33 A HBM peak at about
 0.45 um NMOS). Each device is about 37 fF at 2.45 GHz and G1's bias. A
 150 um PMOS would lower M1's peak gate voltage in a positive zap by about
 0.4 V (zapin, ss_hot) for 18 fF more at G1, and 200 um by 0.5 V for
-37 fF; the shunt budget at G1 keeps it at 100 um. Drawn by
+37 fF. The shunt budget at G1 keeps it at 100 um. Drawn by
 layout/sagrin_esd.py (one PCell a device, ng=20 each), the extracted cell
 reads 82 fF at 2.45 GHz and 0.5 V (tt) against 74 fF for the schematic,
 about 25 fF of it drain-stripe and bus wiring at RFIN.
@@ -482,3 +482,114 @@ the clamp is off.
   resonance is damped. |Z(VDD)| stayed under 4.1 ohm from 0.1 to 10 GHz at
   every corner (clamp alone, schematic before the split); the sp bench
   judges it on the chip.
+
+## Layout scripts
+
+The layout scripts carry short labels. Their floor plans and the terms of
+the project's own rules are kept here, one block a script.
+
+### merge_fingers.py
+
+Writes an extracted netlist with its parallel MOS fingers merged.
+
+Magic extracts every finger of a drawn MOS as its own instance: the rail
+clamp's 20 units of 50 fingers become 1,000 hv NMOS instances, and each
+transient of the chip then takes minutes more. Fingers that share all four
+nets (drain and source in either order), the model and every size
+(w, l, and ad/as/pd/ps once drain and source are put in one order) are
+the same device in parallel; they are written as one instance with m set
+to their count, which ngspice multiplies exactly. Every other line, and
+every finger unlike the rest (the row's end fingers, whose outer diffusion
+is not shared), is kept as it was. The capacitances stay as extracted.
+
+    python3 layout/merge_fingers.py IN.spice OUT.spice
+
+### plot.py
+
+Places each built GDS (build/gds/CELL.gds) in one picture, each scaled on
+its own (the clamp is a hundred times the area of the esd block), labels it
+with its name, drawn size and scale, and renders it with the kit's layer
+colours: the blocks but the last in one row at a common height, the last
+(the clamp) below them at the row's width.
+
+    python3 layout/plot.py --out doc/layout.png build/gds/sagrin_esd.gds ...
+
+Writes the PNG from the build; exits 2 if a layout is missing or unreadable.
+
+### rules.py
+
+Two of the kit's rules, measured by the project's own script on every
+drawn block, as the Sagrin specification asks (section 6, The check):
+
+  LU.b   every part of an N+ area outside a well lies within 20 um of a
+         substrate tie
+  wide   the space beside a wide line, over a parallel run:
+           Metal1     width > 0.30 um, run > 1 um   space >= 0.22 um
+           Metal2-5   width > 0.39 um, run > 1 um   space >= 0.24 um
+           Metal1-5   width > 10 um,   run > 10 um  space >= 0.60 um
+           TopMetal2  width > 5 um,    run > 50 um  space >= 5.0 um
+
+    python3 layout/rules.py build/gds/CELL.gds [...]
+
+Prints each violation with its place (um, in the top cell) and exits 1 if
+there is one; exits 2 if a layout is missing, unreadable or empty.
+
+Terms (IHP SG13G2 layers): N+ area = Activ not under pSD, outside NWell;
+substrate tie = Activ under pSD, outside NWell and GatPoly, with a contact.
+"Within 20 um" grows the ties by 20 um with cut corners (an octagon inside
+the circle, so it errs towards a violation). A wide line is the part of the
+metal that survives shrinking and regrowing by half the width bound.
+
+### sagrin_clamp.py
+
+The rail clamp drawn with the kit's PCells (cells/sagrin_clamp.sp).
+
+Floor plan (um, x to the right, y up):
+  y -27..-7   VSS rail, TopMetal2, under the whole block
+  y   0..19   clamp NMOS: 20 units of nmosHV w=500u ng=50 in one row at a
+              46 um pitch; VDD bus (Metal1) below, substrate tie (VSS)
+              above each unit; the gate line G (Metal2 + Metal3) between
+              the VDD bus and the gates
+  y  19..25   the eight damping rppd, each between a unit's tie and its
+              C_B bottom plate
+  y  25..139  C_B: eight blocks of 2 x 2 MIM of 55 um x 55 um
+  y 142..162  VDD rail, TopMetal2; VDD stripes (18 um) run down from it
+              over the C_B caps to the clamp's VDD bus, VSS stripes run up
+              from the VSS rail to the ties, interleaved 5 um apart
+  x < 0       C_A (2 x 41 um x 82 um), C_T, the six trigger rppd, and the
+              three inverters
+Run: klayout -zz -r layout/sagrin_clamp.py -rd out=build/gds/sagrin_clamp.gds
+
+### sagrin_core.py
+
+Draws sagrin_core (ports G1 S1 G2 D2 VDD VSS) with the kit's PCells:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
+        klayout -zz -r layout/sagrin_core.py -rd out=build/gds/sagrin_core.gds
+
+From the bottom up: the G1 feed and gate strap, M1 (two nmos rows of 23
+fingers of 3 um x 0.18 um, side by side), the S1 bus, the X bus, M2 (one
+nmos row of 24 fingers of 5 um x 0.13 um), the G2 strap, the D2 bus and Cd
+(cap_cmim 38 um x 38 um, top plate D2, bottom plate VDD); Cex (cap_cmim
+8 um x 8 um, G1 to S1) right of M1. ptap1 strips
+on three sides tie the substrate (VSS).
+
+Each MOS has its gate bar on one side and both diffusions on the other:
+G1 faces away from X and D2 (no drain metal over M1's gate strap, so no
+added Cgd for the cascode to multiply), and D2 rises on Metal3 to the tank
+while X and S1 stay on Metal2 and Metal1 below it.
+
+### sagrin_esd.py
+
+Draws sagrin_esd (ports RFIN VDD VSS) with the kit's PCells:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
+        klayout -zz -r layout/sagrin_esd.py -rd out=build/gds/sagrin_esd.gds
+
+From the bottom up: the VSS strap over a ptap1 strip, MN (nmosHV, 20
+fingers of 5 um), the RFIN bus, MP (pmosHV, 20 fingers of 5 um), the VDD
+strap over an ntap1 strip. Both devices turn their drains (the ten stripes
+between gates) to the RFIN bus between them, and their gates and sources
+(the eleven outer and even stripes) away from it, to their own rail: RFIN
+meets no rail on any layer, and the diode current of a zap takes the
+shortest way, drain junction to the tie beside it.
