@@ -593,3 +593,20 @@ between gates) to the RFIN bus between them, and their gates and sources
 (the eleven outer and even stripes) away from it, to their own rail: RFIN
 meets no rail on any layer, and the diode current of a zap takes the
 shortest way, drain junction to the tie beside it.
+
+## The match sizing's rules
+
+Re{Zi1'} rises from 0 at Ls = 0 to a ceiling and falls beyond it, so up to
+two values of Ls match. sizing/match.py takes the smaller one, because the
+smaller Re{Zi1} gives the larger input-stage Gm, the lower NF and ESD
+penalty, and the smaller, less lossy coil. When the ceiling itself lies
+within 0.5 ohm of 50 ohm, root and peak cannot be told apart at that
+tolerance, and the peak is taken, where an error in Ls moves Re{Zi1'}
+least. A ceiling below 49.5 ohm stops the script with an error that names
+it. The search climbs the rising side by secant steps of at most 2.5 times
+Ls, closes on a root by the Illinois method once a run lands above the
+band, and looks for the peak by golden section once the curve turns down
+below it. C_PAD, the RFIN route load and Ld are printed by ngspice from the
+top cell (sizing/top.sp), so the route load carries the corner's scaling
+of parasitic capacitors. C_ESD is printed by ngspice as Im(Y)/w at G1's
+bias.
