@@ -356,3 +356,257 @@ now handle:
   shorted S21 only when the bond inductance reads below 1 pH.
 - **`>` in a control expression is a redirect.** Symptom: "ambiguous
   output redirect" in the fixture runs. Fix: gt and lt in control lines.
+
+## Reasons for the cell sizes
+
+The comments beside the devices in cells/ name each size. The longer
+reasons are kept here, one block a cell. Figures are from the schematic at
+tt unless a corner or the extracted layout is named.
+
+### sagrin (top level)
+
+RFIN is M1's gate (G1). The off-chip L_G and the 10 pF board DC block feed
+it, and R_B in the bias block sets its DC level. XRgb (0.3 ohm) stands for
+the gate bus that extraction, capacitance only, loses: 0.2 ohm as drawn in
+the core (one square of Metal2 feed, 0.09 ohm, and the Metal1/Metal2 strap
+over both rows fed at its centre, 0.11 ohm), and about 0.1 ohm estimated
+for the RFIN route from the pad to G1 (TopMetal2, a few squares, and its
+via stack down to Metal2), which is not drawn yet. Ld is 1.7 nH at Q 8
+(R_tank about 210 ohm). Cex costs the input stage's Gm, and with 1.5 nH
+S21 fell to 10.9 dB at ss_hot, where the short passives tune the tank 6%
+high. 1.7 nH gives back about 0.8 dB there.
+
+### coil
+
+The series R is 2 pi 2.45 GHz L/Q, so the coil has its specified Q at the
+carrier. The same R is its DC resistance, and the source coil's drop
+degenerates M1.
+
+### sagrin_esd
+
+The two thick-oxide MOS are held off. The PMOS's P+ drain in its n-well is
+the diode from RFIN to VDD (forward in a positive zap), and the NMOS's N+
+drain in the substrate the diode from VSS to RFIN (forward in a negative
+one). Both are reverse-biased at G1's bias (RFIN near 0.5 V), so their
+junction capacitance is part of the shunt that the input match absorbs.
+Each has 100 um of drain edge, 20 fingers of 5 um with shared drains (even
+ng, so the ten drain stripes sit between gates and RFIN sees the least
+drain area for its edge), which carries the 1.33 A HBM peak at about
+13 mA/um of diode perimeter. L is the thick-oxide minimum (0.4 um PMOS,
+0.45 um NMOS). Each device is about 37 fF at 2.45 GHz and G1's bias. A
+150 um PMOS would lower M1's peak gate voltage in a positive zap by about
+0.4 V (zapin, ss_hot) for 18 fF more at G1, and 200 um by 0.5 V for
+37 fF. The shunt budget at G1 keeps it at 100 um. Drawn by
+layout/sagrin_esd.py (one PCell a device, ng=20 each), the extracted cell
+reads 82 fF at 2.45 GHz and 0.5 V (tt) against 74 fF for the schematic,
+about 25 fF of it drain-stripe and bus wiring at RFIN.
+
+### sagrin_bias
+
+IREF (200 uA from the board) flows into MB, the unit of 2 fingers of
+3 um x 0.18 um (M1's finger), diode-connected. M1 (20 units, in the core)
+copies it through R_B, and M4 (10 separate units, each its own mismatch
+draw) sinks the follower's 2 mA. C_B holds MB's gate at RF and filters
+MB's noise before R_B. R_B is 22 squares of rhigh, 36 kohm at tt (24 kohm
+at ss_hot, 52 kohm at ff_cold), and its noise current at the gate costs
+under 0.05 dB next to the 50 ohm source. R_CAS and C_CAS hold G2 at VDD
+for DC and at RF, so G2 follows the rail under a zap on VDD and M2's gate
+oxide is not stressed. The drawn block is one row of 13 units with a dummy
+at each end, MB at the centre and five M4 units on either side. The
+dummies have gate, source and drain at VSS, so LVS drops them and the
+schematic does not list them.
+
+### sagrin_core and sagrin_buffer
+
+M1 is 46 fingers of MB's 3 um x 0.18 um finger (23 units). 20 units carry
+4.0 mA, and 3 more make up M1's lower Vds and Ls's DC drop. At L =
+0.18 um, Cgs/Cgd is near 2.8 with fT near 30 GHz. M1 is drawn as two rows
+of 23 fingers side by side, fed at the middle of their common gate strap.
+M2 (24 fingers of 5 um x 0.13 um, one row) is about as wide as M1, so the
+Miller gain on M1's Cgd stays near 1. Cex (8 um x 8 um, about 100 fF, G1
+to S1) is needed because M1's Cgs alone is too small against C_P: on the
+extracted core without Cex, Re{Zi1'} peaks at 45.8 ohm and no Ls reaches
+50 ohm. Cex adds input capacitance that draws no current, so the match
+holds on both netlists. Cd tunes the 1.7 nH Ld to 2.45 GHz and sits
+across Ld, so the tank's circulating current stays off the supply. In the
+buffer, M3 (32 fingers of 5 um x 0.13 um, drain at VDD) has gm near 25 mS
+at 2 mA, so about 40 ohm out and about 70 fF on the tank, and C_OUT (8 pF)
+is 8 ohm at 2.45 GHz against the 50 ohm load. Ls, Ld and the gate bus are
+instances in the top.
+
+### sagrin_clamp
+
+A fast rise of VDD (a zap) leaves RC low for the trigger time, and three
+inverters then hold the clamp NMOS gate at VDD. A power-up ramp lets RC
+follow VDD, so the gate stays low. In steady state RC = VDD, G = VSS and
+the clamp is off.
+
+- RC trigger: tau = 430 kohm x 5.05 pF = 2.2 us at tt. rppd is used rather
+  than rhigh because its spread and temperature drift are small (0.82x at
+  bcs and 85 C, 1.2x at wcs and -40 C, against 0.59x and 1.58x for rhigh).
+  One tau then gives both the hold under an HBM pulse at bcs (zapin,
+  ss_hot) and no firing on a 10 us power-up ramp at wcs (clamp_ramp,
+  ss_cold). The resistor is six segments of 0.5 um x 141 um (about 282
+  squares, 72 kohm each with their heads), drawn as six straight PCells
+  joined head to head by Metal1. C_T is 58 um x 58 um of MIM at 1.5 fF/um2.
+- INV1: P:N = 8:4 um puts its trip point near VDD/2. A stronger PMOS (8:1)
+  lifts the trip point and lengthens the hold, but then a 10 us ramp at
+  ff_hot half-opens the clamp (10 mA drawn); at 8:4 it draws 21 uA.
+- INV2: a strong NMOS pulls N2 low fast while VDD is still low at the
+  start of a zap, so INV3's PMOS turns on early.
+- INV3: the 400 um PMOS charges the clamp gate (about 20 pF) to VDD within
+  about 2 ns of a zap's start. Under an HBM edge (3 ns rise) the damped
+  decap first holds VDD only through its 3 ohm, so the clamp must be on
+  early. With INV1 at 2:1 um, INV2 at 8:4 um and a 160 um INV3 the rail
+  overshot to 3.5 V at ss_hot, and with this chain to 3.0 V (6 mm clamp,
+  the PS zap of zapin). The 40 um NMOS holds G at VSS in operation against
+  coupling from VDD.
+- Clamp NMOS: 10 mm, 1000 fingers of 10 um at the 0.45 um minimum. With
+  its gate at VDD it carries 1 A at about 1.65 V at ss_hot (0.1 mA/um, the
+  weakest corner, 0.72x of tt at 85 C), 2.04 V at the pin with the straps
+  (zap). 3 to 4 mm would hold the 1 A step under 3.0 V, but a positive zap
+  on RFIN with VSS grounded (PS) puts this clamp's voltage in series with
+  the PMOS diode on M1's gate, and 10 mm takes about 0.4 V off that stack
+  against 6 mm (zapin, ss_hot). Its off-state leakage at 85 C is the larger
+  part of the clamp's (leak). It is drawn as 20 units of 50 fingers
+  (w=500u) in one row, each with its own substrate tie, and written as the
+  same 20 instances.
+- Supply decap: 155 pF. VDD is the tank's RF ground behind a 1 nH, 0.2 ohm
+  bond wire, and a bare 155 pF would resonate with it near 400 MHz. The kit
+  allows at most 5625 um2 in one MIM (MIM.g), so every larger cap is drawn,
+  and written, as equal MIMs in parallel. C_A is 10 pF undamped (82 um x
+  82 um as two of 41 um x 82 um), the high-frequency path. C_B is 8 x 18 pF
+  (110 um x 110 um, each as four of 55 um x 55 um), each with its own rppd
+  of 25 ohm at tt (8 um x 0.5 um, the PCell's shortest, most of it the two
+  heads): 145 pF behind 3.1 ohm, near sqrt(L/C) of the bond wire, so the
+  resonance is damped. |Z(VDD)| stayed under 4.1 ohm from 0.1 to 10 GHz at
+  every corner (clamp alone, schematic before the split); the sp bench
+  judges it on the chip.
+
+## Layout scripts
+
+The layout scripts carry short labels. Their floor plans and the terms of
+the project's own rules are kept here, one block a script.
+
+### merge_fingers.py
+
+Writes an extracted netlist with its parallel MOS fingers merged.
+
+Magic extracts every finger of a drawn MOS as its own instance: the rail
+clamp's 20 units of 50 fingers become 1,000 hv NMOS instances, and each
+transient of the chip then takes minutes more. Fingers that share all four
+nets (drain and source in either order), the model and every size
+(w, l, and ad/as/pd/ps once drain and source are put in one order) are
+the same device in parallel; they are written as one instance with m set
+to their count, which ngspice multiplies exactly. Every other line, and
+every finger unlike the rest (the row's end fingers, whose outer diffusion
+is not shared), is kept as it was. The capacitances stay as extracted.
+
+    python3 layout/merge_fingers.py IN.spice OUT.spice
+
+### plot.py
+
+Places each built GDS (build/gds/CELL.gds) in one picture, each scaled on
+its own (the clamp is a hundred times the area of the esd block), labels it
+with its name, drawn size and scale, and renders it with the kit's layer
+colours: the blocks but the last in one row at a common height, the last
+(the clamp) below them at the row's width.
+
+    python3 layout/plot.py --out doc/layout.png build/gds/sagrin_esd.gds ...
+
+Writes the PNG from the build; exits 2 if a layout is missing or unreadable.
+
+### rules.py
+
+Two of the kit's rules, measured by the project's own script on every
+drawn block, as the Sagrin specification asks (section 6, The check):
+
+  LU.b   every part of an N+ area outside a well lies within 20 um of a
+         substrate tie
+  wide   the space beside a wide line, over a parallel run:
+           Metal1     width > 0.30 um, run > 1 um   space >= 0.22 um
+           Metal2-5   width > 0.39 um, run > 1 um   space >= 0.24 um
+           Metal1-5   width > 10 um,   run > 10 um  space >= 0.60 um
+           TopMetal2  width > 5 um,    run > 50 um  space >= 5.0 um
+
+    python3 layout/rules.py build/gds/CELL.gds [...]
+
+Prints each violation with its place (um, in the top cell) and exits 1 if
+there is one; exits 2 if a layout is missing, unreadable or empty.
+
+Terms (IHP SG13G2 layers): N+ area = Activ not under pSD, outside NWell;
+substrate tie = Activ under pSD, outside NWell and GatPoly, with a contact.
+"Within 20 um" grows the ties by 20 um with cut corners (an octagon inside
+the circle, so it errs towards a violation). A wide line is the part of the
+metal that survives shrinking and regrowing by half the width bound.
+
+### sagrin_clamp.py
+
+The rail clamp drawn with the kit's PCells (cells/sagrin_clamp.sp).
+
+Floor plan (um, x to the right, y up):
+  y -27..-7   VSS rail, TopMetal2, under the whole block
+  y   0..19   clamp NMOS: 20 units of nmosHV w=500u ng=50 in one row at a
+              46 um pitch; VDD bus (Metal1) below, substrate tie (VSS)
+              above each unit; the gate line G (Metal2 + Metal3) between
+              the VDD bus and the gates
+  y  19..25   the eight damping rppd, each between a unit's tie and its
+              C_B bottom plate
+  y  25..139  C_B: eight blocks of 2 x 2 MIM of 55 um x 55 um
+  y 142..162  VDD rail, TopMetal2; VDD stripes (18 um) run down from it
+              over the C_B caps to the clamp's VDD bus, VSS stripes run up
+              from the VSS rail to the ties, interleaved 5 um apart
+  x < 0       C_A (2 x 41 um x 82 um), C_T, the six trigger rppd, and the
+              three inverters
+Run: klayout -zz -r layout/sagrin_clamp.py -rd out=build/gds/sagrin_clamp.gds
+
+### sagrin_core.py
+
+Draws sagrin_core (ports G1 S1 G2 D2 VDD VSS) with the kit's PCells:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
+        klayout -zz -r layout/sagrin_core.py -rd out=build/gds/sagrin_core.gds
+
+From the bottom up: the G1 feed and gate strap, M1 (two nmos rows of 23
+fingers of 3 um x 0.18 um, side by side), the S1 bus, the X bus, M2 (one
+nmos row of 24 fingers of 5 um x 0.13 um), the G2 strap, the D2 bus and Cd
+(cap_cmim 38 um x 38 um, top plate D2, bottom plate VDD); Cex (cap_cmim
+8 um x 8 um, G1 to S1) right of M1. ptap1 strips
+on three sides tie the substrate (VSS).
+
+Each MOS has its gate bar on one side and both diffusions on the other:
+G1 faces away from X and D2 (no drain metal over M1's gate strap, so no
+added Cgd for the cascode to multiply), and D2 rises on Metal3 to the tank
+while X and S1 stay on Metal2 and Metal1 below it.
+
+### sagrin_esd.py
+
+Draws sagrin_esd (ports RFIN VDD VSS) with the kit's PCells:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
+        klayout -zz -r layout/sagrin_esd.py -rd out=build/gds/sagrin_esd.gds
+
+From the bottom up: the VSS strap over a ptap1 strip, MN (nmosHV, 20
+fingers of 5 um), the RFIN bus, MP (pmosHV, 20 fingers of 5 um), the VDD
+strap over an ntap1 strip. Both devices turn their drains (the ten stripes
+between gates) to the RFIN bus between them, and their gates and sources
+(the eleven outer and even stripes) away from it, to their own rail: RFIN
+meets no rail on any layer, and the diode current of a zap takes the
+shortest way, drain junction to the tie beside it.
+
+## The match sizing's rules
+
+Re{Zi1'} rises from 0 at Ls = 0 to a ceiling and falls beyond it, so up to
+two values of Ls match. sizing/match.py takes the smaller one, because the
+smaller Re{Zi1} gives the larger input-stage Gm, the lower NF and ESD
+penalty, and the smaller, less lossy coil. When the ceiling itself lies
+within 0.5 ohm of 50 ohm, root and peak cannot be told apart at that
+tolerance, and the peak is taken, where an error in Ls moves Re{Zi1'}
+least. A ceiling below 49.5 ohm stops the script with an error that names
+it. The search climbs the rising side by secant steps of at most 2.5 times
+Ls, closes on a root by the Illinois method once a run lands above the
+band, and looks for the peak by golden section once the curve turns down
+below it. C_PAD, the RFIN route load and Ld are printed by ngspice from the
+top cell (sizing/top.sp), so the route load carries the corner's scaling
+of parasitic capacitors. C_ESD is printed by ngspice as Im(Y)/w at G1's
+bias.
