@@ -5,7 +5,7 @@ CONFIG  := signoff/sagrin.toml
 BENCHES := sp noise nfpen func p1db zap zapin leak clamp_ramp
 PYTHON  ?= python3
 
-.PHONY: all extract sizing params cells gds rules layout-png test pytest signoff clean
+.PHONY: all extract sizing params cells gds rules layout-png model model-params test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -62,6 +62,21 @@ rules: $(GDS)
 layout-png: $(GDS)
 	$(PYTHON) layout/plot.py --out doc/layout.png $(GDS)
 
+# The real-number model in Icarus and Verilator, self-checking on its
+# parameter tables and its test cases (model/Makefile).
+model:
+	$(MAKE) -C model
+
+# The model's parameter tables for users (model/params/CORNER.params,
+# committed): the model bench at every corner, then its tables copied.
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+model-params: extract
+	signoff sim $(CONFIG) model --samples 0 --out build/model-params
+	@mkdir -p model/params
+	@for c in $(CORNERS); do cp build/model-params/spec/model/$$c/$$c.params model/params/$$c.params || exit 1; done
+	@echo "model-params: wrote model/params/{$(shell echo $(CORNERS) | tr ' ' ',')}.params"
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -78,7 +93,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make: sign-off did not end PASS or OPEN for:$$failed"; exit 1; fi
 
-test: sizing cells gds rules pytest signoff
+test: sizing cells gds rules pytest model signoff
 
 clean:
 	rm -rf build spec

@@ -1,29 +1,45 @@
-"""Type out the README's table of results from a sign-off run.
+#!/usr/bin/env python3
+# ==========================================================================
+#  results_table.py  Tables of results from a sign-off run
+# ==========================================================================
+"""Types the README's and the datasheet's tables of results out of a
+sign-off run's spec/values.csv.
 
-Reads the run's values (build/signoff/sagrin/spec/values.csv, written by
-`signoff run signoff/sagrin.toml`) and the rows' limits from the sign-off
-configuration and its locked limits, and prints a Markdown table: each
-row's figure, its limit, its value at tt, its worst value and where, and
-whether the value comes from the schematic or an extracted layout. Rows
-with no value are printed as not measured.
+    python3 docs/results_table.py [--values CSV] [--run TEXT] [--update FILE ...]
 
-    python3 docs/results_table.py [VALUES_CSV] [RUN_NAME]
+Without --update it prints both tables. With --update it rewrites, in each
+file, the text between the markers <!-- results_table.py:NAME --> and
+<!-- /results_table.py:NAME --> (NAME: summary, corners).
 """
 
+import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+VALUES = ROOT / "build" / "signoff" / "sagrin" / "spec" / "values.csv"
+RUN = "signoff run signoff/sagrin.toml"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
-# Benches that simulate the schematic whatever netlist the sign-off passes
-# them: nfpen runs both variants from cells/ (benches/nfpen.py).
-SCHEMATIC_BENCHES = {"nfpen": "schematic, both variants"}
+# Benches whose netlist is not the one signoff names
+OWN_NETLIST = {
+    "nfpen": "schematic, both variants",
+    "model": "model (Icarus), its table from the extracted blocks",
+}
 
 
+class TableError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+#  Inputs
+# --------------------------------------------------------------------------
 def drawn_cells(config=ROOT / "signoff" / "sagrin.toml"):
-    """The cells that the configuration gives a layout: the benches take their extracted netlists."""
+    """Cells that the configuration gives a layout: benches take their extracted netlists."""
     data = tomllib.loads(Path(config).read_text())
     return [c["name"] for c in data.get("cell", []) if c.get("layout")]
 
@@ -43,16 +59,13 @@ def netlist_text(label, drawn):
     return label
 
 
-class TableError(Exception):
-    pass
-
-
 def rows_of(config=ROOT / "signoff" / "sagrin.toml"):
-    """[(name, figure, min, max, unit, stretch)] in the order of the locked file, then the project's."""
+    """[(name, figure, min, max, unit, stretch)]: the locked rows, then the project's."""
     found = []
     for path in (ROOT / "signoff" / "sagrin.limits.toml", config):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            found.append((row["name"], row["figure"], row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False)))
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            found.append((row["name"], row["figure"], row.get("min"), row.get("max"),
+                          row.get("unit", ""), row.get("stretch", False)))
     return found
 
 
@@ -74,6 +87,9 @@ def read_values(path):
     return values
 
 
+# --------------------------------------------------------------------------
+#  Figures
+# --------------------------------------------------------------------------
 def worst(points, low, high):
     """The point furthest on the failing side: the least against a min, the greatest against a max."""
     if low is not None and high is None:
@@ -81,39 +97,88 @@ def worst(points, low, high):
     return max(points, key=lambda point: point[1])
 
 
+def at_corner(points, corner):
+    """The points of one corner, with its swept conditions and samples."""
+    return [p for p in points if p[0] == corner or p[0].startswith(corner + " ")]
+
+
 def limit_text(low, high):
     parts = ([f">= {low:g}"] if low is not None else []) + ([f"<= {high:g}"] if high is not None else [])
     return " and ".join(parts) or "reported"
 
 
+def source_text(figure, netlist, drawn):
+    return OWN_NETLIST.get(figure.split(".")[0], netlist_text(netlist, drawn))
+
+
+# --------------------------------------------------------------------------
+#  Tables
+# --------------------------------------------------------------------------
 def table(rows, values, run, drawn=()):
-    lines = [f"From `{run}`; tt is the typical corner, Worst the value furthest on the failing side and Where its corner.", "",
-             "| Row | Figure | Limit | Unit | tt | Worst | Where | From |",
-             "|---|---|---|---|---|---|---|---|"]
+    """Each row's limit, its value at tt, its worst value and where, and its netlist."""
+    lines = ["| Row | Figure | Limit | Unit | tt | Worst | Where | From | Run |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, figure, low, high, unit, stretch in rows:
         points = values.get(name)
         label = f"{name} (stretch)" if stretch else name
         if not points:
-            lines.append(f"| {label} | {figure} | {limit_text(low, high)} | {unit} | not measured | | | |")
+            lines.append(f"| {label} | {figure} | {limit_text(low, high)} | {unit} | not measured | | | | |")
             continue
-        at_tt = [point for point in points if point[0] == "tt" or point[0].startswith("tt ")]
+        at_tt = at_corner(points, "tt")
         tt_text = f"{worst(at_tt, low, high)[1]:.4g}" if at_tt else ""
         where, value, netlist = worst(points, low, high)
-        netlist = SCHEMATIC_BENCHES.get(figure.split(".")[0], netlist_text(netlist, drawn))
-        lines.append(f"| {label} | {figure} | {limit_text(low, high)} | {unit} | {tt_text} | {value:.4g} | {where} | {netlist} |")
+        lines.append(f"| {label} | {figure} | {limit_text(low, high)} | {unit} | {tt_text} | "
+                     f"{value:.4g} | {where} | {source_text(figure, netlist, drawn)} | {run} |")
     return "\n".join(lines)
 
 
-def main(argv):
-    path = argv[1] if len(argv) > 1 else ROOT / "build" / "signoff" / "sagrin" / "spec" / "values.csv"
-    run = argv[2] if len(argv) > 2 else "signoff run signoff/sagrin.toml"
+def corner_table(rows, values, drawn=(), corners=CORNERS):
+    """Each row's worst value at each corner (over its swept conditions and samples)."""
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | From |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for name, figure, low, high, unit, stretch in rows:
+        points = values.get(name, [])
+        cells = []
+        for corner in corners:
+            here = at_corner(points, corner)
+            cells.append(f"{worst(here, low, high)[1]:.4g}" if here else "")
+        label = f"{name} (stretch)" if stretch else name
+        source = source_text(figure, points[0][2], drawn) if points else "not measured"
+        lines.append(f"| {label} | {limit_text(low, high)} | {unit} | " + " | ".join(cells) + f" | {source} |")
+    return "\n".join(lines)
+
+
+def update(text, name, body, what):
+    """The text between a file's begin and end markers for one table, replaced."""
+    pattern = re.compile(rf"(<!-- results_table\.py:{name} -->\n).*?(\n<!-- /results_table\.py:{name} -->)", re.S)
+    if len(pattern.findall(text)) != 1:
+        raise TableError(f"{what}: expected one pair of results_table.py:{name} markers")
+    return pattern.sub(lambda m: m.group(1) + body + m.group(2), text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tables of results from a sign-off run")
+    parser.add_argument("--values", default=str(VALUES))
+    parser.add_argument("--run", default=RUN)
+    parser.add_argument("--update", nargs="*", default=[])
+    args = parser.parse_args(argv)
     try:
-        print(table(rows_of(), read_values(path), run, drawn_cells()))
-    except TableError as error:
+        rows, values, drawn = rows_of(), read_values(args.values), drawn_cells()
+        tables = {"summary": table(rows, values, args.run, drawn),
+                  "corners": corner_table(rows, values, drawn)}
+        if not args.update:
+            print(tables["summary"] + "\n\n" + tables["corners"])
+        for path in args.update:
+            text = Path(path).read_text()
+            for name, body in tables.items():
+                if f"<!-- results_table.py:{name} -->" in text:
+                    text = update(text, name, body, path)
+            Path(path).write_text(text)
+    except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

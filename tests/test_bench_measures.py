@@ -134,9 +134,9 @@ def test_p1db_known_answer(tmp_path):
 
 
 def test_p1db_first_bracket(tmp_path):
-    # 15 dB at -40 dBm, 13.5 at -34: -40 + 6*(15 - 14)/(15 - 13.5) = -36.0.
-    f = figures(tmp_path, "p1db", include=DETECTOR, params={"pa": -40, "pb": -34, "d1": 1.5})
-    assert f["ip1db_dbm"] == pytest.approx(-36.0, abs=0.01)
+    # 15 dB at -40 dBm, 13.5 at -30: -40 + 10*(15 - 14)/(15 - 13.5) = -33.333.
+    f = figures(tmp_path, "p1db", include=DETECTOR, params={"pa": -40, "pb": -30, "d1": 1.5})
+    assert f["ip1db_dbm"] == pytest.approx(-33.333, abs=0.01)
 
 
 def test_p1db_negative_gain(tmp_path):
@@ -148,7 +148,7 @@ def test_p1db_negative_gain(tmp_path):
 
 def test_p1db_no_compression_no_figure(tmp_path):
     f, log = harness.run(tmp_path, "p1db", include=DETECTOR, params={"d1": 0, "d2": 0})
-    assert len(step_gains(log)) == 15
+    assert len(step_gains(log)) == 13
     assert "ip1db_dbm" not in f
 
 

@@ -23,8 +23,8 @@ def line_of(text, name):
 def test_worst_is_on_the_failing_side():
     text = results_table.table(ROWS, results_table.read_values(ROOT / "tests" / "cases" / "results_values.csv"), "run")
     # S21 has a min: its worst is the least (11.0 at ss_hot); NF has a max: the greatest (3.2 at ss_hot).
-    assert line_of(text, "s21") == "| s21 | sp.s21_db | >= 10 | dB | 14.5 | 11 | ss_hot | schematic |"
-    assert line_of(text, "nf") == "| nf | noise.nf_db | <= 4 | dB | 2.5 | 3.2 | ss_hot | schematic |"
+    assert line_of(text, "s21") == "| s21 | sp.s21_db | >= 10 | dB | 14.5 | 11 | ss_hot | schematic | run |"
+    assert line_of(text, "nf") == "| nf | noise.nf_db | <= 4 | dB | 2.5 | 3.2 | ss_hot | schematic | run |"
     assert "| model_s21 | model.s21_error_db | <= 0.5 | dB | not measured |" in line_of(text, "model_s21")
 
 
@@ -54,8 +54,8 @@ def test_nfpen_is_named_schematic_whatever_the_run_says():
             ("s21", "sp.s21_db", 10, None, "dB", False)]
     values = {"nf_penalty": [("tt", 0.32, "configured")], "s21": [("tt", 13.4, "extracted")]}
     text = results_table.table(rows, values, "run")
-    assert "| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.32 | 0.32 | tt | schematic, both variants |" in text
-    assert "| s21 | sp.s21_db | >= 10 | dB | 13.4 | 13.4 | tt | extracted |" in text
+    assert "| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.32 | 0.32 | tt | schematic, both variants | run |" in text
+    assert "| s21 | sp.s21_db | >= 10 | dB | 13.4 | 13.4 | tt | extracted | run |" in text
 
 
 def test_netlist_named_from_the_drawn_cells():
@@ -66,3 +66,27 @@ def test_netlist_named_from_the_drawn_cells():
     rows = [("s21", "sp.s21_db", 10, None, "dB", False)]
     text = results_table.table(rows, {"s21": [("tt", 13.4, "schematic")]}, "run", drawn)
     assert "| tt | extracted (esd, core), buffer schematic |" in text
+
+
+def test_corner_table_takes_each_corners_worst():
+    # s11 swept over cpad at tt: the worst of -16.7 and -21.8 is -16.7; ss_hot
+    # and samples at tt count at their corner; a corner with no point is empty.
+    rows = [("s11", "sp.s11_max_db", None, -9, "dB", False), ("s21", "sp.s21_db", 10, None, "dB", False),
+            ("gain", "model.gain_db", 10, None, "dB", False)]
+    values = {"s11": [("tt cpad=8e-14", -16.7, "schematic"), ("tt cpad=1e-13", -21.8, "schematic"),
+                      ("ss_hot cpad=8e-14", -17.7, "schematic")],
+              "s21": [("tt sample 2", 13.9, "schematic"), ("tt", 14.4, "schematic"),
+                      ("ss_hot", 11.5, "schematic")],
+              "gain": [("tt", 14.4, "configured")]}
+    text = results_table.corner_table(rows, values, corners=("tt", "ss_hot", "ff_cold"))
+    assert line_of(text, "s11") == "| s11 | <= -9 | dB | -16.7 | -17.7 |  | schematic |"
+    assert line_of(text, "s21") == "| s21 | >= 10 | dB | 13.9 | 11.5 |  | schematic |"
+    assert line_of(text, "gain").endswith("| model (Icarus), its table from the extracted blocks |")
+
+
+def test_update_between_markers():
+    text = "a\n<!-- results_table.py:corners -->\nold\n<!-- /results_table.py:corners -->\nb\n"
+    assert results_table.update(text, "corners", "new", "x.md") == \
+        "a\n<!-- results_table.py:corners -->\nnew\n<!-- /results_table.py:corners -->\nb\n"
+    with pytest.raises(results_table.TableError, match="one pair"):
+        results_table.update("no markers", "corners", "new", "x.md")
