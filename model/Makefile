@@ -1,0 +1,62 @@
+# ==========================================================================
+#  Makefile  LNA model cases in Icarus and Verilator
+# ==========================================================================
+
+ROOT  := $(abspath $(CURDIR)/..)
+BUILD := $(ROOT)/build/model
+CASES := $(ROOT)/tests/cases/model
+
+# ------------------------------------------------------------------------
+#  Sources and tables
+# ------------------------------------------------------------------------
+MODEL   := sagrin_params.sv sagrin_measure.sv sagrin_lna.sv
+MEASURE := sagrin_measure.sv measure_tb.sv
+
+# The per-corner tables once the bench has written them, else the pair
+TABLES := $(wildcard $(CURDIR)/params/*.params)
+ifeq ($(strip $(TABLES)),)
+TABLES := $(CASES)/typical.params $(CASES)/weak.params
+endif
+GARBLED := $(filter-out $(CASES)/typical.params $(CASES)/weak.params,$(wildcard $(CASES)/*.params))
+
+# ------------------------------------------------------------------------
+#  Simulators
+# ------------------------------------------------------------------------
+IVERILOG  := iverilog -g2012 -Wall
+VERILATOR := verilator --binary --timing -j 2 -Wall
+
+ICARUS_MEASURE    := $(BUILD)/icarus/measure_tb.vvp
+ICARUS_TB         := $(BUILD)/icarus/sagrin_lna_tb.vvp
+VERILATOR_MEASURE := $(BUILD)/verilator/measure_tb/measure_tb
+VERILATOR_TB      := $(BUILD)/verilator/sagrin_lna_tb/sagrin_lna_tb
+
+.PHONY: all clean
+
+all: $(ICARUS_MEASURE) $(ICARUS_TB) $(VERILATOR_MEASURE) $(VERILATOR_TB)
+	@BUILD="$(BUILD)" TABLES="$(TABLES)" GARBLED="$(GARBLED)" \
+	  TYPICAL="$(CASES)/typical.params" WEAK="$(CASES)/weak.params" \
+	  MISSING="$(CASES)/no_such_table.params" bash cases.sh
+
+$(ICARUS_MEASURE): $(MEASURE)
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+$(ICARUS_TB): $(MODEL) sagrin_lna_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+# Verilator's own make output goes to a log, shown on failure
+$(VERILATOR_MEASURE): $(MEASURE)
+	@mkdir -p $(@D)
+	@echo "verilator: building $(@F)"
+	@$(VERILATOR) --top-module measure_tb --Mdir $(@D) -o $(@F) $^ > $(@D).log 2>&1 \
+	  || { cat $(@D).log; exit 1; }
+
+$(VERILATOR_TB): $(MODEL) sagrin_lna_tb.sv
+	@mkdir -p $(@D)
+	@echo "verilator: building $(@F)"
+	@$(VERILATOR) --top-module sagrin_lna_tb --Mdir $(@D) -o $(@F) $^ > $(@D).log 2>&1 \
+	  || { cat $(@D).log; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
