@@ -9,11 +9,12 @@ sign-off run's spec/values.csv.
 
 Without --update it prints both tables. With --update it rewrites, in each
 file, the text between the markers <!-- results_table.py:NAME --> and
-<!-- /results_table.py:NAME --> (NAME: summary, corners).
+<!-- /results_table.py:NAME --> (NAME: summary, corners, blocks, pending).
 """
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -91,8 +92,11 @@ def read_values(path):
 #  Figures
 # --------------------------------------------------------------------------
 def worst(points, low, high):
-    """The point furthest on the failing side: the least against a min, the greatest against a max."""
-    if low is not None and high is None:
+    """The point furthest on the failing side: the least against a min, the
+    greatest against a max, the least margin between two limits."""
+    if low is not None and high is not None:
+        return min(points, key=lambda point: min(point[1] - low, high - point[1]))
+    if low is not None:
         return min(points, key=lambda point: point[1])
     return max(points, key=lambda point: point[1])
 
@@ -148,6 +152,54 @@ def corner_table(rows, values, drawn=(), corners=CORNERS):
     return "\n".join(lines)
 
 
+def block_table(configs, out_root):
+    """Each drawn block's own rows at its corners, from its configuration's
+    run (OUT/NAME/spec/values.csv), and its drawn area (OUT/NAME/report.json)."""
+    corners = ("tt", "ss_hot", "ff_cold")
+    lines = ["| Block | Row | Limit | Unit | " + " | ".join(corners) + " | Area (um2) |",
+             "|---|---|---|---|" + "---|" * len(corners) + "---|"]
+    for config in configs:
+        name = Path(config).stem
+        data = tomllib.loads(Path(config).read_text())
+        run = Path(out_root) / name
+        values = read_values(run / "spec" / "values.csv")
+        try:
+            figures = json.loads((run / "report.json").read_text())["figures"]
+        except (OSError, ValueError, KeyError) as error:
+            raise TableError(f"{run / 'report.json'}: no figures ({error})") from None
+        for cell in data["library"]["cells"]:
+            area = figures.get(f"{cell}.area_um2")
+            if not isinstance(area, (int, float)):
+                raise TableError(f"{run / 'report.json'}: no {cell}.area_um2")
+            for row in data.get("spec", []):
+                points = values.get(row["name"], [])
+                cells = []
+                for corner in corners:
+                    here = at_corner(points, corner)
+                    cells.append(f"{worst(here, row.get('min'), row.get('max'))[1]:.4g}" if here else "")
+                label = row["name"] + (" (30 samples)" if row.get("samples") else "")
+                lines.append(f"| {cell} | {label} | {limit_text(row.get('min'), row.get('max'))} | "
+                             f"{row.get('unit', '')} | " + " | ".join(cells) + f" | {area:.1f} |")
+    return "\n".join(lines)
+
+
+def pending_table(path):
+    """signoff/pending as a table: each open item and its reason."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    lines = ["| Item | Reason |", "|---|---|"]
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise TableError(f"{path}, line {number}: an item with no reason")
+        lines.append(f"| {parts[0]} | {parts[1].strip().replace('|', '/')} |")
+    return "\n".join(lines)
+
+
 def update(text, name, body, what):
     """The text between a file's begin and end markers for one table, replaced."""
     pattern = re.compile(rf"(<!-- results_table\.py:{name} -->\n).*?(\n<!-- /results_table\.py:{name} -->)", re.S)
@@ -164,10 +216,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows, values, drawn = rows_of(), read_values(args.values), drawn_cells()
+        blocks = sorted(p for p in (ROOT / "signoff").glob("sagrin_*.toml")
+                        if not p.name.endswith(".limits.toml"))
         tables = {"summary": table(rows, values, args.run, drawn),
-                  "corners": corner_table(rows, values, drawn)}
+                  "corners": corner_table(rows, values, drawn),
+                  "blocks": block_table(blocks, Path(args.values).parents[2]),
+                  "pending": pending_table(ROOT / "signoff" / "pending")}
         if not args.update:
-            print(tables["summary"] + "\n\n" + tables["corners"])
+            print("\n\n".join(tables.values()))
         for path in args.update:
             text = Path(path).read_text()
             for name, body in tables.items():

@@ -90,3 +90,41 @@ def test_update_between_markers():
         "a\n<!-- results_table.py:corners -->\nnew\n<!-- /results_table.py:corners -->\nb\n"
     with pytest.raises(results_table.TableError, match="one pair"):
         results_table.update("no markers", "corners", "new", "x.md")
+
+
+def test_worst_between_two_limits_in_both_orders():
+    # 9 to 11: 9.3 has 0.3 of margin, 10.9 has 0.1, so 10.9 is the worst
+    points = [("tt sample 1", 9.3, "layout"), ("tt sample 2", 10.9, "layout"), ("tt", 10.0, "layout")]
+    assert results_table.worst(points, 9, 11)[1] == 10.9
+    assert results_table.worst(list(reversed(points)), 9, 11)[1] == 10.9
+    assert results_table.worst([("a", 9.05, ""), ("b", 10.9, "")], 9, 11)[1] == 9.05
+
+
+def test_block_table_and_its_missing_inputs(tmp_path):
+    config = tmp_path / "sagrin_x.toml"
+    config.write_text('[library]\ncells = ["sagrin_x"]\n[[spec]]\nname = "c_x"\nfigure = "b.c_ff"\n'
+                      'max = 90\nunit = "fF"\n')
+    run = tmp_path / "out" / "sagrin_x"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nc_x,ss_hot,85.0,fF,layout\nc_x,tt,82.5,fF,layout\n")
+    with pytest.raises(results_table.TableError, match="no figures"):
+        results_table.block_table([config], tmp_path / "out")
+    (run / "report.json").write_text('{"figures": {"sagrin_x.area_um2": 451.46}}')
+    text = results_table.block_table([config], tmp_path / "out")
+    assert "| sagrin_x | c_x | <= 90 | fF | 82.5 | 85 |  | 451.5 |" in text
+    (run / "report.json").write_text('{"figures": {}}')
+    with pytest.raises(results_table.TableError, match="no sagrin_x.area_um2"):
+        results_table.block_table([config], tmp_path / "out")
+
+
+def test_pending_table(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("a:spec:x    unmet: 4.3 V | 4.8 V\n\nmodel   not built yet\n")
+    assert results_table.pending_table(pending).splitlines()[2:] == [
+        "| a:spec:x | unmet: 4.3 V / 4.8 V |", "| model | not built yet |"]
+    pending.write_text("lonely\n")
+    with pytest.raises(results_table.TableError, match="line 1"):
+        results_table.pending_table(pending)
+    with pytest.raises(results_table.TableError, match="No such file"):
+        results_table.pending_table(tmp_path / "absent")

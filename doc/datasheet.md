@@ -1,0 +1,243 @@
+# Sagrin: 2.4 GHz LNA with an ESD-absorbing input match
+
+IHP SG13G2, 1.2 V. Datasheet of the IP as signed off by `signoff run` on
+every configuration in signoff/. The tables of sections 4 and 7 are typed
+out of that run by docs/results_table.py, and the plots are drawn from it by
+docs/plots.py; each names its run and netlist.
+
+## 1. Description
+
+Sagrin is a low-noise amplifier for a low-power 2.4 GHz receiver. It is an
+inductively degenerated cascode on sg13_lv devices, followed by a source
+follower that drives the passive mixer's input, with thick-oxide ESD
+diodes on RFIN and an RC-triggered rail clamp on VDD.
+
+The input match takes the pad and ESD capacitance in. The input stage's
+Re{Zi1} = gm·Ls/Cgs is designed above 50 ohm (the core block's re_zi1
+row in section 7). The pad and ESD capacitance C_P shunting the gate then brings
+Re{Zi1'} = Re{1/(1/Zi1 + jωC_P)} down to 50 ohm, and the off-chip gate coil
+L_G cancels the reactance left. No part in the input path exists only to
+deal with the ESD capacitance. The method is that of "New Matching
+Methodology of Low-Noise Amplifier with ESD Protection" (B.-S. Huang and
+M.-D. Ker), Section III, with the ω on C_P restored that its printed
+formula drops:
+
+    Zi1 = R1 + jX1,  R1 = gm·Ls/Cgs,  X1 = ωLs − 1/(ωCgs),  M = R1² + X1²
+    Re{Zi1'} = R1·M / (R1² + (X1 − ωC_P·M)²)
+
+sizing/match.py solves this for Ls from AC runs of the core and sets L_G.
+Its results are in cells/match.params.
+
+```
+ board                          chip: sagrin (RFIN RFOUT IREF VDD VSS)
+ 50 ohm ─ C_DCB ─ L_G ─┬─ RFIN ═ G1 ─┬──────────┬─ M1 ─ M2 ─ D2 ─┬─ Ld (Q 8) ─ VDD
+        10 pF   (Q 30) C_PAD      sagrin_esd   R_B   |      |    └─ Cd ─────┘
+                       │        (to VDD, VSS)  │    S1     G2=VDD      │
+                      VSS                      │    Ls (Q 10)          └─ M3 follower ─ C_OUT ─ RFOUT ─ 50 ohm ∥ 150 fF
+                                 sagrin_bias ──┘ (MB, R_B, R_CAS, C_CAS, M4 sink) ─ IREF (200 uA)
+ VDD pin ─ 1 nH, 0.2 ohm ─ supply          sagrin_clamp: RC trigger, hv inverters, 10 mm hv NMOS, damped 155 pF decap
+```
+
+The blocks are listed in the following table.
+
+| Block | What it is | View |
+|---|---|---|
+| sagrin_esd | drain junctions of 100 um sg13_hv PMOS and NMOS, held off, RFIN to VDD and VSS | drawn |
+| sagrin_core | M1 (46 fingers of 3 um x 0.18 um), M2 (24 x 5 um x 0.13 um), Cex from G1 to S1, Cd across Ld | drawn |
+| sagrin_bias | mirror MB to M1 through R_B (rhigh, 36 kohm), M4 sink of the follower, R_CAS and C_CAS to VDD | drawn |
+| sagrin_clamp | RC trigger (rppd, MIM), three sg13_hv inverters, 10 mm sg13_hv clamp NMOS, damped decap | drawn |
+| sagrin_buffer | M3 source follower (32 x 5 um x 0.13 um), C_OUT | schematic, wire loads estimated |
+| Ls, Ld | lumped coils of Q 10 and 8 (the kit has no inductor model) | schematic |
+
+Sagrin has no logic. No logic bench, OpenROAD flow, timing slack or logic
+fault applies to it.
+
+## 2. Pins
+
+RFIN, VDD and VSS are pads. IREF and RFOUT are on-chip nets that connect
+to the receiver's bias generator and mixer, as the following table shows.
+
+| Pin | Kind | Function |
+|---|---|---|
+| RFIN | pad | LNA input, M1's gate through its bus; ESD diodes to VDD and VSS |
+| VDD | pad | 1.2 V supply through the bond wire; rail clamp and decap |
+| VSS | pad | ground |
+| IREF | on-chip net | 200 uA bias reference from the receiver; no ESD protection |
+| RFOUT | on-chip net | follower output into the mixer (50 ohm and 150 fF); no ESD protection |
+
+A product that bonds IREF or RFOUT out must add a diode pair on it. A 2 kV
+zap into IREF would put 1.33 A through MB's drain.
+
+## 3. Operating conditions
+
+Every figure of this datasheet holds under the conditions of the following
+table, which are also the sign-off benches' conditions.
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 1.14 to 1.26 V (1.20 V typical), through a 1 nH, 0.2 ohm bond wire |
+| Temperature | −40 to 85 °C |
+| Source | 50 ohm, 10 pF DC block, off-chip L_G of Q 30 (9.65 nH, lg_esd) |
+| Pad capacitance C_PAD | 100 fF (80 to 120 fF in the S11 row) |
+| Load | 50 ohm in parallel with 150 fF (the mixer's input) |
+| IREF | 200 uA from the receiver |
+| Current | core 4 mA, follower 2 mA, mirror 0.2 mA |
+| Coils | Ls 2.55 nH (ls_esd) at Q 10, Ld 1.7 nH at Q 8 |
+
+The sign-off corners pair each MOS extreme with both extremes of the
+passives, as the next table shows.
+
+| Corner | MOS | VDD (V) | Temperature (°C) | R, C |
+|---|---|---|---|---|
+| tt | typical | 1.20 | 27 | typical |
+| ss_hot | slow | 1.14 | 85 | bcs |
+| ss_cold | slow | 1.14 | −40 | wcs |
+| ff_cold | fast | 1.26 | −40 | wcs |
+| ff_hot | fast | 1.26 | 85 | bcs |
+
+## 4. Electrical characteristics
+
+The following table gives each row of the specification and of the
+project at each corner, from the sign-off run named in section 4.1. esd,
+core, bias and clamp are simulated from their extracted netlists
+(capacitance only) and the buffer from its schematic. nf_penalty is on the
+schematic in both variants, and the model rows come from the real-number
+model run on tables made from the extracted blocks. A row swept over a
+condition or over mismatch samples shows its worst value at that corner.
+
+<!-- results_table.py:corners -->
+<!-- /results_table.py:corners -->
+
+### 4.1 Run
+
+The values above come from `signoff run signoff/sagrin.toml` in `make
+test`. The same run's worst values and where they fall are in the
+README's table of results.
+
+### 4.2 Curves
+
+The plots below are drawn by `python3 docs/plots.py` from the same run's
+curve files. S11 and S21 against frequency are shown at the five corners
+with C_PAD = 100 fF.
+
+![S11 and S21 against frequency](plots/s11_s21.png)
+
+The noise figure against frequency comes from .noise with the ESD
+junctions in, at the five corners.
+
+![NF against frequency](plots/nf.png)
+
+Gain compression at tt is measured with a 2.45 GHz tone stepped in
+available power (the p1db bench).
+
+![Gain compression at tt](plots/compression.png)
+
+## 5. ESD protection and rail clamp
+
+A positive zap on RFIN is taken by the PMOS drain junction to VDD and then
+by the rail clamp, and a negative one by the NMOS junction to VSS. The
+clamp's RC trigger (rppd, 2.2 us at tt) holds its NMOS on through an HBM
+pulse but lets a 10 us power-up ramp pass. The rows that cover the
+protection are clamp (VDD under a 1 A step of 10 ns rise into the
+unpowered supply), clamp_fires, clamp_hold, clamp_ramp, esd_leak,
+clamp_leak and m1_gate_zap, all in the table of section 4.
+
+m1_gate_zap is not met. M1's gate peaks at 4.3 V at tt and 4.8 V at ss_hot
+under a 2 kV HBM zap on RFIN (PS), against 3.2 V, after three recorded
+attempts (docs/attempts/). The drop is shared between the diode junction,
+its on-resistance, the straps and the clamp; section 10 lists it.
+
+The following plot shows VDD under the 1 A step at the five corners.
+
+![VDD under the 1 A step](plots/vdd_step.png)
+
+## 6. Noise-figure penalty of the ESD
+
+The penalty compares Sagrin with the same core without ESD devices,
+rematched to 50 ohm by the sizing script, both on the schematic at tt
+(benches/nfpen.py). Its value and limit are the nf_penalty row of section
+4. The run also prints each variant's NF, Re{Zi1'}, S11 and noise shares
+(build/signoff/sagrin/spec/nfpen/tt/command.log).
+
+## 7. Layout and area
+
+esd, core, bias and clamp are drawn by klayout.db scripts in layout/ with
+the kit's PCells. Each has zero DRC errors and an LVS match in its own
+configuration (signoff/sagrin_CELL.toml), which also runs one row on the
+block alone at tt, ss_hot and ff_cold. The following table gives those rows
+and each block's drawn area, from those configurations' runs in the same
+`make test`.
+
+<!-- results_table.py:blocks -->
+<!-- /results_table.py:blocks -->
+
+The bias mirror is one row of 13 units with a dummy at each end, MB at the
+centre and five M4 units on either side (common centroid). The buffer and
+the coils are not drawn, and the top level is not assembled.
+
+![The four drawn blocks](layout.png)
+
+## 8. Real-number model
+
+model/sagrin_lna.sv models the LNA at 2.45 GHz for the receiver's
+simulations, in Icarus and Verilator. It reads one parameter table
+(model/params/CORNER.params, made by `make model-params` from the model
+bench at that corner). Its ports are listed in the following table.
+
+| Port | Type | Function |
+|---|---|---|
+| clk | input logic | sample clock at FS_HZ |
+| rf_in | input real | the source's available voltage (half its EMF), V |
+| rf_out | output real | the voltage across the 50 ohm load, V |
+
+Its parameters are PARAM_FILE (the table, overridden by the plusarg
+`+sagrin_params=PATH`), SEED (the noise sequence) and FS_HZ (19.6 GHz by
+default, 8 samples a cycle). On each rising clk edge:
+
+    a1     = 10^(gain_db/20)                       transducer gain |S21|, 50 ohm in and out
+    sigma² = k·T0·(F − 1)·R0·FS_HZ/2               added input noise, F = 10^(nf_db/10), T0 = 290 K
+    A1dB   = sqrt(2·R0·P1dB),  a3 = 0.145·a1/A1dB² cubic compression, R0 = 50 ohm
+    x      = rf_in + sigma·n,  n ~ N(0, 1)
+    rf_out = a1·x − a3·x³, held at (2/3)·a1·x_sat beyond x_sat = sqrt(a1/(3·a3))
+
+The model adds only the amplifier's own noise, (F − 1)·k·T0; the source's
+kT0 belongs to the block that drives it. It is flat in frequency and has
+no phase, input match or reverse isolation, so it holds near 2.45 GHz in
+the 2.40 to 2.50 GHz band. Instantiate it as:
+
+    sagrin_lna #(.PARAM_FILE("model/params/tt.params"), .SEED(64'd7)) u_lna (
+      .clk(clk_19g6), .rf_in(v_antenna), .rf_out(v_mixer));
+
+The model bench (benches/model.py) runs the sp, noise and p1db decks on
+the corner's netlist, writes the table and runs the model's testbench
+(model/sagrin_lna_tb.sv) in Icarus. It prints the model's gain_db, nf_db
+and ip1db_dbm and s21_error_db, the model's gain against the transistors'
+S21 at 2.45 GHz. The rows model_s21 (at most 0.5 dB) and model_gain (at
+least 10 dB) hold it at every corner in section 4. The model's gain is
+read with a −40 dBm tone, which its cubic compresses by about 0.02 dB at
+tt, and its 1 dB point is referred to that tone's gain like the
+transistors', which reads about 0.08 dB above the table's value.
+
+`make model` runs the testbench in both simulators on every table in
+model/params and on the cases in tests/cases/model. Each table's gain,
+noise figure and 1 dB point must be met within 0.05, 0.05 and 0.1 dB, and
+each garbled table or missing file must stop the run with its message.
+
+## 9. Planted faults
+
+Each fault in the following table is a patch that the sign-off applies to
+a copy of the project. Each must turn a passing check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bias_unit_as_dummy | one M4 unit drawn as a dummy | LVS of the bias block |
+| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.55 nH), detuning the tank | model_gain, every corner |
+| trigger_r_rhigh | the clamp's trigger resistor drawn and typed as rhigh, not rppd | clamp_ramp, every corner |
+
+## 10. Not met
+
+The following items stand in signoff/pending, which CI prints after the
+run.
+
+<!-- results_table.py:pending -->
+<!-- /results_table.py:pending -->
