@@ -357,6 +357,32 @@ now handle:
 - **`>` in a control expression is a redirect.** Symptom: "ambiguous
   output redirect" in the fixture runs. Fix: gt and lt in control lines.
 
+## Model and planted faults
+
+- **The model's own gain read below its table.** Symptom: with its first
+  testbench, a table with a 1 dB point of −26 dBm read its gain 0.038 dB
+  low and its 1 dB point 0.151 dB high (model/sagrin_lna_tb.sv, Icarus and
+  Verilator, tests/cases/model/weak.params). Cause: the cubic compresses
+  the −40 dBm test tone too, and the 1 dB point is measured from that
+  tone's gain, as the p1db bench does on the transistors. Fix: the
+  testbench compares each figure with the cubic's closed-form value at the
+  test tone (its prediction functions have their own known answers in
+  model/measure_tb.sv); the tolerances stay 0.05, 0.05 and 0.1 dB.
+- **A clamp fault that crashed rather than failed.** Symptom: with the
+  trigger capacitor C_T moved to VDD (schematic and layout), `zap` at tt
+  stopped with "timestep too small" at 12 ns and printed nothing
+  (`signoff sim signoff/sagrin.toml zap --corner tt` in a patched copy).
+  Cause: the clamp never fires, and the 1 A step charges the decap with
+  nothing to stop it. A run that crashes is no catch. Fix: the planted
+  clamp fault draws the trigger resistor as rhigh in place of rppd (5.2
+  times the sheet resistance), which `clamp_ramp` catches with a figure:
+  373.5 mA against 1 mA at tt (the same patched copy).
+- **p1db steps.** Each step of the p1db deck takes about 40 s at tt on the
+  extracted blocks, and the model bench runs that deck at every corner.
+  The steps are now −40, −30, then 2 dB from −26 dBm. The bracket at tt is
+  unchanged (−24 to −22 dBm, IP1dB −23.00 dBm), now in five transients
+  rather than seven.
+
 ## Reasons for the cell sizes
 
 The comments beside the devices in cells/ name each size. The longer
