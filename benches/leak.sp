@@ -1,22 +1,24 @@
 Sagrin leak: the clamp's leakage in steady state, and the input ESD's
-* The clamp alone on the supply: {vdd} through the 1 nH, 0.2 ohm bond wire,
-* ramped up over 10 us and held; the transient runs 60 us so the trigger
-* (tau about 2 us) and the decap have settled. leak_na is the supply
-* current averaged over the last 10 us, leak_drift_na its spread there
-* (max - min; small when the run has settled). The clamp row runs this at
-* 85 C and 1.26 V.
-* The input ESD cell sits on its own {vdd} with RFIN held at G1's DC level
-* (0.6 V): esd_vdd_leak_na is what it draws from VDD, esd_rfin_leak_na the
-* net current it takes from RFIN (what would shift G1's bias).
+* ==========================================================================
+*  leak.sp  Clamp and input ESD leakage in steady state
+* ==========================================================================
+* The run lasts 60 us so the clamp's trigger (tau about 2 us) and the decap
+* have settled before the last 10 us are averaged.
 .include ../cells/sagrin_clamp.sp
 .include ../cells/sagrin_esd.sp
 .param vdd=1.2
 
+* --------------------------------------------------------------------------
+*  Clamp on the ramped supply
+* --------------------------------------------------------------------------
 Vsup  vsup 0 PWL(0 0 10u {vdd})
 Lbond vsup vb 1n
 Rbond vb VDD 0.2
 Xclamp VDD 0 sagrin_clamp
 
+* --------------------------------------------------------------------------
+*  Input ESD, RFIN at G1's DC level
+* --------------------------------------------------------------------------
 Vde   vde 0 {vdd}
 Vrf   vrf 0 0.6
 Xesd  vrf vde 0 sagrin_esd
@@ -24,8 +26,11 @@ Xesd  vrf vde 0 sagrin_esd
 .control
 save VDD i(vsup) i(vde) i(vrf)
 tran 20n 60u 0 200n
-* time averages over the last 10 us (meas avg integrates over time, so
-* uneven steps do not weight the samples)
+
+* --------------------------------------------------------------------------
+*  Averages over the last 10 us
+* --------------------------------------------------------------------------
+* meas avg integrates over time, so uneven steps do not weight the samples
 let treached = vecmax(time)
 if treached gt 0.9999*60e-6
   meas tran isup_avg avg i(vsup) from=50u to=60u

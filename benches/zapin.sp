@@ -1,57 +1,28 @@
 Sagrin zapin: 2 kV HBM into RFIN in the four pin modes, M1's gate stress
-* The whole chip, unpowered (no supply, no bond wire, IREF off, every node
-* at 0 V at the start), zapped on RFIN by the human-body model: 100 pF
-* charged to 2 kV, discharged through 1.5 kohm (1.33 A into a short) with
-* 2 uH in series for a 3 ns rise (the fast end of 2 to 10 ns; the peak into
-* the chip is about 1.28 A), decaying with 150 ns. PS is recorded to 1.5 us
-* (the clamp's hold); NS, PD and ND to 300 ns, where the zap current has
-* fallen to 14% of its peak: their gate peaks come within 10 ns, and the
-* tail of a negative zap takes minutes with the rfmode fingers.
-* Modes (the grounded rail returns the zap; the other rail floats):
-*   PS  positive, VSS grounded     NS  negative, VSS grounded
-*   PD  positive, VDD grounded     ND  negative, VDD grounded
-* RFIN carries the pad {cpad}; RFOUT its 50 ohm with {cload}.
-*
-* The ESD diodes at high current. The kit's MOS junction (PSP, JUNCAP2)
-* is exponential only up to about 0.9 V and continues linearly beyond: a
-* 100 um hv PMOS drain passes 2.7 mA at 1.5 V, so on the kit's devices
-* alone this zap drives RFIN to about 17 V. A drawn diode of that edge
-* carries the HBM current at a junction drop plus its on-resistance, so
-* the bench gives each junction of sagrin_esd a high-current branch in
-* parallel, here in the bench and never in the cell:
-*   Dhc  an ideal-exponential junction with the kit's own saturation
-*        current for the cell's drain (JUNCAP2 idsatrbot x AD + idsatrsti
-*        x PD at w = 100 um, ng = 20, as = ad = 0: 1.0e-18 A for the PMOS,
-*        1.5e-18 A for the NMOS, at the kit's 21 C reference);
-*   Ron  the diode's on-resistance, 1.0 ohm: a hand estimate of 100 ohm um
-*        of drain edge for a forward-biased STI-bounded diode (well or
-*        substrate spreading, contacts and Metal1 fingers), to be replaced
-*        by TLP data of the drawn cell;
-*   Rst  0.3 ohm of rail straps in the diode's current path (ESD cell to
-*        clamp and clamp to the return, 0.15 ohm each, as in zap; the top
-*        has one node per rail, so the straps sit in this branch).
-* These follow sagrin_esd's widths: change both together.
-*
-* Figures (peaks over the whole run, vecmax; no measure that can fail):
-*   m1_vgs_MODE_v  |RFIN - S1|, M1's gate to source
-*   m1_vgb_MODE_v  |RFIN - VSS|, M1's gate to bulk
-*   vdd_MODE_v     |VDD - VSS| across the rails
-*   m1_gate_peak_v the worst of the eight gate figures; vdd_peak_v of four
-*   clamp_on_ns    PS: how long the clamp NMOS gate stays at or above
-*                  0.7 V (the kit's hv NMOS threshold is 0.49 to 0.72 V
-*                  over the corners), and hbm_left_ma the zap current
-*                  still flowing at that time. The gate follows VDD while
-*                  the trigger holds, so that time ends when the rail has
-*                  discharged; trig_hold_ns is the last time the gate is
-*                  within 10% of the rail with the rail above 0.3 V, i.e.
-*                  the trigger's own hold (or the rail's collapse).
+* ==========================================================================
+*  zapin.sp  2 kV HBM into RFIN, four pin modes
+* ==========================================================================
+* PS is recorded to 1.5 us for the clamp's hold, the other modes to 300 ns
+* only, since the tail of a negative zap takes minutes with the rfmode
+* fingers and their gate peaks come within 10 ns.
 .include ../cells/sagrin.sp
 .param cpad=100f cload=150f
 .param pol=1 rgs=1m rgd=1T
 
+* --------------------------------------------------------------------------
+*  High-current diode models
+* --------------------------------------------------------------------------
+* The kit's MOS junction continues linearly beyond about 0.9 V, so on the
+* kit's devices alone this zap drives RFIN to about 17 V. Each junction of
+* sagrin_esd gets a high-current branch here in the bench, never in the
+* cell, with the kit's own saturation current for the cell's drain.
 .model dhcp D(IS=1.0e-18 N=1 EG=1.12 XTI=3 TNOM=21)
 .model dhcn D(IS=1.5e-18 N=1 EG=1.12 XTI=3 TNOM=21)
 
+* --------------------------------------------------------------------------
+*  HBM source, rails and chip
+* --------------------------------------------------------------------------
+* 100 pF, 1.5 kohm, and 2 uH for a 3 ns rise
 Chbm  hv 0 100p IC={pol*2000}
 Lhbm  hv h1 2u
 Rhbm  h1 RFIN 1.5k
@@ -64,7 +35,12 @@ XDUT  RFIN RFOUT IREF VDD VSS sagrin
 Cload RFOUT VSS {cload}
 Rload RFOUT VSS 50
 
-* high-current branches of the two ESD junctions (see above)
+* --------------------------------------------------------------------------
+*  High-current branches of the ESD junctions
+* --------------------------------------------------------------------------
+* Ron 1.0 ohm is a hand estimate until TLP data of the drawn cell, and Rst
+* the 0.3 ohm of rail straps. These follow sagrin_esd's widths, so change
+* both together.
 Dhp   RFIN hp dhcp
 XRonp hp hp2 Rparasitic r=1.0
 XRstp hp2 VDD Rparasitic r=0.3
@@ -75,7 +51,10 @@ XRstn hn2 RFIN Rparasitic r=0.3
 .control
 set nok = 0
 save RFIN VDD VSS hv xdut.s1 xdut.xclamp.g
-* --- PS: positive, VSS grounded, VDD floating
+
+* --------------------------------------------------------------------------
+*  PS  positive, VSS grounded, VDD floating
+* --------------------------------------------------------------------------
 alterparam pol=1
 alterparam rgs=1m
 alterparam rgd=1T
@@ -85,14 +64,15 @@ let m1_vgs_ps_v = vecmax(abs(v(RFIN) - v(xdut.s1)))
 let m1_vgb_ps_v = vecmax(abs(v(RFIN) - v(VSS)))
 let vdd_ps_v = vecmax(abs(v(VDD) - v(VSS)))
 let hbm_ps_a = vecmax(abs(i(lhbm)))
+* clamp on while its gate is at 0.7 V or above (hv NMOS threshold)
 let gon = (v(xdut.xclamp.g) - v(VSS)) ge 0.7
 let clamp_on_ns = vecmax(time*gon)*1e9
 let hbm_left_ma = vecmax(abs(i(lhbm))*(time ge clamp_on_ns*1e-9))*1e3
+* trigger hold: gate within 10% of a rail above 0.3 V
 let rail = v(VDD) - v(VSS)
 let held = ((v(xdut.xclamp.g) - v(VSS)) ge 0.9*rail)*(rail ge 0.3)
 let trig_hold_ns = vecmax(time*held)*1e9
-* a mode counts only if its transient reached 1.5 us and its figures exist
-* (a failed let leaves ok_ps at 0)
+* a short run or a failed let leaves ok_ps at 0
 let ok_ps = 0
 let ok_ps = (vecmax(time) gt 0.9999*1.5e-6) * (m1_vgs_ps_v gt -1) * (m1_vgb_ps_v gt -1) * (vdd_ps_v gt -1) * (trig_hold_ns gt -1) * (clamp_on_ns gt -1) * (hbm_left_ma gt -1)
 if ok_ps = 1
@@ -106,7 +86,9 @@ else
   echo "zapin: mode PS gave no figures"
 end
 
-* --- NS: negative, VSS grounded, VDD floating
+* --------------------------------------------------------------------------
+*  NS  negative, VSS grounded, VDD floating
+* --------------------------------------------------------------------------
 alterparam pol=-1
 alterparam rgs=1m
 alterparam rgd=1T
@@ -116,8 +98,7 @@ let m1_vgs_ns_v = vecmax(abs(v(RFIN) - v(xdut.s1)))
 let m1_vgb_ns_v = vecmax(abs(v(RFIN) - v(VSS)))
 let vdd_ns_v = vecmax(abs(v(VDD) - v(VSS)))
 let hbm_ns_a = vecmax(abs(i(lhbm)))
-* a mode counts only if its transient reached 300 ns and its figures exist
-* (a failed let leaves ok_ns at 0)
+* a short run or a failed let leaves ok_ns at 0
 let ok_ns = 0
 let ok_ns = (vecmax(time) gt 0.9999*300e-9) * (m1_vgs_ns_v gt -1) * (m1_vgb_ns_v gt -1) * (vdd_ns_v gt -1)
 if ok_ns = 1
@@ -131,7 +112,9 @@ else
   echo "zapin: mode NS gave no figures"
 end
 
-* --- PD: positive, VDD grounded, VSS floating
+* --------------------------------------------------------------------------
+*  PD  positive, VDD grounded, VSS floating
+* --------------------------------------------------------------------------
 alterparam pol=1
 alterparam rgs=1T
 alterparam rgd=1m
@@ -141,8 +124,7 @@ let m1_vgs_pd_v = vecmax(abs(v(RFIN) - v(xdut.s1)))
 let m1_vgb_pd_v = vecmax(abs(v(RFIN) - v(VSS)))
 let vdd_pd_v = vecmax(abs(v(VDD) - v(VSS)))
 let hbm_pd_a = vecmax(abs(i(lhbm)))
-* a mode counts only if its transient reached 300 ns and its figures exist
-* (a failed let leaves ok_pd at 0)
+* a short run or a failed let leaves ok_pd at 0
 let ok_pd = 0
 let ok_pd = (vecmax(time) gt 0.9999*300e-9) * (m1_vgs_pd_v gt -1) * (m1_vgb_pd_v gt -1) * (vdd_pd_v gt -1)
 if ok_pd = 1
@@ -156,7 +138,9 @@ else
   echo "zapin: mode PD gave no figures"
 end
 
-* --- ND: negative, VDD grounded, VSS floating
+* --------------------------------------------------------------------------
+*  ND  negative, VDD grounded, VSS floating
+* --------------------------------------------------------------------------
 alterparam pol=-1
 alterparam rgs=1T
 alterparam rgd=1m
@@ -166,8 +150,7 @@ let m1_vgs_nd_v = vecmax(abs(v(RFIN) - v(xdut.s1)))
 let m1_vgb_nd_v = vecmax(abs(v(RFIN) - v(VSS)))
 let vdd_nd_v = vecmax(abs(v(VDD) - v(VSS)))
 let hbm_nd_a = vecmax(abs(i(lhbm)))
-* a mode counts only if its transient reached 300 ns and its figures exist
-* (a failed let leaves ok_nd at 0)
+* a short run or a failed let leaves ok_nd at 0
 let ok_nd = 0
 let ok_nd = (vecmax(time) gt 0.9999*300e-9) * (m1_vgs_nd_v gt -1) * (m1_vgb_nd_v gt -1) * (vdd_nd_v gt -1)
 if ok_nd = 1
@@ -181,8 +164,10 @@ else
   echo "zapin: mode ND gave no figures"
 end
 
-* --- worst over the modes (each mode's peaks were kept as variables,
-* since every run makes a new plot)
+* --------------------------------------------------------------------------
+*  Worst over the modes
+* --------------------------------------------------------------------------
+* Each mode's peaks were kept as variables, since every run makes a new plot.
 if $nok = 4
 let g = vector(8)
 let g[0] = $g0
