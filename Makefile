@@ -62,6 +62,11 @@ rules: $(GDS)
 layout-png: $(GDS)
 	$(PYTHON) layout/plot.py --out doc/layout.png $(GDS)
 
+# The datasheet's plots from a sign-off run (committed: doc/plots/*.png).
+.PHONY: plots
+plots: $(GDS)
+	$(PYTHON) docs/plots.py build/signoff/sagrin
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
