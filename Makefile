@@ -77,6 +77,11 @@ model-params: extract
 	@for c in $(CORNERS); do cp build/model-params/spec/model/$$c/$$c.params model/params/$$c.params || exit 1; done
 	@echo "model-params: wrote model/params/{$(shell echo $(CORNERS) | tr ' ' ',')}.params"
 
+# The datasheet's plots from a sign-off run (committed: doc/plots/*.png).
+.PHONY: plots
+plots: $(GDS)
+	$(PYTHON) docs/plots.py build/signoff/sagrin
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
