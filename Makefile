@@ -1,11 +1,12 @@
-# Sagrin: make runs the main benches at typical and prints the table;
-# make test is the project's check (CI).
+# ==========================================================================
+#  Makefile  Sagrin's build, benches and check
+# ==========================================================================
 
 CONFIG  := signoff/sagrin.toml
 BENCHES := sp noise nfpen func p1db zap zapin leak clamp_ramp
 PYTHON  ?= python3
 
-.PHONY: all extract sizing params cells gds rules layout-png model model-params test pytest signoff clean
+.PHONY: all extract sizing params cells gds rules model model-params plots test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -58,10 +59,6 @@ build/gds/%.gds: layout/%.py layout/kit.py
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
-# The drawn blocks side by side, for the docs (committed: doc/layout.png).
-layout-png: $(GDS)
-	$(PYTHON) layout/plot.py --out doc/layout.png $(GDS)
-
 # The real-number model in Icarus and Verilator, self-checking on its
 # parameter tables and its test cases (model/Makefile).
 model:
@@ -77,8 +74,8 @@ model-params: extract
 	@for c in $(CORNERS); do cp build/model-params/spec/model/$$c/$$c.params model/params/$$c.params || exit 1; done
 	@echo "model-params: wrote model/params/{$(shell echo $(CORNERS) | tr ' ' ',')}.params"
 
-# The datasheet's plots from a sign-off run (committed: doc/plots/*.png).
-.PHONY: plots
+# The datasheet's plots, the layout among them, from a sign-off run
+# (committed: doc/plots/*.png).
 plots: $(GDS)
 	$(PYTHON) docs/plots.py build/signoff/sagrin
 

@@ -2,12 +2,6 @@
 # ==========================================================================
 #  model.py  Model bench: transistors, parameter table, model
 # ==========================================================================
-"""signoff command bench `model` (one run a corner).
-
-The sp, noise and p1db decks run on the corner's netlist ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST), their S21, NF and P1dB go into the model's parameter
-table, and the real-number model (model/sagrin_lna.sv) runs in Icarus on it.
-"""
 
 import math
 import os

@@ -2,15 +2,6 @@
 # ==========================================================================
 #  results_table.py  Tables of results from a sign-off run
 # ==========================================================================
-"""Types the README's and the datasheet's tables of results out of a
-sign-off run's spec/values.csv.
-
-    python3 docs/results_table.py [--values CSV] [--run TEXT] [--update FILE ...]
-
-Without --update it prints both tables. With --update it rewrites, in each
-file, the text between the markers <!-- results_table.py:NAME --> and
-<!-- /results_table.py:NAME --> (NAME: summary, corners, blocks, pending).
-"""
 
 import argparse
 import csv
@@ -201,7 +192,7 @@ def pending_table(path):
 
 
 def update(text, name, body, what):
-    """The text between a file's begin and end markers for one table, replaced."""
+    """The text between <!-- results_table.py:NAME --> and its end marker, replaced."""
     pattern = re.compile(rf"(<!-- results_table\.py:{name} -->\n).*?(\n<!-- /results_table\.py:{name} -->)", re.S)
     if len(pattern.findall(text)) != 1:
         raise TableError(f"{what}: expected one pair of results_table.py:{name} markers")

@@ -52,7 +52,8 @@ first). `make` runs the main benches at typical and prints their table.
 Other targets: `make gds`, `make extract`, `make params` (rewrites
 cells/match.params), `make rules`, `make model`, `make model-params`
 (rewrites model/params/ from the model bench at every corner), `make plots`
-(doc/plots/ from the last sign-off run) and `make layout-png`.
+(doc/plots/, the datasheet's curves and layout, from the last sign-off
+run).
 
 Sagrin has no logic, so no logic bench, OpenROAD flow, timing slack or
 logic fault applies to it.
@@ -76,7 +77,7 @@ logic fault applies to it.
 - tests/: pytest tests, tests/cases/ (their inputs and the model's cases)
   and tests/faults/ (the planted faults' patches).
 - doc/: datasheet.md, design_review.rst (the review findings, their tests
-  and results), plots/ and layout.png.
+  and results) and plots/ (made by docs/plots.py).
 - docs/: design-notes.md (each design failure: symptom, cause, fix),
   results_table.py, plots.py and attempts/ (the recorded attempts at a row
   still missed).

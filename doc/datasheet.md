@@ -120,7 +120,9 @@ The plots below are drawn by `python3 docs/plots.py` from the same run's
 curve files. S11 and S21 against frequency are shown at the five corners
 with C_PAD = 100 fF.
 
-![S11 and S21 against frequency](plots/s11_s21.png)
+![S11 against frequency](plots/s11.png)
+
+![S21 against frequency](plots/s21.png)
 
 The noise figure against frequency comes from .noise with the ESD
 junctions in, at the five corners.
@@ -130,7 +132,7 @@ junctions in, at the five corners.
 Gain compression at tt is measured with a 2.45 GHz tone stepped in
 available power (the p1db bench).
 
-![Gain compression at tt](plots/compression.png)
+![Gain compression at tt](plots/p1db.png)
 
 ## 5. ESD protection and rail clamp
 
@@ -149,7 +151,7 @@ its on-resistance, the straps and the clamp; section 10 lists it.
 
 The following plot shows VDD under the 1 A step at the five corners.
 
-![VDD under the 1 A step](plots/vdd_step.png)
+![VDD under the 1 A step](plots/zap.png)
 
 ## 6. Noise-figure penalty of the ESD
 
@@ -175,7 +177,7 @@ The bias mirror is one row of 13 units with a dummy at each end, MB at the
 centre and five M4 units on either side (common centroid). The buffer and
 the coils are not drawn, and the top level is not assembled.
 
-![The four drawn blocks](layout.png)
+![The four drawn blocks](plots/layout.png)
 
 ## 8. Real-number model
 

@@ -538,7 +538,7 @@ with its name, drawn size and scale, and renders it with the kit's layer
 colours: the blocks but the last in one row at a common height, the last
 (the clamp) below them at the row's width.
 
-    python3 layout/plot.py --out doc/layout.png build/gds/sagrin_esd.gds ...
+    python3 layout/plot.py --out doc/plots/layout.png build/gds/sagrin_esd.gds ...
 
 Writes the PNG from the build; exits 2 if a layout is missing or unreadable.
 
