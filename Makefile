@@ -6,7 +6,7 @@ CONFIG  := signoff/sagrin.toml
 BENCHES := sp noise nfpen func p1db zap zapin leak clamp_ramp
 PYTHON  ?= python3
 
-.PHONY: all extract sizing params cells gds rules model model-params plots test pytest signoff clean
+.PHONY: all extract sizing params cells gds rules model model-tables model-params plots test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -64,15 +64,22 @@ rules: $(GDS)
 model:
 	$(MAKE) -C model
 
-# The model's parameter tables for users (model/params/CORNER.params,
-# committed): the model bench at every corner, then its tables copied.
+# The model's parameter tables: the model bench at every corner writes
+# build/model-params/tables/CORNER.params (the sign-off's rebuilt check
+# compares them with the committed ones); model-params commits them for
+# users as model/params/CORNER.params.
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-model-params: extract
+model-tables: extract
 	signoff sim $(CONFIG) model --samples 0 --out build/model-params
+	@mkdir -p build/model-params/tables
+	@for c in $(CORNERS); do \
+	  cp build/model-params/spec/model/$$c/$$c.params build/model-params/tables/$$c.params || exit 1; \
+	done
+
+model-params: model-tables
 	@mkdir -p model/params
-	@for c in $(CORNERS); do cp build/model-params/spec/model/$$c/$$c.params model/params/$$c.params || exit 1; done
-	@echo "model-params: wrote model/params/{$(shell echo $(CORNERS) | tr ' ' ',')}.params"
+	cp build/model-params/tables/*.params model/params/
 
 # The datasheet's plots, the layout among them, from a sign-off run
 # (committed: doc/plots/*.png).
@@ -95,7 +102,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make: sign-off did not end PASS or OPEN for:$$failed"; exit 1; fi
 
-test: sizing cells gds rules pytest model signoff
+test: sizing cells gds rules pytest model model-tables signoff
 
 clean:
 	rm -rf build spec

@@ -138,7 +138,8 @@ available power (the p1db bench).
 
 A positive zap on RFIN is taken by the PMOS drain junction to VDD and then
 by the rail clamp, and a negative one by the NMOS junction to VSS. The
-clamp's RC trigger (rppd, 2.2 us at tt) holds its NMOS on through an HBM
+clamp's RC trigger (rppd and MIM, 430 kohm and 5.05 pF, 2.2 us at tt from
+the cell's values) holds its NMOS on through an HBM
 pulse but lets a 10 us power-up ramp pass. The rows that cover the
 protection are clamp (VDD under a 1 A step of 10 ns rise into the
 unpowered supply), clamp_fires, clamp_hold, clamp_ramp, esd_leak,
