@@ -5,8 +5,9 @@
 import klayout.db as db
 
 # --------------------------------------------------------------------------
-#  GDS layers (layer, datatype), from the kit's sg13g2.map
+#  Layers
 # --------------------------------------------------------------------------
+# GDS layer and datatype, as in the kit's sg13g2.map
 LAYERS = {
     "Activ":       (1, 0),
     "GatPoly":     (5, 0),
@@ -29,12 +30,17 @@ LAYERS = {
     "TopMetal2":   (134, 0),
 }
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-PIN_DATATYPE = 2
+
+# Pin and label datatypes
+PIN_DATATYPE  = 2
 TEXT_DATATYPE = 25
 
 
+# --------------------------------------------------------------------------
+#  Cells and instances
+# --------------------------------------------------------------------------
 def new_layout(top_name):
-    """A layout in the kit's technology, with its top cell."""
+    """New sg13g2 layout and its top cell"""
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
@@ -46,7 +52,7 @@ def layer(layout, name):
 
 
 def pcell(layout, name, **params):
-    """One of the kit's PCells (library SG13_dev); parameters as strings."""
+    """PCell of SG13_dev, parameters as strings"""
     cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name} in SG13_dev")
@@ -54,14 +60,14 @@ def pcell(layout, name, **params):
 
 
 def place(top, cell, x_um=0.0, y_um=0.0, rotation=0, mirror=False):
-    """An instance of cell at (x, y) um, turned by a multiple of 90 degrees."""
+    """Instance at (x, y) um, turned in steps of 90 degrees"""
     trans = db.DCplxTrans(1.0, rotation, mirror, x_um, y_um)
     return top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
 def device(layout, name, **params):
-    """pcell(), and an empty cell (a PCell that failed and let KLayout go
-    on) stops the script."""
+    """Stop on an empty PCell. KLayout goes on after a PCell fails and
+    leaves the cell empty."""
     cell = pcell(layout, name, **params)
     if cell.bbox().empty():
         raise RuntimeError(f"PCell {name} {params} came out empty")
@@ -69,10 +75,9 @@ def device(layout, name, **params):
 
 
 def via_stack(layout, bottom, top_layer, cols, rows, vt1=None, vt2=None):
-    """The kit's via_stack PCell, from `bottom` up to `top_layer`: cols x
-    rows of the lower vias, vt1 and vt2 (columns, rows) of TopVia1 and
-    TopVia2 where the stack reaches them (the PCell's own default where
-    None). It wants integer counts, which pcell() (strings) cannot give."""
+    """Via stack from bottom to top_layer, vt1 and vt2 as (columns, rows).
+    The via_stack PCell needs integer counts, which pcell() cannot pass
+    because it turns every value into a string."""
     params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": cols, "vn_rows": rows}
     if vt1 is not None:
         params.update(vt1_columns=vt1[0], vt1_rows=vt1[1])
@@ -86,13 +91,16 @@ def via_stack(layout, bottom, top_layer, cols, rows, vt1=None, vt2=None):
     return cell
 
 
+# --------------------------------------------------------------------------
+#  Shapes
+# --------------------------------------------------------------------------
 def box(top, layout, name, x1, y1, x2, y2):
-    """A rectangle on a drawing layer, corners in um."""
+    """Rectangle, corners in um"""
     top.shapes(layer(layout, name)).insert(db.DBox(x1, y1, x2, y2))
 
 
 def port(top, layout, metal, net, x1, y1, x2, y2):
-    """A port: the metal drawn, its pin shape, and the net's name on it."""
+    """Metal, pin shape and net label"""
     if metal not in METALS:
         raise ValueError(f"a port is labelled on metal, not on {metal}")
     number, _ = LAYERS[metal]
@@ -102,8 +110,11 @@ def port(top, layout, metal, net, x1, y1, x2, y2):
     top.shapes(layout.layer(number, TEXT_DATATYPE)).insert(db.DText(net, db.DTrans(rect.center())))
 
 
+# --------------------------------------------------------------------------
+#  Output
+# --------------------------------------------------------------------------
 def out_path(script_globals, cell):
-    """The GDS path given by `klayout -rd out=PATH`; none stops the script."""
+    """GDS path from -rd out=PATH"""
     path = script_globals.get("out")
     if not path:
         raise RuntimeError(f"no output path: run with -rd out=build/gds/{cell}.gds")
@@ -111,7 +122,7 @@ def out_path(script_globals, cell):
 
 
 def write(layout, path):
-    """The layout to path, its folder made first."""
+    """GDS written, folder made first"""
     import os
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-#  plot.py  The drawn blocks side by side, as a PNG for the docs
+#  plot.py  The drawn blocks side by side, as a PNG
 # ==========================================================================
 
 import argparse
@@ -10,14 +10,16 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GAP_UM = 20.0
+# Kit layer colours
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
+ROW_H = 100.0            # upper row height, picture units
 
-ROW_H = 100.0            # picture units: the height of the upper row
 
-
+# --------------------------------------------------------------------------
+#  Assembly
+# --------------------------------------------------------------------------
 def _read(layout, path):
     if not os.path.isfile(path):
         raise FileNotFoundError(f"{path}: no such layout (run make gds)")
@@ -34,6 +36,7 @@ def _read(layout, path):
 
 
 def _place(layout, top, cell, x, y, mag):
+    """Block scaled by mag, named with its drawn size"""
     box = cell.dbbox()
     trans = db.DCplxTrans(mag, 0, False, x - box.left * mag, y - box.bottom * mag)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
@@ -44,18 +47,23 @@ def _place(layout, top, cell, x, y, mag):
 
 
 def assemble(paths):
-    """One layout: each GDS's top cell scaled, the last one below the rest."""
+    """Every block in one layout"""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("sagrin_blocks")
     cells = [_read(layout, p) for p in paths]
     upper, lower = (cells[:-1], cells[-1]) if len(cells) > 1 else (cells, None)
     gap = 0.2 * ROW_H
+
+    # Upper row at one height
     x = 0.0
     for cell in upper:
         mag = ROW_H / cell.dbbox().height()
         _place(layout, top, cell, x, 0.0, mag)
         x += cell.dbbox().width() * mag + gap
+
+    # The last block (the clamp) is long and flat. Set it below the row at
+    # the row's width, or it would shrink to a line at the row's height.
     if lower is not None:
         width = max(x - gap, ROW_H)
         mag = width / lower.dbbox().width()
@@ -63,7 +71,11 @@ def assemble(paths):
     return layout, top
 
 
+# --------------------------------------------------------------------------
+#  Picture
+# --------------------------------------------------------------------------
 def render(layout, top, out, width=1400, height=900):
+    """PNG in the kit's layer colours"""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -82,6 +94,9 @@ def render(layout, top, out, width=1400, height=900):
     view.save_image(out, width, height)
 
 
+# --------------------------------------------------------------------------
+#  Command line
+# --------------------------------------------------------------------------
 def main(argv):
     parser = argparse.ArgumentParser(description="The drawn blocks side by side, as a PNG.")
     parser.add_argument("--out", required=True)

@@ -8,6 +8,7 @@ import sys
 
 import klayout.db as db
 
+# GDS layer and datatype of the checked layers
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
@@ -15,9 +16,11 @@ LAYERS = {
 }
 
 # --------------------------------------------------------------------------
-#  Rule table: (metal, width above, run above, least space), um
+#  Rules
 # --------------------------------------------------------------------------
-LU_B_REACH = 20.0
+LU_B_REACH = 20.0               # um, N+ to the nearest substrate tie
+
+# Metal, width above, run above, least space (um)
 WIDE_RULES = [
     ("Metal1", 0.30, 1.0, 0.22),
     ("Metal2", 0.39, 1.0, 0.24),
@@ -34,11 +37,14 @@ WIDE_RULES = [
 
 
 class LayoutError(Exception):
-    """A layout that cannot be judged."""
+    """Layout that cannot be judged"""
 
 
+# --------------------------------------------------------------------------
+#  Layout
+# --------------------------------------------------------------------------
 def load(path):
-    """The layout's top cell, flattened per layer into merged regions."""
+    """Top cell as one merged region a layer"""
     if not os.path.isfile(path):
         raise LayoutError(f"{path}: no such layout")
     layout = db.Layout()
@@ -66,12 +72,20 @@ def to_dbu(um, dbu):
     return int(round(um / dbu))
 
 
+# --------------------------------------------------------------------------
+#  Checks
+# --------------------------------------------------------------------------
 def lu_b(regions, dbu):
-    """N+ areas (outside NWell) farther than 20 um from every substrate tie."""
+    """N+ outside NWell beyond reach of a tie"""
     nwell = regions["NWell"]
     nplus = (regions["Activ"] - regions["pSD"]) - nwell
+
+    # Contacted substrate ties
     ties = ((regions["Activ"] & regions["pSD"]) - nwell) - regions["GatPoly"]
     ties = ties.interacting(regions["Cont"])
+
+    # Grow the ties with cut corners. The octagon lies inside the circle, so
+    # the check errs towards a violation.
     reach = ties.sized(to_dbu(LU_B_REACH, dbu), to_dbu(LU_B_REACH, dbu), 2)
     far = (nplus - reach).merged()
     found = []
@@ -84,16 +98,21 @@ def lu_b(regions, dbu):
 
 
 def wide_spacing(regions, dbu):
-    """Spaces under the bound beside a wide line over a long enough run."""
+    """Narrow spaces beside wide lines"""
     found = []
     for metal, width, run, space in WIDE_RULES:
         shapes = regions[metal]
         if shapes.is_empty():
             continue
+
+        # Wide part, shrunk and regrown by half the width
         half = to_dbu(width / 2.0, dbu)
         wide = shapes.sized(-half).sized(half) & shapes
         if wide.is_empty():
             continue
+
+        # Pairs that face each other over more than the run. A pair counts
+        # when either side touches a wide line.
         pairs = shapes.space_check(to_dbu(space, dbu), False, db.Metrics.Projection,
                                    None, to_dbu(run, dbu) + 1, None)
         for pair in pairs.each():
@@ -110,11 +129,14 @@ def wide_spacing(regions, dbu):
 
 
 def check(path):
-    """All violations of one layout, as (rule, x, y, detail) in um."""
+    """Violations as (rule, x, y, detail), um"""
     _, dbu, regions = load(path)
     return lu_b(regions, dbu) + wide_spacing(regions, dbu)
 
 
+# --------------------------------------------------------------------------
+#  Command line
+# --------------------------------------------------------------------------
 def main(argv):
     if not argv:
         print("rules: give one or more GDS files", file=sys.stderr)

@@ -1,6 +1,7 @@
 # ==========================================================================
 #  sagrin_bias.py  Bias mirror, R_B, R_CAS and their caps
 # ==========================================================================
+
 import os
 import sys
 
@@ -10,38 +11,38 @@ import kit  # noqa: E402
 # --------------------------------------------------------------------------
 #  Mirror array
 # --------------------------------------------------------------------------
-# One row of 13 units, all in the same orientation: a dummy at each end, MB
-# at the centre and five M4 units on either side, so the M4 group and MB
-# share one centroid.
+# One row of 13 units, one orientation, common centroid
 ROLES = ["dummy"] + ["M4"] * 5 + ["MB"] + ["M4"] * 5 + ["dummy"]
-PITCH = 2.6         # unit pitch (Activ 1.42 wide)
+PITCH = 2.6                     # unit pitch, Activ 1.42 wide
 W_UNIT, L_UNIT = "6u", "0.18u"
 
-# Unit geometry, as the nmos PCell draws w=6u ng=2: Activ 0..1.42 by 0..3,
-# Metal1 strips (source, drain, source) centred at 0.15, 0.71, 1.27, poly
-# fingers at 0.34..0.52 and 0.90..1.08 running y -0.18..3.18.
-STRIPS = (0.15, 0.71, 1.27)
-DRAIN = 0.71
-FINGERS = ((0.34, 0.52), (0.90, 1.08))
-ACTIVE_TOP = 3.0
+# Unit as the nmos PCell draws w=6u ng=2
+STRIPS     = (0.15, 0.71, 1.27)              # Metal1 source, drain, source
+DRAIN      = 0.71
+FINGERS    = ((0.34, 0.52), (0.90, 1.08))    # poly, y -0.18 to 3.18
+ACTIVE_TOP = 3.0                             # Activ x 0 to 1.42, y 0 to 3
 
-# Horizontal lines on Metal2, y ranges
+# Metal2 lines, y ranges
 GATE_LINE = (-0.90, -0.34)      # IREF, under the gate pads
-VSS_LINE = (0.15, 1.25)         # sources, over the lower half of Activ
+VSS_LINE  = (0.15, 1.25)        # sources, over the lower half of Activ
 ISNK_LINE = (1.75, 2.85)        # M4 drains, over the upper half
-GATE_PAD = (-0.80, -0.44)       # poly bar, contacts and Metal1 pad
+GATE_PAD  = (-0.80, -0.44)      # poly bar, contacts and Metal1 pad
 
-# Substrate ties below and above the row
+# Substrate tie rows
 TAP_BOTTOM = -2.00
-TAP_TOP = 3.90
-TAP_W = 0.78
+TAP_TOP    = 3.90
+TAP_W      = 0.78
 
-VIA1 = 0.19
-STRIP_PAD = 0.29    # Metal1 widened around Via1 (strips are 0.16)
+# Via1 and strip pads
+VIA1      = 0.19
+STRIP_PAD = 0.29                # strips are 0.16
 
 
+# --------------------------------------------------------------------------
+#  PCells
+# --------------------------------------------------------------------------
 def via_stack(layout, lower, upper, columns, rows):
-    """The kit's via_stack with 2 x 2 TopVia1; it must reach `upper`."""
+    """Via stack with 2 x 2 TopVia1, reaching upper"""
     cell = kit.via_stack(layout, lower, upper, columns, rows, vt1=(2, 2))
     if not boxes(layout, cell, upper):
         raise RuntimeError(f"via_stack {lower} to {upper}: the PCell drew nothing")
@@ -49,7 +50,7 @@ def via_stack(layout, lower, upper, columns, rows):
 
 
 def boxes(layout, cell, name):
-    """The cell's shapes on a drawing layer, in um, sorted."""
+    """Shapes of one drawing layer, um, sorted"""
     found = []
     it = cell.begin_shapes_rec(kit.layer(layout, name))
     while not it.at_end():
@@ -59,13 +60,16 @@ def boxes(layout, cell, name):
 
 
 def expect(what, got, want):
-    """Stop where a PCell is not drawn as the script assumes."""
+    """Stop where a PCell differs from the constants"""
     if any(abs(g - w) > 1e-4 for g, w in zip(got, want)) or len(got) != len(want):
         raise RuntimeError(f"{what}: the PCell drew {got}, the script assumes {want}")
 
 
 def check_pcells(layout, nmos, rb, rcas, cap, tap):
-    # the unit: Activ, three contacted strips, two fingers
+    """Stop when a PCell is not drawn as the constants above say. Every line
+    below is placed on those numbers, not read from the cells."""
+
+    # Unit Activ, strips and fingers
     activ = [b for b in boxes(layout, nmos, "Activ") if b.height() > 1.0]
     expect("nmos Activ", [v for b in activ for v in (b.left, b.bottom, b.right, b.top)],
            [0.0, 0.0, 1.42, ACTIVE_TOP])
@@ -76,19 +80,24 @@ def check_pcells(layout, nmos, rb, rcas, cap, tap):
            [v for f in FINGERS for v in f])
     if len(boxes(layout, nmos, "Cont")) < 3 * 8:
         raise RuntimeError("nmos: the strips are not contacted")
-    # resistor heads at -0.41..-0.15 and l+0.15..l+0.41
+
+    # Resistor heads
     for cell, length in ((rb, 11.0), (rcas, 4.0)):
         heads = boxes(layout, cell, "Metal1")
         expect(f"rhigh l={length} heads", [v for b in heads for v in (b.bottom, b.top)],
                [-0.41, -0.15, length + 0.15, length + 0.41])
+
+    # Cap and tap drawn at all
     for cell, name in ((cap, "cmim"), (tap, "ptap1")):
         if not boxes(layout, cell, "Metal1" if name == "ptap1" else "Metal5"):
             raise RuntimeError(f"{name}: the PCell drew nothing")
 
 
+# --------------------------------------------------------------------------
+#  Unit
+# --------------------------------------------------------------------------
 def strip_vias(top, layout, x, y1, y2):
-    """Via1 pair on a source or drain strip between y1 and y2, with the
-    strip widened in Metal1 around them."""
+    """Via1 pair on a widened strip"""
     kit.box(top, layout, "Metal1", x - STRIP_PAD / 2, y1, x + STRIP_PAD / 2, y2)
     ym = (y1 + y2) / 2
     for yc in (ym - 0.21, ym + 0.21):
@@ -98,7 +107,7 @@ def strip_vias(top, layout, x, y1, y2):
 def draw_unit(top, layout, nmos, x0, role):
     kit.place(top, nmos, x0, 0.0)
 
-    # gate: fingers joined below Activ by a poly bar with two contacts
+    # Gate bar and contacts
     g1, g2 = GATE_PAD
     for a, b in FINGERS:
         kit.box(top, layout, "GatPoly", x0 + a, g2 - 0.01, x0 + b, -0.17)
@@ -109,33 +118,41 @@ def draw_unit(top, layout, nmos, x0, role):
     kit.box(top, layout, "Metal1", x0 + 0.20, g1, x0 + 1.22, g2)
 
     if role in ("MB", "dummy"):
-        # drain strapped down to the gate pad (MB's diode; dummy all VSS)
+        # Drain to gate, MB's diode and the dummy's VSS
         kit.box(top, layout, "Metal1", x0 + DRAIN - 0.08, g2 - 0.01, x0 + DRAIN + 0.08, 0.01)
+
+    # Gate pad to the IREF line
     if role in ("M4", "MB"):
         yc = sum(GATE_PAD) / 2
         kit.box(top, layout, "Via1", x0 + DRAIN - VIA1 / 2, yc - VIA1 / 2,
                 x0 + DRAIN + VIA1 / 2, yc + VIA1 / 2)
 
-    # sources to VSS; M4 drains to ISNK, dummy drain to VSS
+    # Sources and drains to their lines
     for x in (STRIPS[0], STRIPS[2]):
         strip_vias(top, layout, x0 + x, VSS_LINE[0] + 0.05, VSS_LINE[1] - 0.05)
     if role == "M4":
         strip_vias(top, layout, x0 + DRAIN, ISNK_LINE[0] + 0.05, ISNK_LINE[1] - 0.05)
     if role == "dummy":
         strip_vias(top, layout, x0 + DRAIN, VSS_LINE[0] + 0.05, VSS_LINE[1] - 0.05)
-        # outer strips run on to both tap rows
+        # Outer strips to both tap rows
         for x in (STRIPS[0], STRIPS[2]):
             kit.box(top, layout, "Metal1", x0 + x - 0.08, TAP_BOTTOM + 0.3,
                     x0 + x + 0.08, TAP_TOP + 0.3)
 
 
+# --------------------------------------------------------------------------
+#  Block
+# --------------------------------------------------------------------------
 def main(out):
     layout, top = kit.new_layout("sagrin_bias")
+
+    # Unit places
     x_units = [i * PITCH for i in range(len(ROLES))]
     x_last = x_units[-1] + 1.42
     m4_first = x_units[ROLES.index("M4")]
     m4_last = x_units[len(ROLES) - 1 - ROLES[::-1].index("M4")] + 1.42
 
+    # PCells, checked
     nmos = kit.pcell(layout, "nmos", w=W_UNIT, l=L_UNIT, ng="2")
     tap = kit.pcell(layout, "ptap1", w=f"{x_last + 2.0:.2f}u", l=f"{TAP_W}u")
     cap = kit.pcell(layout, "cmim", w="30u", l="30u")
@@ -143,25 +160,26 @@ def main(out):
     rcas = kit.pcell(layout, "rhigh", w="0.5u", l="4u")
     check_pcells(layout, nmos, rb, rcas, cap, tap)
 
+    # Mirror row
     for x0, role in zip(x_units, ROLES):
         draw_unit(top, layout, nmos, x0, role)
 
-    # tap rows, within 4 um of every N+ of the row (LU.b asks 20 um)
+    # Tap rows, within 4 um of every N+
     kit.place(top, tap, -1.0, TAP_BOTTOM)
     kit.place(top, tap, -1.0, TAP_TOP)
 
     # --------------------------------------------------------------------
     #  Passives
     # --------------------------------------------------------------------
-    # C_B (IREF / VSS) and C_CAS (G2 / VDD) above the row; R_B and R_CAS
-    # lie on their side to the right of the row, under C_CAS.
+    # C_B and C_CAS above the row
     cb_x, cb_y = 0.0, 8.0
     ccas_x, ccas_y = 38.0, 8.0
     kit.place(top, cap, cb_x, cb_y)
     kit.place(top, cap, ccas_x, ccas_y)
 
-    # turned by 270: body x 0..l, y -0.5..0; heads at x -0.41..-0.15 and
-    # l+0.15..l+0.41
+    # R_B and R_CAS right of the row, under C_CAS. Turned by 270 degrees, a
+    # resistor's body runs x 0 to l and y -0.5 to 0, with its heads at
+    # x -0.41 to -0.15 and l + 0.15 to l + 0.41.
     rb_x, rb_y = 38.0, -0.38
     rcas_x, rcas_y = 38.0, 3.00
     kit.place(top, rb, rb_x, rb_y, rotation=270)
@@ -170,7 +188,7 @@ def main(out):
     # --------------------------------------------------------------------
     #  Lines
     # --------------------------------------------------------------------
-    # IREF: the straight gate line, on to R_B's left terminal
+    # IREF gate line to R_B
     rb_left = (rb_x - 0.41, rb_x - 0.15)
     kit.box(top, layout, "Metal2", m4_first + 0.10, GATE_LINE[0], rb_left[1] + 0.05, GATE_LINE[1])
     kit.box(top, layout, "Metal1", rb_left[0] - 0.05, rb_y - 0.50, rb_left[1] + 0.05, rb_y)
@@ -178,23 +196,23 @@ def main(out):
     kit.box(top, layout, "Via1", sum(rb_left) / 2 - VIA1 / 2, yc - VIA1 / 2,
             sum(rb_left) / 2 + VIA1 / 2, yc + VIA1 / 2)
 
-    # ISNK: the straight drain line over the M4 units
+    # ISNK drain line
     kit.box(top, layout, "Metal2", m4_first, ISNK_LINE[0], m4_last, ISNK_LINE[1])
 
-    # VSS: the source line, run left to C_B's bottom plate
+    # VSS line to C_B's bottom plate
     kit.box(top, layout, "Metal2", -3.0, VSS_LINE[0], x_last + 0.2, VSS_LINE[1])
     vss_stack = via_stack(layout, "Metal2", "Metal5", 2, 2)
     kit.place(top, vss_stack, -2.0, sum(VSS_LINE) / 2)
     kit.box(top, layout, "Metal5", -2.6, VSS_LINE[0], cb_x, cb_y - 0.3)
 
-    # IREF up to C_B's top plate on TopMetal1, right of the row
+    # IREF riser to C_B's top plate
     riser_x = 34.6
     iref_stack = via_stack(layout, "Metal2", "TopMetal1", 2, 2)
     kit.place(top, iref_stack, riser_x, yc)
     kit.box(top, layout, "TopMetal1", riser_x - 1.0, yc - 1.05, riser_x + 1.0, cb_y + 14.0)
     kit.box(top, layout, "TopMetal1", cb_x + 29.0, cb_y + 12.0, riser_x + 1.0, cb_y + 14.0)
 
-    # R_CAS: VDD on its left terminal, to C_CAS's bottom plate
+    # VDD to R_CAS and C_CAS's bottom plate
     rc_left = (rcas_x - 0.41, rcas_x - 0.15)
     rc_right = (rcas_x + 4.15, rcas_x + 4.41)
     vdd_x, vdd_y = 37.0, 5.2
@@ -204,7 +222,7 @@ def main(out):
     kit.place(top, vdd_stack, vdd_x, vdd_y)
     kit.box(top, layout, "Metal5", vdd_x - 0.35, vdd_y - 0.31, vdd_x + 1.0, ccas_y - 0.5)
 
-    # G2: R_CAS's right terminal, up to C_CAS's top plate
+    # G2 from R_CAS to C_CAS's top plate
     g2_x, g2_y = 44.0, rcas_y - 0.25
     kit.box(top, layout, "Metal1", rc_right[0] - 0.05, rcas_y - 0.5, g2_x, rcas_y)
     g2_stack = via_stack(layout, "Metal1", "TopMetal1", 3, 3)

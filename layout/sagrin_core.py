@@ -8,21 +8,30 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-# --- M1: two rows of 23 fingers (the mirror's 3 um x 0.18 um unit)
+# --------------------------------------------------------------------------
+#  Sizes, um
+# --------------------------------------------------------------------------
+# M1, two rows of the mirror's 3 um x 0.18 um finger
 M1_NG, M1_W, M1_L, M1_PITCH = 23, 3.0, 0.18, 0.56
-M1_ROW = 13.18          # active width of one row (from the PCell)
+M1_ROW = 13.18          # active width of one row, from the PCell
 M1_GAP = 1.0            # between the two rows
-# --- M2: one row of 24 fingers of 5 um x 0.13 um
+
+# M2, one row
 M2_NG, M2_W, M2_L, M2_PITCH = 24, 5.0, 0.13, 0.51
 M2_ROW = 12.54
+
+# Rows, ties and caps
 STRIPE0 = 0.15          # centre of a row's first diffusion stripe
-TAP = 1.0               # tie strip width
-CD_W = 38.0             # Cd, D2 to VDD: cap_cmim side (tunes 1.7 nH)
-CEX_W = 8.0             # Cex, G1 to S1: cap_cmim side (about 100 fF)
+TAP     = 1.0           # tie strip width
+CD_W    = 38.0          # Cd side, D2 to VDD, tunes the 1.7 nH Ld
+CEX_W   = 8.0           # Cex side, G1 to S1, about 100 fF
 
 
+# --------------------------------------------------------------------------
+#  Helpers
+# --------------------------------------------------------------------------
 def via_stack(layout, bottom, top_layer, cols, rows, cols_t=None, rows_t=None):
-    """The kit's via_stack; cols_t x rows_t at the TopVia levels."""
+    """Via stack, cols_t x rows_t at the TopVia levels"""
     top_count = (cols if cols_t is None else cols_t, rows if rows_t is None else rows_t)
     return kit.via_stack(layout, bottom, top_layer, cols, rows, top_count, top_count)
 
@@ -31,9 +40,8 @@ device = kit.device
 
 
 def gate_bar(top, layout, x0, y0, ng, pitch, l_gate, w, up):
-    """Poly bar over the gate heads of a row at (x0, y0), 0.18 um off the
-    active area, with two contacts a finger (stacked along the finger);
-    the Metal1 strap the contacts land on is drawn by the caller."""
+    """Poly bar over a row's gate heads, two contacts a finger. The caller
+    draws the Metal1 strap that the contacts land on."""
     if up:
         py1, py2, cy = y0 + w + 0.18, y0 + w + 0.90, y0 + w + 0.56
     else:
@@ -44,13 +52,16 @@ def gate_bar(top, layout, x0, y0, ng, pitch, l_gate, w, up):
         kit.place(top, con, x0 + 0.34 + k * pitch + l_gate / 2, cy)
 
 
+# --------------------------------------------------------------------------
+#  Block
+# --------------------------------------------------------------------------
 def main(out):
     layout, top = kit.new_layout("sagrin_core")
 
     # ------------------------------------------------------------------
-    #  M1: two rows side by side, gates down to the G1 strap, sources up
-    #  on Metal1 into the S1 bus, drains up on Metal2 across it to X.
+    #  M1
     # ------------------------------------------------------------------
+    # Two rows side by side, gates down
     m1 = device(layout, "nmos", w=f"{M1_NG * M1_W:g}u", l=f"{M1_L:g}u", ng=str(M1_NG))
     rows = (0.0, M1_ROW + M1_GAP)
     x_end = rows[1] + M1_ROW                      # right edge of the M1 rows
@@ -62,64 +73,62 @@ def main(out):
         gate_bar(top, layout, x0, 0.0, M1_NG, M1_PITCH, M1_L, M1_W, up=False)
         for k in range(M1_NG + 1):
             xc = x0 + STRIPE0 + k * M1_PITCH
-            if k % 2 == 0:      # source: Metal1 up into the S1 bus
+            if k % 2 == 0:      # source up into S1
                 kit.box(top, layout, "Metal1", xc - 0.08, M1_W - 0.01, xc + 0.08, s1_y1 + 0.01)
-            else:               # drain: seven Via1, Metal2 up to the X bus
+            else:               # drain up on Metal2 to X
                 kit.place(top, xdrain, xc, M1_W / 2)
                 kit.box(top, layout, "Metal2", xc - 0.105, 0.2, xc + 0.105, x_y1 + 0.1)
 
-    # G1: Metal1 strap over both rows' poly bars, Metal2 strap on it (two
-    # rows of Via1 along its length), and a 2 um Metal2 feed from its centre
-    # down to the G1 port: the rows are fed at the strap's middle. Drawn
-    # gate bus (typical sheets, no contacts or vias counted): the feed is
-    # 1 sq of Metal2 from the port's centre (0.09 ohm); the strap is 1 um of
-    # Metal1 under 1 um of Metal2 (0.049 ohm/sq together), 13.6 sq each way
-    # from the middle, taps spread along it: 0.67/3 per half, the halves in
-    # parallel, 0.11 ohm. About 0.2 ohm in all.
+    # G1 strap, Metal1 under Metal2. Feed it from its middle, which halves
+    # the run each way and keeps the drawn gate bus near 0.2 ohm.
     g_y1, g_y2 = -1.30, -0.30
     kit.box(top, layout, "Metal1", 0.04, g_y1, x_end - 0.04, g_y2)
     kit.box(top, layout, "Metal2", 0.04, g_y1, x_end - 0.04, g_y2)
     gv = via_stack(layout, "Metal1", "Metal2", 32, 2)
     for x0 in rows:
         kit.place(top, gv, x0 + M1_ROW / 2, (g_y1 + g_y2) / 2)
+
+    # G1 feed and port
     xm = x_end / 2
     feed_y1 = g_y1 - 3.0
     kit.box(top, layout, "Metal2", xm - 1.0, feed_y1, xm + 1.0, g_y1 + 0.01)
     kit.port(top, layout, "Metal2", "G1", xm - 1.0, feed_y1, xm + 1.0, feed_y1 + 2.0)
 
-    # S1: the sources' Metal1 bus, 2 um wide over both rows.
+    # S1 bus and port
     kit.port(top, layout, "Metal1", "S1", 0.04, s1_y1, x_end - 0.04, s1_y2)
-    # X: Metal2 bus over the S1 bus for M1's drains, and a Metal1 strip on
-    # it (two rows of Via1) that M2's sources reach on Metal1: no X metal
-    # runs beside M2's drains above Metal1 (D2 to X is the cascode's
-    # feedback capacitance).
+
+    # X bus on Metal2 over S1, with a Metal1 strip on top. Bring M2's sources
+    # down to it on Metal1 only. X metal beside M2's drains would add D2 to X
+    # capacitance, the cascode's feedback path.
     kit.box(top, layout, "Metal2", 0.04, x_y1, x_end - 0.04, x_y2)
     kit.box(top, layout, "Metal1", 0.04, x_y2 - 0.9, x_end - 0.04, x_y2)
     kit.place(top, via_stack(layout, "Metal1", "Metal2", 64, 2), x_end / 2, x_y2 - 0.45)
 
     # ------------------------------------------------------------------
-    #  Cex: cap_cmim 8 um x 8 um right of M1, top plate G1, bottom plate
-    #  S1. G1 reaches it on Metal2 (the gate strap carried on over the
-    #  right tie) and a stack up to TopMetal1 beside the bottom plate; S1 on
-    #  Metal3 from a stack at the S1 bus's right end down onto Metal5.
+    #  Cex
     # ------------------------------------------------------------------
+    # Right of M1, top plate G1, bottom plate S1
     cex = device(layout, "cmim", w=f"{CEX_W:g}u", l=f"{CEX_W:g}u")
     ex, ey = x_end + 5.6, -3.0                    # MIM's lower left corner
     kit.place(top, cex, ex, ey)
-    gx = x_end + 3.2                              # G1 stack, left of the bottom plate
+
+    # G1 over the right tie, up to the top plate
+    gx = x_end + 3.2                              # left of the bottom plate
     kit.box(top, layout, "Metal2", x_end - 0.5, g_y1, gx + 0.5, g_y2)
     kit.place(top, via_stack(layout, "Metal2", "TopMetal1", 2, 2, 1, 1), gx, (g_y1 + g_y2) / 2)
     kit.box(top, layout, "TopMetal1", gx - 1.0, g_y1 - 0.6, ex + 2.0, g_y2 + 0.6)
-    sx = x_end + 0.35                             # S1 stack, right of the last drain
+
+    # S1 on Metal3 down to the bottom plate
+    sx = x_end + 0.35                             # right of the last drain
     kit.box(top, layout, "Metal1", x_end - 0.5, s1_y1, sx + 0.3, s1_y2)
     kit.place(top, via_stack(layout, "Metal1", "Metal3", 1, 3), sx, (s1_y1 + s1_y2) / 2)
     kit.box(top, layout, "Metal3", sx - 0.3, s1_y1, ex + 3.0, s1_y2)
     kit.place(top, via_stack(layout, "Metal3", "Metal5", 3, 3), ex + 2.0, (s1_y1 + s1_y2) / 2)
 
     # ------------------------------------------------------------------
-    #  M2: one row centred over M1, sources down on Metal1 to X, drains up
-    #  on Metal3 across the G2 strap to the D2 bus.
+    #  M2
     # ------------------------------------------------------------------
+    # One row centred over M1, gates up
     m2 = device(layout, "nmos", w=f"{M2_NG * M2_W:g}u", l=f"{M2_L:g}u", ng=str(M2_NG))
     x2 = (x_end - M2_ROW) / 2
     y2 = x_y2 + 1.0
@@ -130,17 +139,18 @@ def main(out):
     xdrn = via_stack(layout, "Metal1", "Metal3", 1, 12)
     for k in range(M2_NG + 1):
         xc = x2 + STRIPE0 + k * M2_PITCH
-        if k % 2 == 0:          # source (X): Metal1 down to the X strip
+        if k % 2 == 0:          # source down to the X strip
             kit.box(top, layout, "Metal1", xc - 0.08, x_y2 - 0.01, xc + 0.08, y2 + 0.01)
-        else:                   # drain (D2)
+        else:                   # drain up on Metal3 to D2
             kit.place(top, xdrn, xc, y2 + M2_W / 2)
             kit.box(top, layout, "Metal3", xc - 0.105, y2 + M2_W / 2, xc + 0.105, d_y1 + 0.1)
-    # G2 strap on the poly bar, out to the left edge for its port.
+
+    # G2 strap and port
     gs_y1, gs_y2 = y2 + M2_W + 0.30, y2 + M2_W + 1.30
     kit.box(top, layout, "Metal1", x2 + 0.04, gs_y1, x2 + M2_ROW - 0.04, gs_y2)
     kit.port(top, layout, "Metal1", "G2", 0.04, gs_y1, x2 + 0.05, gs_y2)
 
-    # D2: Metal3 bus, lifted to TopMetal1 at both ends of Cd's near edge.
+    # D2 bus, lifted to TopMetal1 twice
     kit.port(top, layout, "Metal3", "D2", 0.04, d_y1, x_end - 0.04, d_y2)
     lift = via_stack(layout, "Metal3", "TopMetal1", 8, 4, 4, 2)
     lifts_x = (x_end / 2 - 6.0, x_end / 2 + 6.0)
@@ -149,25 +159,28 @@ def main(out):
         kit.place(top, lift, lx, ly_c)
 
     # ------------------------------------------------------------------
-    #  Cd: cap_cmim 38 um x 38 um above, centred on the core; its top
-    #  plate (TopMetal1, D2) reaches down to the lifts, its bottom plate
-    #  (Metal5, VDD) gets a tab at the left for the VDD port.
+    #  Cd
     # ------------------------------------------------------------------
+    # Above, centred on the core
     cd = device(layout, "cmim", w=f"{CD_W:g}u", l=f"{CD_W:g}u")
     cx = x_end / 2 - CD_W / 2
     cy = d_y2 + 3.5
     kit.place(top, cd, cx, cy)
+
+    # D2 top plate down to the lifts, VDD tab on the bottom plate
     kit.box(top, layout, "TopMetal1", lifts_x[0] - 1.89, ly_c - 1.05, lifts_x[1] + 1.89, cy + 2.0)
     kit.port(top, layout, "Metal5", "VDD", cx - 4.0, cy + 10.0, cx - 0.5, cy + 31.0)
 
     # ------------------------------------------------------------------
-    #  Substrate ties (VSS): a ptap1 strip under the G1 strap and one at
-    #  each side up to M2's top; every N+ lies within 15 um of one (LU.b).
+    #  Substrate ties
     # ------------------------------------------------------------------
+    # Bottom strip under the G1 feed
     ty2 = feed_y1 + 1.0
     ty1 = ty2 - TAP
     xl, xr = -2.05, x_end + 1.05
     kit.place(top, device(layout, "ptap1", w=f"{xr + TAP - xl:g}u", l=f"{TAP:g}u"), xl, ty1)
+
+    # Side strips up to M2's top, every N+ within 15 um
     top_y = y2 + M2_W
     for xs in (xl, xr):
         kit.place(top, device(layout, "ptap1", w=f"{TAP:g}u", l=f"{top_y - ty2:g}u"), xs, ty2)
