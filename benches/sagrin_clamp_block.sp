@@ -2,24 +2,29 @@ Sagrin clamp block: 1 A step into the unpowered VDD, the clamp alone
 * ==========================================================================
 *  sagrin_clamp_block.sp  The rail clamp alone under the chip's zap step
 * ==========================================================================
-* The step of the zap bench (1 A, 10 ns rise, held 100 ns, then off) into
-* the floating VDD pin, on sagrin_clamp alone: every node starts at 0 V, no
-* supply is connected (an unpowered part under a zap has its VDD pin open),
-* so the corner's vdd does not enter. The step reaches the clamp through
-* the pad-to-clamp strap and returns from its VSS through the VSS strap,
-* each the zap bench's hand estimate of 0.15 ohm (about 10 squares of
-* TopMetal2 plus the via stack; extraction is capacitance only), as the
-* kit's Rparasitic with the aluminium temperature coefficient.
-*
-* vdd_peak_v is the VDD pin against the board ground, straps included: the
-* peak over the whole run (vecmax), so no measure that can fail makes it.
-* clamp_gate_peak_v shows that the clamp's own trigger fired.
 
+* --------------------------------------------------------------------------
+*  Stimulus
+* --------------------------------------------------------------------------
+* Leave the supply out. An unpowered part under a zap has its VDD pin open,
+* so every node starts at 0 V and the corner's vdd does not enter.
 Iz    0 vpin PWL(0 0 10n 1 110n 1 120n 0)
+
+* Straps at the zap bench's hand estimate, since extraction gives
+* capacitance only
 XRsv  vpin VDD Rparasitic r=0.15
 XRsg  VSS 0 Rparasitic r=0.15
+
+* --------------------------------------------------------------------------
+*  Block
+* --------------------------------------------------------------------------
 XDUT  VDD VSS sagrin_clamp
 
+* --------------------------------------------------------------------------
+*  Measures
+* --------------------------------------------------------------------------
+* Take the pin's peak with vecmax over the whole run, straps included. A
+* measure statement could fail and leave no figure.
 .control
 set num_threads=1
 save vpin VDD VSS xdut.g

@@ -1,8 +1,8 @@
 * ==========================================================================
 *  sagrin_noesd.sp  Top cell less its ESD, for nfpen
 * ==========================================================================
-* Hand-written twin of sagrin. benches/nfpen.py stops when its lines stop
-* being the top's.
+* Edit together with cells/sagrin.sp. benches/nfpen.py stops when these
+* lines are no longer the top's less its ESD.
 .subckt sagrin_noesd RFIN RFOUT IREF VDD VSS
 XCwin  RFIN VSS cparasitic c=20f
 XRgb   RFIN G1 Rparasitic r=0.3

@@ -1,5 +1,5 @@
 # ==========================================================================
-#  sagrin_core.py  Degenerated cascode: M1, M2 and Cd
+#  sagrin_core.py  Degenerated cascode with M1, M2 and Cd
 # ==========================================================================
 
 import os

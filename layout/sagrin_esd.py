@@ -1,5 +1,5 @@
 # ==========================================================================
-#  sagrin_esd.py  Input ESD of RFIN: hv PMOS and hv NMOS drain diodes
+#  sagrin_esd.py  Input ESD of RFIN, hv PMOS and NMOS drain diodes
 # ==========================================================================
 
 import os

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-#  match.py  Input match of Sagrin: Ls and L_G
+#  match.py  Input match of Sagrin, Ls and L_G
 # ==========================================================================
 
 import argparse
@@ -33,8 +33,7 @@ MAX_RUNS  = 30                  # Zi1 runs per variant
 LEAF_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_buffer", "sagrin_clamp")
 ESD_CELL   = "sagrin_esd"
 
-# Extracted netlist of each drawn cell, within the extraction folder. The
-# clamp's parallel fingers are merged after extraction.
+# Extracted netlists, the clamp's with merged fingers
 DRAWN = {
     "sagrin_esd":   "sagrin_esd.spice",
     "sagrin_core":  "sagrin_core.spice",
@@ -42,7 +41,7 @@ DRAWN = {
     "sagrin_clamp": os.path.join("merged", "sagrin_clamp.spice"),
 }
 
-# tt header when none is given
+# Header at tt, when none is given
 TT_HEADER = """\
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -158,7 +157,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
         return abs(r - target) <= tol
 
     def root_in(lo, hi):
-        # Illinois regula falsi, f(lo) < target < f(hi)
+        # Illinois regula falsi
         flo, fhi = pts[lo] - target, pts[hi] - target
         side = 0
         while True:
@@ -178,7 +177,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
                 side = 1
 
     def peak_in(a, c):
-        # golden-section search for the ceiling
+        # Golden-section search for the ceiling
         g = (math.sqrt(5) - 1) / 2
         b = c - g * (c - a)
         d = a + g * (c - a)
@@ -205,7 +204,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
     if not 0 < lo0 < hi0:
         raise SizingError(f"start values of Ls must be two different positive values, got {start!r}")
 
-    # both starts below the band
+    # Both starts below the band
     while run(lo0) >= target - tol:
         lo0 /= 2
         if lo0 < 1e-13:
@@ -213,7 +212,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
     hi0 = max(hi0, 2 * lo0)
     run(hi0)
 
-    # secant climb, at most x2.5 a step
+    # Secant climb, at most x2.5 a step
     while True:
         xs = sorted(pts)
         above = [x for x in xs if pts[x] > target + tol]
@@ -233,7 +232,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
                 return LsSolution(b, pts[b], "smaller root", pts)
             return peak_in(a, c)
         if pts[b] <= pts[a]:
-            # turned down below the band
+            # Turned down below the band
             left = [p for p in xs if p < a]
             return peak_in(left[-1] if left else a / 2, b)
         if b >= ls_max:
@@ -316,8 +315,8 @@ def read_text(path, what):
 # --------------------------------------------------------------------------
 #  Twin of the top cell
 # --------------------------------------------------------------------------
-# A twin (the top less a few instances) can't be run from the top itself,
-# so its lines are compared with the top's before each run.
+# Compare a twin's lines with the top's before each run. A twin is the top
+# less a few instances and cannot be run from the top itself.
 
 def _strip_comments(text):
     out = []
@@ -589,8 +588,8 @@ def _relative(path):
 
 def run_sizing(out, run_dir, f=F_CARRIER, header=None, runner=None, extracted=None,
                runner_ext=None, top=os.path.join(CELLS, "sagrin.sp")):
-    """Both variants on the schematic, the product again on the extracted
-    blocks when given; writes `out` only when all succeeded"""
+    """Both variants, then the product on the extracted blocks. Writes out
+    only after every run has succeeded, leaving the old file otherwise."""
     omega(f)
     if header:
         read_text(header, f"header {header}")
@@ -610,7 +609,7 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, runner=None, extracted=No
     c_pad, c_route, ld = top["c_pad"], top["c_route"], top["l_d"]
     amp = Amplifier(runner, header_inc, files, f, ld)
 
-    # no-ESD reference first, for G1's bias
+    # No-ESD reference first, for G1's bias
     c_p_noesd = c_pad + c_route
     noesd = size_variant(amp, c_p_noesd, f)
     c_esd = amp.c_esd(amp.vg1)
@@ -620,7 +619,7 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, runner=None, extracted=No
                vg1=amp.vg1, zi1_runs=f"zi1_00..zi1_{len(amp.cache)-1:02d}", ext=None)
     where = _relative(run_dir)
 
-    # product on the extracted blocks
+    # Product on the extracted blocks
     if extracted is not None:
         run_ext = os.path.join(run_dir, "extracted")
         os.makedirs(run_ext, exist_ok=True)
@@ -634,7 +633,7 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, runner=None, extracted=No
                           zi1_runs=f"zi1_00..zi1_{len(amp_e.cache)-1:02d}",
                           where=_relative(extracted).rstrip("/") + "/",
                           run_dir=where.rstrip("/") + "/extracted")
-        # The chip's match on the schematic's gate capacitance.
+        # Chip's match on the schematic
         zs = zi1_prime(amp.zi1(ext["ls"]), esd["cp"], f)
         res["ext"]["s11_sch_db"] = s11_lossless(zs, ext["lg"], f)
         res["ext"]["s11_self_db"] = s11_lossless(ext["zi1p"], ext["lg"], f)

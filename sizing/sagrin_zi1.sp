@@ -1,8 +1,8 @@
 * ==========================================================================
 *  sagrin_zi1.sp  Top cell less ESD, route load and clamp
 * ==========================================================================
-* Hand-written twin of sagrin for the Zi1 runs, with Ls as a parameter.
-* sizing/match.py stops when its lines stop being the top's.
+* Edit together with cells/sagrin.sp. sizing/match.py stops when these
+* lines are no longer the top's less its ESD, route load and clamp.
 .subckt sagrin_zi1 RFIN RFOUT IREF VDD VSS ls=1n
 XRgb   RFIN G1 Rparasitic r=0.3
 Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias

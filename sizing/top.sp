@@ -2,14 +2,20 @@ Sagrin top values: pad, RFIN route load and Ld as the top cell holds them
 * ==========================================================================
 *  top.sp  C_PAD, route load and Ld, printed
 * ==========================================================================
-* Deck template of sizing/match.py; fields between at-signs are filled per
-* run. The route load is read from the instance, so the corner's scaling of
-* parasitic capacitors is in it. No analysis runs.
+
+* --------------------------------------------------------------------------
+*  Filled per run by match.py
+* --------------------------------------------------------------------------
 @HEADER@
 .include @CELLS@/sagrin.sp
 .csparam c_pad = {cpad}
 .csparam l_d   = {sagrin_ld}
 
+* --------------------------------------------------------------------------
+*  Top cell, no analysis
+* --------------------------------------------------------------------------
+* Read the route load from the instance, which carries the corner's scaling
+* of parasitic capacitors.
 Xchip RFIN RFOUT IREF VDD 0 sagrin
 
 .control

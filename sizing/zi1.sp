@@ -2,8 +2,10 @@ Sagrin Zi1: input impedance at G1 without ESD, pad or RFIN route
 * ==========================================================================
 *  zi1.sp  Zi1 = V(G1) for 1 A into G1
 * ==========================================================================
-* Deck template of sizing/match.py; fields between at-signs are filled per
-* run. VDD is ideal, so the bond wire and the clamp stay out of Zi1.
+
+* --------------------------------------------------------------------------
+*  Filled per run by match.py
+* --------------------------------------------------------------------------
 @HEADER@
 @NETLIST@
 .include @SIZING@/sagrin_zi1.sp
@@ -12,6 +14,7 @@ Sagrin Zi1: input impedance at G1 without ESD, pad or RFIN route
 * --------------------------------------------------------------------------
 *  Amplifier at the product's bias
 * --------------------------------------------------------------------------
+* Keep VDD ideal, leaving the bond wire and the clamp out of Zi1.
 Vdd   VDD   0     {vdd}
 Iref  VDD   IREF  DC {iref}
 Xamp  G1    RFOUT IREF VDD 0 sagrin_zi1 ls=@LS@
