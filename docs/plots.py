@@ -2,16 +2,6 @@
 # ==========================================================================
 #  plots.py  Datasheet curves from a sign-off run, as PNGs
 # ==========================================================================
-"""Reads the curve files that the benches leave in their run folders
-(spec/BENCH/CORNER/) and draws the datasheet's plots into doc/plots/.
-
-    python3 docs/plots.py build/signoff/sagrin
-    python3 docs/plots.py build/signoff/sagrin.sim.sp build/signoff/sagrin.sim.noise ...
-
-Every curve is read before any PNG is written, so a missing run folder or
-curve file, or one that cannot be parsed, stops the script (exit 2) and
-leaves the old plots as they were.
-"""
 
 import argparse
 import importlib.util
@@ -224,6 +214,7 @@ def load_layout_plot():
 #  Main
 # --------------------------------------------------------------------------
 def gather(roots, gds_dir):
+    """Every curve and figure, read before any PNG is written"""
     corners, rows = config_rows()
     sp_root, sp = corner_curves(roots, "sp", corners)
     for corner in corners:
@@ -276,11 +267,15 @@ def draw(run, out_dir):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Datasheet plots from sign-off run folders, for example build/signoff/sagrin.")
     parser.add_argument("runs", nargs="*", default=["build/signoff/sagrin"])
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     args = parser.parse_args(argv)
+
+    # Read everything first. A missing or garbled input then stops the
+    # script and leaves the old plots as they were.
     try:
         run = gather([Path(r) for r in args.runs], args.gds)
         draw(run, Path(args.out))

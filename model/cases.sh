@@ -2,11 +2,10 @@
 # ==========================================================================
 #  cases.sh  Model cases in both simulators, one line each
 # ==========================================================================
-# Called by the Makefile, which sets BUILD, TABLES, GARBLED, TYPICAL, WEAK
-# and MISSING.
 
 set -u
 
+# Counts
 cases=0
 unexpected=0
 
@@ -53,6 +52,7 @@ must_fail() {  # simulator, case, log, words
 #  Cases
 # ------------------------------------------------------------------------
 for simulator in icarus verilator; do
+  # Logs and binaries
   logs="$BUILD/$simulator/logs"
   mkdir -p "$logs"
   if [ "$simulator" = icarus ]; then
@@ -97,10 +97,11 @@ for simulator in icarus verilator; do
     must_fail "$simulator" "$name" "$logs/$name.log" "$words"
   done
 
+  # Missing table
   run "$simulator" "$logs/missing.log" "$testbench" "+sagrin_params=$MISSING"
   must_fail "$simulator" "missing table" "$logs/missing.log" "cannot open parameter table"
 
-  # The verdict itself: model and expectation from different tables
+  # Verdict, model against another table
   run "$simulator" "$logs/typical_against_weak.log" "$testbench" "+sagrin_params=$TYPICAL" "+sagrin_expect=$WEAK"
   must_fail "$simulator" "typical model against weak table" "$logs/typical_against_weak.log" \
     "missed: gain_db nf_db ip1db_dbm"

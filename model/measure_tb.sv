@@ -11,7 +11,7 @@ module measure_tb;
   // ------------------------------------------------------------------------
   //  Verdicts
   // ------------------------------------------------------------------------
-  // A case known to fail is listed: it prints as a miss and does not fail.
+  // A listed case that misses prints as a miss and does not fail the run.
   int cases;
   int failures;
   int misses;
@@ -107,7 +107,7 @@ module measure_tb;
     check("-40 dBm is 3.1623 mV", dbm_to_amplitude(-40.0), 3.16227766e-3, 1e-11, 0);
     check("0.1 V is -10 dBm", amplitude_to_dbm(0.1), -10.0, 1e-9, 0);
 
-    // Cubic at 13.98 dB and -23.02 dBm: a3 = 0.145 a1 / A1dB^2
+    // Cubic at 13.98 dB and -23.02 dBm, a3 = 0.145 a1 / A1dB^2
     a1   = 5.0;
     a1db = dbm_to_amplitude(-23.02);
     a3   = 0.145 * a1 / (a1db * a1db);
@@ -124,7 +124,7 @@ module measure_tb;
     check("1 dB point of the cubic from its -40 dBm gain",
           search.result_dbm, cubic_p1db_dbm(-23.02, -40.0), 0.01, 0);
 
-    // Sign swapped: gain rising 1 dB is no compression
+    // Expanding cubic, no compression
     search = search_cubic(a1, a3, 20.0 * $log10(a1));
     check("expanding cubic has no 1 dB point", search.found, 0.0, 0.0, 0);
     check("expanding cubic searched up to +20 dBm", search.low_dbm, 20.0, 1e-9, 0);

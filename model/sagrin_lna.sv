@@ -1,19 +1,16 @@
 // ==========================================================================
 //  sagrin_lna.sv  Real-number LNA model at 2.45 GHz
 // ==========================================================================
-// rf_in is the source's available voltage (half its EMF, as across a matched
-// 50 ohm input) and rf_out the voltage across the 50 ohm load, so rf_out is
-// S21 times rf_in in small signal and gain_db is the transducer gain.
 
-// PARAM_FILE holds a string but is left untyped: Icarus cannot bind a string
-// parameter's override to the parent's parameter.
+// Leave PARAM_FILE untyped. Icarus cannot bind the override of a string
+// parameter to the parent's parameter.
 module sagrin_lna #(
   parameter              PARAM_FILE = "model/params/tt.params",  // +sagrin_params=PATH wins
   parameter logic [63:0] SEED       = 64'd1,
   parameter real         FS_HZ      = 19.6e9                     // 8 samples a cycle at 2.45 GHz
 ) (
   input  logic clk,     // sample clock at FS_HZ
-  input  real  rf_in,   // available source voltage, V
+  input  real  rf_in,   // available source voltage, half the EMF, V
   output real  rf_out   // load voltage, V
 );
   timeunit      1fs;
@@ -51,10 +48,11 @@ module sagrin_lna #(
   initial begin
     read_table(table_path(PARAM_FILE), gain_db, nf_db, ip1db_dbm);
 
+    // rf_in is half the EMF, which makes a1 S21 and gain_db the transducer gain
     a1 = 10.0 ** (gain_db / 20.0);
 
-    // Only the added (F-1)kT0 over the Nyquist band: the source's own kT0
-    // belongs to the block upstream.
+    // Add only (F-1)kT0 over the Nyquist band. The source's kT0 belongs to
+    // the block upstream.
     f           = 10.0 ** (nf_db / 10.0);
     noise_sigma = $sqrt(K_BOLTZMANN * T0 * (f - 1.0) * R0 * FS_HZ / 2.0);
 
@@ -86,7 +84,7 @@ module sagrin_lna #(
     return z ^ (z >> 31);
   endfunction
 
-  // Two draws past state: u1 in (0, 1], so the log stays finite
+  // Two draws past state, u1 in (0, 1] to keep the log finite
   function automatic real gaussian(input logic [63:0] from);
     real u1;
     real u2;

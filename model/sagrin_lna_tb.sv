@@ -111,9 +111,9 @@ module sagrin_lna_tb #(
     void'($value$plusargs("sagrin_expect=%s", expect_path));
     read_table(expect_path, table_gain_db, table_nf_db, table_ip1db_dbm);
 
-    // The cubic already compresses the -40 dBm tone (0.02 dB at -23 dBm), and
-    // the 1 dB point is taken from that tone's gain, so both expectations
-    // carry the cubic's known shift.
+    // Shift both expectations by the cubic's known compression. The cubic
+    // already compresses the -40 dBm tone, and the 1 dB point is taken from
+    // that tone's gain.
     expected_gain_db   = cubic_tone_gain_db(table_gain_db, table_ip1db_dbm, TEST_DBM);
     expected_ip1db_dbm = cubic_p1db_dbm(table_ip1db_dbm, TEST_DBM);
 

@@ -89,8 +89,7 @@ package sagrin_measure;
   // ------------------------------------------------------------------------
   //  1 dB compression search
   // ------------------------------------------------------------------------
-  // Steps up from the reference until the gain has fallen 1 dB, then bisects.
-  // A gain that rises never counts, and the search gives up past stop_dbm.
+  // Step up until 1 dB down, then bisect. A gain that rises does not count.
   /* verilator lint_off DECLFILENAME */  // the class belongs with its measurements
   class compression_search;
     real reference_gain_db;

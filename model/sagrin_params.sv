@@ -92,7 +92,8 @@ package sagrin_params;
         || matches_folded(text, start, "nan");
   endfunction
 
-  // Exponent all ones: infinity or NaN (NaN compares equal in Verilator)
+  // Test the exponent bits for infinity and NaN, because NaN compares equal
+  // in Verilator.
   function automatic bit is_finite(input real value);
     logic [63:0] bits;
     bits = $realtobits(value) & 64'h7FF0_0000_0000_0000;
@@ -107,7 +108,7 @@ package sagrin_params;
     $fatal(1, "sagrin_params: %s line %0d: %s", path, line_number, what);
   endtask
 
-  // gain_db, nf_db and ip1db_dbm, each exactly once
+  // gain_db, nf_db and ip1db_dbm, each once
   task automatic read_table(input  string path,
                             output real   gain_db,
                             output real   nf_db,

@@ -11,16 +11,16 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 
-# one ngspice run of a fixture takes well under 10 s; this is the hard stop
+# Hard stop, well above a fixture run's few seconds
 TIMEOUT_S = 60
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-# lines that mean the run or a measurement did not go through
+# Lines of a failed run or measure
 TROUBLE = re.compile(r"^\s*(Error|ERROR|Warning|doAnalyses:|.*simulation\(s\) aborted)", re.M)
 
 
 class BenchRunError(Exception):
-    """The fixture run could not be built, run or read."""
+    """Fixture run not built, run or read"""
 
 
 def deck_text(bench):

@@ -26,7 +26,9 @@ def broken_run(tmp_path, bench, **kw):
     return figs, log
 
 
-# ------------------------------------------------------------------ harness
+# --------------------------------------------------------------------------
+#  Harness
+# --------------------------------------------------------------------------
 
 def test_harness_takes_the_decks_own_block():
     text = harness.build("func", include=DETECTOR)
@@ -52,7 +54,9 @@ def test_harness_fails_loudly(call, message):
         call()
 
 
-# --------------------------------------------------------------------- func
+# --------------------------------------------------------------------------
+#  func bench
+# --------------------------------------------------------------------------
 
 def test_func_known_answers(tmp_path):
     f = figures(tmp_path, "func", include=DETECTOR)
@@ -112,7 +116,9 @@ def test_func_stopped_transient_leaves_figures_out(tmp_path):
         assert name not in f
 
 
-# --------------------------------------------------------------------- p1db
+# --------------------------------------------------------------------------
+#  p1db bench
+# --------------------------------------------------------------------------
 
 STEP_GAIN = re.compile(r"^gain at (-?\d+) dBm = (\S+)$", re.M)
 
@@ -163,7 +169,9 @@ def test_p1db_stopped_step_no_figure(tmp_path):
     assert "ip1db_dbm" not in f
 
 
-# ----------------------------------------------------------------------- sp
+# --------------------------------------------------------------------------
+#  sp bench
+# --------------------------------------------------------------------------
 
 def test_sp_matched_pad(tmp_path):
     # Matched 6 dB T pad: S11 = S22 = 0, S21 = S12 = 0.5, delta = -0.25.
@@ -249,7 +257,9 @@ def test_sp_missing_bond_no_figure(tmp_path):
     assert "s21_nobond_db" not in f
 
 
-# ---------------------------------------------------------------------- zap
+# --------------------------------------------------------------------------
+#  zap bench
+# --------------------------------------------------------------------------
 
 # Slot values of cases/zap_fixture.sp. Each stress figure |a - b| peaks in
 # a slot where a and b are of opposite sign with a - b negative, and has a
@@ -305,7 +315,9 @@ def test_zap_stopped_transient_no_figures(tmp_path):
         assert name not in f
 
 
-# -------------------------------------------------------------------- zapin
+# --------------------------------------------------------------------------
+#  zapin bench
+# --------------------------------------------------------------------------
 
 MODES = ("ps", "ns", "pd", "nd")
 ZAPIN_VGS = {"ps": 4.4, "ns": 2.9, "pd": 3.0, "nd": 2.7}
@@ -382,7 +394,9 @@ def test_zapin_stopped_mode_no_worst(tmp_path):
         assert name not in f
 
 
-# --------------------------------------------------------------------- leak
+# --------------------------------------------------------------------------
+#  leak bench
+# --------------------------------------------------------------------------
 
 def test_leak_known_currents(tmp_path):
     # Vsup: 1.2 V/12 Mohm = 100 nA plus the 0 -> 4 nA ramp over the last
@@ -409,7 +423,9 @@ def test_leak_stopped_transient_no_figures(tmp_path):
         assert name not in f
 
 
-# --------------------------------------------------------------- clamp_ramp
+# --------------------------------------------------------------------------
+#  clamp_ramp bench
+# --------------------------------------------------------------------------
 
 @pytest.mark.parametrize("params, peak_ma, peak_us", [
     # triangles of 0.2 mA at 3 us and 0.45 mA at 7 us over the ramp's

@@ -34,7 +34,9 @@ def case(name):
         return fh.read()
 
 
-# ------------------------------------------------------------ the formula
+# --------------------------------------------------------------------------
+#  The formula
+# --------------------------------------------------------------------------
 
 def test_cp_zero_returns_closed_form_exactly():
     for gm, cgs, ls in ((40e-3, 400e-15, 1e-9), (25e-3, 430e-15, 0.7e-9), (60e-3, 250e-15, 2.2e-9)):
@@ -124,7 +126,9 @@ def test_top_run_prints_what_the_top_holds(tmp_path):
     assert got["l_d"] == pytest.approx(2.2e-9, rel=1e-9, abs=0)
 
 
-# ------------------------------------------------------------ the Ls solver
+# --------------------------------------------------------------------------
+#  The Ls solver
+# --------------------------------------------------------------------------
 
 def closed_re(gm, cgs, cp):
     return lambda ls: match.re_zi1_prime(match.zi1_closed(gm, cgs, ls, F), cp, F)
@@ -197,7 +201,9 @@ def test_solver_refuses_a_non_number():
         match.solve_ls(lambda ls: float("nan"))
 
 
-# ------------------------------------------------------------ garbled inputs
+# --------------------------------------------------------------------------
+#  Garbled inputs
+# --------------------------------------------------------------------------
 
 def test_read_figures_empty_and_missing():
     with pytest.raises(match.SizingError, match="no simulation output"):
@@ -251,7 +257,9 @@ def test_twin_check_finds_a_changed_top():
         match.check_twin(top, twin.replace("D2 VDD", "D3 VDD"), "sagrin_zi1", {"xesd"}, "ls", "twin")
 
 
-# ------------------------------------------------------------ the whole script, no simulator
+# --------------------------------------------------------------------------
+#  The whole script, no simulator
+# --------------------------------------------------------------------------
 
 GM, CGS, C_ESD = 40e-3, 400e-15, 60e-15
 
@@ -404,7 +412,9 @@ def test_main_reports_one_line_and_keeps_old_file(tmp_path, capsys):
     assert out.read_text() == "old\n"
 
 
-# ------------------------------------------------------------ nfpen's figures
+# --------------------------------------------------------------------------
+#  nfpen's figures
+# --------------------------------------------------------------------------
 
 K_B = 1.380649e-23
 

@@ -1,7 +1,6 @@
 # ==========================================================================
 #  test_plots.py  Readers of the datasheet plots
 # ==========================================================================
-"""Tests of the curve and figure readers of docs/plots.py."""
 
 import importlib.util
 from pathlib import Path

@@ -1,8 +1,6 @@
 # ==========================================================================
 #  test_rules.py  Known answers for layout/rules.py (LU.b, wide metal)
 # ==========================================================================
-"""Small layouts built here from the shape lists in tests/cases/rules/
-(layer x1 y1 x2 y2, um), each a step inside or outside one rule."""
 
 import os
 import sys
@@ -20,7 +18,7 @@ EXTRA = {"TopMetal1": (126, 0)}
 
 
 def build(name, tmp_path):
-    """Writes the case's shapes into a one-cell GDS and returns its path."""
+    """One-cell GDS from a case's lines of layer x1 y1 x2 y2, um"""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("CASE")

@@ -636,3 +636,76 @@ below it. C_PAD, the RFIN route load and Ld are printed by ngspice from the
 top cell (sizing/top.sp), so the route load carries the corner's scaling
 of parasitic capacitors. C_ESD is printed by ngspice as Im(Y)/w at G1's
 bias.
+
+## Layout and bench notes
+
+These explanations stood in the sources and were moved here, where the
+sources now carry short labels.
+
+### sagrin_core.py, the G1 gate bus
+
+A Metal1 strap runs over both rows' poly bars with a Metal2 strap on it (two
+rows of Via1 along its length), and a 2 um Metal2 feed comes down from the
+strap's centre to the G1 port, so the rows are fed at the strap's middle.
+The drawn gate bus, from typical sheet resistances with no contacts or vias
+counted: the feed is 1 square of Metal2 from the port's centre (0.09 ohm);
+the strap is 1 um of Metal1 under 1 um of Metal2 (0.049 ohm per square
+together), 13.6 squares each way from the middle with the taps spread
+along it, 0.67/3 ohm a half and the halves in parallel, 0.11 ohm. About
+0.2 ohm in all, the figure that the top cell's XRgb carries as its gate bus
+share.
+
+### sagrin_bias_block.sp
+
+The board's reference current {iref} comes from the supply through 1 kohm
+into IREF, and {vdd} reaches VDD through the 1 nH, 0.2 ohm bond wire. ISNK
+is held by the follower as a Thevenin source, 40 ohm (its 1/gm near 25 mS)
+behind vdd - 0.52 V, which puts ISNK near vdd - 0.6 V at 2 mA. The top's
+operating point (schematic) reads ISNK 0.60, 0.52 and 0.66 V at tt, ss_hot
+and ff_cold, and the deck tracks it within 20 mV. G1 and G2 carry roughly
+M1's and M2's gate capacitance. They draw no DC current, so these loads do
+not enter the figures.
+
+### sagrin_clamp_block.sp
+
+The step of the zap bench (1 A, 10 ns rise, held 100 ns, then off) goes
+into the floating VDD pin of sagrin_clamp alone. Every node starts at 0 V
+and no supply is connected, since an unpowered part under a zap has its VDD
+pin open, so the corner's vdd does not enter. The step reaches the clamp
+through the pad-to-clamp strap and returns from its VSS through the VSS
+strap, each at the zap bench's hand estimate of 0.15 ohm (about 10 squares
+of TopMetal2 plus the via stack, because extraction gives capacitance
+only), written as the kit's Rparasitic with the aluminium temperature
+coefficient. vdd_peak_v is the VDD pin against the board ground, straps
+included, taken as the peak over the whole run (vecmax), so no measure
+that can fail makes it. clamp_gate_peak_v shows that the clamp's trigger
+fired.
+
+### sagrin_core_block.sp
+
+The core runs with its coils: Ls = ls_esd (Q = qls) from S1 to VSS, Ld =
+1.7 nH (Q = qld) from VDD to D2, and the follower's gate (about 70 fF) on
+D2. The supply {vdd} comes through the 1 nH, 0.2 ohm bond wire onto 50 pF
+of on-die decap (the clamp's). G2 sits at VDD through R_CAS (11 kohm) and
+is held there at RF by C_CAS (1.3 pF), as the bias block does. G1 gets its
+DC level as in the chip: {iref} into a diode of MB's size (2 fingers of
+M1's 3 um x 0.18 um finger), whose gate feeds G1 through R_B (30 kohm),
+with C_B (1.3 pF) on it. A 1 A AC current into G1 reads Zi1 = V(G1) with
+R_B's shunt in it, as the sizing script takes it. id_ma is the current in
+Ls, which is M1's drain current.
+
+### sagrin_esd_block.sp
+
+RFIN is held near G1's DC level (0.5 V) through the 50 ohm source with 1 V
+of AC on it. VDD comes from {vdd} through the 1 nH, 0.2 ohm bond wire and
+is held at RF by 50 pF of on-die decap (the clamp's). The admittance into
+RFIN is Y = I/V(RFIN), with I the source's current through its 50 ohm.
+c_esd_ff = Im(Y)/w at 2.45 GHz is the shunt that the input match absorbs
+and g_esd_us = Re(Y) its loss. At the operating point, esd_vdd_leak_na is
+what the cell draws from VDD and esd_rfin_leak_na what it takes from RFIN.
+
+### sagrin_lna.sv, the model's ports
+
+rf_in is the source's available voltage (half its EMF, as across a matched
+50 ohm input) and rf_out the voltage across the 50 ohm load. rf_out is then
+S21 times rf_in in small signal, and gain_db is the transducer gain.
