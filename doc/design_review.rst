@@ -84,7 +84,7 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - serious
      - The locked corners give each MOS extreme both passive extremes; the crossings add six more
      - Every row at the five locked corners in CI; the crossings once
-     - Every row met at all five corners but m1_gate_zap and model_s21 (pending). S21 worst 11.54 dB (ss_hot), NF worst 2.115 dB (ss_hot); crossings: all met but m1_gate_zap, S21 least 12.05 dB
+     - Every row met at all five corners but m1_gate_zap (pending); model_s21 at most 0.018 dB. S21 worst 11.54 dB (ss_hot), NF worst 2.115 dB (ss_hot); crossings: all met but m1_gate_zap, S21 least 12.05 dB
      - sign-off; crossings
    * - DR-7 A positive zap on RFIN stresses M1's thin gate oxide
      - 1.33 A from RFIN to VSS puts 5 to 6 V on a 2.2 nm oxide

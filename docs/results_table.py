@@ -193,10 +193,11 @@ def pending_table(path):
 
 def update(text, name, body, what):
     """The text between <!-- results_table.py:NAME --> and its end marker, replaced."""
-    pattern = re.compile(rf"(<!-- results_table\.py:{name} -->\n).*?(\n<!-- /results_table\.py:{name} -->)", re.S)
+    begin, end = f"<!-- results_table.py:{name} -->", f"<!-- /results_table.py:{name} -->"
+    pattern = re.compile(re.escape(begin) + r"\n(?:.*?\n)??" + re.escape(end), re.S)
     if len(pattern.findall(text)) != 1:
         raise TableError(f"{what}: expected one pair of results_table.py:{name} markers")
-    return pattern.sub(lambda m: m.group(1) + body + m.group(2), text)
+    return pattern.sub(lambda m: f"{begin}\n{body}\n{end}", text)
 
 
 def main(argv=None):

@@ -88,6 +88,9 @@ def test_update_between_markers():
     text = "a\n<!-- results_table.py:corners -->\nold\n<!-- /results_table.py:corners -->\nb\n"
     assert results_table.update(text, "corners", "new", "x.md") == \
         "a\n<!-- results_table.py:corners -->\nnew\n<!-- /results_table.py:corners -->\nb\n"
+    empty = "<!-- results_table.py:corners -->\n<!-- /results_table.py:corners -->\n"
+    assert results_table.update(empty, "corners", "t", "x.md") == \
+        "<!-- results_table.py:corners -->\nt\n<!-- /results_table.py:corners -->\n"
     with pytest.raises(results_table.TableError, match="one pair"):
         results_table.update("no markers", "corners", "new", "x.md")
 

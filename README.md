@@ -29,6 +29,31 @@ the extracted blocks, the schematic or the model. The datasheet gives
 every corner.
 
 <!-- results_table.py:summary -->
+| Row | Figure | Limit | Unit | tt | Worst | Where | From | Run |
+|---|---|---|---|---|---|---|---|---|
+| s11 | sp.s11_max_db | <= -9 | dB | -16.73 | -15.52 | ff_cold cpad=8e-14 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| s21 | sp.s21_db | >= 10 | dB | 14.43 | 11.54 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| nf | noise.nf_db | <= 4 | dB | 1.638 | 2.115 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.2956 | 0.2956 | tt | schematic, both variants | make test, clean clone, 2026-12-24 |
+| stability | sp.kmin | >= 1 |  | 21.12 | 17.98 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| clamp | zap.vdd_peak_v | <= 3.3 | V | 1.933 | 2.148 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| power | func.power_mw | <= 15 | mW | 7.23 | 7.23 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| function_tt | func.gain_db | >= 10 | dB | 14.33 | 14.33 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| function | func.gain_db | >= 10 | dB | 14.33 | 11.49 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| s21_mismatch | sp.s21_db | >= 10 | dB | 14.09 | 14.09 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| nf_mismatch | noise.nf_db | <= 4 | dB | 1.669 | 1.669 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| model_s21 | model.s21_error_db | <= 0.5 | dB | 0.0181 | 0.0181 | tt | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
+| nf_stretch (stretch) | noise.nf_db | <= 3 | dB | 1.638 | 1.638 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| ip1db (stretch) | p1db.ip1db_dbm | >= -28 | dBm | -23 | -23 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| clamp_leak (stretch) | leak.leak_na | reported | nA | 15.86 | 74.7 | ff_hot temp=85 vdd=1.26 | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
+| supply_impedance | sp.zvdd_max_ohm | <= 5 | ohm | 3.717 | 3.966 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| stability_mu | sp.mu_min | >= 1 |  | 1.088 | 1.072 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m1_gate_zap | zapin.m1_gate_peak_v | <= 3.2 | V | 4.301 | 4.781 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| clamp_hold | zapin.trig_hold_ns | >= 1000 | ns | 1500 | 1395 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| clamp_fires | zap.clamp_gate_peak_v | >= 1 | V | 1.472 | 1.313 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| clamp_ramp | clamp_ramp.ramp_peak_ma | <= 1 | mA | 0.02172 | 0.02528 | ss_cold | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
+| esd_leak | leak.esd_vdd_leak_na | <= 10 | nA | 0.3246 | 1.204 | ff_cold temp=85 vdd=1.26 | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
+| model_gain | model.gain_db | >= 10 | dB | 14.41 | 11.53 | ss_hot | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
 <!-- /results_table.py:summary -->
 
 The run ends SIGNOFF OPEN: what is not met stands in signoff/pending (the

@@ -106,6 +106,31 @@ model run on tables made from the extracted blocks. A row swept over a
 condition or over mismatch samples shows its worst value at that corner.
 
 <!-- results_table.py:corners -->
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | From |
+|---|---|---|---|---|---|---|---|---|
+| s11 | <= -9 | dB | -16.73 | -17.75 | -17.45 | -15.52 | -15.73 | extracted (esd, core, bias, clamp), buffer schematic |
+| s21 | >= 10 | dB | 14.43 | 11.54 | 13.35 | 13.71 | 12.3 | extracted (esd, core, bias, clamp), buffer schematic |
+| nf | <= 4 | dB | 1.638 | 2.115 | 1.385 | 1.316 | 1.978 | extracted (esd, core, bias, clamp), buffer schematic |
+| nf_penalty | <= 0.5 | dB | 0.2956 |  |  |  |  | schematic, both variants |
+| stability | >= 1 |  | 21.12 | 24.09 | 18.71 | 17.98 | 21.85 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp | <= 3.3 | V | 1.933 | 2.148 | 2.016 | 1.737 | 1.845 | extracted (esd, core, bias, clamp), buffer schematic |
+| power | <= 15 | mW | 7.23 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| function_tt | >= 10 | dB | 14.33 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| function | >= 10 | dB | 14.33 | 11.49 | 13.25 | 13.62 | 12.25 | extracted (esd, core, bias, clamp), buffer schematic |
+| s21_mismatch | >= 10 | dB | 14.09 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| nf_mismatch | <= 4 | dB | 1.669 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| model_s21 | <= 0.5 | dB | 0.0181 | 0.0101 | 0.0162 | 0.0134 | 0.0089 | model (Icarus), its table from the extracted blocks |
+| nf_stretch (stretch) | <= 3 | dB | 1.638 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| ip1db (stretch) | >= -28 | dBm | -23 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_leak (stretch) | reported | nA | 15.86 | 3.52 | 3.52 | 74.7 | 74.7 | extracted (the deck's blocks) |
+| supply_impedance | <= 5 | ohm | 3.717 | 3.966 | 3.635 | 3.629 | 3.961 | extracted (esd, core, bias, clamp), buffer schematic |
+| stability_mu | >= 1 |  | 1.088 | 1.077 | 1.102 | 1.097 | 1.072 | extracted (esd, core, bias, clamp), buffer schematic |
+| m1_gate_zap | <= 3.2 | V | 4.301 | 4.781 | 4.252 | 3.866 | 4.448 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_hold | >= 1000 | ns | 1500 | 1500 | 1500 | 1500 | 1395 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_fires | >= 1 | V | 1.472 | 1.637 | 1.514 | 1.313 | 1.437 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_ramp | <= 1 | mA | 0.02172 | 0.01953 | 0.02528 | 0.0249 | 0.02147 | extracted (the deck's blocks) |
+| esd_leak | <= 10 | nA | 0.3246 | 0.09443 | 0.09443 | 1.204 | 1.204 | extracted (the deck's blocks) |
+| model_gain | >= 10 | dB | 14.41 | 11.53 | 13.33 | 13.7 | 12.29 | model (Icarus), its table from the extracted blocks |
 <!-- /results_table.py:corners -->
 
 ### 4.1 Run
@@ -158,9 +183,26 @@ The following plot shows VDD under the 1 A step at the five corners.
 
 The penalty compares Sagrin with the same core without ESD devices,
 rematched to 50 ohm by the sizing script, both on the schematic at tt
-(benches/nfpen.py). Its value and limit are the nf_penalty row of section
-4. The run also prints each variant's NF, Re{Zi1'}, S11 and noise shares
-(build/signoff/sagrin/spec/nfpen/tt/command.log).
+(benches/nfpen.py). The following table gives both variants from the run
+of section 4.1 (the nfpen bench's output). A share is a device's part of
+F − 1.
+
+| Figure | With ESD | Without ESD |
+|---|---|---|
+| NF (dB) | 1.6513 | 1.3556 |
+| Re{Zi1'} (ohm) | 49.733 | 49.754 |
+| S11 at 2.45 GHz (dB) | −28.14 | −28.03 |
+| share of Ld | 0.1260 | 0.0834 |
+| share of M1 | 0.1211 | 0.1023 |
+| share of L_G | 0.0845 | 0.0842 |
+| share of M2 | 0.0320 | 0.0278 |
+| share of M3 (follower) | 0.0312 | 0.0210 |
+| share of MN and MP (ESD) | 0.0129 | |
+| share of R_B | 0.0087 | 0.0088 |
+
+The penalty is 0.2956 dB against the specification's 0.5 dB. Most of it is
+not the diodes' own noise (0.013 of F − 1) but gain: the larger Re{Zi1}
+gives the input stage less Gm, so Ld, M2 and the follower count for more.
 
 ## 7. Layout and area
 
@@ -172,6 +214,13 @@ and each block's drawn area, from those configurations' runs in the same
 `make test`.
 
 <!-- results_table.py:blocks -->
+| Block | Row | Limit | Unit | tt | ss_hot | ff_cold | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| sagrin_bias | m4_ratio | >= 9 and <= 11 | A/A | 10.01 | 9.629 | 10.36 | 2909.1 |
+| sagrin_bias | m4_ratio_mismatch (30 samples) | >= 9 and <= 11 | A/A | 10.81 |  |  | 2909.1 |
+| sagrin_clamp | clamp_vdd_peak | <= 3 | V | 1.94 | 2.154 | 1.741 | 217728.0 |
+| sagrin_core | re_zi1 | >= 50 | ohm | 146.7 | 137.4 | 164 | 3237.5 |
+| sagrin_esd | c_esd | <= 90 | fF | 82.45 | 84.96 | 80.26 | 451.5 |
 <!-- /results_table.py:blocks -->
 
 The bias mirror is one row of 13 units with a dummy at each end, MB at the
@@ -243,4 +292,10 @@ The following items stand in signoff/pending, which CI prints after the
 run.
 
 <!-- results_table.py:pending -->
+| Item | Reason |
+|---|---|
+| sagrin:spec:m1_gate_zap | unmet after three attempts (3 of 3): M1's peak gate voltage under a 2 kV HBM zap on RFIN, positive to VSS (PS), is 4.30 V at tt and 4.78 V at ss_hot (zapin, blocks extracted) against 3.2 V. At the ss_hot peak (attempt 3, finger-by-finger schematic, 4.76 V): junction drop 1.02 V, diode on-resistance 1.52 V (a hand estimate), straps 0.46 V, clamp 1.76 V. Best trial 4.48 V (a boosted clamp driver, not adopted). Records: docs/attempts/m1_gate_zap-1.md to -3.md |
+| differential | not built yet: the differential version sharing one clamp |
+| extraction_pre_layout | tool: signoff's extraction gives every rfmode MOS pre_layout=0, which takes the kit's pre-layout overlap and charge-length terms (lov, dlq) out of the model, and Magic's capacitance extraction does not put them back: G1's capacitance on the core at tt (S1, D2, G2 at AC ground, Cex in) is 386 fF extracted, 485 fF with the same extracted netlist at pre_layout=1, 463 fF on the schematic; the tool notes expect up to 20% more after extraction, not 17% less. Every row is judged on signoff's netlist and the chip's match is sized on it; own check in its stead: sizing/match.py prints S11 of that match on the schematic (-16.0 dB at tt, lossless estimate), recorded in cells/match.params |
+| netlist_label | tool: signoff's spec check and values.csv call every figure of the chip 'on the schematic' (or 'configured') although esd, core, bias and clamp are simulated from their extracted netlists (the run's cells.spice holds them, 'extracted by Magic' or 'by the project'); only the buffer is on its schematic. Own check in its stead: docs/results_table.py names the netlist from the configuration's [[cell]] layout keys, and nfpen as the schematic of both variants |
 <!-- /results_table.py:pending -->
