@@ -26,8 +26,8 @@ DECKS = (
 TOP_INCLUDE = re.compile(r"^\s*\.include\s+\.\./cells/sagrin\.sp\s*$", re.IGNORECASE)
 LOCAL_INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
-MODEL_SOURCES = ("model/sagrin_params.sv", "model/sagrin_measure.sv", "model/sagrin_lna.sv",
-                 "model/sagrin_lna_tb.sv")
+MODEL_SOURCES = ("model/sagrin_constants.sv", "model/sagrin_params.sv", "model/sagrin_measure.sv",
+                 "model/sagrin_lna.sv", "model/sagrin_lna_tb.sv")
 MODEL_FIGURES = ("gain_db", "nf_db", "ip1db_dbm")
 UNITS = {"gain_db": "dB", "nf_db": "dB", "ip1db_dbm": "dBm"}
 WHAT = {"gain_db": "S21 at 2.45 GHz, sp deck",

@@ -9,8 +9,8 @@ CASES := $(ROOT)/tests/cases/model
 # ------------------------------------------------------------------------
 #  Sources and tables
 # ------------------------------------------------------------------------
-MODEL   := sagrin_params.sv sagrin_measure.sv sagrin_lna.sv
-MEASURE := sagrin_measure.sv measure_tb.sv
+MODEL   := sagrin_constants.sv sagrin_params.sv sagrin_measure.sv sagrin_lna.sv
+MEASURE := sagrin_constants.sv sagrin_measure.sv measure_tb.sv
 
 # The per-corner tables once the bench has written them, else the pair
 TABLES := $(wildcard $(CURDIR)/params/*.params)

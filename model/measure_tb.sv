@@ -6,6 +6,7 @@ module measure_tb;
   timeunit      1fs;
   timeprecision 1fs;
 
+  import sagrin_constants::*;
   import sagrin_measure::*;
 
   // ------------------------------------------------------------------------

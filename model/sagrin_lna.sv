@@ -16,16 +16,13 @@ module sagrin_lna #(
   timeunit      1fs;
   timeprecision 1fs;
 
+  import sagrin_constants::*;
   import sagrin_params::read_table;
   import sagrin_params::table_path;
 
   // ------------------------------------------------------------------------
   //  Constants
   // ------------------------------------------------------------------------
-  localparam real         K_BOLTZMANN = 1.380649e-23;              // J/K
-  localparam real         T0          = 290.0;                     // K
-  localparam real         R0          = 50.0;                      // ohm
-  localparam real         PI          = 3.14159265358979323846;
   localparam logic [63:0] GOLDEN      = 64'h9E3779B97F4A7C15;      // splitmix64 increment
   localparam real         UNIT_53     = 1.0 / 9007199254740992.0;  // 2^-53
 

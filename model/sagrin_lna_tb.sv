@@ -8,6 +8,7 @@ module sagrin_lna_tb #(
   timeunit      1fs;
   timeprecision 1fs;
 
+  import sagrin_constants::*;
   import sagrin_measure::*;
   import sagrin_params::read_table;
   import sagrin_params::table_path;

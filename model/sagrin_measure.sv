@@ -6,13 +6,11 @@ package sagrin_measure;
   timeunit      1fs;
   timeprecision 1fs;
 
+  import sagrin_constants::*;
+
   // ------------------------------------------------------------------------
   //  Constants
   // ------------------------------------------------------------------------
-  localparam real K_BOLTZMANN = 1.380649e-23;  // J/K
-  localparam real T0          = 290.0;         // K
-  localparam real R0          = 50.0;          // ohm
-  localparam real PI          = 3.14159265358979323846;
 
   // 1 - 10^(-1/20) = (3/4) a3 A1dB^2 / a1, Razavi's 0.145 times 3/4
   localparam real CUBIC_DROP  = 0.75 * 0.145;
