@@ -38,6 +38,17 @@ class PlotError(Exception):
 # --------------------------------------------------------------------------
 #  Readers
 # --------------------------------------------------------------------------
+def number(word, where):
+    """A finite float, or a PlotError naming where the word was read."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise PlotError(f"{where}: {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{where}: {word!r} is not finite")
+    return value
+
+
 def read_curve(path, columns):
     """Columns of a whitespace table with a header of names (ngspice's
     wrdata with wr_vecnames and wr_singlescale): a dict name -> floats.
@@ -52,17 +63,11 @@ def read_curve(path, columns):
     if header != tuple(columns):
         raise PlotError(f"{path}: header {' '.join(header)}, expected {' '.join(columns)}")
     data = {name: [] for name in columns}
-    for number, words in enumerate(lines[1:], start=2):
+    for row, words in enumerate(lines[1:], start=2):
         if len(words) != len(columns):
-            raise PlotError(f"{path}:{number}: {len(words)} values, expected {len(columns)}")
+            raise PlotError(f"{path}:{row}: {len(words)} values, expected {len(columns)}")
         for name, word in zip(columns, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise PlotError(f"{path}:{number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise PlotError(f"{path}:{number}: {word!r} is not finite")
-            data[name].append(value)
+            data[name].append(number(word, f"{path}:{row}"))
     scale = data[columns[0]]
     if len(scale) < 2:
         raise PlotError(f"{path}: {len(scale)} rows, expected at least 2")
@@ -80,13 +85,7 @@ def read_figure(path, name):
               if m and m.group(1) == name]
     if len(values) != 1:
         raise PlotError(f"{path}: {name} printed {len(values)} times, expected once")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise PlotError(f"{path}: {name} = {values[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{path}: {name} = {values[0]!r} is not finite")
-    return value
+    return number(values[0], f"{path}: {name}")
 
 
 def run_param(path, name):
@@ -98,10 +97,7 @@ def run_param(path, name):
     values = [m.group(1) for m in map(pattern.match, path.read_text().splitlines()) if m]
     if not values:
         raise PlotError(f"{path}: no .param {name}")
-    try:
-        return float(values[-1])
-    except ValueError:
-        raise PlotError(f"{path}: .param {name}={values[-1]} is not a number") from None
+    return number(values[-1], f"{path}: .param {name}")
 
 
 def bench_root(roots, bench):
