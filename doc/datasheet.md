@@ -1,9 +1,9 @@
 # Sagrin: 2.4 GHz LNA with an ESD-absorbing input match
 
-IHP SG13G2, 1.2 V. Datasheet of the IP as signed off by `signoff run` on
-every configuration in signoff/. The tables of sections 4 and 7 are typed
-out of that run by docs/results_table.py, and the plots are drawn from it by
-docs/plots.py; each names its run and netlist.
+IHP SG13G2, 1.2 V. This datasheet describes the IP as judged by `signoff
+run` on every configuration in signoff/. The tables of sections 4, 7 and 10
+are typed out of that run by docs/results_table.py, and the plots are drawn
+from it by docs/plots.py. Each table and plot names its run and netlist.
 
 ## 1. Description
 
@@ -14,9 +14,9 @@ diodes on RFIN and an RC-triggered rail clamp on VDD.
 
 The input match takes the pad and ESD capacitance in. The input stage's
 Re{Zi1} = gm·Ls/Cgs is designed above 50 ohm (the core block's re_zi1
-row in section 7). The pad and ESD capacitance C_P shunting the gate then brings
-Re{Zi1'} = Re{1/(1/Zi1 + jωC_P)} down to 50 ohm, and the off-chip gate coil
-L_G cancels the reactance left. No part in the input path exists only to
+row in section 7). The pad and ESD capacitance C_P shunting the gate then
+brings Re{Zi1'} = Re{1/(1/Zi1 + jωC_P)} down to 50 ohm, and the off-chip
+gate coil L_G cancels the reactance left. No part in the input path exists only to
 deal with the ESD capacitance. The method is that of "New Matching
 Methodology of Low-Noise Amplifier with ESD Protection" (B.-S. Huang and
 M.-D. Ker), Section III, with the ω on C_P restored that its printed
@@ -250,7 +250,7 @@ default, 8 samples a cycle). On each rising clk edge:
     sigma² = k·T0·(F − 1)·R0·FS_HZ/2               added input noise, F = 10^(nf_db/10), T0 = 290 K
     A1dB   = sqrt(2·R0·P1dB),  a3 = 0.145·a1/A1dB² cubic compression, R0 = 50 ohm
     x      = rf_in + sigma·n,  n ~ N(0, 1)
-    rf_out = a1·x − a3·x³, held at (2/3)·a1·x_sat beyond x_sat = sqrt(a1/(3·a3))
+    rf_out = a1·x − a3·x³, held at ±(2/3)·a1·x_sat beyond ±x_sat = ±sqrt(a1/(3·a3))
 
 The model adds only the amplifier's own noise, (F − 1)·k·T0; the source's
 kT0 belongs to the block that drives it. It is flat in frequency and has
