@@ -7,7 +7,7 @@ import klayout.db as db
 # --------------------------------------------------------------------------
 #  Layers
 # --------------------------------------------------------------------------
-# GDS layer and datatype, as in the kit's sg13g2.map
+# From the kit's sg13g2.map
 LAYERS = {
     "Activ":       (1, 0),
     "GatPoly":     (5, 0),
@@ -40,7 +40,6 @@ TEXT_DATATYPE = 25
 #  Cells and instances
 # --------------------------------------------------------------------------
 def new_layout(top_name):
-    """New sg13g2 layout and its top cell"""
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
@@ -52,7 +51,7 @@ def layer(layout, name):
 
 
 def pcell(layout, name, **params):
-    """PCell of SG13_dev, parameters as strings"""
+    """Parameters passed as strings"""
     cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name} in SG13_dev")
@@ -60,14 +59,13 @@ def pcell(layout, name, **params):
 
 
 def place(top, cell, x_um=0.0, y_um=0.0, rotation=0, mirror=False):
-    """Instance at (x, y) um, turned in steps of 90 degrees"""
+    """Rotation in degrees"""
     trans = db.DCplxTrans(1.0, rotation, mirror, x_um, y_um)
     return top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
 def device(layout, name, **params):
-    """Stop on an empty PCell. KLayout goes on after a PCell fails and
-    leaves the cell empty."""
+    """Raise on an empty cell, since KLayout leaves a failed PCell empty."""
     cell = pcell(layout, name, **params)
     if cell.bbox().empty():
         raise RuntimeError(f"PCell {name} {params} came out empty")
@@ -75,9 +73,7 @@ def device(layout, name, **params):
 
 
 def via_stack(layout, bottom, top_layer, cols, rows, vt1=None, vt2=None):
-    """Via stack from bottom to top_layer, vt1 and vt2 as (columns, rows).
-    The via_stack PCell needs integer counts, which pcell() cannot pass
-    because it turns every value into a string."""
+    """Built without pcell(), which would pass the integer counts as strings."""
     params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": cols, "vn_rows": rows}
     if vt1 is not None:
         params.update(vt1_columns=vt1[0], vt1_rows=vt1[1])
@@ -100,7 +96,7 @@ def box(top, layout, name, x1, y1, x2, y2):
 
 
 def port(top, layout, metal, net, x1, y1, x2, y2):
-    """Metal, pin shape and net label"""
+    """Metal, pin and label"""
     if metal not in METALS:
         raise ValueError(f"a port is labelled on metal, not on {metal}")
     number, _ = LAYERS[metal]

@@ -32,7 +32,7 @@ def _params(words, where):
 
 
 def merge(text, what="netlist"):
-    """Merged text, fingers in, instances out"""
+    """Merged text and both counts"""
     if not text.strip():
         raise MergeError(f"{what} is empty")
     if not re.search(r"^\s*\.subckt\s", text, re.IGNORECASE | re.MULTILINE):
@@ -52,8 +52,7 @@ def merge(text, what="netlist"):
             for k in ("w", "l"):
                 if k not in p:
                     raise MergeError(f"{where}: {name} has no {k}=")
-            # Put drain and source in one order so a mirrored finger merges too,
-            # carrying its ad/as and pd/ps along.
+            # Mirrored fingers in one order
             if s < d:
                 d, s = s, d
                 for a, c in (("ad", "as"), ("pd", "ps")):
@@ -68,7 +67,7 @@ def merge(text, what="netlist"):
         else:
             out.append([line, None])
 
-    # One instance a group, m its count
+    # One instance per group
     lines = []
     for item, count in out:
         if count is None:

@@ -36,7 +36,7 @@ def _read(layout, path):
 
 
 def _place(layout, top, cell, x, y, mag):
-    """Block scaled by mag, named with its drawn size"""
+    """Scaled block, drawn size label"""
     box = cell.dbbox()
     trans = db.DCplxTrans(mag, 0, False, x - box.left * mag, y - box.bottom * mag)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
@@ -62,8 +62,7 @@ def assemble(paths):
         _place(layout, top, cell, x, 0.0, mag)
         x += cell.dbbox().width() * mag + gap
 
-    # The last block (the clamp) is long and flat. Set it below the row at
-    # the row's width, or it would shrink to a line at the row's height.
+    # Set the flat clamp below at the row's width, or it shrinks to a line.
     if lower is not None:
         width = max(x - gap, ROW_H)
         mag = width / lower.dbbox().width()
@@ -75,7 +74,7 @@ def assemble(paths):
 #  Picture
 # --------------------------------------------------------------------------
 def render(layout, top, out, width=1400, height=900):
-    """PNG in the kit's layer colours"""
+    """PNG in kit colours"""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-# GDS layer and datatype of the checked layers
+# Checked layers
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
@@ -18,9 +18,9 @@ LAYERS = {
 # --------------------------------------------------------------------------
 #  Rules
 # --------------------------------------------------------------------------
-LU_B_REACH = 20.0               # um, N+ to the nearest substrate tie
+LU_B_REACH = 20.0               # um, N+ to tie
 
-# Metal, width above, run above, least space (um)
+# Metal, width, run, space (um)
 WIDE_RULES = [
     ("Metal1", 0.30, 1.0, 0.22),
     ("Metal2", 0.39, 1.0, 0.24),
@@ -44,7 +44,7 @@ class LayoutError(Exception):
 #  Layout
 # --------------------------------------------------------------------------
 def load(path):
-    """Top cell as one merged region a layer"""
+    """Merged region per layer"""
     if not os.path.isfile(path):
         raise LayoutError(f"{path}: no such layout")
     layout = db.Layout()
@@ -76,7 +76,7 @@ def to_dbu(um, dbu):
 #  Checks
 # --------------------------------------------------------------------------
 def lu_b(regions, dbu):
-    """N+ outside NWell beyond reach of a tie"""
+    """Untied N+ outside NWell"""
     nwell = regions["NWell"]
     nplus = (regions["Activ"] - regions["pSD"]) - nwell
 
@@ -84,8 +84,8 @@ def lu_b(regions, dbu):
     ties = ((regions["Activ"] & regions["pSD"]) - nwell) - regions["GatPoly"]
     ties = ties.interacting(regions["Cont"])
 
-    # Grow the ties with cut corners. The octagon lies inside the circle, so
-    # the check errs towards a violation.
+    # Grow the ties as octagons, which lie inside the circle and err towards
+    # a violation.
     reach = ties.sized(to_dbu(LU_B_REACH, dbu), to_dbu(LU_B_REACH, dbu), 2)
     far = (nplus - reach).merged()
     found = []
@@ -105,14 +105,13 @@ def wide_spacing(regions, dbu):
         if shapes.is_empty():
             continue
 
-        # Wide part, shrunk and regrown by half the width
+        # Wide part by opening
         half = to_dbu(width / 2.0, dbu)
         wide = shapes.sized(-half).sized(half) & shapes
         if wide.is_empty():
             continue
 
-        # Pairs that face each other over more than the run. A pair counts
-        # when either side touches a wide line.
+        # Facing pairs beyond the run
         pairs = shapes.space_check(to_dbu(space, dbu), False, db.Metrics.Projection,
                                    None, to_dbu(run, dbu) + 1, None)
         for pair in pairs.each():
@@ -129,7 +128,7 @@ def wide_spacing(regions, dbu):
 
 
 def check(path):
-    """Violations as (rule, x, y, detail), um"""
+    """Rule, x, y, detail tuples"""
     _, dbu, regions = load(path)
     return lu_b(regions, dbu) + wide_spacing(regions, dbu)
 

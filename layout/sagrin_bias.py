@@ -11,7 +11,7 @@ import kit  # noqa: E402
 # --------------------------------------------------------------------------
 #  Mirror array
 # --------------------------------------------------------------------------
-# One row of 13 units, one orientation, common centroid
+# 13 units in one orientation, common centroid
 ROLES = ["dummy"] + ["M4"] * 5 + ["MB"] + ["M4"] * 5 + ["dummy"]
 PITCH = 2.6                     # unit pitch, Activ 1.42 wide
 W_UNIT, L_UNIT = "6u", "0.18u"
@@ -20,13 +20,13 @@ W_UNIT, L_UNIT = "6u", "0.18u"
 STRIPS     = (0.15, 0.71, 1.27)              # Metal1 source, drain, source
 DRAIN      = 0.71
 FINGERS    = ((0.34, 0.52), (0.90, 1.08))    # poly, y -0.18 to 3.18
-ACTIVE_TOP = 3.0                             # Activ x 0 to 1.42, y 0 to 3
+ACTIVE_TOP = 3.0                             # Activ 1.42 x 3
 
 # Metal2 lines, y ranges
 GATE_LINE = (-0.90, -0.34)      # IREF, under the gate pads
-VSS_LINE  = (0.15, 1.25)        # sources, over the lower half of Activ
-ISNK_LINE = (1.75, 2.85)        # M4 drains, over the upper half
-GATE_PAD  = (-0.80, -0.44)      # poly bar, contacts and Metal1 pad
+VSS_LINE  = (0.15, 1.25)        # sources, lower half
+ISNK_LINE = (1.75, 2.85)        # M4 drains, upper half
+GATE_PAD  = (-0.80, -0.44)      # poly bar and pad
 
 # Substrate tie rows
 TAP_BOTTOM = -2.00
@@ -42,7 +42,7 @@ STRIP_PAD = 0.29                # strips are 0.16
 #  PCells
 # --------------------------------------------------------------------------
 def via_stack(layout, lower, upper, columns, rows):
-    """Via stack with 2 x 2 TopVia1, reaching upper"""
+    """2 x 2 TopVia1"""
     cell = kit.via_stack(layout, lower, upper, columns, rows, vt1=(2, 2))
     if not boxes(layout, cell, upper):
         raise RuntimeError(f"via_stack {lower} to {upper}: the PCell drew nothing")
@@ -50,7 +50,7 @@ def via_stack(layout, lower, upper, columns, rows):
 
 
 def boxes(layout, cell, name):
-    """Shapes of one drawing layer, um, sorted"""
+    """Sorted boxes in um"""
     found = []
     it = cell.begin_shapes_rec(kit.layer(layout, name))
     while not it.at_end():
@@ -60,14 +60,13 @@ def boxes(layout, cell, name):
 
 
 def expect(what, got, want):
-    """Stop where a PCell differs from the constants"""
+    """Raise on a mismatch"""
     if any(abs(g - w) > 1e-4 for g, w in zip(got, want)) or len(got) != len(want):
         raise RuntimeError(f"{what}: the PCell drew {got}, the script assumes {want}")
 
 
 def check_pcells(layout, nmos, rb, rcas, cap, tap):
-    """Stop when a PCell is not drawn as the constants above say. Every line
-    below is placed on those numbers, not read from the cells."""
+    """Every line is placed on these constants, not read from the cells."""
 
     # Unit Activ, strips and fingers
     activ = [b for b in boxes(layout, nmos, "Activ") if b.height() > 1.0]
@@ -87,7 +86,7 @@ def check_pcells(layout, nmos, rb, rcas, cap, tap):
         expect(f"rhigh l={length} heads", [v for b in heads for v in (b.bottom, b.top)],
                [-0.41, -0.15, length + 0.15, length + 0.41])
 
-    # Cap and tap drawn at all
+    # Cap and tap drawn
     for cell, name in ((cap, "cmim"), (tap, "ptap1")):
         if not boxes(layout, cell, "Metal1" if name == "ptap1" else "Metal5"):
             raise RuntimeError(f"{name}: the PCell drew nothing")
@@ -97,7 +96,7 @@ def check_pcells(layout, nmos, rb, rcas, cap, tap):
 #  Unit
 # --------------------------------------------------------------------------
 def strip_vias(top, layout, x, y1, y2):
-    """Via1 pair on a widened strip"""
+    """Via1 pair, widened strip"""
     kit.box(top, layout, "Metal1", x - STRIP_PAD / 2, y1, x + STRIP_PAD / 2, y2)
     ym = (y1 + y2) / 2
     for yc in (ym - 0.21, ym + 0.21):
@@ -121,20 +120,20 @@ def draw_unit(top, layout, nmos, x0, role):
         # Drain to gate, MB's diode and the dummy's VSS
         kit.box(top, layout, "Metal1", x0 + DRAIN - 0.08, g2 - 0.01, x0 + DRAIN + 0.08, 0.01)
 
-    # Gate pad to the IREF line
+    # Gate pad to IREF
     if role in ("M4", "MB"):
         yc = sum(GATE_PAD) / 2
         kit.box(top, layout, "Via1", x0 + DRAIN - VIA1 / 2, yc - VIA1 / 2,
                 x0 + DRAIN + VIA1 / 2, yc + VIA1 / 2)
 
-    # Sources and drains to their lines
+    # Sources and drains
     for x in (STRIPS[0], STRIPS[2]):
         strip_vias(top, layout, x0 + x, VSS_LINE[0] + 0.05, VSS_LINE[1] - 0.05)
     if role == "M4":
         strip_vias(top, layout, x0 + DRAIN, ISNK_LINE[0] + 0.05, ISNK_LINE[1] - 0.05)
     if role == "dummy":
         strip_vias(top, layout, x0 + DRAIN, VSS_LINE[0] + 0.05, VSS_LINE[1] - 0.05)
-        # Outer strips to both tap rows
+        # Outer strips to taps
         for x in (STRIPS[0], STRIPS[2]):
             kit.box(top, layout, "Metal1", x0 + x - 0.08, TAP_BOTTOM + 0.3,
                     x0 + x + 0.08, TAP_TOP + 0.3)
@@ -171,7 +170,7 @@ def main(out):
     # --------------------------------------------------------------------
     #  Passives
     # --------------------------------------------------------------------
-    # C_B and C_CAS above the row
+    # C_B and C_CAS
     cb_x, cb_y = 0.0, 8.0
     ccas_x, ccas_y = 38.0, 8.0
     kit.place(top, cap, cb_x, cb_y)
@@ -199,20 +198,20 @@ def main(out):
     # ISNK drain line
     kit.box(top, layout, "Metal2", m4_first, ISNK_LINE[0], m4_last, ISNK_LINE[1])
 
-    # VSS line to C_B's bottom plate
+    # VSS to C_B bottom
     kit.box(top, layout, "Metal2", -3.0, VSS_LINE[0], x_last + 0.2, VSS_LINE[1])
     vss_stack = via_stack(layout, "Metal2", "Metal5", 2, 2)
     kit.place(top, vss_stack, -2.0, sum(VSS_LINE) / 2)
     kit.box(top, layout, "Metal5", -2.6, VSS_LINE[0], cb_x, cb_y - 0.3)
 
-    # IREF riser to C_B's top plate
+    # IREF to C_B top
     riser_x = 34.6
     iref_stack = via_stack(layout, "Metal2", "TopMetal1", 2, 2)
     kit.place(top, iref_stack, riser_x, yc)
     kit.box(top, layout, "TopMetal1", riser_x - 1.0, yc - 1.05, riser_x + 1.0, cb_y + 14.0)
     kit.box(top, layout, "TopMetal1", cb_x + 29.0, cb_y + 12.0, riser_x + 1.0, cb_y + 14.0)
 
-    # VDD to R_CAS and C_CAS's bottom plate
+    # VDD to R_CAS, C_CAS
     rc_left = (rcas_x - 0.41, rcas_x - 0.15)
     rc_right = (rcas_x + 4.15, rcas_x + 4.41)
     vdd_x, vdd_y = 37.0, 5.2
@@ -222,7 +221,7 @@ def main(out):
     kit.place(top, vdd_stack, vdd_x, vdd_y)
     kit.box(top, layout, "Metal5", vdd_x - 0.35, vdd_y - 0.31, vdd_x + 1.0, ccas_y - 0.5)
 
-    # G2 from R_CAS to C_CAS's top plate
+    # G2, R_CAS to C_CAS
     g2_x, g2_y = 44.0, rcas_y - 0.25
     kit.box(top, layout, "Metal1", rc_right[0] - 0.05, rcas_y - 0.5, g2_x, rcas_y)
     g2_stack = via_stack(layout, "Metal1", "TopMetal1", 3, 3)

@@ -24,7 +24,7 @@ def rect(name, x1, y1, x2, y2):
 
 
 def via(b, t, x, y, cols=1, rows=1, t1=1, t2=1):
-    """Via stack centred at (x, y), t1 x t1 TopVia1, t2 x t2 TopVia2"""
+    """Cached per size, centred"""
     key = (b, t, cols, rows, t1, t2)
     if key not in _vias:
         _vias[key] = kit.via_stack(layout, b, t, cols, rows, (t1, t1), (t2, t2))
@@ -32,22 +32,19 @@ def via(b, t, x, y, cols=1, rows=1, t1=1, t2=1):
 
 
 def shapes_of(cell, name):
-    """Boxes of one layer in a PCell, its um"""
+    """PCell boxes in um"""
     li = kit.layer(layout, name)
     return sorted((s.dbbox() for s in cell.shapes(li).each() if s.is_box() or s.is_polygon()),
                   key=lambda b: (b.left, b.bottom))
 
 
 def mos(kind, w, l, ng, x, y, bar, drain_to, source_to, both_ends=False):
-    """One hv MOS, active's lower left at (x, y), returning (active, pads).
-    The PCell leaves every gate finger unconnected. Join them with a poly
-    bar on the `bar` side, contacted at its left end and, with both_ends,
-    its right end. Drains run across the bar to drain_to, sources the other
-    way to source_to."""
+    """Returns (active, pads). The PCell leaves the gate fingers unconnected,
+    so a poly bar on the `bar` side joins them."""
     cell = kit.pcell(layout, kind, w=w, l=l, ng=ng)
     kit.place(top, cell, x, y)
 
-    # Active, strips and gates as drawn
+    # Active, strips and gates
     act = [b for b in shapes_of(cell, "Activ") if b.height() > 1.0]
     if len(act) != 1:
         raise RuntimeError(f"{kind} {w}/{l}/{ng}: expected one active, found {len(act)}")
@@ -72,7 +69,7 @@ def mos(kind, w, l, ng, x, y, bar, drain_to, source_to, both_ends=False):
     for px, py in pads:
         via("GatPoly", "Metal1", px, py)
 
-    # Drains and sources to their y
+    # Drains and sources
     for k, s in enumerate(strips):
         if k % 2:
             rect("Metal1", s.left, s.top if bar == "top" else s.bottom, s.right, drain_to)
@@ -94,7 +91,7 @@ def ntap(x, y, w, l=1.2):
 
 
 def topvia2(x1, y1, x2, y2):
-    """TopVia2 of 0.9 um at 1.96 um pitch, 0.6 um inside a box"""
+    """Array filling the box"""
     li = layout.layer(133, 0)
     x1, y1, x2, y2 = x1 + 0.6, y1 + 0.6, x2 - 0.6, y2 - 0.6
     nx = int((x2 - x1 + 1.06) // 1.96)
@@ -111,7 +108,7 @@ def topvia2(x1, y1, x2, y2):
 
 
 def mim(w, l, x, y):
-    """MIM at (x, y), returning its TopMetal1 plate"""
+    """Returns the TopMetal1 plate"""
     cell = kit.pcell(layout, "cmim", w=w, l=l)
     kit.place(top, cell, x, y)
     tm1 = shapes_of(cell, "TopMetal1")
@@ -121,7 +118,7 @@ def mim(w, l, x, y):
 
 
 def label(metal, net, x, y):
-    """Inner net name, text without a pin"""
+    """Text without a pin"""
     number, _ = kit.LAYERS[metal]
     top.shapes(layout.layer(number, kit.TEXT_DATATYPE)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
@@ -157,7 +154,7 @@ for i in range(UNITS):
         rect("Metal1", px - 0.15, 3.4, px + 0.15, py)
         via("Metal1", "Metal3", px, 3.8, 1, 2)
 
-    # VDD and VSS stripes, 18 um each
+    # VDD and VSS stripes
     rect("TopMetal2", x0, -0.5, x0 + 18, 142)
     rect("TopMetal2", x0 + 23, -7, x0 + 41, 19.5)
     for j in range(4):
@@ -173,8 +170,8 @@ label("Metal2", "G", 200.0, 3.8)
 # --------------------------------------------------------------------------
 #  C_B
 # --------------------------------------------------------------------------
-# Eight branches 115 um apart, each 2 x 2 MIMs of 55 um on one Metal5 bottom
-# plate B_k. A single MIM stops at 5625 um2 (MIM.g).
+# Eight branches of 2 x 2 MIMs on a Metal5 plate B_k, since a single MIM
+# stops at 5625 um2 (MIM.g).
 BY = 25.0
 for k in range(8):
     bx = 115.0 * k
@@ -202,7 +199,7 @@ for k in range(8):
 # --------------------------------------------------------------------------
 rect("TopMetal2", X_LEFT, -27, X_LEFT + 18, 137)          # VSS stripe, left edge
 
-# C_A, VDD top plate under two VDD stripes
+# C_A under two VDD stripes
 CA_Y = 50.0
 rect("Metal5", -206.0, CA_Y - 0.6, -120.8, CA_Y + 82.6)
 for cx, (sx1, sx2) in ((-205.4, (-195.0, -177.0)), (-162.4, (-152.0, -134.0))):
@@ -211,12 +208,12 @@ for cx, (sx1, sx2) in ((-205.4, (-195.0, -177.0)), (-162.4, (-152.0, -134.0))):
 rect("TopMetal2", -195.0, 52.0, -177.0, 142)              # VDD stripes
 rect("TopMetal2", -152.0, 14.0, -134.0, 142)              # on to the inverters
 
-# Shared VSS bottom plate to the left stripe
+# VSS plate to left stripe
 rect("Metal5", -231.0, 100.0, -206.0, 130.0)
 for y in (104.0, 110.0, 116.0, 122.0):
     via("Metal5", "TopMetal2", -223.0, y, 1, 1, 2, 1)
 
-# C_T, top plate RC, bottom plate on C_A's
+# C_T, top plate RC
 CT_X, CT_Y = -110.0, 74.0
 rect("Metal5", CT_X - 0.6, CT_Y - 0.6, CT_X + 58.6, CT_Y + 58.6)
 rect("Metal5", -121.4, 100.0, CT_X, 130.0)
@@ -229,7 +226,7 @@ via("Metal1", "TopMetal2", -30.0, 100.0, 3, 3)
 # --------------------------------------------------------------------------
 #  Trigger resistor
 # --------------------------------------------------------------------------
-# Six rppd of 0.5 um x 141 um, head to head
+# Six rppd, head to head
 RT_Y = 0.0
 rt = kit.pcell(layout, "rppd", w="0.5u", l="141u")
 xs = [-10.0 - 2.0 * j for j in range(6)]      # RT1 .. RT6
@@ -240,7 +237,7 @@ for a, b in ((0, 1), (2, 3), (4, 5)):         # bottom joints
 for a, b in ((1, 2), (3, 4)):                 # top joints
     rect("Metal1", xs[b] + 0.02, RT_Y + 141.0, xs[a] + 0.48, RT_Y + 141.43)
 
-# RT1's top to the VDD rail
+# RT1 to VDD rail
 rect("Metal1", xs[0] + 0.02, RT_Y + 141.0, xs[0] + 0.48, 145.0)
 via("Metal1", "TopMetal2", xs[0] + 0.25, 145.0, 3, 3)
 
@@ -258,8 +255,8 @@ Y_NTAP = 15.4          # ntap row, VDD
 
 
 def inverter(x, pw, png, nw, nng):
-    """Inverter at x, returning (output bus, gate x, NMOS pad y, PMOS pad y)"""
-    # NMOS and PMOS, finger widths from the totals
+    """Returns (output bus, gate x, NMOS pad y, PMOS pad y)"""
+    # NMOS and PMOS
     pws = float(pw) / png
     nws = float(nw) / nng
     yp = Y_NTAP - 1.2 - pws
@@ -269,7 +266,7 @@ def inverter(x, pw, png, nw, nng):
                         drain_to=yp - 1.0, source_to=Y_NTAP + 0.2)
 
     # Ties and NWell
-    tw = max(n_act.width(), 3.0)                # tie wide enough for a stack
+    tw = max(n_act.width(), 3.0)                # room for a stack
     ptap(x, -12.0, tw)
     ntap(x, Y_NTAP, max(p_act.width(), 1.2))
     rect("NWell", x - 2.0, yp - 1.0, x + max(p_act.width(), 1.2) + 0.8, Y_NTAP + 2.0)
@@ -280,7 +277,7 @@ def inverter(x, pw, png, nw, nng):
     gx = n_pads[0][0]
     rect("Metal1", gx - 0.15, n_pads[0][1], gx + 0.15, p_pads[0][1])
 
-    # Tie up to the VSS rail, ntap to the VDD line
+    # Ties to VSS and VDD
     nv = max(1, int(tw // 4))
     for j in range(nv):
         via("Metal1", "TopMetal2", x + tw / 2 + (j - (nv - 1) / 2) * 4, -11.2, 3, 3)
@@ -306,13 +303,13 @@ rect("Metal2", g1 - 0.3, 39.7, -29.7, 40.9)
 via("Metal1", "Metal2", g1, 40.3, 1, 2)
 rect("Metal1", g1 - 0.15, 9.5, g1 + 0.15, 40.6)
 
-# N1 and N2 to the next gates
+# N1 and N2 onward
 rect("Metal1", out1.right, 1.7, g2 + 0.15, 2.3)
 rect("Metal1", out2.right, 1.7, g3 + 0.15, 2.3)
 label("Metal1", "N1", out1.left + 0.5, 0.0)
 label("Metal1", "N2", out2.left + 0.5, 2.0)
 
-# INV3's output to the G line
+# INV3 to G line
 for m in ("Metal2", "Metal3"):
     rect(m, G_X1, out3.bottom, out3.right, 5.0)
 for j in range(8):

@@ -13,7 +13,7 @@ import kit  # noqa: E402
 # --------------------------------------------------------------------------
 # M1, two rows of the mirror's 3 um x 0.18 um finger
 M1_NG, M1_W, M1_L, M1_PITCH = 23, 3.0, 0.18, 0.56
-M1_ROW = 13.18          # active width of one row, from the PCell
+M1_ROW = 13.18          # row active width, PCell
 M1_GAP = 1.0            # between the two rows
 
 # M2, one row
@@ -21,17 +21,17 @@ M2_NG, M2_W, M2_L, M2_PITCH = 24, 5.0, 0.13, 0.51
 M2_ROW = 12.54
 
 # Rows, ties and caps
-STRIPE0 = 0.15          # centre of a row's first diffusion stripe
+STRIPE0 = 0.15          # first stripe centre
 TAP     = 1.0           # tie strip width
-CD_W    = 38.0          # Cd side, D2 to VDD, tunes the 1.7 nH Ld
-CEX_W   = 8.0           # Cex side, G1 to S1, about 100 fF
+CD_W    = 38.0          # Cd side, tunes the 1.7 nH Ld
+CEX_W   = 8.0           # Cex side, G1 to S1
 
 
 # --------------------------------------------------------------------------
 #  Helpers
 # --------------------------------------------------------------------------
 def via_stack(layout, bottom, top_layer, cols, rows, cols_t=None, rows_t=None):
-    """Via stack, cols_t x rows_t at the TopVia levels"""
+    """TopVia counts cols_t x rows_t"""
     top_count = (cols if cols_t is None else cols_t, rows if rows_t is None else rows_t)
     return kit.via_stack(layout, bottom, top_layer, cols, rows, top_count, top_count)
 
@@ -40,8 +40,7 @@ device = kit.device
 
 
 def gate_bar(top, layout, x0, y0, ng, pitch, l_gate, w, up):
-    """Poly bar over a row's gate heads, two contacts a finger. The caller
-    draws the Metal1 strap that the contacts land on."""
+    """Caller draws the Metal1 strap"""
     if up:
         py1, py2, cy = y0 + w + 0.18, y0 + w + 0.90, y0 + w + 0.56
     else:
@@ -61,10 +60,10 @@ def main(out):
     # ------------------------------------------------------------------
     #  M1
     # ------------------------------------------------------------------
-    # Two rows side by side, gates down
+    # Two rows, gates down
     m1 = device(layout, "nmos", w=f"{M1_NG * M1_W:g}u", l=f"{M1_L:g}u", ng=str(M1_NG))
     rows = (0.0, M1_ROW + M1_GAP)
-    x_end = rows[1] + M1_ROW                      # right edge of the M1 rows
+    x_end = rows[1] + M1_ROW                      # M1 rows' right edge
     s1_y1, s1_y2 = M1_W + 0.30, M1_W + 2.30       # S1 bus, Metal1
     x_y1, x_y2 = s1_y2 + 0.30, s1_y2 + 1.50       # X bus, Metal2
     xdrain = via_stack(layout, "Metal1", "Metal2", 1, 7)
@@ -75,12 +74,11 @@ def main(out):
             xc = x0 + STRIPE0 + k * M1_PITCH
             if k % 2 == 0:      # source up into S1
                 kit.box(top, layout, "Metal1", xc - 0.08, M1_W - 0.01, xc + 0.08, s1_y1 + 0.01)
-            else:               # drain up on Metal2 to X
+            else:               # drain to X
                 kit.place(top, xdrain, xc, M1_W / 2)
                 kit.box(top, layout, "Metal2", xc - 0.105, 0.2, xc + 0.105, x_y1 + 0.1)
 
-    # G1 strap, Metal1 under Metal2. Feed it from its middle, which halves
-    # the run each way and keeps the drawn gate bus near 0.2 ohm.
+    # G1 strap, Metal1 under Metal2, fed at its middle to halve the run
     g_y1, g_y2 = -1.30, -0.30
     kit.box(top, layout, "Metal1", 0.04, g_y1, x_end - 0.04, g_y2)
     kit.box(top, layout, "Metal2", 0.04, g_y1, x_end - 0.04, g_y2)
@@ -97,9 +95,8 @@ def main(out):
     # S1 bus and port
     kit.port(top, layout, "Metal1", "S1", 0.04, s1_y1, x_end - 0.04, s1_y2)
 
-    # X bus on Metal2 over S1, with a Metal1 strip on top. Bring M2's sources
-    # down to it on Metal1 only. X metal beside M2's drains would add D2 to X
-    # capacitance, the cascode's feedback path.
+    # X bus with a Metal1 strip. M2's sources reach it on Metal1 only, since
+    # X metal beside M2's drains adds D2 to X capacitance.
     kit.box(top, layout, "Metal2", 0.04, x_y1, x_end - 0.04, x_y2)
     kit.box(top, layout, "Metal1", 0.04, x_y2 - 0.9, x_end - 0.04, x_y2)
     kit.place(top, via_stack(layout, "Metal1", "Metal2", 64, 2), x_end / 2, x_y2 - 0.45)
@@ -107,18 +104,18 @@ def main(out):
     # ------------------------------------------------------------------
     #  Cex
     # ------------------------------------------------------------------
-    # Right of M1, top plate G1, bottom plate S1
+    # Right of M1
     cex = device(layout, "cmim", w=f"{CEX_W:g}u", l=f"{CEX_W:g}u")
     ex, ey = x_end + 5.6, -3.0                    # MIM's lower left corner
     kit.place(top, cex, ex, ey)
 
-    # G1 over the right tie, up to the top plate
+    # G1 to top plate
     gx = x_end + 3.2                              # left of the bottom plate
     kit.box(top, layout, "Metal2", x_end - 0.5, g_y1, gx + 0.5, g_y2)
     kit.place(top, via_stack(layout, "Metal2", "TopMetal1", 2, 2, 1, 1), gx, (g_y1 + g_y2) / 2)
     kit.box(top, layout, "TopMetal1", gx - 1.0, g_y1 - 0.6, ex + 2.0, g_y2 + 0.6)
 
-    # S1 on Metal3 down to the bottom plate
+    # S1 to bottom plate
     sx = x_end + 0.35                             # right of the last drain
     kit.box(top, layout, "Metal1", x_end - 0.5, s1_y1, sx + 0.3, s1_y2)
     kit.place(top, via_stack(layout, "Metal1", "Metal3", 1, 3), sx, (s1_y1 + s1_y2) / 2)
@@ -128,7 +125,7 @@ def main(out):
     # ------------------------------------------------------------------
     #  M2
     # ------------------------------------------------------------------
-    # One row centred over M1, gates up
+    # One row, gates up
     m2 = device(layout, "nmos", w=f"{M2_NG * M2_W:g}u", l=f"{M2_L:g}u", ng=str(M2_NG))
     x2 = (x_end - M2_ROW) / 2
     y2 = x_y2 + 1.0
@@ -139,9 +136,9 @@ def main(out):
     xdrn = via_stack(layout, "Metal1", "Metal3", 1, 12)
     for k in range(M2_NG + 1):
         xc = x2 + STRIPE0 + k * M2_PITCH
-        if k % 2 == 0:          # source down to the X strip
+        if k % 2 == 0:          # source to X
             kit.box(top, layout, "Metal1", xc - 0.08, x_y2 - 0.01, xc + 0.08, y2 + 0.01)
-        else:                   # drain up on Metal3 to D2
+        else:                   # drain to D2
             kit.place(top, xdrn, xc, y2 + M2_W / 2)
             kit.box(top, layout, "Metal3", xc - 0.105, y2 + M2_W / 2, xc + 0.105, d_y1 + 0.1)
 
@@ -150,7 +147,7 @@ def main(out):
     kit.box(top, layout, "Metal1", x2 + 0.04, gs_y1, x2 + M2_ROW - 0.04, gs_y2)
     kit.port(top, layout, "Metal1", "G2", 0.04, gs_y1, x2 + 0.05, gs_y2)
 
-    # D2 bus, lifted to TopMetal1 twice
+    # D2 bus and lifts
     kit.port(top, layout, "Metal3", "D2", 0.04, d_y1, x_end - 0.04, d_y2)
     lift = via_stack(layout, "Metal3", "TopMetal1", 8, 4, 4, 2)
     lifts_x = (x_end / 2 - 6.0, x_end / 2 + 6.0)
@@ -167,14 +164,14 @@ def main(out):
     cy = d_y2 + 3.5
     kit.place(top, cd, cx, cy)
 
-    # D2 top plate down to the lifts, VDD tab on the bottom plate
+    # Plates to D2 and VDD
     kit.box(top, layout, "TopMetal1", lifts_x[0] - 1.89, ly_c - 1.05, lifts_x[1] + 1.89, cy + 2.0)
     kit.port(top, layout, "Metal5", "VDD", cx - 4.0, cy + 10.0, cx - 0.5, cy + 31.0)
 
     # ------------------------------------------------------------------
     #  Substrate ties
     # ------------------------------------------------------------------
-    # Bottom strip under the G1 feed
+    # Bottom strip
     ty2 = feed_y1 + 1.0
     ty1 = ty2 - TAP
     xl, xr = -2.05, x_end + 1.05

@@ -12,22 +12,22 @@ import klayout.db as db  # noqa: E402
 # --------------------------------------------------------------------------
 #  Sizes, um
 # --------------------------------------------------------------------------
-NG      = 20            # fingers a device, even so drains sit between gates
-FW      = 5.0           # finger width, 100 um in 20
+NG      = 20            # fingers per device
+FW      = 5.0           # finger width
 LP, LN  = 0.4, 0.45     # thick-oxide minimum gate lengths
-PITCH_P = 0.78          # pmosHV gate pitch at l = 0.4, from the PCell
-PITCH_N = 0.83          # nmosHV gate pitch at l = 0.45, from the PCell
-STRIPE0 = 0.15          # centre of the first diffusion stripe
-BUS_H   = 3.0           # RFIN bus on Metal2 and Metal3, 1.33 A along it
-DW      = 0.30          # drain stripe width, Metal1 and Metal2
-TAP     = 1.0           # tie strip width, 1 um on the ntap1 for NBL.a
+PITCH_P = 0.78          # pmosHV pitch, from PCell
+PITCH_N = 0.83          # nmosHV pitch, from PCell
+STRIPE0 = 0.15          # first stripe centre
+BUS_H   = 3.0           # RFIN bus, 1.33 A along it
+DW      = 0.30          # drain stripe width
+TAP     = 1.0           # tie width, NBL.a on ntap1
 
 
 # --------------------------------------------------------------------------
 #  Helpers
 # --------------------------------------------------------------------------
 def via_stack(layout, bottom, top_layer, cols, rows):
-    """Via stack, one count at every level"""
+    """Same count every level"""
     return kit.via_stack(layout, bottom, top_layer, cols, rows, (cols, rows), (cols, rows))
 
 
@@ -35,14 +35,13 @@ device = kit.device
 
 
 def esd_device(top, layout, name, x0, y0, length, pitch, l_gate, bar_up):
-    """One hv MOS at (x0, y0), returning its drain stripes' x centres.
-    Gate bar and sources face the rail, drains the RFIN bus."""
+    """Returns the drain stripe centres"""
     dev = device(layout, name, w=f"{NG * FW:g}u", l=f"{l_gate:g}u", ng=str(NG))
     kit.place(top, dev, x0, y0)
     g_first = x0 + 0.34
     g_last = x0 + 0.34 + (NG - 1) * pitch + l_gate
 
-    # Poly bar over the gate heads, Metal1 on it
+    # Poly bar and Metal1
     if bar_up:
         py1, py2 = y0 + FW + 0.18, y0 + FW + 0.90
         my1, my2 = y0 + FW + 0.30, y0 + FW + 1.00
@@ -68,7 +67,7 @@ def esd_device(top, layout, name, x0, y0, length, pitch, l_gate, bar_up):
             else:
                 kit.box(top, layout, "Metal1", xc - 0.08, my2 - 0.01, xc + 0.08, y0)
         else:
-            # Drain, widened, 11 Via1 up to Metal2
+            # Drain up to Metal2
             kit.box(top, layout, "Metal1", xc - DW / 2, y0, xc + DW / 2, y0 + FW)
             kit.place(top, via_stack(layout, "Metal1", "Metal2", 1, 11), xc, y0 + FW / 2)
             drains.append(xc)
@@ -85,17 +84,17 @@ def main(out):
     # ------------------------------------------------------------------
     #  MN
     # ------------------------------------------------------------------
-    # Bar and sources down to VSS, drains up
+    # Sources down, drains up
     yn = 0.0
     dn = esd_device(top, layout, "nmosHV", 0.0, yn, LN, PITCH_N, LN, bar_up=False)
 
-    # ThickGateOx grown over the poly bar, keeping the bar inside it
+    # ThickGateOx around the bar
     top.shapes(tgo).insert(db.DBox(-0.27, yn - 1.1, 17.17, yn + FW + 0.52))
 
     # ------------------------------------------------------------------
     #  RFIN bus
     # ------------------------------------------------------------------
-    # Metal2 and Metal3 between the devices
+    # Metal2 and Metal3
     by1 = yn + FW + 1.0
     by2 = by1 + BUS_H
     bx1, bx2 = -0.5, 17.4
@@ -104,20 +103,20 @@ def main(out):
     kit.place(top, v23, (bx1 + bx2) / 2, (by1 + by2) / 2)
     kit.port(top, layout, "Metal3", "RFIN", bx1, by1, bx2, by2)
 
-    # MN drains up to the bus
+    # MN drains to bus
     for xc in dn:
         kit.box(top, layout, "Metal2", xc - DW / 2, yn, xc + DW / 2, by1 + 0.1)
 
     # ------------------------------------------------------------------
     #  MP
     # ------------------------------------------------------------------
-    # Drains down to the bus, bar and sources up to VDD
+    # Drains down, sources up
     yp = by2 + 1.0
     dp = esd_device(top, layout, "pmosHV", 0.0, yp, LP, PITCH_P, LP, bar_up=True)
     for xc in dp:
         kit.box(top, layout, "Metal2", xc - DW / 2, by2 - 0.1, xc + DW / 2, yp + FW)
 
-    # ThickGateOx over MP and its bar
+    # ThickGateOx over MP
     top.shapes(tgo).insert(db.DBox(-0.62, yp - 0.62, 16.52, yp + FW + 1.1))
 
     # ------------------------------------------------------------------
@@ -128,11 +127,11 @@ def main(out):
     sy1 = sy2 - TAP
     kit.place(top, device(layout, "ptap1", w=f"{21.0:g}u", l=f"{TAP:g}u"), -2.05, sy1)
 
-    # Abut the end strips on the bottom one, making one tie with no pSD gap.
+    # Abut the end strips on the bottom one, so the tie has no pSD gap.
     for xs in (-2.05, 17.95):
         kit.place(top, device(layout, "ptap1", w=f"{TAP:g}u", l=f"{yn + FW - sy2:g}u"), xs, sy2)
 
-    # Metal1 from the ties to the gate bar
+    # Metal1, ties to bar
     kit.box(top, layout, "Metal1", -1.97, sy1 + 0.18, 18.87, yn - 0.30)
     for xs in (-1.97, 18.03):
         kit.box(top, layout, "Metal1", xs, sy1 + 0.18, xs + 0.84, yn + FW)
@@ -144,18 +143,17 @@ def main(out):
     # ------------------------------------------------------------------
     #  VDD
     # ------------------------------------------------------------------
-    # ntap1 above MP and at both ends, in MP's n-well
+    # ntap1 above and beside
     ty1 = yp + FW + 1.6
     ty2 = ty1 + TAP
     kit.box(top, layout, "NWell", -2.8, yp - 0.62, 18.7, ty2 + 0.5)
     kit.place(top, device(layout, "ntap1", w=f"{20.0:g}u", l=f"{TAP:g}u"), -2.05, ty1)
 
-    # Abut the end strips on the top one, making one buried-layer shape for
-    # NBL.b.
+    # Abut the end strips on the top one, making one buried-layer shape for NBL.b.
     for xs in (-2.05, 16.95):
         kit.place(top, device(layout, "ntap1", w=f"{TAP:g}u", l=f"{ty1 - yp + 0.3:g}u"), xs, yp - 0.3)
 
-    # Metal1 to the gate bar, Metal2 strap
+    # Metal1 and Metal2 strap
     kit.box(top, layout, "Metal1", -1.97, yp + FW + 0.30, 17.87, ty2 - 0.18)
     for xs in (-1.97, 17.03):
         kit.box(top, layout, "Metal1", xs, yp, xs + 0.84, ty2 - 0.18)
