@@ -23,17 +23,17 @@ F_CARRIER = 2.45e9              # Hz
 C_DCB     = 10e-12              # F, board DC block
 Z0        = 50.0                # ohm, source
 TOL       = 0.5                 # ohm, Re{Zi1'} band around Z0
-LS_START  = (0.4e-9, 0.8e-9)    # H, below every root met so far
+LS_START  = (0.4e-9, 0.8e-9)    # H, below known roots
 LS_MAX    = 10e-9               # H, no on-chip coil beyond
 MAX_RUNS  = 30                  # Zi1 runs per variant
 
 # --------------------------------------------------------------------------
-#  Netlists, as the sign-off simulates them
+#  Netlists as simulated
 # --------------------------------------------------------------------------
 LEAF_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_buffer", "sagrin_clamp")
 ESD_CELL   = "sagrin_esd"
 
-# Extracted netlists, the clamp's with merged fingers
+# Extracted, clamp's fingers merged
 DRAWN = {
     "sagrin_esd":   "sagrin_esd.spice",
     "sagrin_core":  "sagrin_core.spice",
@@ -41,7 +41,7 @@ DRAWN = {
     "sagrin_clamp": os.path.join("merged", "sagrin_clamp.spice"),
 }
 
-# Header at tt, when none is given
+# Default header, tt
 TT_HEADER = """\
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -56,7 +56,7 @@ TT_HEADER = """\
 
 
 class SizingError(Exception):
-    """A missing or garbled input, or a match that can't be made."""
+    """Bad input or no match"""
 
 
 # ==========================================================================
@@ -76,7 +76,7 @@ def capacitance(c, what):
 
 
 def zi1_closed(gm, cgs, ls, f):
-    """Zi1 = R1 + jX1 of a degenerated stage alone"""
+    """Degenerated stage alone"""
     w = omega(f)
     R1 = gm * ls / cgs
     X1 = w * ls - 1 / (w * cgs)
@@ -84,7 +84,6 @@ def zi1_closed(gm, cgs, ls, f):
 
 
 def re_zi1_prime(zi1, c_p, f):
-    """Re{Zi1'} = R1*M / (R1^2 + (X1 - w*C_P*M)^2)"""
     w = omega(f)
     capacitance(c_p, "C_P")
     R1, X1 = zi1.real, zi1.imag
@@ -103,7 +102,7 @@ def zi1_prime(zi1, c_p, f):
 
 
 def lg_for(zi1p, f, c_dcb=C_DCB):
-    """L_G from w*L_G - 1/(w*C_DCB) + Im{Zi1'} = 0"""
+    """L_G cancelling the reactance"""
     w = omega(f)
     capacitance(c_dcb, "C_DCB")
     if c_dcb == 0:
@@ -116,7 +115,7 @@ def lg_for(zi1p, f, c_dcb=C_DCB):
 
 
 def s11_lossless(zi1p, lg, f, c_dcb=C_DCB, z0=Z0):
-    """S11 in dB at the board port, coils lossless"""
+    """dB at the board port"""
     w = omega(f)
     zin = zi1p + 1j * w * lg + 1 / (1j * w * c_dcb)
     gamma = abs((zin - z0) / (zin + z0))
@@ -138,7 +137,7 @@ class LsSolution:
 
 
 def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_runs=MAX_RUNS):
-    """Smaller Ls with |Re{Zi1'} - target| <= tol, one run a point"""
+    """Smaller matching Ls"""
     pts = {}
 
     def run(ls):
@@ -212,7 +211,7 @@ def solve_ls(re_of_ls, target=Z0, tol=TOL, start=LS_START, ls_max=LS_MAX, max_ru
     hi0 = max(hi0, 2 * lo0)
     run(hi0)
 
-    # Secant climb, at most x2.5 a step
+    # Secant climb, capped steps
     while True:
         xs = sorted(pts)
         above = [x for x in xs if pts[x] > target + tol]
@@ -254,7 +253,7 @@ _NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
 def spice_number(text, what="value"):
-    """'20f', '1.4n', '1e-13' or '1meg' as a float"""
+    """Suffixed value as float"""
     m = _NUMBER.match(text.strip())
     if not m:
         raise SizingError(f"{what} is not a number: {text.strip()!r}")
@@ -265,7 +264,7 @@ def spice_number(text, what="value"):
 
 
 def read_figures(log_text, names, what):
-    """'name = number' lines of an ngspice log, one for each of names"""
+    """One value per name"""
     if not log_text or not log_text.strip():
         raise SizingError(f"{what}: no simulation output")
     for line in log_text.splitlines():
@@ -294,7 +293,7 @@ def read_figures(log_text, names, what):
 
 
 def read_params(text, what):
-    """.param name = value lines of a generated file, the later winning"""
+    """Later .param wins"""
     found = {}
     for line in text.splitlines():
         s = line.strip()
@@ -315,8 +314,8 @@ def read_text(path, what):
 # --------------------------------------------------------------------------
 #  Twin of the top cell
 # --------------------------------------------------------------------------
-# Compare a twin's lines with the top's before each run. A twin is the top
-# less a few instances and cannot be run from the top itself.
+# A twin is the top less a few instances and cannot be run from the top.
+# Its lines are compared with the top's before each run.
 
 def _strip_comments(text):
     out = []
@@ -328,7 +327,7 @@ def _strip_comments(text):
 
 
 def subckt_instances(text, name, what):
-    """Element lines of .subckt NAME, spaces normalised"""
+    """Element lines, spaces normalised"""
     lines = []
     for line in _strip_comments(text).splitlines():
         if line.strip().startswith("+") and lines:
@@ -356,7 +355,7 @@ def subckt_instances(text, name, what):
 
 
 def check_twin(top_text, twin_text, twin, drop, ls_param, what):
-    """The twin must be the top less `drop`, with Ls from {ls_param}"""
+    """Twin is top less drop"""
     want = [line.replace("{ls_esd}", "{" + ls_param + "}")
             for line in subckt_instances(top_text, "sagrin", "cells/sagrin.sp")
             if line.split()[0].lower() not in drop]
@@ -374,7 +373,7 @@ def check_twin(top_text, twin_text, twin, drop, ls_param, what):
 # ==========================================================================
 
 def spiceinit_text():
-    """The kit's osdi lines, $PDK_ROOT expanded, one thread"""
+    """Kit osdi lines, one thread"""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SizingError("PDK_ROOT is not set: the kit's models can't be found")
@@ -391,7 +390,7 @@ def spiceinit_text():
 
 
 def ngspice_runner(run_dir):
-    """A function (name, deck) -> log text, ngspice -b in run_dir"""
+    """(name, deck) to log text"""
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on PATH")
     run_dir = os.path.abspath(run_dir)
@@ -420,7 +419,7 @@ def ngspice_runner(run_dir):
 
 
 def fill(template, **fields):
-    """@NAME@ fields of a deck template"""
+    """Deck template fields filled"""
     out = template
     for key, value in fields.items():
         out = out.replace("@" + key.upper() + "@", str(value))
@@ -435,7 +434,7 @@ def fill(template, **fields):
 # ==========================================================================
 
 def netlist_files(extracted=None, cells_dir=CELLS):
-    """coil.sp and the leaf cells, each drawn one extracted when asked"""
+    """Drawn cells extracted when asked"""
     files = [os.path.join(cells_dir, "coil.sp")]
     drawn = []
     if extracted is not None and not os.path.isdir(extracted):
@@ -453,7 +452,7 @@ def netlist_files(extracted=None, cells_dir=CELLS):
 
 
 def top_values(runner, header_inc, cells_dir=CELLS):
-    """C_PAD, the RFIN route load and Ld, as ngspice reads them from the top"""
+    """C_PAD, route load and Ld"""
     deck = fill(read_text(os.path.join(SIZING, "top.sp"), "sizing/top.sp"),
                 header=header_inc, cells=cells_dir)
     got = read_figures(runner("top", deck), ("c_pad", "c_route", "l_d"), "top run")
@@ -465,7 +464,7 @@ def top_values(runner, header_inc, cells_dir=CELLS):
 
 
 class Amplifier:
-    """C_ESD run, and Zi1(Ls) runs cached since Zi1 does not depend on C_P"""
+    """Caches Zi1(Ls) runs, since Zi1 does not depend on C_P."""
 
     def __init__(self, runner, header_inc, files, f, ld):
         self.runner = runner
@@ -497,7 +496,7 @@ class Amplifier:
 
 
 def size_variant(amp, c_p, f):
-    """Ls, L_G and the figures of one variant with shunt C_P"""
+    """One variant at shunt C_P"""
     solution = solve_ls(lambda ls: re_zi1_prime(amp.zi1(ls), c_p, f))
     z = amp.zi1(solution.ls)
     zp = zi1_prime(z, c_p, f)
@@ -588,8 +587,7 @@ def _relative(path):
 
 def run_sizing(out, run_dir, f=F_CARRIER, header=None, runner=None, extracted=None,
                runner_ext=None, top=os.path.join(CELLS, "sagrin.sp")):
-    """Both variants, then the product on the extracted blocks. Writes out
-    only after every run has succeeded, leaving the old file otherwise."""
+    """Writes out only after every run succeeds, leaving the old file on a failure."""
     omega(f)
     if header:
         read_text(header, f"header {header}")
@@ -626,7 +624,7 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, runner=None, extracted=No
         if runner_ext is None:
             runner_ext = ngspice_runner(run_ext)
         amp_e = Amplifier(runner_ext, header_inc, files_ext, f, ld)
-        amp_e.zi1(LS_START[0])              # G1's bias for the ESD run
+        amp_e.zi1(LS_START[0])              # G1 bias for ESD run
         c_esd_e = amp_e.c_esd(amp_e.vg1)
         ext = size_variant(amp_e, c_esd_e + c_p_noesd, f)
         res["ext"] = dict(ext, c_esd=c_esd_e, vg1=amp_e.vg1, drawn=drawn,
