@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import match  # noqa: E402  (the `name = value` reader)
 
 # --------------------------------------------------------------------------
-#  Transistor decks and the figures they print
+#  Transistor decks
 # --------------------------------------------------------------------------
 DECKS = (
     # deck              figure      parameter
@@ -37,15 +37,14 @@ CELL_LINE = re.compile(r"^\*\s+(sagrin_\w+)(?:,\s+(extracted by .+?))?\s*$")
 
 
 class BenchError(Exception):
-    """A missing input or a failed simulation."""
+    """Missing input or failed run"""
 
 
 # --------------------------------------------------------------------------
 #  Netlist and decks
 # --------------------------------------------------------------------------
 def netlist_origin(netlist_text, cells):
-    """Each listed cell's origin as the netlist's comments give it: the
-    extractor, or the schematic."""
+    """Extractor or schematic, per cell"""
     origin = {}
     for line in netlist_text.splitlines():
         m = CELL_LINE.match(line)
@@ -62,7 +61,7 @@ def netlist_origin(netlist_text, cells):
 
 
 def describe_netlist(origin):
-    """One line: which blocks are extracted and which are schematic."""
+    """Extracted and schematic blocks"""
     groups = {}
     for cell, how in origin.items():
         groups.setdefault(how, []).append(cell.removeprefix("sagrin_"))
@@ -70,8 +69,7 @@ def describe_netlist(origin):
 
 
 def top_lines(top_text):
-    """cells/sagrin.sp with its cell includes dropped (the netlist has them)
-    and its coil and match includes made absolute."""
+    """Cell includes dropped, rest absolute"""
     out = []
     for line in top_text.splitlines():
         m = LOCAL_INCLUDE.match(line)
@@ -83,9 +81,8 @@ def top_lines(top_text):
 
 
 def transistor_deck(deck_text, deck_path, header, netlist, top_text):
-    """A sign-off deck on the corner's netlist: its top include becomes the
-    netlist and top cell, its own includes absolute, and the corner's header
-    follows the deck's default .params so that the corner's win."""
+    """The corner's header follows the deck's default .params, so the corner's
+    values win."""
     lines = deck_text.splitlines()
     if not lines:
         raise BenchError(f"{deck_path} is empty")
@@ -112,7 +109,7 @@ def transistor_deck(deck_text, deck_path, header, netlist, top_text):
 #  Parameter table
 # --------------------------------------------------------------------------
 def params_text(corner, values, netlist_line):
-    """The model's parameter table (model/params/CORNER.params)."""
+    """Model parameter table"""
     for name in MODEL_FIGURES:
         v = values.get(name)
         if not isinstance(v, (int, float)) or not math.isfinite(v):
@@ -130,7 +127,7 @@ def params_text(corner, values, netlist_line):
 
 
 def s21_error_db(model_gain_db, transistor_s21_db):
-    """|model - transistors|, S21 at 2.45 GHz."""
+    """|model - transistors| in dB"""
     for v in (model_gain_db, transistor_s21_db):
         if not isinstance(v, (int, float)) or not math.isfinite(v):
             raise BenchError(f"S21 error of a value that is not a finite number: {v!r}")
@@ -141,7 +138,7 @@ def s21_error_db(model_gain_db, transistor_s21_db):
 #  Runs
 # --------------------------------------------------------------------------
 def run_tool(argv, cwd, log, what):
-    """Runs one tool to its end; its output goes to log and is returned."""
+    """Output logged and returned"""
     if shutil.which(argv[0]) is None:
         raise BenchError(f"{argv[0]} is not on PATH")
     p = subprocess.run(argv, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -153,7 +150,7 @@ def run_tool(argv, cwd, log, what):
 
 
 def run_model(params_path, rdir):
-    """Icarus on the model's testbench with this table: its three figures."""
+    """Icarus run, three figures"""
     image = os.path.join(rdir, "sagrin_lna.vvp")
     sources = [os.path.join(ROOT, s) for s in MODEL_SOURCES]
     run_tool(["iverilog", "-g2012", "-o", image] + sources, rdir,

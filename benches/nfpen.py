@@ -17,10 +17,10 @@ K_B            = 1.380649e-23   # J/K
 T0             = 290.0          # K, noise-figure reference
 Z0             = 50.0           # ohm, both ports
 F_CARRIER      = 2.45e9         # Hz
-S11_REF_MAX_DB = -15.0          # dB, reference matched at least this well
+S11_REF_MAX_DB = -15.0          # dB, reference match bound
 
 VARIANTS = (
-    # name, subcircuit, Ls parameter, L_G parameter
+    # name, subcircuit, Ls, L_G
     ("esd", "sagrin", "ls_esd", "lg_esd"),
     ("noesd", "sagrin_noesd", "ls_noesd", "lg_noesd"),
 )
@@ -70,15 +70,14 @@ print all > nfpen_@VARIANT@_spectra.txt
 """
 
 
-# The match on the schematic, and the deck parameter each one sets.
+# Schematic match, deck names
 MATCH_NAMES = ("ls_esd_sch", "lg_esd_sch", "ls_noesd", "lg_noesd")
 DECK_PARAM = {"ls_esd_sch": "ls_esd", "lg_esd_sch": "lg_esd",
               "ls_noesd": "ls_noesd", "lg_noesd": "lg_noesd"}
 
 
 def params_lines(values):
-    """The deck's .param lines: the product's schematic match under the names
-    that the top cell reads (ls_esd, lg_esd), and the reference's."""
+    """Under the top's names"""
     return "\n".join(f".param {DECK_PARAM[k]} = {values[k]:.6g}" for k in MATCH_NAMES)
 
 
@@ -89,13 +88,11 @@ SCHEMATIC_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_buffer", 
 
 
 class BenchError(Exception):
-    """A missing input or a failed simulation."""
+    """Missing input or failed run"""
 
 
 def nf_db(inoise, rs=Z0, t0=T0):
-    """NF in dB from the input-referred noise (V/sqrt(Hz), at the source's EMF)
-    of everything but the source, whose own noise is 4kT0*Rs:
-    F = 1 + inoise^2/(4*k*T0*Rs)."""
+    """Takes the input-referred noise at the source's EMF, in V/sqrt(Hz)."""
     for v, what in ((inoise, "input-referred noise"), (rs, "source resistance"), (t0, "T0")):
         if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
             raise BenchError(f"{what} must be a positive number, got {v!r}")
@@ -103,8 +100,7 @@ def nf_db(inoise, rs=Z0, t0=T0):
 
 
 def s11_from_port(v_port, v_emf=1.0):
-    """S11 from the port voltage behind a Z0 source of EMF v_emf:
-    V_port = V_emf*Zin/(Zin + Z0), so S11 = (Zin - Z0)/(Zin + Z0) = 2*V_port/V_emf - 1."""
+    """Port behind a Z0 source"""
     if v_emf == 0:
         raise BenchError("source EMF is zero: no S11")
     return 2 * complex(v_port) / complex(v_emf) - 1
@@ -118,7 +114,7 @@ def s11_db(s11):
 
 
 def penalty_db(nf_esd, nf_noesd):
-    """The ESD's penalty: NF of the product less NF of the no-ESD reference."""
+    """Product NF less reference NF"""
     return nf_esd - nf_noesd
 
 
@@ -136,7 +132,7 @@ def read_match_params(text, what="cells/match.params"):
 
 
 def top_body(top_text):
-    """cells/sagrin.sp without its .include lines (the cells come from the netlist)."""
+    """Top without .include lines"""
     return "\n".join(l for l in top_text.splitlines()
                      if not l.strip().lower().startswith(".include"))
 

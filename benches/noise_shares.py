@@ -1,8 +1,6 @@
 # ==========================================================================
 #  noise_shares.py  Each noise generator's share of F - 1
 # ==========================================================================
-# The source is noiseless in the run and counts as 4 k T0 R at its EMF,
-# so a device's share is (onoise_device / onoise_source)^2.
 
 import math
 import os
@@ -22,7 +20,7 @@ class NoiseFileError(Exception):
 
 
 def read_spectra(text):
-    """{name: density} from `print all` output of one noise point."""
+    """One noise point's densities"""
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -43,7 +41,7 @@ def read_spectra(text):
 
 
 def device_totals(values):
-    """The per-device totals: onoise_ names that are not a part of another name."""
+    """Per-device totals only"""
     names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
     return {name: values[name] for name in names
             if not any(name != other and name.startswith(other + "_") for other in names)}
@@ -52,8 +50,7 @@ def device_totals(values):
 # Magic names an extracted block's MOS X0, X1 and so on, so each is counted
 # under its block and gate net (core_g1 is every finger of M1).
 def gate_nets(cells_text):
-    """{subcircuit: {instance: name}} of a SPICE netlist (lower case): a MOS
-    by its gate net, any other X device by its model and first two nets."""
+    """MOS named by gate net"""
     nets, current = {}, None
     for line in cells_text.splitlines():
         words = line.lower().split()
@@ -74,11 +71,7 @@ def gate_nets(cells_text):
 
 
 def device_label(name, gates=None):
-    """onoise_n.xdut.xcore.xm1_07.nsg13_lv_nmos -> core_m1; onoise_r.xlg.r1 -> lg.
-
-    A finger's number (xm1_07) is dropped, so a device written one instance
-    a finger is counted as one device. An extracted MOS (xcore.x24) is
-    named by its gate net from `gates` (core_g1) when the netlist gives it."""
+    """Block and device, fingers merged"""
     parts = name[len("onoise_"):].split(".")
     xs = [part for part in parts if part.startswith("x") and part != "xdut"]
     path = [FINGER.sub("", part[1:]) for part in xs]
@@ -90,13 +83,15 @@ def device_label(name, gates=None):
 
 
 def shares(values, rs=R_SOURCE, t0=T0, gates=None):
-    """(nf_db, {label: share of F - 1}, nf from the shares in dB)."""
+    """NF, shares and their sum"""
     for needed in ("inoise_spectrum", "onoise_spectrum"):
         if needed not in values:
             raise NoiseFileError(f"no {needed} in the noise output")
     inoise, onoise = values["inoise_spectrum"], values["onoise_spectrum"]
     if inoise <= 0 or onoise <= 0:
         raise NoiseFileError("the total noise is zero, so there is no gain from the source to the output")
+    # The source is noiseless in the run and counts as 4 k T0 R at its EMF.
+    # A device's share is (onoise_device / onoise_source)^2.
     source_out_sq = 4 * K_B * t0 * rs * (onoise / inoise) ** 2
     nf_db = 10 * math.log10(1 + inoise ** 2 / (4 * K_B * t0 * rs))
     parts = {}
