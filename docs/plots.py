@@ -16,7 +16,7 @@ CONFIG = ROOT / "signoff" / "sagrin.toml"
 DRAWN = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp")
 
 # --------------------------------------------------------------------------
-#  Curve files the decks write, and their columns
+#  Curve files and columns
 # --------------------------------------------------------------------------
 CURVES = {
     "sp":    ("sp_curves.txt", ("frequency", "s11_curve_db", "s21_curve_db")),
@@ -32,14 +32,14 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 class PlotError(Exception):
-    """A run folder, curve file or figure that cannot be read."""
+    """Unreadable run, curve or figure"""
 
 
 # --------------------------------------------------------------------------
 #  Readers
 # --------------------------------------------------------------------------
 def number(word, where):
-    """A finite float, or a PlotError naming where the word was read."""
+    """Finite float, else PlotError"""
     try:
         value = float(word)
     except ValueError:
@@ -50,9 +50,7 @@ def number(word, where):
 
 
 def read_curve(path, columns):
-    """Columns of a whitespace table with a header of names (ngspice's
-    wrdata with wr_vecnames and wr_singlescale): a dict name -> floats.
-    The first column must rise strictly."""
+    """Table as ngspice's wrdata writes it with wr_vecnames and wr_singlescale."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such curve file")
@@ -77,7 +75,7 @@ def read_curve(path, columns):
 
 
 def read_figure(path, name):
-    """The one 'name = number' line of a run log."""
+    """One figure from a log"""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such run log")
@@ -89,7 +87,7 @@ def read_figure(path, name):
 
 
 def run_param(path, name):
-    """The value a run deck's last '.param NAME=VALUE' line gives."""
+    """Last .param in a deck"""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such run deck")
@@ -101,7 +99,7 @@ def run_param(path, name):
 
 
 def bench_root(roots, bench):
-    """The one run folder among roots that holds spec/BENCH."""
+    """Run folder holding the bench"""
     for root in roots:
         if not Path(root).is_dir():
             raise PlotError(f"{root}: no such run folder")
@@ -114,14 +112,14 @@ def bench_root(roots, bench):
 
 
 def corner_curves(roots, bench, corners):
-    """(run folder, {corner: curve}) for one bench at the given corners."""
+    """Run folder and curves"""
     root = bench_root(roots, bench)
     name, columns = CURVES[bench]
     return root, {c: read_curve(root / "spec" / bench / c / name, columns) for c in corners}
 
 
 def config_rows(config=CONFIG):
-    """Corner names and [[spec]] rows of the configuration and its includes."""
+    """Corners and rows, includes followed"""
     corners, rows, todo = [], {}, [Path(config)]
     while todo:
         path = todo.pop(0)
@@ -210,7 +208,7 @@ def load_layout_plot():
 #  Main
 # --------------------------------------------------------------------------
 def gather(roots, gds_dir):
-    """Every curve and figure, read before any PNG is written"""
+    """Every input, before any PNG"""
     corners, rows = config_rows()
     sp_root, sp = corner_curves(roots, "sp", corners)
     for corner in corners:
@@ -270,8 +268,7 @@ def main(argv):
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     args = parser.parse_args(argv)
 
-    # Read everything first. A missing or garbled input then stops the
-    # script and leaves the old plots as they were.
+    # Read everything first, so a bad input leaves the old plots as they were.
     try:
         run = gather([Path(r) for r in args.runs], args.gds)
         draw(run, Path(args.out))

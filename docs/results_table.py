@@ -16,7 +16,7 @@ VALUES = ROOT / "build" / "signoff" / "sagrin" / "spec" / "values.csv"
 RUN = "signoff run signoff/sagrin.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
-# Benches whose netlist is not the one signoff names
+# Benches with their own netlist
 OWN_NETLIST = {
     "nfpen": "schematic, both variants",
     "model": "model (Icarus), its table from the extracted blocks",
@@ -31,16 +31,15 @@ class TableError(Exception):
 #  Inputs
 # --------------------------------------------------------------------------
 def drawn_cells(config=ROOT / "signoff" / "sagrin.toml"):
-    """Cells that the configuration gives a layout: benches take their extracted netlists."""
+    """Cells with a layout"""
     data = tomllib.loads(Path(config).read_text())
     return [c["name"] for c in data.get("cell", []) if c.get("layout")]
 
 
 def netlist_text(label, drawn):
-    """What a values.csv netlist label means here. signoff writes 'schematic'
-    when any cell of the bench is on its schematic (the buffer) and
-    'configured' when the deck names its own cells; the drawn ones are
-    extracted in both."""
+    """signoff writes 'schematic' when any cell of the bench is on its schematic
+    (the buffer) and 'configured' when the deck names its own cells. The drawn
+    cells are extracted in both."""
     names = ", ".join(c.removeprefix("sagrin_") for c in drawn)
     if not drawn:
         return label
@@ -52,7 +51,7 @@ def netlist_text(label, drawn):
 
 
 def rows_of(config=ROOT / "signoff" / "sagrin.toml"):
-    """[(name, figure, min, max, unit, stretch)]: the locked rows, then the project's."""
+    """Locked rows, then the project's"""
     found = []
     for path in (ROOT / "signoff" / "sagrin.limits.toml", config):
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
@@ -83,8 +82,8 @@ def read_values(path):
 #  Figures
 # --------------------------------------------------------------------------
 def worst(points, low, high):
-    """The point furthest on the failing side: the least against a min, the
-    greatest against a max, the least margin between two limits."""
+    """Picks the least value against a min, the greatest against a max, and
+    the least margin between two limits."""
     if low is not None and high is not None:
         return min(points, key=lambda point: min(point[1] - low, high - point[1]))
     if low is not None:
@@ -93,7 +92,7 @@ def worst(points, low, high):
 
 
 def at_corner(points, corner):
-    """The points of one corner, with its swept conditions and samples."""
+    """One corner, sweeps and samples"""
     return [p for p in points if p[0] == corner or p[0].startswith(corner + " ")]
 
 
@@ -110,7 +109,7 @@ def source_text(figure, netlist, drawn):
 #  Tables
 # --------------------------------------------------------------------------
 def table(rows, values, run, drawn=()):
-    """Each row's limit, its value at tt, its worst value and where, and its netlist."""
+    """Summary of every row"""
     lines = ["| Row | Figure | Limit | Unit | tt | Worst | Where | From | Run |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, figure, low, high, unit, stretch in rows:
@@ -128,7 +127,7 @@ def table(rows, values, run, drawn=()):
 
 
 def corner_table(rows, values, drawn=(), corners=CORNERS):
-    """Each row's worst value at each corner (over its swept conditions and samples)."""
+    """Worst value per corner"""
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | From |",
              "|---|---|---|" + "---|" * len(corners) + "---|"]
     for name, figure, low, high, unit, stretch in rows:
@@ -144,8 +143,7 @@ def corner_table(rows, values, drawn=(), corners=CORNERS):
 
 
 def block_table(configs, out_root):
-    """Each drawn block's own rows at its corners, from its configuration's
-    run (OUT/NAME/spec/values.csv), and its drawn area (OUT/NAME/report.json)."""
+    """Block rows and drawn area"""
     corners = ("tt", "ss_hot", "ff_cold")
     lines = ["| Block | Row | Limit | Unit | " + " | ".join(corners) + " | Area (um2) |",
              "|---|---|---|---|" + "---|" * len(corners) + "---|"]
@@ -175,7 +173,7 @@ def block_table(configs, out_root):
 
 
 def pending_table(path):
-    """signoff/pending as a table: each open item and its reason."""
+    """Open items and reasons"""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -192,7 +190,7 @@ def pending_table(path):
 
 
 def update(text, name, body, what):
-    """The text between <!-- results_table.py:NAME --> and its end marker, replaced."""
+    """Text between markers replaced"""
     begin, end = f"<!-- results_table.py:{name} -->", f"<!-- /results_table.py:{name} -->"
     pattern = re.compile(re.escape(begin) + r"\n(?:.*?\n)??" + re.escape(end), re.S)
     if len(pattern.findall(text)) != 1:

@@ -709,3 +709,32 @@ what the cell draws from VDD and esd_rfin_leak_na what it takes from RFIN.
 rf_in is the source's available voltage (half its EMF, as across a matched
 50 ohm input) and rf_out the voltage across the 50 ohm load. rf_out is then
 S21 times rf_in in small signal, and gain_db is the transducer gain.
+
+### rules.py, the wide-metal pairs
+
+A space counts against a wide-metal rule when the two edges face each
+other over more than the rule's run and either edge touches a wide line.
+Two narrow lines side by side are judged by the kit's own spacing rules
+only.
+
+### nfpen.py and noise_shares.py, what the benches read
+
+nfpen drives the board port from a 50 ohm source of 1 V EMF. The port
+voltage is V_emf Zin/(Zin + Z0), so S11 = (Zin - Z0)/(Zin + Z0) is
+2 V_port/V_emf - 1. The NF is 1 + inoise^2/(4 k T0 Rs) in dB, with inoise
+the input-referred noise at the source's EMF of every generator but the
+source.
+
+noise_shares labels each generator by its instance path below the top,
+without the fingers' numbers: onoise_n.xdut.xcore.xm1_07.nsg13_lv_nmos
+becomes core_m1 and onoise_r.xlg.r1 becomes lg, so a device drawn as one
+instance a finger is counted once. An extracted MOS (xcore.x24) takes its
+gate net from the netlist instead (core_g1, every finger of M1).
+
+### model.py, the transistor decks
+
+The model bench runs the sign-off's sp, noise and p1db decks on the
+corner's netlist. Each deck's include of the top cell becomes the netlist
+and the top cell's own lines, its other includes become absolute, and the
+corner's header goes after the deck's default .params, so the corner's
+values win.
