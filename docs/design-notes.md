@@ -714,8 +714,7 @@ S21 times rf_in in small signal, and gain_db is the transducer gain.
 
 A space counts against a wide-metal rule when the two edges face each
 other over more than the rule's run and either edge touches a wide line.
-Two narrow lines side by side are judged by the kit's own spacing rules
-only.
+Two narrow lines side by side are not judged by this check.
 
 ### nfpen.py and noise_shares.py, what the benches read
 
