@@ -52,7 +52,7 @@ def merge(text, what="netlist"):
             for k in ("w", "l"):
                 if k not in p:
                     raise MergeError(f"{where}: {name} has no {k}=")
-            # Mirrored fingers in one order
+            # Drain and source in one order, so a mirrored finger merges too
             if s < d:
                 d, s = s, d
                 for a, c in (("ad", "as"), ("pd", "ps")):
