@@ -189,6 +189,31 @@ def pending_table(path):
     return "\n".join(lines)
 
 
+def model_table(params_dir, corners=CORNERS):
+    """The model's committed parameter tables, a corner a line."""
+    names = ("gain_db", "nf_db", "ip1db_dbm")
+    lines = ["| Corner | gain_db (dB) | nf_db (dB) | ip1db_dbm (dBm) |", "|---|---|---|---|"]
+    for corner in corners:
+        path = Path(params_dir) / f"{corner}.params"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise TableError(f"{path}: {error.strerror}") from None
+        found = {}
+        for line in text.splitlines():
+            words = line.split()
+            if words and not words[0].startswith("#") and words[0] in names and len(words) > 1:
+                try:
+                    found[words[0]] = float(words[1])
+                except ValueError:
+                    raise TableError(f"{path}: {words[0]} = {words[1]!r} is not a number") from None
+        missing = [n for n in names if n not in found]
+        if missing:
+            raise TableError(f"{path}: no {', '.join(missing)}")
+        lines.append(f"| {corner} | " + " | ".join(f"{found[n]:.4f}" for n in names) + " |")
+    return "\n".join(lines)
+
+
 def update(text, name, body, what):
     """Text between markers replaced"""
     begin, end = f"<!-- results_table.py:{name} -->", f"<!-- /results_table.py:{name} -->"
@@ -211,7 +236,8 @@ def main(argv=None):
         tables = {"summary": table(rows, values, args.run, drawn),
                   "corners": corner_table(rows, values, drawn),
                   "blocks": block_table(blocks, Path(args.values).parents[2]),
-                  "pending": pending_table(ROOT / "signoff" / "pending")}
+                  "pending": pending_table(ROOT / "signoff" / "pending"),
+                  "model": model_table(ROOT / "model" / "params")}
         if not args.update:
             print("\n\n".join(tables.values()))
         for path in args.update:

@@ -270,6 +270,20 @@ read with a −40 dBm tone, which its cubic compresses by about 0.02 dB at
 tt, and its 1 dB point is referred to that tone's gain like the
 transistors', which reads about 0.08 dB above the table's value.
 
+The committed tables hold the following values, from the model bench at
+each corner on the extracted blocks and the buffer's schematic (`make
+model-params`; each table's lines name their deck and netlist).
+
+<!-- results_table.py:model -->
+| Corner | gain_db (dB) | nf_db (dB) | ip1db_dbm (dBm) |
+|---|---|---|---|
+| tt | 14.4300 | 1.6376 | -23.0024 |
+| ss_hot | 11.5376 | 2.1148 | -20.6443 |
+| ss_cold | 13.3457 | 1.3853 | -22.5192 |
+| ff_cold | 13.7141 | 1.3162 | -21.7378 |
+| ff_hot | 12.2990 | 1.9781 | -20.1174 |
+<!-- /results_table.py:model -->
+
 `make model` runs the testbench in both simulators on every table in
 model/params and on the cases in tests/cases/model. Each table's gain,
 noise figure and 1 dB point must be met within 0.05, 0.05 and 0.1 dB, and
