@@ -387,7 +387,9 @@ now handle:
 
 The comments beside the devices in cells/ name each size. The longer
 reasons are kept here, one block a cell. Figures are from the schematic at
-tt unless a corner or the extracted layout is named.
+tt unless a corner or the extracted layout is named. Those that name no
+bench (gm, fT, time constants, impedances at 2.45 GHz) are hand estimates
+from the devices' values and the kit's model cards.
 
 ### sagrin (top level)
 
