@@ -377,6 +377,13 @@ now handle:
   clamp fault draws the trigger resistor as rhigh in place of rppd (5.2
   times the sheet resistance), which `clamp_ramp` catches with a figure:
   373.5 mA against 1 mA at tt (the same patched copy).
+- **A planted patch went stale.** Symptom: the clean-clone `make test`
+  ended SIGNOFF FAIL for sagrin_bias, because its fault's patch no longer
+  applied ("1 out of 1 hunk FAILED"), and the clamp fault's patch applied
+  only with fuzz. Cause: a comment pass had reworded the lines around the
+  patched ones in layout/sagrin_bias.py and layout/sagrin_clamp.py. Fix:
+  both patches were made again from the current files, and each applies
+  with `patch -p1 --dry-run --fuzz=0`.
 - **p1db steps.** Each step of the p1db deck takes about 40 s at tt on the
   extracted blocks, and the model bench runs that deck at every corner.
   The steps are now −40, −30, then 2 dB from −26 dBm. The bracket at tt is
