@@ -73,7 +73,8 @@ signoff/pending.
 `make test` builds the layouts, the match and the finger-by-finger cells,
 runs the project's layout rules, pytest and the model in Icarus and
 Verilator, then `signoff run` on every configuration in signoff/ (the chip
-first). `make` runs the main benches at typical and prints their table.
+first). In a clean clone on 8 cores it took 26 minutes, 11 of them for the
+planted faults. `make` runs the main benches at typical and prints their table.
 Other targets: `make gds`, `make extract`, `make params` (rewrites
 cells/match.params), `make rules`, `make model`, `make model-params`
 (rewrites model/params/ from the model bench at every corner), `make plots`
