@@ -49,12 +49,16 @@ def number(word, where):
     return value
 
 
+def text_of(path, what):
+    """A file's text, else PlotError"""
+    if not Path(path).is_file():
+        raise PlotError(f"{path}: no such {what}")
+    return Path(path).read_text()
+
+
 def read_curve(path, columns):
     """Table as ngspice's wrdata writes it with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such curve file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line.split() for line in text_of(path, "curve file").splitlines() if line.strip()]
     if not lines:
         raise PlotError(f"{path}: empty curve file")
     header = tuple(lines[0])
@@ -76,10 +80,7 @@ def read_curve(path, columns):
 
 def read_figure(path, name):
     """One figure from a log"""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such run log")
-    values = [m.group(2) for m in map(FIGURE.match, path.read_text().splitlines())
+    values = [m.group(2) for m in map(FIGURE.match, text_of(path, "run log").splitlines())
               if m and m.group(1) == name]
     if len(values) != 1:
         raise PlotError(f"{path}: {name} printed {len(values)} times, expected once")
@@ -88,11 +89,8 @@ def read_figure(path, name):
 
 def run_param(path, name):
     """Last .param in a deck"""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such run deck")
     pattern = re.compile(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", re.I)
-    values = [m.group(1) for m in map(pattern.match, path.read_text().splitlines()) if m]
+    values = [m.group(1) for m in map(pattern.match, text_of(path, "run deck").splitlines()) if m]
     if not values:
         raise PlotError(f"{path}: no .param {name}")
     return number(values[-1], f"{path}: .param {name}")
