@@ -265,7 +265,8 @@ the corner's netlist, writes the table and runs the model's testbench
 (model/sagrin_lna_tb.sv) in Icarus. It prints the model's gain_db, nf_db
 and ip1db_dbm and s21_error_db, the model's gain against the transistors'
 S21 at 2.45 GHz. The rows model_s21 (at most 0.5 dB) and model_gain (at
-least 10 dB) hold it at every corner in section 4. The model's gain is
+least 10 dB) hold it at every corner in section 4, and model_gain_tt at
+typical alone. The model's gain is
 read with a −40 dBm tone, which its cubic compresses by about 0.02 dB at
 tt, and its 1 dB point is referred to that tone's gain like the
 transistors', which reads about 0.08 dB above the table's value.
@@ -297,7 +298,7 @@ a copy of the project. Each must turn a passing check into a failing one.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_unit_as_dummy | one M4 unit drawn as a dummy | LVS of the bias block |
-| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.55 nH), detuning the tank | model_gain, every corner |
+| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.55 nH), detuning the tank | model_gain_tt |
 | trigger_r_rhigh | the clamp's trigger resistor drawn and typed as rhigh, not rppd | clamp_ramp, every corner |
 
 ## 10. Not met

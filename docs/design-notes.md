@@ -384,6 +384,13 @@ now handle:
   patched ones in layout/sagrin_bias.py and layout/sagrin_clamp.py. Fix:
   both patches were made again from the current files, and each applies
   with `patch -p1 --dry-run --fuzz=0`.
+- **The model fault held CI near 30 minutes.** Symptom: the clean-clone
+  `make test` took 28.9 minutes, 12.7 of them for ld_copied_from_ls alone
+  (its rerun of the model bench at five corners; the clamp fault took
+  30 s). Cause: a fault reruns its row at every corner that the row has,
+  and the model bench runs the p1db deck at each. Fix: the fault aims at
+  model_gain_tt, the model's gain at typical alone (as function_tt is for
+  the transistors), while model_gain still holds every corner.
 - **p1db steps.** Each step of the p1db deck takes about 40 s at tt on the
   extracted blocks, and the model bench runs that deck at every corner.
   The steps are now −40, −30, then 2 dB from −26 dBm. The bracket at tt is
