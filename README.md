@@ -54,6 +54,7 @@ every corner.
 | clamp_ramp | clamp_ramp.ramp_peak_ma | <= 1 | mA | 0.02172 | 0.02528 | ss_cold | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
 | esd_leak | leak.esd_vdd_leak_na | <= 10 | nA | 0.3246 | 1.204 | ff_cold temp=85 vdd=1.26 | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
 | model_gain | model.gain_db | >= 10 | dB | 14.41 | 11.53 | ss_hot | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
+| model_gain_tt | model.gain_db | >= 10 | dB | 14.41 | 14.41 | tt | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
 <!-- /results_table.py:summary -->
 
 The run ends SIGNOFF OPEN: what is not met stands in signoff/pending (the
@@ -73,7 +74,7 @@ signoff/pending.
 `make test` builds the layouts, the match and the finger-by-finger cells,
 runs the project's layout rules, pytest and the model in Icarus and
 Verilator, then `signoff run` on every configuration in signoff/ (the chip
-first). In a clean clone on 8 cores it took 26 minutes, 11 of them for the
+first). In a clean clone on 8 cores it took 22 minutes, 6 of them for the
 planted faults. `make` runs the main benches at typical and prints their table.
 Other targets: `make gds`, `make extract`, `make params` (rewrites
 cells/match.params), `make rules`, `make model`, `make model-params`

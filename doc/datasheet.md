@@ -131,6 +131,7 @@ condition or over mismatch samples shows its worst value at that corner.
 | clamp_ramp | <= 1 | mA | 0.02172 | 0.01953 | 0.02528 | 0.0249 | 0.02147 | extracted (the deck's blocks) |
 | esd_leak | <= 10 | nA | 0.3246 | 0.09443 | 0.09443 | 1.204 | 1.204 | extracted (the deck's blocks) |
 | model_gain | >= 10 | dB | 14.41 | 11.53 | 13.33 | 13.7 | 12.29 | model (Icarus), its table from the extracted blocks |
+| model_gain_tt | >= 10 | dB | 14.41 |  |  |  |  | model (Icarus), its table from the extracted blocks |
 <!-- /results_table.py:corners -->
 
 ### 4.1 Run
