@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "signoff" / "sagrin" / "spec" / "values.csv"
 RUN = "signoff run signoff/sagrin.toml"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+LIMITS = ROOT / "signoff" / "sagrin.limits.toml"
 
 # Benches with their own netlist
 OWN_NETLIST = {
@@ -50,10 +50,15 @@ def netlist_text(label, drawn):
     return label
 
 
+def corners_of(data):
+    """[[corner]] names of a parsed configuration, in its order"""
+    return [corner["name"] for corner in data.get("corner", [])]
+
+
 def rows_of(config=ROOT / "signoff" / "sagrin.toml"):
     """Locked rows, then the project's"""
     found = []
-    for path in (ROOT / "signoff" / "sagrin.limits.toml", config):
+    for path in (LIMITS, config):
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
             found.append((row["name"], row["figure"], row.get("min"), row.get("max"),
                           row.get("unit", ""), row.get("stretch", False)))
@@ -126,16 +131,22 @@ def table(rows, values, run, drawn=()):
     return "\n".join(lines)
 
 
-def corner_table(rows, values, drawn=(), corners=CORNERS):
+def corner_cells(points, corners, low, high):
+    """Worst value at each corner, empty where none"""
+    cells = []
+    for corner in corners:
+        here = at_corner(points, corner)
+        cells.append(f"{worst(here, low, high)[1]:.4g}" if here else "")
+    return cells
+
+
+def corner_table(rows, values, corners, drawn=()):
     """Worst value per corner"""
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | From |",
              "|---|---|---|" + "---|" * len(corners) + "---|"]
     for name, figure, low, high, unit, stretch in rows:
         points = values.get(name, [])
-        cells = []
-        for corner in corners:
-            here = at_corner(points, corner)
-            cells.append(f"{worst(here, low, high)[1]:.4g}" if here else "")
+        cells = corner_cells(points, corners, low, high)
         label = f"{name} (stretch)" if stretch else name
         source = source_text(figure, points[0][2], drawn) if points else "not measured"
         lines.append(f"| {label} | {limit_text(low, high)} | {unit} | " + " | ".join(cells) + f" | {source} |")
@@ -143,13 +154,15 @@ def corner_table(rows, values, drawn=(), corners=CORNERS):
 
 
 def block_table(configs, out_root):
-    """Block rows and drawn area"""
-    corners = ("tt", "ss_hot", "ff_cold")
+    """Block rows and drawn area, at the corners of the first block's configuration"""
+    datas = [tomllib.loads(Path(config).read_text()) for config in configs]
+    corners = corners_of(datas[0]) if datas else []
     lines = ["| Block | Row | Limit | Unit | " + " | ".join(corners) + " | Area (um2) |",
              "|---|---|---|---|" + "---|" * len(corners) + "---|"]
-    for config in configs:
+    for config, data in zip(configs, datas):
         name = Path(config).stem
-        data = tomllib.loads(Path(config).read_text())
+        if corners_of(data) != corners:
+            raise TableError(f"{config}: corners {corners_of(data)}, the other blocks have {corners}")
         run = Path(out_root) / name
         values = read_values(run / "spec" / "values.csv")
         try:
@@ -161,11 +174,7 @@ def block_table(configs, out_root):
             if not isinstance(area, (int, float)):
                 raise TableError(f"{run / 'report.json'}: no {cell}.area_um2")
             for row in data.get("spec", []):
-                points = values.get(row["name"], [])
-                cells = []
-                for corner in corners:
-                    here = at_corner(points, corner)
-                    cells.append(f"{worst(here, row.get('min'), row.get('max'))[1]:.4g}" if here else "")
+                cells = corner_cells(values.get(row["name"], []), corners, row.get("min"), row.get("max"))
                 label = row["name"] + (" (30 samples)" if row.get("samples") else "")
                 lines.append(f"| {cell} | {label} | {limit_text(row.get('min'), row.get('max'))} | "
                              f"{row.get('unit', '')} | " + " | ".join(cells) + f" | {area:.1f} |")
@@ -189,7 +198,7 @@ def pending_table(path):
     return "\n".join(lines)
 
 
-def model_table(params_dir, corners=CORNERS):
+def model_table(params_dir, corners):
     """The model's committed parameter tables, a corner a line."""
     names = ("gain_db", "nf_db", "ip1db_dbm")
     lines = ["| Corner | gain_db (dB) | nf_db (dB) | ip1db_dbm (dBm) |", "|---|---|---|---|"]
@@ -231,13 +240,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows, values, drawn = rows_of(), read_values(args.values), drawn_cells()
+        corners = corners_of(tomllib.loads(LIMITS.read_text()))
         blocks = sorted(p for p in (ROOT / "signoff").glob("sagrin_*.toml")
                         if not p.name.endswith(".limits.toml"))
         tables = {"summary": table(rows, values, args.run, drawn),
-                  "corners": corner_table(rows, values, drawn),
+                  "corners": corner_table(rows, values, corners, drawn),
                   "blocks": block_table(blocks, Path(args.values).parents[2]),
                   "pending": pending_table(ROOT / "signoff" / "pending"),
-                  "model": model_table(ROOT / "model" / "params")}
+                  "model": model_table(ROOT / "model" / "params", corners)}
         if not args.update:
             print("\n\n".join(tables.values()))
         for path in args.update:

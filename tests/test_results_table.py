@@ -105,8 +105,9 @@ def test_worst_between_two_limits_in_both_orders():
 
 def test_block_table_and_its_missing_inputs(tmp_path):
     config = tmp_path / "sagrin_x.toml"
+    corners = "".join(f'[[corner]]\nname = "{c}"\n' for c in ("tt", "ss_hot", "ff_cold"))
     config.write_text('[library]\ncells = ["sagrin_x"]\n[[spec]]\nname = "c_x"\nfigure = "b.c_ff"\n'
-                      'max = 90\nunit = "fF"\n')
+                      'max = 90\nunit = "fF"\n' + corners)
     run = tmp_path / "out" / "sagrin_x"
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "values.csv").write_text(
