@@ -84,6 +84,9 @@ table, which are also the sign-off benches' conditions.
 | Current | core 4 mA, follower 2 mA, mirror 0.2 mA |
 | Coils | Ls 2.55 nH (ls_esd) at Q 10, Ld 1.7 nH at Q 8 |
 
+L_G and Ls are the values in cells/match.params, which `make params`
+(sizing/match.py) sized on the extracted blocks at tt.
+
 The sign-off corners pair each MOS extreme with both extremes of the
 passives, as the next table shows.
 
@@ -172,7 +175,8 @@ unpowered supply), clamp_fires, clamp_hold, clamp_ramp, esd_leak,
 clamp_leak and m1_gate_zap, all in the table of section 4.
 
 m1_gate_zap is not met. M1's gate peaks at 4.3 V at tt and 4.8 V at ss_hot
-under a 2 kV HBM zap on RFIN (PS), against 3.2 V, after three recorded
+under a 2 kV HBM zap on RFIN (PS), against 3.2 V (zapin in the run of
+section 4.1, blocks extracted), after three recorded
 attempts (docs/attempts/). The drop is shared between the diode junction,
 its on-resistance, the straps and the clamp; section 10 lists it.
 
@@ -270,7 +274,9 @@ least 10 dB) hold it at every corner in section 4, and model_gain_tt at
 typical alone. The model's gain is
 read with a −40 dBm tone, which its cubic compresses by about 0.02 dB at
 tt, and its 1 dB point is referred to that tone's gain like the
-transistors', which reads about 0.08 dB above the table's value.
+transistors', which reads about 0.08 dB above the table's value (the model
+bench at tt in the run of section 4.1: model, on the table from the
+extracted blocks).
 
 The committed tables hold the following values, from the model bench at
 each corner on the extracted blocks and the buffer's schematic (`make
