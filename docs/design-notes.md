@@ -391,6 +391,12 @@ now handle:
   and the model bench runs the p1db deck at each. Fix: the fault aims at
   model_gain_tt, the model's gain at typical alone (as function_tt is for
   the transistors), while model_gain still holds every corner.
+- **Tables not typed into empty markers.** Symptom: the first
+  `docs/results_table.py --update README.md doc/datasheet.md` stopped with
+  "expected one pair of results_table.py:summary markers" although the pair
+  was there. Cause: its pattern wanted a newline after the begin marker and
+  another before the end marker, and an empty pair has only one. Fix: the
+  body between the markers may be empty; a test covers the empty pair.
 - **p1db steps.** Each step of the p1db deck takes about 40 s at tt on the
   extracted blocks, and the model bench runs that deck at every corner.
   The steps are now −40, −30, then 2 dB from −26 dBm. The bracket at tt is
