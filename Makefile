@@ -3,7 +3,7 @@
 # ==========================================================================
 
 CONFIG  := signoff/sagrin.toml
-BENCHES := sp noise nfpen func p1db zap zapin leak clamp_ramp
+BENCHES := sp noise fullcap nfpen func p1db zap zapin leak clamp_ramp
 PYTHON  ?= python3
 
 .PHONY: all extract sizing params cells gds rules model model-tables model-params plots test pytest signoff clean

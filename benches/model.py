@@ -80,9 +80,9 @@ def top_lines(top_text):
     return out
 
 
-def transistor_deck(deck_text, deck_path, header, netlist, top_text):
+def transistor_deck(deck_text, deck_path, header, netlist, top_text, params=None):
     """The corner's header follows the deck's default .params, so the corner's
-    values win."""
+    values win; `params` come after the header and win over both."""
     lines = deck_text.splitlines()
     if not lines:
         raise BenchError(f"{deck_path} is empty")
@@ -97,6 +97,7 @@ def transistor_deck(deck_text, deck_path, header, netlist, top_text):
             line = m.group(1) + os.path.join(ROOT, "benches", m.group(2))
         if line.strip().lower() == ".control":
             body.append(f".include {header}")
+            body += [f".param {name}={value:.6g}" for name, value in (params or {}).items()]
         body.append(line)
     if not found:
         raise BenchError(f"{deck_path} does not include ../cells/sagrin.sp")
