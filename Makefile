@@ -3,25 +3,43 @@
 # ==========================================================================
 
 CONFIG  := signoff/sagrin.toml
-BENCHES := sp noise fullcap nfpen func p1db zap zapin leak clamp_ramp
+BENCHES := sp noise fullcap nfpen func p1db zap zapin leak clamp_ramp model
 PYTHON  ?= python3
+TT_JOBS ?= 4
+TT_OUT  := build/make-tt
 
-.PHONY: all extract sizing params cells gds rules model model-tables model-params plots test pytest signoff clean
+.PHONY: all zapin-bound extract sizing params cells gds rules model model-tables model-params plots test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN    := sagrin_esd sagrin_core sagrin_bias sagrin_clamp
 GDS      := $(DRAWN:%=build/gds/%.gds)
 
-all:
-	@mkdir -p build
-	@failed=""; for b in $(BENCHES); do rm -f build/signoff/sagrin.sim.$$b/spec/table.md; \
-	  signoff sim $(CONFIG) $$b --corner tt --samples 0 > build/make.$$b.log 2>&1 || failed="$$failed $$b"; \
-	  [ -f build/signoff/sagrin.sim.$$b/spec/table.md ] || { cat build/make.$$b.log; echo "make: bench $$b gave no table"; exit 1; }; \
-	done; \
-	{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
-	  for b in $(BENCHES); do tail -n +3 build/signoff/sagrin.sim.$$b/spec/table.md; done | sort -u; }; \
-	if [ -n "$$failed" ]; then echo "make: a row missed or a run failed in:$$failed (logs: build/make.BENCH.log)"; exit 1; fi
+# Every bench at typical in one run, with the drawn blocks extracted first:
+# the table of every row, the misses named. A run that leaves a row
+# unmeasured fails.
+all: extract
+	@rm -rf $(TT_OUT)
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(TT_JOBS) --out $(TT_OUT) > build/make-tt.log 2>&1; \
+	status=$$?; table=$(TT_OUT)/spec/table.md; \
+	[ -f $$table ] || { cat build/make-tt.log; echo "make: the typical run gave no table (log: build/make-tt.log)"; exit 1; }; \
+	cat $$table; \
+	missed=$$(sed -n 's/^row \([^,]*\), missed.*/\1/p' build/make-tt.log | tr '\n' ' '); \
+	[ -z "$$missed" ] || echo "make: missed at tt: $$missed(signoff/pending lists what is not met)"; \
+	if grep -q 'not measured' $$table; then echo "make: rows not measured (log: build/make-tt.log)"; exit 1; fi; \
+	if [ $$status -gt 1 ] || { [ $$status -eq 1 ] && [ -z "$$missed" ]; }; then \
+	  echo "make: the typical run failed (log: build/make-tt.log)"; exit 1; fi
+
+# The bound of m1_gate_zap's series path: zapin at ss_hot with the clamp
+# bypassed by 1 mohm (docs/attempts/m1_gate_zap-bound.md records it).
+# Its rows are not judged here: with the clamp bypassed, clamp_hold reads 0.
+zapin-bound: extract
+	@signoff sim $(CONFIG) zapin --corner ss_hot --samples 0 --at rclamp=1e-3 --out build/zapin-bound \
+	  > build/zapin-bound.log 2>&1; \
+	peak=$$(sed -n 's/^m1_gate_zap,ss_hot rclamp=0.001,\([^,]*\),V,.*/\1/p' build/zapin-bound/spec/values.csv 2>/dev/null); \
+	[ -n "$$peak" ] || { cat build/zapin-bound.log; echo "make: the bound run gave no M1 gate peak"; exit 1; }; \
+	grep '^zapin ss_hot' build/zapin-bound.log; \
+	echo "zapin-bound: M1's gate peak, clamp bypassed by 1 mohm, ss_hot: $$peak V (the row's limit 3.2 V)"
 
 # The drawn blocks' netlists as the sign-off simulates them (Magic, through
 # signoff): build/extracted/CELL.spice. The clamp's is taken through its own

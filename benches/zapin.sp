@@ -30,6 +30,11 @@ Rgs   VSS 0 {rgs}
 Rgd   VDD 0 {rgd}
 Iref  0 IREF dc 0
 
+* Open in the sign-off; 1 mohm in the bound run (make zapin-bound), which
+* leaves the diode branch alone between RFIN and VSS
+.param rclamp=1T
+Rbypass VDD VSS {rclamp}
+
 Cpad  RFIN VSS {cpad}
 XDUT  RFIN RFOUT IREF VDD VSS sagrin
 Cload RFOUT VSS {cload}
