@@ -20,6 +20,7 @@ LIMITS = ROOT / "signoff" / "sagrin.limits.toml"
 OWN_NETLIST = {
     "nfpen": "schematic, both variants",
     "model": "model (Icarus), its table from the extracted blocks",
+    "fullcap": "extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic",
 }
 
 
