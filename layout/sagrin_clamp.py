@@ -107,6 +107,36 @@ def topvia2(x1, y1, x2, y2):
     return nx * ny
 
 
+def via_fill(name, x1, y1, x2, y2, size, space, inset):
+    """Array filling the box"""
+    li = kit.layer(layout, name)
+    pitch = size + space
+    x1, y1, x2, y2 = x1 + inset, y1 + inset, x2 - inset, y2 - inset
+    nx = int((x2 - x1 + space) // pitch)
+    ny = int((y2 - y1 + space) // pitch)
+    if nx < 1 or ny < 1:
+        raise RuntimeError(f"no room for {name} in {x1, y1, x2, y2}")
+    ox = x1 + (x2 - x1 - (nx * pitch - space)) / 2
+    oy = y1 + (y2 - y1 - (ny * pitch - space)) / 2
+    for i in range(nx):
+        for j in range(ny):
+            top.shapes(li).insert(db.DBox(ox + i * pitch, oy + j * pitch,
+                                          ox + i * pitch + size, oy + j * pitch + size))
+    return nx * ny
+
+
+def landing(x1, y1, x2, y2, sx1, sx2):
+    """Metal1 to TopMetal2, arrays at every level"""
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        rect(name, x1, y1, x2, y2)
+    # Via1 to Via4 at the wider array space of V1.b1 and Vn.b1
+    for name in ("Via1", "Via2", "Via3", "Via4"):
+        via_fill(name, x1, y1, x2, y2, 0.19, 0.29, 0.1)
+    via_fill("TopVia1", x1, y1, x2, y2, 0.42, 0.42, 0.45)
+    # TopVia2 under the stripe only
+    via_fill("TopVia2", sx1, y1, sx2, y2, 0.9, 1.06, 0.6)
+
+
 def mim(w, l, x, y):
     """Returns the TopMetal1 plate"""
     cell = kit.pcell(layout, "cmim", w=w, l=l)
@@ -126,15 +156,17 @@ def label(metal, net, x, y):
 # --------------------------------------------------------------------------
 #  Rails
 # --------------------------------------------------------------------------
-# Keep every TopMetal2 stripe under 30 um wide for Slt.c, and 5 um from the
-# other rail's stripes for the TopMetal2 wide-line spacing.
+# Keep every TopMetal2 line under 30 um wide for Slt.c, and 5 um from the
+# other rail's lines where they run side by side for the wide-line spacing.
 X_LEFT, X_RIGHT = -232.0, 920.0
-rect("TopMetal2", X_LEFT, -27, X_RIGHT, -7)       # VSS rail
-rect("TopMetal2", X_LEFT, 142, X_RIGHT, 162)      # VDD rail
+Y_VSS = (-38.0, -10.0)   # VSS rail, 28 um
+Y_VDD = (151.0, 179.0)   # VDD rail, 28 um
+rect("TopMetal2", X_LEFT, Y_VSS[0], X_RIGHT, Y_VSS[1])
+rect("TopMetal2", X_LEFT, Y_VDD[0], X_RIGHT, Y_VDD[1])
 
-# Ports
-kit.port(top, layout, "TopMetal2", "VDD", 400, 145, 420, 159)
-kit.port(top, layout, "TopMetal2", "VSS", 400, -24, 420, -10)
+# Ports at the middle of the clamp row
+kit.port(top, layout, "TopMetal2", "VDD", 448, 158, 468, 172)
+kit.port(top, layout, "TopMetal2", "VSS", 448, -31, 468, -17)
 
 # --------------------------------------------------------------------------
 #  Clamp NMOS
@@ -144,22 +176,25 @@ kit.port(top, layout, "TopMetal2", "VSS", 400, -24, 420, -10)
 PITCH = 46.0
 Y_ACT = 6.0            # active 6 to 16
 UNITS = 20             # w=500u ng=50, 10 um fingers
+STRIPE = 18.0          # stripe width
+VDD_LAND = (-6.0, 2.0)   # landing under the drains
+VSS_LAND = (17.0, 25.0)  # landing over the tie
 for i in range(UNITS):
     x0 = i * PITCH
     act, pads = mos("nmosHV", "500u", "0.45u", 50, x0, Y_ACT, "bottom",
                     drain_to=2.0, source_to=17.2, both_ends=True)
-    rect("Metal1", x0, 0.0, x0 + act.width(), 2.0)          # VDD bus
     ptap(x0, 17.0, act.width())                              # VSS bus and tie
     for px, py in pads:                                      # gate down to G
         rect("Metal1", px - 0.15, 3.4, px + 0.15, py)
         via("Metal1", "Metal3", px, 3.8, 1, 2)
 
+    # VDD and VSS landings
+    landing(act.left, VDD_LAND[0], act.right, VDD_LAND[1], x0, x0 + STRIPE)
+    landing(act.left, VSS_LAND[0], act.right, VSS_LAND[1], x0 + 23, x0 + 23 + STRIPE)
+
     # VDD and VSS stripes
-    rect("TopMetal2", x0, -0.5, x0 + 18, 142)
-    rect("TopMetal2", x0 + 23, -7, x0 + 41, 19.5)
-    for j in range(4):
-        via("Metal1", "TopMetal2", x0 + 2.5 + 4 * j, 1.0, 3, 3)
-        via("Metal1", "TopMetal2", x0 + 25.5 + 4 * j, 17.8, 3, 3)
+    rect("TopMetal2", x0, VDD_LAND[0], x0 + STRIPE, Y_VDD[0])
+    rect("TopMetal2", x0 + 23, Y_VSS[1], x0 + 23 + STRIPE, VSS_LAND[1])
 
 # G line, Metal2 over Metal3
 G_X1 = -56.0
@@ -172,7 +207,7 @@ label("Metal2", "G", 200.0, 3.8)
 # --------------------------------------------------------------------------
 # Eight branches of 2 x 2 MIMs on a Metal5 plate B_k, since a single MIM
 # stops at 5625 um2 (MIM.g).
-BY = 25.0
+BY = 34.0
 for k in range(8):
     bx = 115.0 * k
     rect("Metal5", bx, BY, bx + 113.2, BY + 113.2)
@@ -181,23 +216,23 @@ for k in range(8):
             tm1 = mim("55u", "55u", bx + dx, BY + dy)
             # TopVia2 under crossing VDD stripes
             for i in range(UNITS):
-                sx1, sx2 = i * PITCH, i * PITCH + 18
+                sx1, sx2 = i * PITCH, i * PITCH + STRIPE
                 ox1, ox2 = max(sx1, tm1.left), min(sx2, tm1.right)
                 if ox2 - ox1 >= 3.0:
                     topvia2(ox1, tm1.bottom, ox2, tm1.top)
 
     # Damping rppd, tie to B_k
     rx = bx + 52.6
-    kit.place(top, kit.pcell(layout, "rppd", w="8u", l="0.5u"), rx, 21.0)
-    rect("Metal1", rx, 18.4, rx + 8, 20.6)
-    rect("Metal1", rx, 21.9, rx + 8, 23.6)
-    via("Metal1", "Metal5", rx + 4, 23.2, 8, 2)
-    rect("Metal5", bx + 50, 22.3, bx + 63, BY)
+    kit.place(top, kit.pcell(layout, "rppd", w="8u", l="0.5u"), rx, BY - 4.0)
+    rect("Metal1", rx, 18.4, rx + 8, BY - 4.4)
+    rect("Metal1", rx, BY - 3.1, rx + 8, BY - 1.4)
+    via("Metal1", "Metal5", rx + 4, BY - 1.8, 8, 2)
+    rect("Metal5", bx + 50, BY - 2.7, bx + 63, BY)
 
 # --------------------------------------------------------------------------
 #  C_A and C_T
 # --------------------------------------------------------------------------
-rect("TopMetal2", X_LEFT, -27, X_LEFT + 18, 137)          # VSS stripe, left edge
+rect("TopMetal2", X_LEFT, Y_VSS[0], X_LEFT + 18, 137)     # VSS stripe, left edge
 
 # C_A under two VDD stripes
 CA_Y = 50.0
@@ -205,8 +240,8 @@ rect("Metal5", -206.0, CA_Y - 0.6, -120.8, CA_Y + 82.6)
 for cx, (sx1, sx2) in ((-205.4, (-195.0, -177.0)), (-162.4, (-152.0, -134.0))):
     tm1 = mim("41u", "82u", cx, CA_Y)
     topvia2(max(sx1, tm1.left), tm1.bottom, min(sx2, tm1.right), tm1.top)
-rect("TopMetal2", -195.0, 52.0, -177.0, 142)              # VDD stripes
-rect("TopMetal2", -152.0, 14.0, -134.0, 142)              # on to the inverters
+rect("TopMetal2", -195.0, 52.0, -177.0, Y_VDD[0])         # VDD stripes
+rect("TopMetal2", -152.0, 14.0, -134.0, Y_VDD[0])         # on to the inverters
 
 # VSS plate to left stripe
 rect("Metal5", -231.0, 100.0, -206.0, 130.0)
@@ -238,8 +273,8 @@ for a, b in ((1, 2), (3, 4)):                 # top joints
     rect("Metal1", xs[b] + 0.02, RT_Y + 141.0, xs[a] + 0.48, RT_Y + 141.43)
 
 # RT1 to VDD rail
-rect("Metal1", xs[0] + 0.02, RT_Y + 141.0, xs[0] + 0.48, 145.0)
-via("Metal1", "TopMetal2", xs[0] + 0.25, 145.0, 3, 3)
+rect("Metal1", xs[0] + 0.02, RT_Y + 141.0, xs[0] + 0.48, Y_VDD[0] + 3.0)
+via("Metal1", "TopMetal2", xs[0] + 0.25, Y_VDD[0] + 3.0, 3, 3)
 
 # RT6's top is RC
 rect("Metal1", -30.5, RT_Y + 141.0, xs[5] + 0.48, RT_Y + 141.43)
