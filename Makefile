@@ -6,7 +6,7 @@ CONFIG  := signoff/sagrin.toml
 BENCHES := sp noise nfpen func p1db zap zapin leak clamp_ramp
 PYTHON  ?= python3
 
-.PHONY: all extract sizing params cells gds rules model model-tables model-params plots test pytest signoff clean
+.PHONY: all extract sizing params cells gds rules straps strap-params model model-tables model-params plots test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -59,6 +59,16 @@ build/gds/%.gds: layout/%.py layout/kit.py
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
+# The clamp's drawn strap resistance, each side, from its GDS: the zap
+# benches read benches/clamp_straps.params (the sign-off's rebuilt check
+# compares it with the one built here); strap-params commits it.
+straps: build/gds/sagrin_clamp.gds
+	@mkdir -p build/straps
+	$(PYTHON) layout/strap_resistance.py build/gds/sagrin_clamp.gds --out build/straps/clamp_straps.params
+
+strap-params: straps
+	cp build/straps/clamp_straps.params benches/clamp_straps.params
+
 # The real-number model in Icarus and Verilator, self-checking on its
 # parameter tables and its test cases (model/Makefile).
 model:
@@ -102,7 +112,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make: sign-off did not end PASS or OPEN for:$$failed"; exit 1; fi
 
-test: sizing cells gds rules pytest model model-tables signoff
+test: sizing cells gds rules straps pytest model model-tables signoff
 
 clean:
 	rm -rf build spec

@@ -5,16 +5,17 @@ Sagrin zap: 1 A step into the unpowered VDD pin, 10 ns rise, 100 ns, then off
 * The supply and its bond wire are disconnected, since an unpowered part
 * under a zap has its VDD pin open. Every node starts at 0 V.
 .include ../cells/sagrin.sp
+.include clamp_straps.params
 .param cpad=100f cload=150f qlg=30
 
 * --------------------------------------------------------------------------
 *  Step, straps and bias reference
 * --------------------------------------------------------------------------
-* Straps are hand estimates of 0.15 ohm each way, since extraction is
-* capacitance only.
+* Straps are the clamp's drawn path, pin to units, from its GDS by
+* layout/strap_resistance.py, since extraction is capacitance only.
 Iz    0 vpin PWL(0 0 10n 1 110n 1 120n 0)
-XRsv  vpin VDD Rparasitic r=0.15
-XRsg  VSS 0 Rparasitic r=0.15
+XRsv  vpin VDD Rparasitic r={r_strap_vdd}
+XRsg  VSS 0    Rparasitic r={r_strap_vss}
 Iref  0 IREF dc 0
 
 * --------------------------------------------------------------------------

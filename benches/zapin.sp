@@ -6,6 +6,7 @@ Sagrin zapin: 2 kV HBM into RFIN in the four pin modes, M1's gate stress
 * only, since the tail of a negative zap takes minutes with the rfmode
 * fingers and their gate peaks come within 10 ns.
 .include ../cells/sagrin.sp
+.include clamp_straps.params
 .param cpad=100f cload=150f
 .param pol=1 rgs=1m rgd=1T
 
@@ -38,12 +39,15 @@ Rload RFOUT VSS 50
 * --------------------------------------------------------------------------
 *  High-current branches of the ESD junctions
 * --------------------------------------------------------------------------
-* Ron 1.0 ohm is a hand estimate until TLP data of the drawn cell, and Rst
-* the 0.3 ohm of rail straps. These follow sagrin_esd's widths, so change
-* both together.
+* Ron 1.0 ohm is a hand estimate until TLP data of the drawn cell. These
+* follow sagrin_esd's widths, so change both together.
+* XRstp is the clamp's drawn path, pin to pin, both sides here so that M1's
+* bulk at the VSS pin sees the whole drop (PD crosses it too, a little
+* pessimistic). XRstn stays a hand estimate of the NMOS diode's straps to
+* VSS. The route from sagrin_esd to the clamp's ports is not drawn yet.
 Dhp   RFIN hp dhcp
 XRonp hp hp2 Rparasitic r=1.0
-XRstp hp2 VDD Rparasitic r=0.3
+XRstp hp2 VDD Rparasitic r={r_strap_vdd + r_strap_vss}
 Dhn   VSS hn dhcn
 XRonn hn hn2 Rparasitic r=1.0
 XRstn hn2 RFIN Rparasitic r=0.3

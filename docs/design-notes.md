@@ -275,6 +275,27 @@ of its peak and their gate peaks come within 10 ns); PS keeps 1.5 us for
 the clamp's hold. `zapin` at tt (`signoff sim`): 54 s; NS's gate peak
 2.66 V at 6.3 ns, PS's figures as before (4.27 V).
 
+**The clamp's drawn metal was more than the benches' strap budget.**
+Symptom: the review's hand count over the drawn clamp gave about 0.33 ohm
+port to port against the 0.15 ohm a side of `zap` (0.3 ohm in `zapin`);
+with it, `zap` at ss_hot read 2.42 V on VDD and 1.63 V on M4's Vds.
+layout/strap_resistance.py on that layout: 0.134 ohm on the VDD side and
+0.132 ohm on the VSS side, 0.266 ohm pin to pin, a lower bound, since it
+takes the 2 um Metal1 bus under each unit as one node.
+Cause: each unit reached its TopMetal2 stripe through four via stacks of
+nine vias a level but a single TopVia1 and a single TopVia2 each (0.09 ohm
+a side over the 20 units), and the 20 um rails were fed from a port off
+the row's middle (0.04 ohm a side).
+Fix: every unit lands on an 8 um plate on each side, Metal1 to TopMetal1
+across the unit's width, with Via1 to TopVia1 arrays filling it and a
+TopVia2 array under the whole stripe; the rails are 28 um wide, the ports
+at the row's middle. C_B and the VDD rail moved up 9 um, the VSS rail down
+3 um. The script reads 0.0357 ohm (VDD) and 0.0319 ohm (VSS), 0.068 ohm
+pin to pin, nearly all of it the rails; `zap` and `zapin` take these
+figures from benches/clamp_straps.params. `zap` at ss_hot: VDD 2.08 V,
+M4's Vds 1.30 V; worst over the five corners M3 0.96 V (ff_hot), M2's Vds
+0.63 V (ss_cold) (`signoff sim`, each corner, extracted blocks).
+
 ## Crossings
 
 The corners that the five locked ones leave out, once, outside CI, on the
@@ -511,8 +532,8 @@ the clamp is off.
   coupling from VDD.
 - Clamp NMOS: 10 mm, 1000 fingers of 10 um at the 0.45 um minimum. With
   its gate at VDD it carries 1 A at about 1.65 V at ss_hot (0.1 mA/um, the
-  weakest corner, 0.72x of tt at 85 C), 2.04 V at the pin with the straps
-  (zap). 3 to 4 mm would hold the 1 A step under 3.0 V, but a positive zap
+  weakest corner, 0.72x of tt at 85 C), 2.08 V at the pin with the drawn
+  straps (zap). 3 to 4 mm would hold the 1 A step under 3.0 V, but a positive zap
   on RFIN with VSS grounded (PS) puts this clamp's voltage in series with
   the PMOS diode on M1's gate, and 10 mm takes about 0.4 V off that stack
   against 6 mm (zapin, ss_hot). Its off-state leakage at 85 C is the larger
@@ -593,20 +614,54 @@ metal that survives shrinking and regrowing by half the width bound.
 The rail clamp drawn with the kit's PCells (cells/sagrin_clamp.sp).
 
 Floor plan (um, x to the right, y up):
-  y -27..-7   VSS rail, TopMetal2, under the whole block
-  y   0..19   clamp NMOS: 20 units of nmosHV w=500u ng=50 in one row at a
-              46 um pitch; VDD bus (Metal1) below, substrate tie (VSS)
-              above each unit; the gate line G (Metal2 + Metal3) between
-              the VDD bus and the gates
-  y  19..25   the eight damping rppd, each between a unit's tie and its
+  y -38..-10  VSS rail, TopMetal2, 28 um, under the whole block; its port
+              at the clamp row's middle
+  y  -6..2    each unit's VDD landing: plates Metal1 to TopMetal1 across
+              the unit, Via1 to TopVia1 arrays filling them, a TopVia2
+              array under the unit's VDD stripe
+  y   2..17   clamp NMOS: 20 units of nmosHV w=500u ng=50 in one row at a
+              46 um pitch, drains down to the VDD landing; the gate line G
+              (Metal2 + Metal3) between the VDD landing and the gates
+  y  17..25   each unit's substrate tie (VSS) under its VSS landing, built
+              as the VDD one, the TopVia2 array under the VSS stripe
+  y  28..32   the eight damping rppd, each between a unit's tie and its
               C_B bottom plate
-  y  25..139  C_B: eight blocks of 2 x 2 MIM of 55 um x 55 um
-  y 142..162  VDD rail, TopMetal2; VDD stripes (18 um) run down from it
-              over the C_B caps to the clamp's VDD bus, VSS stripes run up
-              from the VSS rail to the ties, interleaved 5 um apart
+  y  34..148  C_B: eight blocks of 2 x 2 MIM of 55 um x 55 um
+  y 151..179  VDD rail, TopMetal2, 28 um, its port at the row's middle;
+              VDD stripes (18 um) run down from it over the C_B caps to the
+              VDD landings, VSS stripes run up from the VSS rail to the VSS
+              landings, interleaved 5 um apart
   x < 0       C_A (2 x 41 um x 82 um), C_T, the six trigger rppd, and the
               three inverters
+Rails and stripes stay under 30 um wide (Slt.c). A VDD stripe ends 4 um
+above the VSS rail: the facing run is the stripe's 18 um, under the 50 um
+of the wide-line rule.
 Run: klayout -zz -r layout/sagrin_clamp.py -rd out=build/gds/sagrin_clamp.gds
+
+### strap_resistance.py
+
+The clamp's drawn strap resistance, pin to units, each side, for the zap
+benches (benches/clamp_straps.params, `make straps`).
+
+    python3 layout/strap_resistance.py build/gds/sagrin_clamp.gds --out FILE
+
+The units are the N+ actives crossed by at least 20 gate fingers (the
+trigger's NMOS have at most 6). Each side's network: the pin's TopMetal2
+(the pin shape under its label as one node) in cells of at most 2 um, the
+plates below it that lead down to a unit (one node each; a unit's own
+Metal1 on its active is its terminal), and every via between them at the
+kit's resistance per via. Each unit draws 1/20 of 1 A, as the units'
+channel resistance (about 33 ohm each) shares the current evenly; the
+figure is the mean drop from the pin to the units, which is the power the
+straps take at 1 A. Plates that lead to no unit (the MIM plates under the
+VDD stripes) are left out, so their parallel path is not counted. Lateral
+resistance in the plates below TopMetal2 is not counted either: under the
+clamp's landings the arrays fill the plates. The figures are the process
+specification's targets (sections 2.13 and 2.14); the file notes the
+figures at its maximum values too. The benches' Rparasitic adds the
+temperature coefficient. Cells of 1 um move the answer by under 0.5%.
+Exits 2 with the reason on a missing or unreadable GDS, a missing label or
+pin shape, no unit, or a unit that does not reach the pin.
 
 ### sagrin_core.py
 
