@@ -10,10 +10,11 @@ Sagrin clamp block: 1 A step into the unpowered VDD, the clamp alone
 * so every node starts at 0 V and the corner's vdd does not enter.
 Iz    0 vpin PWL(0 0 10n 1 110n 1 120n 0)
 
-* Straps at the zap bench's hand estimate, since extraction gives
+* Straps of the drawn path, as in the zap bench, since extraction gives
 * capacitance only
-XRsv  vpin VDD Rparasitic r=0.15
-XRsg  VSS 0 Rparasitic r=0.15
+.include clamp_straps.params
+XRsv  vpin VDD Rparasitic r={r_strap_vdd}
+XRsg  VSS 0    Rparasitic r={r_strap_vss}
 
 * --------------------------------------------------------------------------
 *  Block
