@@ -31,15 +31,18 @@ all: extract
 	  echo "make: the typical run failed (log: build/make-tt.log)"; exit 1; fi
 
 # The bound of m1_gate_zap's series path: zapin at ss_hot with the clamp
-# bypassed by 1 mohm (docs/attempts/m1_gate_zap-bound.md records it).
-# Its rows are not judged here: with the clamp bypassed, clamp_hold reads 0.
+# bypassed by 1 mohm, PS mode (docs/attempts/m1_gate_zap-bound.md records
+# it). Its rows are not judged here: with the clamp bypassed, clamp_hold
+# reads 0.
 zapin-bound: extract
 	@signoff sim $(CONFIG) zapin --corner ss_hot --samples 0 --at rclamp=1e-3 --out build/zapin-bound \
 	  > build/zapin-bound.log 2>&1; \
-	peak=$$(sed -n 's/^m1_gate_zap,ss_hot rclamp=0.001,\([^,]*\),V,.*/\1/p' build/zapin-bound/spec/values.csv 2>/dev/null); \
-	[ -n "$$peak" ] || { cat build/zapin-bound.log; echo "make: the bound run gave no M1 gate peak"; exit 1; }; \
-	grep '^zapin ss_hot' build/zapin-bound.log; \
-	echo "zapin-bound: M1's gate peak, clamp bypassed by 1 mohm, ss_hot: $$peak V (the row's limit 3.2 V)"
+	line=$$(grep '^zapin ss_hot rclamp=0.001:' build/zapin-bound.log); \
+	vgs=$$(echo "$$line" | sed -n 's/.* m1_vgs_ps_v=\([-0-9.e+]*\),.*/\1/p'); \
+	vgb=$$(echo "$$line" | sed -n 's/.* m1_vgb_ps_v=\([-0-9.e+]*\),.*/\1/p'); \
+	[ -n "$$vgs" ] && [ -n "$$vgb" ] || { cat build/zapin-bound.log; echo "make: the bound run gave no PS gate peak"; exit 1; }; \
+	echo "$$line"; \
+	echo "zapin-bound: M1's gate in PS at ss_hot, clamp bypassed by 1 mohm: $$vgs V to source, $$vgb V to bulk (the row's limit 3.2 V)"
 
 # The drawn blocks' netlists as the sign-off simulates them (Magic, through
 # signoff): build/extracted/CELL.spice. The clamp's is taken through its own
