@@ -12,6 +12,8 @@ Sagrin func: the whole chip from power-up, then a 2.45 GHz tone
 .param vemf={sqrt(8*50*1e-3*10**(ptone_dbm/10))}
 .csparam vemf={vemf} ton={ton} tend={tend} ftone={ftone} vddv={vdd} irefv={iref}
 .csparam rls={2*3.141592653589793*2.45e9*ls_esd/qls}
+* specification's core, follower and reference currents, mA
+.csparam icore_spec_ma=4.0 ifol_spec_ma=2.0 iref_spec_ma=0.2
 
 * --------------------------------------------------------------------------
 *  Supply and reference ramps
@@ -61,6 +63,10 @@ let power_mw = -1e3*vddv*isup_avg
 let icore_ma = 1e3*vnl_avg/rls
 let iref_ma = 1e3*irefv
 let ifol_ma = -1e3*isup_avg - icore_ma - iref_ma
+* against the specification's
+let icore_error_pct = 100*(icore_ma - icore_spec_ma)/icore_spec_ma
+let ifol_error_pct = 100*(ifol_ma - ifol_spec_ma)/ifol_spec_ma
+let iref_error_pct = 100*(iref_ma - iref_spec_ma)/iref_spec_ma
 let icore_op_ma = $icore_op
 let icore_vs_op_pct = 100*(icore_ma - icore_op_ma)/icore_op_ma
 meas tran g1_a find v(RFIN) at=$&t1
@@ -80,7 +86,7 @@ let gain_db = 20*log10(vout_amp/(vemf/2))
 meas tran rfout_min min v(RFOUT) from=$&t1 to=$&ton
 meas tran rfout_max max v(RFOUT) from=$&t1 to=$&ton
 let idle_rfout_pp_mv = 1e3*(rfout_max - rfout_min)
-print vdd_start_v icore_start_ma gain_db power_mw icore_ma ifol_ma iref_ma icore_op_ma icore_vs_op_pct g1_drift_mv idle_rfout_pp_mv
+print vdd_start_v icore_start_ma gain_db power_mw icore_ma ifol_ma iref_ma icore_error_pct ifol_error_pct iref_error_pct icore_op_ma icore_vs_op_pct g1_drift_mv idle_rfout_pp_mv
 set gain_tran = "$&gain_db"
 
 * --------------------------------------------------------------------------

@@ -75,6 +75,10 @@ def test_func_known_answers(tmp_path):
     assert f["power_mw"] == pytest.approx(15.6, rel=1e-3)
     assert f["iref_ma"] == pytest.approx(0.2, rel=1e-6)
     assert f["ifol_ma"] == pytest.approx(7.55, rel=1e-3)
+    # Against 4.0, 2.0 and 0.2 mA: +31.25 %, +277.5 %, 0 %.
+    assert f["icore_error_pct"] == pytest.approx(31.25, abs=0.05)
+    assert f["ifol_error_pct"] == pytest.approx(277.5, abs=0.2)
+    assert f["iref_error_pct"] == pytest.approx(0.0, abs=1e-6)
     # G1 rises from 0.600 to 0.601 V over the idle window: +1 mV.
     assert f["g1_drift_mv"] == pytest.approx(1.0, rel=1e-3)
     # RFOUT's idle window holds +0.5 mV and -0.3 mV: 0.8 mV peak to peak.
@@ -85,6 +89,17 @@ def test_func_known_answers(tmp_path):
     assert f["gain_db"] == pytest.approx(15.0, abs=0.02)
     assert f["gain_ac_db"] == pytest.approx(14.5, abs=1e-3)
     assert f["gain_vs_ac_db"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_func_current_errors_below_the_specification(tmp_path):
+    # Ls doubled halves the core's current read from the same drop: 2.625 mA,
+    # -34.375 %; the follower gets 13 - 2.625 - 0.19 = 10.185 mA, +409.25 %;
+    # the reference 190 uA, -5 %.
+    f = figures(tmp_path, "func", include=DETECTOR, params={"ls_esd": "3.1306n", "iref": "190u"})
+    assert f["icore_ma"] == pytest.approx(2.625, rel=1e-3)
+    assert f["icore_error_pct"] == pytest.approx(-34.375, abs=0.05)
+    assert f["ifol_error_pct"] == pytest.approx(409.25, abs=0.2)
+    assert f["iref_error_pct"] == pytest.approx(-5.0, abs=1e-3)
 
 
 def test_func_gain_does_not_depend_on_phase(tmp_path):
@@ -98,7 +113,8 @@ def test_func_gain_does_not_depend_on_phase(tmp_path):
 def test_func_missing_coil_node_leaves_currents_out(tmp_path):
     f, log = broken_run(tmp_path, "func", include=DETECTOR, drop=("Vls",))
     assert "xdut.xls.n" in log
-    for name in ("icore_op_ma", "icore_start_ma", "icore_ma", "ifol_ma", "icore_vs_op_pct"):
+    for name in ("icore_op_ma", "icore_start_ma", "icore_ma", "ifol_ma", "icore_vs_op_pct",
+                 "icore_error_pct", "ifol_error_pct"):
         assert name not in f
 
 
@@ -112,7 +128,8 @@ def test_func_stopped_transient_leaves_figures_out(tmp_path):
     # The transient stops at about 12 us, before the idle window and tone.
     f, log = broken_run(tmp_path, "func", include=DETECTOR, params={"abort": 1})
     assert "aborted" in log
-    for name in ("power_mw", "icore_ma", "ifol_ma", "g1_drift_mv", "gain_db", "gain_vs_ac_db"):
+    for name in ("power_mw", "icore_ma", "ifol_ma", "g1_drift_mv", "gain_db", "gain_vs_ac_db",
+                 "icore_error_pct", "ifol_error_pct"):
         assert name not in f
 
 
