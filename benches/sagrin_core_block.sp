@@ -41,7 +41,7 @@ Xls   S1 sx coil l={ls_esd} q={qls}
 Vls   sx 0 0
 
 * Ld and the follower's gate
-Xld   VDD D2 coil l=1.7n q={qld}
+Xld   VDD D2 coil l=1.9n q={qld}
 Cbuf  D2 0 70f
 
 * --------------------------------------------------------------------------

@@ -16,7 +16,7 @@ CELLS = os.path.dirname(os.path.abspath(__file__))
 # resistance to every instance whatever its ng, as the extraction sees.
 # name: (prefix, count, drain, gate, source, body, w, l)
 FINGERS = {
-    "m1": ("XM1", 46, "X",   "G1", "S1",   "VSS", "3u", "0.18u"),
+    "m1": ("XM1", 50, "X",   "G1", "S1",   "VSS", "3u", "0.18u"),
     "m2": ("XM2", 24, "D2",  "G2", "X",    "VSS", "5u", "0.13u"),
     "m3": ("XM3", 32, "VDD", "IN", "ISNK", "VSS", "5u", "0.13u"),
 }
@@ -32,9 +32,9 @@ CORE = BANNER.format(file="sagrin_core.sp", title="Degenerated cascode, one inst
 .subckt sagrin_core G1 S1 G2 D2 VDD VSS
 
 * --------------------------------------------------------------------------
-*  M1, 23 units of MB's 3 um x 0.18 um finger pair
+*  M1, 25 units of MB's 3 um x 0.18 um finger pair
 * --------------------------------------------------------------------------
-* 3 units over 20 make up Vds and Ls's drop
+* 5 units over 20 make up Vds and Ls's drop
 @m1@
 
 * --------------------------------------------------------------------------
@@ -49,8 +49,8 @@ CORE = BANNER.format(file="sagrin_core.sp", title="Degenerated cascode, one inst
 * Cex: 100 fF so Re{Zi1'} reaches 50 ohm
 XCex G1 S1 cap_cmim w=8u l=8u
 
-* Cd: tunes 1.7 nH to 2.45 GHz
-XCd D2 VDD cap_cmim w=38u l=38u
+* Cd: tunes 1.9 nH to 2.45 GHz
+XCd D2 VDD cap_cmim w=36u l=36u
 .ends sagrin_core
 """
 

@@ -9,8 +9,8 @@
 .include sagrin_clamp.sp
 .include match.params
 
-* Ld 1.7 nH at Q 8 gives back S21 at ss_hot lost to Cex
-.param sagrin_ld = 1.7n
+* Ld 1.9 nH at Q 8 gives back S21 lost to Cex
+.param sagrin_ld = 1.9n
 
 .subckt sagrin RFIN RFOUT IREF VDD VSS
 Xesd   RFIN VDD VSS sagrin_esd

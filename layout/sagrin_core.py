@@ -12,8 +12,8 @@ import kit  # noqa: E402
 #  Sizes, um
 # --------------------------------------------------------------------------
 # M1, two rows of the mirror's 3 um x 0.18 um finger
-M1_NG, M1_W, M1_L, M1_PITCH = 23, 3.0, 0.18, 0.56
-M1_ROW = 13.18          # row active width, PCell
+M1_NG, M1_W, M1_L, M1_PITCH = 25, 3.0, 0.18, 0.56
+M1_ROW = 14.30          # row active width, PCell
 M1_GAP = 1.0            # between the two rows
 
 # M2, one row
@@ -23,7 +23,7 @@ M2_ROW = 12.54
 # Rows, ties and caps
 STRIPE0 = 0.15          # first stripe centre
 TAP     = 1.0           # tie strip width
-CD_W    = 38.0          # Cd side, tunes the 1.7 nH Ld
+CD_W    = 36.0          # Cd side, tunes the 1.9 nH Ld
 CEX_W   = 8.0           # Cex side, G1 to S1
 
 

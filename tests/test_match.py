@@ -267,7 +267,7 @@ GM, CGS, C_ESD = 40e-3, 400e-15, 60e-15
 ROUTE = 20e-15
 
 
-def fake_runner(zi1_log=None, esd_log=None, top_log=None):
+def fake_runner(zi1_log=None, esd_log=None, top_log=None, cgs=CGS, c_esd=C_ESD):
     """Stands in for ngspice: the closed-form amplifier and a 60 fF ESD"""
     def run(name, deck):
         if name == "top":
@@ -277,18 +277,18 @@ def fake_runner(zi1_log=None, esd_log=None, top_log=None):
         if name == "esd_cap":
             if esd_log is not None:
                 return esd_log
-            return f"c_esd = {C_ESD!r}\n"
+            return f"c_esd = {c_esd!r}\n"
         if zi1_log is not None:
             return zi1_log
         ls = float(re.search(r"sagrin_zi1 ls=(\S+)", deck).group(1))
-        z = match.zi1_closed(GM, CGS, ls, F)
+        z = match.zi1_closed(GM, cgs, ls, F)
         return f"vg1_dc = 0.6\nzi1_re = {z.real!r}\nzi1_im = {z.imag!r}\n"
     return run
 
 
 def sizing(tmp_path, **kw):
     out = tmp_path / "match.params"
-    args = dict(header=os.path.join(CASES, "hand_header.sp"), runner=fake_runner())
+    args = dict(header=os.path.join(CASES, "hand_header.sp"), runners={"schematic": fake_runner()})
     args.update(kw)
     return out, match.run_sizing(str(out), str(tmp_path / "run"), **args)
 
@@ -300,7 +300,7 @@ def test_run_sizing_writes_both_variants(tmp_path):
     # No-ESD reference: C_P = 100 fF pad + route; product: + 60 fF.
     assert res["noesd"]["cp"] == pytest.approx(100e-15 + route, rel=1e-9, abs=0)
     assert res["esd"]["cp"] == pytest.approx(160e-15 + route, rel=1e-9, abs=0)
-    assert res["c_esd"] == pytest.approx(60e-15, rel=1e-9, abs=0)
+    assert res["netlists"][0]["c_esd"] == pytest.approx(60e-15, rel=1e-9, abs=0)
     for key in ("esd", "noesd"):
         v = res[key]
         z = match.zi1_closed(GM, CGS, v["ls"], F)
@@ -317,35 +317,95 @@ def test_run_sizing_writes_both_variants(tmp_path):
     assert out2.read_text() == text
 
 
-def test_run_sizing_on_extracted_cells(tmp_path):
-    # The extracted run sees a 90 fF ESD instead of 60 fF: a larger C_P asks
-    # for a larger Ls; the chip takes that one, the penalty keeps _sch.
+# Drawn netlists: signoff's with a 90 fF ESD and Cgs 400 fF; with the kit's
+# full capacitance 130 fF and 440 fF. The chip is sized on their mean.
+EXT = dict(cgs=400e-15, c_esd=90e-15)
+FULL = dict(cgs=440e-15, c_esd=130e-15)
+
+
+def drawn_runners(ext, tmp_path, calls=None, **over):
+    """Fakes that check which netlist each deck includes"""
+    full = tmp_path / "run" / "full" / "netlists"
+
+    def make(name, values, folder):
+        fake = over.get(name) or fake_runner(**values)
+
+        def run(run_name, deck):
+            assert f".include {folder / 'sagrin_core.spice'}" in deck
+            assert f".include {folder / 'sagrin_clamp.spice'}" in deck or \
+                f".include {folder / 'merged' / 'sagrin_clamp.spice'}" in deck
+            if calls is not None:
+                calls.append((name, run_name))
+            return fake(run_name, deck)
+        return run
+    return {"schematic": fake_runner(), "extracted": make("extracted", EXT, ext),
+            "full": make("full", FULL, full)}
+
+
+def closed_ls(cgs, c_p):
+    """Ls alone on one closed-form netlist"""
+    return match.solve_ls(lambda ls: match.re_zi1_prime(match.zi1_closed(GM, cgs, ls, F), c_p, F)).ls
+
+
+def test_run_sizing_on_the_mean_of_both_drawn_netlists(tmp_path):
     ext = extracted_folder(tmp_path)
     calls = []
-
-    def runner_ext(name, deck):
-        calls.append(name)
-        assert f".include {ext / 'merged' / 'sagrin_clamp.spice'}" in deck
-        assert f".include {ext / 'sagrin_core.spice'}" in deck
-        if name == "esd_cap":
-            return f"c_esd = {90e-15!r}\n"
-        return fake_runner()(name, deck)
-    out, res = sizing(tmp_path, extracted=str(ext), runner_ext=runner_ext)
+    out, res = sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path, calls))
     text = out.read_text()
-    x = res["ext"]
-    assert x["c_esd"] == pytest.approx(90e-15, rel=1e-9, abs=0)
-    assert x["drawn"] == ["sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp"]
-    assert x["ls"] > res["esd"]["ls"]
-    z = match.zi1_closed(GM, CGS, x["ls"], F)
-    assert abs(match.re_zi1_prime(z, x["cp"], F) - 50) <= 0.5
+    chip, c_rest = res["chip"], 100e-15 + ROUTE
+    nets = {n["name"]: n for n in res["netlists"]}
+    assert nets["extracted"]["c_esd"] == pytest.approx(90e-15, rel=1e-9, abs=0)
+    assert nets["full"]["c_esd"] == pytest.approx(130e-15, rel=1e-9, abs=0)
+    assert ("extracted", "esd_cap") in calls and ("full", "esd_cap") in calls
+
+    # Mean C_ESD 110 fF, Zi1 the mean of the two closed forms at each Ls
+    assert chip["cp"] == pytest.approx(110e-15 + c_rest, rel=1e-9, abs=0)
+    z_mean = (match.zi1_closed(GM, 400e-15, chip["ls"], F) + match.zi1_closed(GM, 440e-15, chip["ls"], F)) / 2
+    assert chip["zi1"] == pytest.approx(z_mean, rel=1e-9, abs=0)
+    assert abs(match.re_zi1_prime(z_mean, 110e-15 + c_rest, F) - 50) <= 0.5
+    # between the two netlists' own matches; either alone, or their sum, is not it
+    ls_ext, ls_full = closed_ls(400e-15, 90e-15 + c_rest), closed_ls(440e-15, 130e-15 + c_rest)
+    assert ls_ext < chip["ls"] < ls_full
+    assert min(chip["ls"] - ls_ext, ls_full - chip["ls"]) > 0.2 * (ls_full - ls_ext)
+
+    # S11 of the chip's match on each netlist, from the closed forms
+    for name, cgs, c_esd in (("extracted", 400e-15, 90e-15), ("full", 440e-15, 130e-15),
+                             ("schematic", CGS, C_ESD)):
+        zp = match.zi1_prime(match.zi1_closed(GM, cgs, chip["ls"], F), c_esd + c_rest, F)
+        assert chip["s11_db"][name] == pytest.approx(match.s11_lossless(zp, chip["lg"], F), abs=1e-4)
+    assert chip["s11_db"]["extracted"] < -15 and chip["s11_db"]["full"] < -15
+    # 60 fF of ESD: furthest off the drawn match
+    assert chip["s11_db"]["schematic"] > max(chip["s11_db"]["extracted"], chip["s11_db"]["full"])
+
+    # The params file: the chip's match, the penalty's schematic pair
     ls = float(re.search(r"^\.param ls_esd = ([\d.]+)n$", text, re.M).group(1))
     ls_sch = float(re.search(r"^\.param ls_esd_sch = ([\d.]+)n$", text, re.M).group(1))
-    assert ls == pytest.approx(x["ls"] * 1e9, abs=1e-4)
+    assert ls == pytest.approx(chip["ls"] * 1e9, abs=1e-4)
     assert ls_sch == pytest.approx(res["esd"]["ls"] * 1e9, abs=1e-4)
-    assert "esd_cap" in calls
-    assert x["s11_self_db"] < -30                      # matched on its own netlist
-    assert -30 < x["s11_sch_db"] < -5                  # off on the 60 fF schematic
-    assert "on the schematic" in text
+    assert "sized on the mean of the extracted and full netlists" in text
+    assert re.search(r"S11 without coil loss, the chip's match: -[\d.]+ dB extracted, "
+                     r"-[\d.]+ dB full, -[\d.]+ dB schematic", text)
+    assert "pre_layout=1 restored on 4 MOS" in text
+
+
+def test_full_netlist_has_pre_layout_1_restored(tmp_path):
+    ext = extracted_folder(tmp_path)
+    sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path))
+    full = tmp_path / "run" / "full" / "netlists"
+    for cell in ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp"):
+        text = (full / f"{cell}.spice").read_text()
+        assert "pre_layout=1" in text and "pre_layout=0" not in text
+        assert "pre_layout=0" in (ext / ("merged" if cell == "sagrin_clamp" else "")
+                                  / f"{cell}.spice").read_text()
+
+
+def test_extracted_netlist_without_pre_layout_0_fails(tmp_path):
+    # a schematic copied into the extracted folder has nothing to restore
+    ext = extracted_folder(tmp_path)
+    (ext / "sagrin_core.spice").write_text(".subckt sagrin_core G1 S1\nR1 G1 S1 1k\n.ends\n")
+    with pytest.raises(match.SizingError, match="sagrin_core.spice: .*no MOS at pre_layout=0"):
+        sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path))
+    assert not (tmp_path / "match.params").exists()
 
 
 def test_s11_lossless_known_answers():
@@ -362,9 +422,10 @@ def test_s11_lossless_known_answers():
 def extracted_folder(tmp_path):
     ext = tmp_path / "ext"
     (ext / "merged").mkdir(parents=True)
+    mos = "X0 a b c d sg13_lv_nmos w=3u l=0.18u pre_layout=0 rfmode=1\n"
     for cell in ("sagrin_esd", "sagrin_core", "sagrin_bias"):
-        (ext / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
-    (ext / "merged" / "sagrin_clamp.spice").write_text(".subckt sagrin_clamp VDD VSS\n.ends\n")
+        (ext / f"{cell}.spice").write_text(f".subckt {cell} a b c d\n{mos}.ends\n")
+    (ext / "merged" / "sagrin_clamp.spice").write_text(f".subckt sagrin_clamp a b c d\n{mos}.ends\n")
     return ext
 
 
@@ -377,22 +438,24 @@ def test_run_sizing_extracted_folder_missing_or_incomplete(tmp_path):
         sizing(tmp_path, extracted=str(ext))
 
 
-def test_run_sizing_failed_extracted_run(tmp_path):
-    # a garbled extracted netlist stops ngspice, and the run says so
+@pytest.mark.parametrize("netlist", ["extracted", "full"])
+def test_run_sizing_failed_drawn_run(tmp_path, netlist):
+    # a garbled drawn netlist stops ngspice, and the run says so
     ext = extracted_folder(tmp_path)
+    failed = {netlist: lambda name, deck: case("zi1_failed.log")}
     with pytest.raises(match.SizingError, match="simulation failed"):
-        sizing(tmp_path, extracted=str(ext), runner_ext=lambda name, deck: case("zi1_failed.log"))
+        sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path, **failed))
     assert not (tmp_path / "match.params").exists()
 
 
 @pytest.mark.parametrize("kw, message", [
-    (dict(runner=fake_runner(zi1_log="")), "no simulation output"),
-    (dict(runner=fake_runner(zi1_log=case("zi1_garbled.log"))), "not a number"),
-    (dict(runner=fake_runner(esd_log=case("esd_negative.log"))), "negative"),
-    (dict(runner=fake_runner(esd_log=case("empty.log"))), "no simulation output"),
+    (dict(runners={"schematic": fake_runner(zi1_log="")}), "no simulation output"),
+    (dict(runners={"schematic": fake_runner(zi1_log=case("zi1_garbled.log"))}), "not a number"),
+    (dict(runners={"schematic": fake_runner(esd_log=case("esd_negative.log"))}), "negative"),
+    (dict(runners={"schematic": fake_runner(esd_log=case("empty.log"))}), "no simulation output"),
     (dict(f=0.0), "frequency"),
-    (dict(runner=fake_runner(top_log="c_pad = 1x0f\nc_route = 2e-14\nl_d = 1.7e-9\n")), "not a number"),
-    (dict(runner=fake_runner(top_log=case("zi1_failed.log"))), "simulation failed"),
+    (dict(runners={"schematic": fake_runner(top_log="c_pad = 1x0f\nc_route = 2e-14\nl_d = 1.7e-9\n")}), "not a number"),
+    (dict(runners={"schematic": fake_runner(top_log=case("zi1_failed.log"))}), "simulation failed"),
     (dict(header=os.path.join(CASES, "none.sp")), "can't be read"),
 ])
 def test_run_sizing_garbled_input_writes_nothing(tmp_path, kw, message):
