@@ -43,7 +43,7 @@ The blocks are listed in the following table.
 | Block | What it is | View |
 |---|---|---|
 | sagrin_esd | drain junctions of 100 um sg13_hv PMOS and NMOS, held off, RFIN to VDD and VSS | drawn |
-| sagrin_core | M1 (46 fingers of 3 um x 0.18 um), M2 (24 x 5 um x 0.13 um), Cex from G1 to S1, Cd across Ld | drawn |
+| sagrin_core | M1 (50 fingers of 3 um x 0.18 um), M2 (24 x 5 um x 0.13 um), Cex from G1 to S1, Cd across Ld | drawn |
 | sagrin_bias | mirror MB to M1 through R_B (rhigh, 36 kohm), M4 sink of the follower, R_CAS and C_CAS to VDD | drawn |
 | sagrin_clamp | RC trigger (rppd, MIM), three sg13_hv inverters, 10 mm sg13_hv clamp NMOS, damped decap | drawn |
 | sagrin_buffer | M3 source follower (32 x 5 um x 0.13 um), C_OUT | schematic, wire loads estimated |
@@ -77,15 +77,16 @@ table, which are also the sign-off benches' conditions.
 |---|---|
 | Supply VDD | 1.14 to 1.26 V (1.20 V typical), through a 1 nH, 0.2 ohm bond wire |
 | Temperature | −40 to 85 °C |
-| Source | 50 ohm, 10 pF DC block, off-chip L_G of Q 30 (9.65 nH, lg_esd) |
+| Source | 50 ohm, 10 pF DC block, off-chip L_G of Q 30 (8.97 nH, lg_esd) |
 | Pad capacitance C_PAD | 100 fF (80 to 120 fF in the S11 row) |
 | Load | 50 ohm in parallel with 150 fF (the mixer's input) |
 | IREF | 200 uA from the receiver |
 | Current | core 4 mA, follower 2 mA, mirror 0.2 mA |
-| Coils | Ls 2.55 nH (ls_esd) at Q 10, Ld 1.7 nH at Q 8 |
+| Coils | Ls 2.97 nH (ls_esd) at Q 10, Ld 1.9 nH at Q 8 |
 
 L_G and Ls are the values in cells/match.params, which `make params`
-(sizing/match.py) sized on the extracted blocks at tt.
+(sizing/match.py) sized at tt on the mean of the extracted blocks as
+simulated and the same blocks with the kit's full device capacitance.
 
 The sign-off corners pair each MOS extreme with both extremes of the
 passives, as the next table shows.
@@ -305,7 +306,7 @@ a copy of the project. Each must turn a passing check into a failing one.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_unit_as_dummy | one M4 unit drawn as a dummy | LVS of the bias block |
-| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.55 nH), detuning the tank | model_gain_tt |
+| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.97 nH), detuning the tank | model_gain_tt |
 | trigger_r_rhigh | the clamp's trigger resistor drawn and typed as rhigh, not rppd | clamp_ramp, every corner |
 
 ## 10. Not met

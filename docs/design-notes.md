@@ -109,6 +109,68 @@ tank at 2.45 GHz. Trial on copies of signoff's extracted sp decks, before
 the match was sized again: S21 14.54 dB at tt, 11.65 dB at ss_hot, 12.41
 dB at ff_hot, 13.8 dB at ff_cold; K and mu unchanged (mu 1.072 at ff_hot).
 
+**The core drew 3.83 mA on the extracted blocks.**
+Symptom: `func` at tt on signoff's extracted netlist read the core at
+3.83 mA (3.70 mA at ss_hot, 3.51 mA at ss_cold) against 4.0 mA.
+Cause: M1's 23 units were trimmed on the schematic when Ls was 1.57 nH.
+Ls has since grown to 2.55 nH, and its DC resistance (Q 10 at 2.45 GHz)
+degenerates M1 against MB by that much more.
+Fix: M1 is 25 units (50 fingers, two rows of 25). 24 units read 3.96 mA
+with the old match, but 3.86 mA once the re-centred match (below) took Ls
+to 3.05 nH, outside 3% (operating points of copies of signoff's func deck
+with the fingers typed into the extracted core, a throw-away script).
+Drawn, 25 units read 4.009 mA (+0.2%), the follower 1.997 mA and 7.45 mW
+(`signoff sim signoff/sagrin.toml func --corner tt`, extracted). func now
+prints each current's error against 4.0, 2.0 and 0.2 mA, and the
+project's row core_current holds the core within 3% at tt.
+
+**The match sized on signoff's netlist missed with the kit's capacitance.**
+Symptom: `fullcap` at ss_hot (pre_layout=1 netlist) read S11 -8.73 dB with
+a 120 fF pad, S21 10.48 dB and NF 2.66 dB, where signoff's netlist read
+-17.75 dB, 11.54 dB and 2.11 dB (`signoff sim signoff/sagrin.toml fullcap
+--corner ss_hot`, and sp and noise).
+Cause: the chip's match was sized on signoff's netlist alone, which lacks
+the kit's overlap and fringe capacitance. G1 read 386 fF there against
+485 fF with pre_layout=1 restored, and C_ESD 82 fF against 110 fF.
+Fix: the chip's match is sized on the mean of the two netlists (the
+sizing script's notes below), with the core and tank changed as the next
+two notes say.
+
+**No Ls matched with the kit's capacitance restored.**
+Symptom: the sizing script's procedure on the pre_layout=1 netlist alone
+stopped at a Re{Zi1'} ceiling of 47.2 ohm (Ls 3.6 nH), and on the mean of
+the two netlists at 49.2 ohm (M1 23 or 24 units, Cex 8 um, Ld 1.7 nH;
+throw-away runs of match.py's functions on copies of the extracted core).
+Cause: pre_layout=1 adds 28 fF to C_ESD and restores M1's overlap Cgd,
+which the cascode multiplies, as well as its Cgs, so the shunt at G1 grows
+faster than the input capacitance that sets the ceiling.
+Fix: Cex of 9 um and 10 um lifted the mean's ceiling above 50 ohm, at a
+cost in S21 (next note). With the tank moved to Ld 1.9 nH and Cd 36 um,
+M1's Miller current changed and the mean of the two netlists reaches
+50 ohm with Cex kept at 8 um. The pre_layout=1 netlist alone still peaks
+near 48.5 ohm, so the mean of Zi1 is taken, not the mean of two matches.
+
+**S21 at ss_hot fell to 9.9 dB with a larger Cex.**
+Symptom: with Cex 9 um, M1 24 units and the mean match (Ls 3.05 nH, L_G
+8.90 nH), S21 at ss_hot read 10.50 dB on signoff's netlist and 9.87 dB on
+the pre_layout=1 netlist (copies of signoff's sp decks, swept by a
+throw-away script).
+Cause: Cex and a larger Re{Zi1} both lower the input stage's Gm. The tank,
+tuned to 2.45 GHz at tt, also peaks at 2.60 GHz at ss_hot and ff_hot
+(short passives, hot) and at 2.375 GHz at the cold corners, so ss_hot lost
+2.6 dB to detuning.
+Fix: Cex stays 8 um, Ld is 1.9 nH (R_tank up 12%) and Cd 36 um. A 1 um
+step of Cd moves S21 at ss_hot and at ss_cold about 1.2 dB in opposite
+directions, and 36 um balances them on the pre_layout=1 netlist. Drawn
+and sized (M1 25 units, Ls 2.966 nH, L_G 8.967 nH), at every corner and
+pad: S11 worst -11.20 dB on signoff's netlist (ff_cold, 80 fF) and
+-12.15 dB on the pre_layout=1 netlist (ss_hot, 120 fF); S21 worst 12.32
+and 11.59 dB (ss_hot); NF worst 2.05 and 2.50 dB (ss_hot); K and mu as
+before, mu 1.072 at ff_hot (`signoff sim signoff/sagrin.toml sp noise
+--samples 0` and `fullcap --samples 0`). On the schematic, `nfpen` at tt
+reads NF 1.524 dB with the ESD and 1.277 dB without, a penalty of
+0.2465 dB (0.296 dB before).
+
 ## Benches and measurements
 
 **Transients on the extracted clamp took ten minutes a corner.**
@@ -320,6 +382,19 @@ the schematic (ls_esd_sch, lg_esd_sch, ls_noesd, lg_noesd, for the
 penalty), the chip's ls_esd and lg_esd on the extracted blocks with the
 buffer on its schematic, as the sign-off simulates them.
 
+**The chip's match sized on signoff's netlist alone.**
+Symptom: S11 -8.73 dB at ss_hot with a 120 fF pad on the pre_layout=1
+netlist (note above).
+Cause: the script sized the chip's Ls and L_G on signoff's extracted
+blocks, which lack the kit's overlap and fringe capacitance.
+Fix: with --extracted the script also runs the same blocks with
+pre_layout=1 restored, by the full-capacitance bench's own rewrite, and
+finds the chip's Ls and L_G by the same procedure on the mean of the two
+netlists' Zi1 at each Ls, with the mean of their C_ESD. cells/match.params
+names each netlist with its C_ESD and gives the lossless S11 of the chip's
+match on each: -17.18 dB on signoff's netlist, -16.83 dB at pre_layout=1
+and -21.48 dB on the schematic.
+
 **$PDK_ROOT not expanded in an included header.**
 Symptom: "unknown subckt sg13_hv_nmos" in the script's runs.
 Cause: ngspice does not expand $PDK_ROOT in .lib lines of an included file.
@@ -417,12 +492,13 @@ RFIN is M1's gate (G1). The off-chip L_G and the 10 pF board DC block feed
 it, and R_B in the bias block sets its DC level. XRgb (0.3 ohm) stands for
 the gate bus that extraction, capacitance only, loses: 0.2 ohm as drawn in
 the core (one square of Metal2 feed, 0.09 ohm, and the Metal1/Metal2 strap
-over both rows fed at its centre, 0.11 ohm), and about 0.1 ohm estimated
+over both rows fed at its centre, 0.12 ohm), and about 0.1 ohm estimated
 for the RFIN route from the pad to G1 (TopMetal2, a few squares, and its
-via stack down to Metal2), which is not drawn yet. Ld is 1.7 nH at Q 8
-(R_tank about 210 ohm). Cex costs the input stage's Gm, and with 1.5 nH
+via stack down to Metal2), which is not drawn yet. Ld is 1.9 nH at Q 8
+(R_tank about 230 ohm). Cex costs the input stage's Gm, and with 1.5 nH
 S21 fell to 10.9 dB at ss_hot, where the short passives tune the tank 6%
-high. 1.7 nH gives back about 0.8 dB there.
+high. 1.7 nH gave back about 0.8 dB there, and 1.9 nH holds 11.6 dB at
+ss_hot with the kit's full capacitance restored.
 
 ### coil
 
@@ -452,7 +528,7 @@ about 25 fF of it drain-stripe and bus wiring at RFIN.
 ### sagrin_bias
 
 IREF (200 uA from the board) flows into MB, the unit of 2 fingers of
-3 um x 0.18 um (M1's finger), diode-connected. M1 (20 units, in the core)
+3 um x 0.18 um (M1's finger), diode-connected. M1 (25 units, in the core)
 copies it through R_B, and M4 (10 separate units, each its own mismatch
 draw) sinks the follower's 2 mA. C_B holds MB's gate at RF and filters
 MB's noise before R_B. R_B is 22 squares of rhigh, 36 kohm at tt (24 kohm
@@ -466,16 +542,18 @@ schematic does not list them.
 
 ### sagrin_core and sagrin_buffer
 
-M1 is 46 fingers of MB's 3 um x 0.18 um finger (23 units). 20 units carry
-4.0 mA, and 3 more make up M1's lower Vds and Ls's DC drop. At L =
+M1 is 50 fingers of MB's 3 um x 0.18 um finger (25 units). 20 units carry
+4.0 mA, and 5 more make up M1's lower Vds and Ls's DC drop (2.97 nH at
+Q 10, 4.6 ohm). At L =
 0.18 um, Cgs/Cgd is near 2.8 with fT near 30 GHz. M1 is drawn as two rows
-of 23 fingers side by side, fed at the middle of their common gate strap.
+of 25 fingers side by side, fed at the middle of their common gate strap.
 M2 (24 fingers of 5 um x 0.13 um, one row) is about as wide as M1, so the
 Miller gain on M1's Cgd stays near 1. Cex (8 um x 8 um, about 100 fF, G1
 to S1) is needed because M1's Cgs alone is too small against C_P: on the
 extracted core without Cex, Re{Zi1'} peaks at 45.8 ohm and no Ls reaches
 50 ohm. Cex adds input capacitance that draws no current, so the match
-holds on both netlists. Cd tunes the 1.7 nH Ld to 2.45 GHz and sits
+holds on both netlists. Cd (36 um x 36 um) tunes the 1.9 nH Ld to 2.45 GHz at tt, which
+balances the hot corners' high tuning against the cold ones' low, and sits
 across Ld, so the tank's circulating current stays off the supply. In the
 buffer, M3 (32 fingers of 5 um x 0.13 um, drain at VDD) has gm near 25 mS
 at 2 mA, so about 40 ohm out and about 70 fF on the tank, and C_OUT (8 pF)
@@ -615,10 +693,10 @@ Draws sagrin_core (ports G1 S1 G2 D2 VDD VSS) with the kit's PCells:
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
         klayout -zz -r layout/sagrin_core.py -rd out=build/gds/sagrin_core.gds
 
-From the bottom up: the G1 feed and gate strap, M1 (two nmos rows of 23
+From the bottom up: the G1 feed and gate strap, M1 (two nmos rows of 25
 fingers of 3 um x 0.18 um, side by side), the S1 bus, the X bus, M2 (one
 nmos row of 24 fingers of 5 um x 0.13 um), the G2 strap, the D2 bus and Cd
-(cap_cmim 38 um x 38 um, top plate D2, bottom plate VDD); Cex (cap_cmim
+(cap_cmim 36 um x 36 um, top plate D2, bottom plate VDD); Cex (cap_cmim
 8 um x 8 um, G1 to S1) right of M1. ptap1 strips
 on three sides tie the substrate (VSS).
 
@@ -654,7 +732,11 @@ least. A ceiling below 49.5 ohm stops the script with an error that names
 it. The search climbs the rising side by secant steps of at most 2.5 times
 Ls, closes on a root by the Illinois method once a run lands above the
 band, and looks for the peak by golden section once the curve turns down
-below it. C_PAD, the RFIN route load and Ld are printed by ngspice from the
+below it. The chip's match is found by the same search on the mean of two
+netlists' Zi1 at each Ls (signoff's extracted blocks, and the same blocks
+with pre_layout=1 restored), with the mean of their C_ESD in C_P, because
+the silicon's capacitance lies between the two and the second alone may
+have no root. C_PAD, the RFIN route load and Ld are printed by ngspice from the
 top cell (sizing/top.sp), so the route load carries the corner's scaling
 of parasitic capacitors. C_ESD is printed by ngspice as Im(Y)/w at G1's
 bias.
@@ -672,8 +754,8 @@ strap's centre to the G1 port, so the rows are fed at the strap's middle.
 The drawn gate bus, from typical sheet resistances with no contacts or vias
 counted: the feed is 1 square of Metal2 from the port's centre (0.09 ohm);
 the strap is 1 um of Metal1 under 1 um of Metal2 (0.049 ohm per square
-together), 13.6 squares each way from the middle with the taps spread
-along it, 0.67/3 ohm a half and the halves in parallel, 0.11 ohm. About
+together), 14.8 squares each way from the middle with the taps spread
+along it, 0.72/3 ohm a half and the halves in parallel, 0.12 ohm. About
 0.2 ohm in all, the figure that the top cell's XRgb carries as its gate bus
 share.
 
@@ -706,7 +788,7 @@ fired.
 ### sagrin_core_block.sp
 
 The core runs with its coils: Ls = ls_esd (Q = qls) from S1 to VSS, Ld =
-1.7 nH (Q = qld) from VDD to D2, and the follower's gate (about 70 fF) on
+1.9 nH (Q = qld) from VDD to D2, and the follower's gate (about 70 fF) on
 D2. The supply {vdd} comes through the 1 nH, 0.2 ohm bond wire onto 50 pF
 of on-die decap (the clamp's). G2 sits at VDD through R_CAS (11 kohm) and
 is held there at RF by C_CAS (1.3 pF), as the bias block does. G1 gets its
