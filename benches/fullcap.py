@@ -18,6 +18,7 @@ CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp", "sagrin_buf
 # Pad capacitance moved 20% either way, as in the s11 row
 PAD_FACTORS = (0.8, 1.0, 1.2)
 SP_FIGURES = ("s11_max_db", "s21_db", "kmin", "mu_min")
+CIN_FIGURES = ("cg1_ff", "cesd_ff")
 
 # signoff's extraction writes pre_layout=0 on each MOS it simulates finger
 # by finger; 1 restores the kit's overlap and fringe terms (lov, dlq, cfrw).
@@ -112,7 +113,14 @@ def run(env=os.environ):
                                      SP_FIGURES, {"cpad": factor * cpad})
     noise = run_deck("noise", "benches/noise.sp", header, full_path, top_text, rdir,
                      ("nf_db",), None)
-    return dict(path=full_path, counts=counts, origin=origin, cpad=cpad, sp=sp, noise=noise)
+
+    # Input capacitances on both netlists
+    cin = {}
+    for which, path in (("extracted", netlist), ("full", full_path)):
+        cin[which] = run_deck(f"cin_{which}", "benches/cin.sp", header, path, top_text, rdir,
+                              CIN_FIGURES, None)
+    return dict(path=full_path, counts=counts, origin=origin, cpad=cpad, sp=sp, noise=noise,
+                cin=cin)
 
 
 def main(env=os.environ):
@@ -131,6 +139,9 @@ def main(env=os.environ):
     for name in ("s21_db", "kmin", "mu_min"):
         print(f"{name} = {nominal[name]:.4f}")
     print(f"nf_db = {res['noise']['nf_db']:.4f}")
+    for which, figures in res["cin"].items():
+        for name in CIN_FIGURES:
+            print(f"{name.removesuffix('_ff')}_{which}_ff = {figures[name]:.2f}")
     return 0
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import bench_harness as harness
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "fullcap"
 spec = importlib.util.spec_from_file_location("fullcap", ROOT / "benches" / "fullcap.py")
@@ -80,3 +82,20 @@ def test_garbled_figure_fails():
 def test_main_reports_error(tmp_path, capsys):
     assert fullcap.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
     assert "fullcap: error:" in capsys.readouterr().err
+
+
+# --------------------------------------------------------------------------
+#  Input capacitances (benches/cin.sp over tests/cases/cin_fixture.sp)
+# --------------------------------------------------------------------------
+def test_cin_known_answers_both_ways(tmp_path):
+    figures, _ = harness.run(tmp_path / "a", "cin")
+    assert figures["cg1_ff"] == pytest.approx(400.0, rel=1e-3)
+    assert figures["cesd_ff"] == pytest.approx(110.0, rel=1e-3)
+    figures, _ = harness.run(tmp_path / "b", "cin", params={"cg1": "110f", "cesd": "400f"})
+    assert figures["cg1_ff"] == pytest.approx(110.0, rel=1e-3)
+    assert figures["cesd_ff"] == pytest.approx(400.0, rel=1e-3)
+
+
+def test_cin_missing_source_gives_no_figure(tmp_path):
+    figures, _ = harness.run(tmp_path, "cin", drop=("Vrf",), clean=False)
+    assert "cesd_ff" not in figures and "cg1_ff" not in figures
