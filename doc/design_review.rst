@@ -156,6 +156,41 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - None (a document)
      - Done
      - none
+   * - R-6 The match rests on capacitance that the extraction drops
+     - signoff's netlist has pre_layout=0 on every rfmode MOS (G1 386 fF, 485 fF at pre_layout=1); restored, the committed match gave S11 -8.73 dB at ss_hot with a 120 fF pad, S21 10.32 dB there, NF 2.10 dB at tt
+     - serious
+     - M1 25 units (50 fingers), Ld 1.9 nH, Cd 36 um, Ls 2.966 nH and L_G 8.967 nH sized on the mean of Zi1 and C_ESD over signoff's netlist and the same netlist at pre_layout=1 (the latter alone has no root, Re{Zi1'} peaks near 48.5 ohm); the command bench ``fullcap`` runs sp and noise on the pre_layout=1 netlist at every corner and pad
+     - Project rows s11_fullcap, s21_fullcap, nf_fullcap, stability_fullcap beside s11, s21, nf, stability; ``fullcap`` also prints G1's and C_ESD's capacitance on both netlists
+     - @R6@
+     - sign-off (sp, noise, fullcap); sizing
+   * - R-7 The clamp's drawn metal is more than the benches' strap budget
+     - About 0.33 ohm port to port by a hand count against 0.15 ohm a side in zap; VDD 2.42 V and M4's Vds 1.63 V at ss_hot
+     - serious
+     - Via arrays at every level filling an 8 um plate on each side of every unit, 28 um rails, ports at the row's middle; layout/strap_resistance.py computes the path from the GDS with the kit's sheet and via resistances (0.266 ohm before, 0.068 ohm after) into benches/clamp_straps.params, which zap, zapin and the clamp's block bench include and CI rebuilds
+     - ``zap`` at every corner; project rows clamp_budget (3.0 V) and the M2, M3, M4 stress rows (1.5 V); the clamp's block run (DRC, LVS)
+     - @R7@
+     - sign-off (zap); block run (sagrin_clamp); pytest
+   * - R-8 m1_gate_zap is bounded by the diode branch alone
+     - zapin PS at ss_hot with the clamp replaced by 1 mohm: 2.91 V at 1.29 A, 0.29 V left under 3.2 V
+     - serious
+     - None in this design: the row stays unmet (3 of 3); a path that bypasses VDD (diode-triggered SCR) or STI diodes would change the input ESD topology and need pulsed data of the drawn cell
+     - ``make zapin-bound`` (zapin at ss_hot, clamp bypassed by 1 mohm), recorded in docs/attempts/m1_gate_zap-bound.md and the pending row
+     - @R8@
+     - zapin-bound; sign-off (zapin)
+   * - R-9 The core does not draw 4 mA
+     - func: 3.83 mA at tt, 3.70 mA at ss_hot, 3.51 mA at ss_cold against 4.0 mA
+     - moderate
+     - M1 25 units of MB's finger pair (was 23); ``func`` prints the core, follower and reference currents against 4.0, 2.0 and 0.2 mA
+     - Project row core_current (tt, within 3% of 4.0 mA); ``func`` at every corner
+     - @R9@
+     - sign-off (func)
+   * - R-10 ``make`` fails on a fresh clone
+     - In a fresh clone every row of ``make``'s table read "not measured": no GDS or extraction had been built
+     - moderate
+     - ``make`` builds the GDS, the extraction and the merged clamp first, then runs every bench at tt in one ``signoff sim`` (mismatch samples and the model included) and fails if a row is left unmeasured
+     - ``make`` in a fresh clone
+     - @R10@
+     - make, fresh clone
 
 Lesser points of the plan review: rfmode=1 on the RF devices, and the
 extraction's pre_layout=0 that takes the kit's overlap terms out of them
