@@ -13,8 +13,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import match  # noqa: E402  (the `name = value` reader)
 import model  # noqa: E402  (decks on the corner's netlist)
 
-CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp", "sagrin_buffer")
-
 # Pad capacitance moved 20% either way, as in the s11 row
 PAD_FACTORS = (0.8, 1.0, 1.2)
 SP_FIGURES = ("s11_max_db", "s21_db", "kmin", "mu_min")
@@ -87,18 +85,9 @@ def run_deck(name, deck_path, header, netlist, top_text, rdir, figures, params):
 
 
 def run(env=os.environ):
-    try:
-        header, netlist, rdir, cpad = (env[k] for k in
-            ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CPAD"))
-    except KeyError as e:
-        raise FullCapError(f"{e.args[0]} is not set: the bench runs under signoff") from None
-    header, netlist, rdir = (os.path.abspath(p) for p in (header, netlist, rdir))
+    header, netlist, rdir, text, origin, cpad = model.corner_inputs(
+        env, "fullcap", ("SIGNOFF_CPAD",))
     cpad = match.spice_number(cpad, "SIGNOFF_CPAD")
-    text = match.read_text(netlist, "$SIGNOFF_NETLIST")
-    try:
-        origin = model.netlist_origin(text, CELLS)
-    except model.BenchError as e:
-        raise FullCapError(str(e)) from None
     full, counts = full_capacitance(text)
     full_path = os.path.join(rdir, "fullcap.spice")
     with open(full_path, "w") as fh:

@@ -33,6 +33,7 @@ UNITS = {"gain_db": "dB", "nf_db": "dB", "ip1db_dbm": "dBm"}
 WHAT = {"gain_db": "S21 at 2.45 GHz, sp deck",
         "nf_db": "NF at 2.45 GHz from .noise, noise deck",
         "ip1db_dbm": "input 1 dB point of a 2.45 GHz tone, p1db deck"}
+CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp", "sagrin_buffer")
 CELL_LINE = re.compile(r"^\*\s+(sagrin_\w+)(?:,\s+(extracted by .+?))?\s*$")
 
 
@@ -164,16 +165,23 @@ def run_model(params_path, rdir):
         raise BenchError(str(e)) from None
 
 
-def run(env=os.environ):
+def corner_inputs(env, bench, extra):
+    """Header, netlist, run folder and netlist text from signoff, the
+    netlist's origin per cell, then the values named in extra"""
     try:
-        header, netlist, rdir, corner = (env[k] for k in
-            ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"))
+        header, netlist, rdir, *values = (env[k] for k in
+            ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") + tuple(extra))
     except KeyError as e:
-        raise BenchError(f"{e.args[0]} is not set: the model bench runs under signoff") from None
+        raise BenchError(f"{e.args[0]} is not set: the {bench} bench runs under signoff") from None
     header, netlist, rdir = (os.path.abspath(p) for p in (header, netlist, rdir))
     netlist_text = match.read_text(netlist, "$SIGNOFF_NETLIST")
-    origin = netlist_origin(netlist_text, ("sagrin_esd", "sagrin_core", "sagrin_bias",
-                                           "sagrin_clamp", "sagrin_buffer"))
+    origin = netlist_origin(netlist_text, CELLS)
+    return (header, netlist, rdir, netlist_text, origin, *values)
+
+
+def run(env=os.environ):
+    header, netlist, rdir, netlist_text, origin, corner = corner_inputs(
+        env, "model", ("SIGNOFF_CORNER",))
     top_text = match.read_text(os.path.join(ROOT, "cells", "sagrin.sp"), "cells/sagrin.sp")
 
     transistors = {}

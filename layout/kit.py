@@ -122,3 +122,19 @@ def write(layout, path):
     import os
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
+
+
+def read_top(path, error):
+    """Layout and its one top cell; faults raise error"""
+    import os
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such layout (run make gds)")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as err:
+        raise error(f"{path}: unreadable: {err}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{path}: {len(tops)} top cells, expected one")
+    return layout, tops[0]

@@ -8,6 +8,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
 # Checked layers
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -45,17 +48,7 @@ class LayoutError(Exception):
 # --------------------------------------------------------------------------
 def load(path):
     """Merged region per layer"""
-    if not os.path.isfile(path):
-        raise LayoutError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as err:
-        raise LayoutError(f"{path}: unreadable: {err}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path}: {len(tops)} top cells, expected one")
-    top = tops[0]
+    layout, top = kit.read_top(path, LayoutError)
     regions = {}
     for name, (number, datatype) in LAYERS.items():
         index = layout.find_layer(number, datatype)

@@ -84,17 +84,7 @@ class Index:
 # --------------------------------------------------------------------------
 def load(path):
     """Layout and its one top cell"""
-    if not os.path.isfile(path):
-        raise StrapError(f"{path}: no such layout (run make gds)")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as err:
-        raise StrapError(f"{path}: unreadable: {err}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise StrapError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
+    return kit.read_top(path, StrapError)
 
 
 def region(layout, top, name, datatype=None):

@@ -62,7 +62,7 @@ def test_worst_s11_of_nothing_fails():
 # --------------------------------------------------------------------------
 def test_missing_environment_fails(tmp_path):
     env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path)}
-    with pytest.raises(fullcap.FullCapError, match="SIGNOFF_CPAD is not set"):
+    with pytest.raises(fullcap.model.BenchError, match="SIGNOFF_CPAD is not set"):
         fullcap.run(env)
 
 

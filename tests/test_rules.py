@@ -12,27 +12,21 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import klayout.db as db  # noqa: E402
 import rules  # noqa: E402
+from layout_cases import case_gds  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "rules")
 EXTRA = {"TopMetal1": (126, 0)}
 
 
+def draw(layout, top, words):
+    """layer x1 y1 x2 y2, um"""
+    number, datatype = rules.LAYERS.get(words[0]) or EXTRA[words[0]]
+    x1, y1, x2, y2 = (float(v) for v in words[1:])
+    top.shapes(layout.layer(number, datatype)).insert(db.DBox(x1, y1, x2, y2))
+
+
 def build(name, tmp_path):
-    """One-cell GDS from a case's lines of layer x1 y1 x2 y2, um"""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("CASE")
-    with open(os.path.join(CASES, name + ".shapes")) as handle:
-        for line in handle:
-            line = line.split("#")[0].split()
-            if not line:
-                continue
-            number, datatype = rules.LAYERS.get(line[0]) or EXTRA[line[0]]
-            x1, y1, x2, y2 = (float(v) for v in line[1:])
-            top.shapes(layout.layer(number, datatype)).insert(db.DBox(x1, y1, x2, y2))
-    path = str(tmp_path / (name + ".gds"))
-    layout.write(path)
-    return path
+    return case_gds(os.path.join(CASES, name + ".shapes"), tmp_path / (name + ".gds"), draw)
 
 
 def found(name, tmp_path):

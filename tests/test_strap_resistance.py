@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 import klayout.db as db  # noqa: E402
 import kit  # noqa: E402
 import strap_resistance as sr  # noqa: E402
+from layout_cases import case_gds  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "straps")
 
@@ -21,34 +22,27 @@ RS = 0.011             # TopMetal2, ohm per square
 STACK = 9.0 / 90 * 4 + 2.2 / 22 + 1.1 / 10     # a case unit's vias: 0.61 ohm
 
 
+def draw(layout, top, words):
+    """pin, label or layer x1 y1 x2 y2 [nx ny dx dy], um"""
+    if words[0] == "pin":
+        x1, y1, x2, y2 = (float(v) for v in words[2:6])
+        kit.port(top, layout, "TopMetal2", words[1], x1, y1, x2, y2)
+        return
+    if words[0] == "label":
+        number, _ = kit.LAYERS["TopMetal2"]
+        text = db.DText(words[1], db.DTrans(db.DVector(float(words[2]), float(words[3]))))
+        top.shapes(layout.layer(number, kit.TEXT_DATATYPE)).insert(text)
+        return
+    x1, y1, x2, y2 = (float(v) for v in words[1:5])
+    nx, ny, dx, dy = (int(words[5]), int(words[6]), float(words[7]), float(words[8])) \
+        if len(words) > 5 else (1, 1, 0.0, 0.0)
+    for i in range(nx):
+        for j in range(ny):
+            kit.box(top, layout, words[0], x1 + i * dx, y1 + j * dy, x2 + i * dx, y2 + j * dy)
+
+
 def build(name, tmp_path):
-    """One-cell GDS from a case's lines"""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("CASE")
-    with open(os.path.join(CASES, name + ".shapes")) as handle:
-        for line in handle:
-            words = line.split("#")[0].split()
-            if not words:
-                continue
-            if words[0] == "pin":
-                x1, y1, x2, y2 = (float(v) for v in words[2:6])
-                kit.port(top, layout, "TopMetal2", words[1], x1, y1, x2, y2)
-                continue
-            if words[0] == "label":
-                number, _ = kit.LAYERS["TopMetal2"]
-                text = db.DText(words[1], db.DTrans(db.DVector(float(words[2]), float(words[3]))))
-                top.shapes(layout.layer(number, kit.TEXT_DATATYPE)).insert(text)
-                continue
-            x1, y1, x2, y2 = (float(v) for v in words[1:5])
-            nx, ny, dx, dy = (int(words[5]), int(words[6]), float(words[7]), float(words[8])) \
-                if len(words) > 5 else (1, 1, 0.0, 0.0)
-            for i in range(nx):
-                for j in range(ny):
-                    kit.box(top, layout, words[0], x1 + i * dx, y1 + j * dy, x2 + i * dx, y2 + j * dy)
-    path = str(tmp_path / (name + ".gds"))
-    layout.write(path)
-    return path
+    return case_gds(os.path.join(CASES, name + ".shapes"), tmp_path / (name + ".gds"), draw)
 
 
 # --------------------------------------------------------------------------
