@@ -5,7 +5,8 @@ Sagrin design review table
 Each finding of the plan review (DR-1 to DR-9), the two cases of its second
 round, and the review of the first cut (R-1 to R-5), with its failing case,
 severity, the fix or the reason for none, the test or run that covers it,
-its result and the run that made that result.
+its result and the run that made that result. R-6 to R-10 are from the
+review of the drawn core.
 
 Runs named here:
 
@@ -49,63 +50,63 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - serious
      - The penalty is a sizing target: both variants matched by the same procedure; Cex (G1 to S1) lowers the shunt's share of the input capacitance; the later stages' shares kept low (follower 2 mA, Ld at Q 8)
      - ``nfpen`` prints both NFs, both Re{Zi1'} and both variants' noise shares; ``noise`` prints the chip's shares
-     - Met: +0.296 dB at tt (NF 1.651 dB with the ESD, 1.356 dB without), limit 0.5, target 0.35. Shares of F - 1, product: Ld 0.126, M1 0.121, L_G 0.085, M2 0.032, M3 0.031, Ls 0.020, R_B 0.009, ESD NMOS 0.009, ESD PMOS 0.004; reference: M1 0.102, L_G 0.084, Ld 0.083, M2 0.028, M3 0.021, Ls 0.019
+     - Met: +0.247 dB at tt (NF 1.524 dB with the ESD, 1.277 dB without), limit 0.5, target 0.35. Shares of F - 1, product: M1 0.119, Ld 0.104, L_G 0.080, M2 0.031, M3 0.025, Ls 0.020, R_B 0.008, ESD NMOS 0.008, ESD PMOS 0.004; reference: M1 0.103, L_G 0.079, Ld 0.071, M2 0.028, Ls 0.019, M3 0.018
      - sign-off (nfpen, schematic, both variants)
    * - DR-2 The sizing script left out Cgd; Re{Zi1'} has a ceiling
      - Script cuts from gm and Cgs alone: S11 -7 to -9 dB; an unmatched reference makes the penalty read low; a shunt near 500 fF has no match at all
      - serious
      - Zi1 from AC runs of the whole amplifier (Cgd, cascode, tank), Ls iterated, both variants by one procedure; on the extracted core the ceiling (45.8 ohm) was below 50 ohm, so Cex was added and the chip's match is sized on the extracted blocks
      - sizing; tests/test_match.py (C_P = 0 against gm Ls/Cgs, one step in C_P and a Zi1 with Cgd against hand answers, the ceiling error, the extracted run); ``nfpen`` refuses a reference above -15 dB
-     - Chip (extracted): C_P 202.3 fF, Zi1 148.5 - j213.6 ohm, Ls 2.551 nH, L_G 9.652 nH, Re{Zi1'} 49.71 ohm. Schematic: Ls 1.994 nH, L_G 7.957 nH; reference Ls 1.322 nH, L_G 7.928 nH, S11 -28.0 dB. Tests pass
+     - Chip (mean of the extracted and pre_layout=1 netlists): C_P 216.2 fF, Zi1 144.9 - j191.3 ohm, Ls 2.966 nH, L_G 8.967 nH, Re{Zi1'} 49.78 ohm. Schematic: Ls 1.844 nH, L_G 7.502 nH; reference Ls 1.259 nH, L_G 7.436 nH, S11 -28.5 dB. Tests pass
      - sizing; sign-off (nfpen); pytest
    * - DR-3 VDD is the tank's RF ground behind a 1 nH bond wire
      - Cd to VSS: -9 dB and a bond-wire resonance at 1.1 to 1.6 GHz with Q 35 to 50, a loop that K cannot see
      - serious
      - Cd across Ld (D2 to VDD, in the core); 155 pF decap, 145 pF of it behind about 3 ohm (clamp)
      - ``sp`` prints zvdd_max_ohm (row supply_impedance, at most 5 ohm), mu and S21 with the bond wire shorted; ``func`` prints RFOUT's idle swing
-     - ``|Z(VDD)|`` 3.72 ohm at tt, 3.97 ohm worst (ss_hot); S21 with 1 nH and 0 nH 0.215 dB apart at worst (ss_hot); RFOUT idle swing under 2e-6 mV; K at least 17.98, mu at least 1.072 (crossings: 3.96 ohm, mu 1.066)
+     - ``|Z(VDD)|`` 3.73 ohm at tt, 3.98 ohm worst (ss_hot); S21 with 1 nH and 0 nH 0.18 dB apart at worst (ss_hot); RFOUT idle swing under 1e-6 mV; K at least 16.82, mu at least 1.072. Crossings (before the full-capacitance re-centring): 3.96 ohm, mu 1.066
      - sign-off (sp, func); crossings (sp)
    * - DR-4 The function bench would read a starved M1
      - R_B = 29 kohm with a 100 pF DC block: 17 us to settle; a short settle reads 15 to 50% low
      - serious
      - C_DCB 10 pF (in L_G); ``func`` idles 5 us after the 10 us ramp (8 R_B C_DCB is 4.2 us with wcs passives at -40 C); a starting guess for its operating point
      - ``func`` prints G1's drift before the tone, the current against the operating point and the gain against an AC run at the same bias
-     - Gain within 0.097 dB of the AC gain (worst ss_cold), M1's current within 0.002% of the operating point, G1 drift at most 0.004 mV over the last idle microsecond, at all five corners. Crossing ff -40 C bcs: the operating point first came out false (G1 6.8 V, 37 mA); mended with .nodeset (design notes)
+     - Gain within 0.10 dB of the AC gain (worst tt), M1's current within 0.002% of the operating point, G1 drift at most 0.004 mV over the last idle microsecond, at all five corners. Crossing ff -40 C bcs: the operating point first came out false (G1 6.8 V, 37 mA); mended with .nodeset (design notes)
      - sign-off (func); crossings (func)
    * - DR-5 The clamp binds at ss_hot and after layout
      - A clamp sized at tt gives 3.2 to 3.5 V at ss_hot; extraction hides 0.2 to 0.5 V of strap drop
      - serious
-     - 10 mm hv NMOS (20 units of 50 fingers, drawn); 0.15 ohm hand strap resistance each way in the benches; VDD peak held to 3.0 V at the worst corner
+     - 10 mm hv NMOS (20 units of 50 fingers, drawn); the drawn strap path (0.036 and 0.032 ohm, R-7) in the benches; VDD peak held to 3.0 V at the worst corner (row clamp_budget)
      - ``zap`` on the whole chip, unpowered; the clamp's own row (1 A step on the clamp alone) in its block run
-     - Chip, extracted: 1.93 V at tt, 2.15 V at ss_hot (worst), against 3.0 V aimed and the 3.3 V row. Clamp alone: 1.94 V at tt, 2.15 V at ss_hot, 1.74 V at ff_cold (row 3.0 V)
+     - Chip, extracted: 1.88 V at tt, 2.08 V at ss_hot (worst), against the 3.0 V clamp_budget and the 3.3 V row. Clamp alone: 1.88 V at tt, 2.08 V at ss_hot, 1.70 V at ff_cold (row 3.0 V)
      - sign-off (zap); block run (sagrin_clamp)
    * - DR-6 Slow MOS was paired with slow passives only
      - ss MOS with bcs passives detunes the tank by +4.7% (2.0 dB of S21); no corner held it
      - serious
      - The locked corners give each MOS extreme both passive extremes; the crossings add six more
      - Every row at the five locked corners in CI; the crossings once
-     - Every row met at all five corners but m1_gate_zap (pending); model_s21 at most 0.018 dB. S21 worst 11.54 dB (ss_hot), NF worst 2.115 dB (ss_hot); crossings: all met but m1_gate_zap, S21 least 12.05 dB
+     - Every row met at all five corners but m1_gate_zap (pending); model_s21 at most 0.019 dB. S21 worst 12.33 dB (ss_hot), NF worst 2.054 dB (ss_hot); crossings (before the full-capacitance re-centring): all met but m1_gate_zap, S21 least 12.05 dB
      - sign-off; crossings
    * - DR-7 A positive zap on RFIN stresses M1's thin gate oxide
      - 1.33 A from RFIN to VSS puts 5 to 6 V on a 2.2 nm oxide
      - serious
      - 100 um hv diodes, 10 mm clamp; three attempts recorded (wider diodes, a 20 mm clamp, a boosted clamp driver, best 4.48 V); none adopted
      - ``zapin``: 2 kV HBM in PS, NS, PD, ND with hand high-current diode branches; project row m1_gate_zap at 0.8 of a 4.0 V pulsed breakdown (an estimate)
-     - Missed: 4.30 V at tt, 4.78 V at ss_hot (PS) against 3.2 V; NS, PD, ND 2.28 to 2.89 V. On the pending list, 3 of 3 (docs/attempts/)
+     - Missed: 4.17 V at tt, 4.61 V at ss_hot (PS) against 3.2 V. On the pending list, 3 of 3, with the series path's bound (R-8)
      - sign-off (zapin); crossings (zapin, 3.91 to 4.71 V)
    * - DR-8 Low-voltage devices sit on the zapped rail
      - M2's drain at 3.3 V with its gate held at 0 V; M3 about 3 V; rated 1.5 V
      - serious
      - C_CAS returns to VDD so G2 follows the rail
      - ``zap`` prints M2's, M3's and M4's peak voltages
-     - Worst over the five corners: M2 Vgd 0.046 V, Vds 0.63 V; M3 Vgs and Vds 1.10 V (ff_hot); M4 Vgs 0.14 V, Vds 1.44 V (ss_hot): under 1.5 V
+     - Worst over the five corners: M2 Vgd 0.046 V, Vds 0.63 V (ss_cold); M3 Vgs and Vds 0.96 V (ff_hot); M4 Vgs 0.028 V, Vds 1.30 V (ss_hot): under 1.5 V, each a project row
      - sign-off (zap); crossings (zap, M4 Vds 1.43 V)
    * - DR-9 The gain budget was low
      - Ld of 3 to 5 nH gives 18 to 26 dB; input P1dB falls to -28 to -36 dBm
      - serious
-     - Ld 1.7 nH at Q 8 (1.5 nH before Cex); S21 14 to 16 dB at tt
+     - Ld 1.9 nH at Q 8 (1.5 nH before Cex, 1.7 nH before the full-capacitance re-centring); S21 14 to 16 dB at tt
      - ``sp`` at every corner, ``p1db`` at tt
-     - S21 14.43 dB at tt, 13.71 dB at ff_cold, 11.54 dB at ss_hot; input P1dB -23.0 dBm at tt (stretch -28 dBm)
+     - S21 14.73 dB at tt, 13.47 dB at ff_cold, 12.33 dB at ss_hot; input P1dB -23.3 dBm at tt (stretch -28 dBm)
      - sign-off (sp, p1db)
    * - Second review: the clamp's trigger may release at 110 ns while half the HBM current flows
      - A short trigger lets the rail rise again in the zap's tail
@@ -126,21 +127,21 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - serious
      - M1, M2 and M3 one ng=1 instance a finger (cells/fingers.py); M1's gate bus 0.3 ohm from the drawn metal, in the top; Cex; the match sized again on the extracted core (S11 there had moved from -27.8 to -13.1 dB)
      - ``sp`` at every corner and pad on the extracted blocks
-     - S11 -16.73 dB at tt, -15.52 dB worst (ff_cold, 80 fF pad), target -12 dB; crossings -16.66 dB worst
+     - S11 -11.81 dB at tt, -11.21 dB worst (ff_cold, 80 fF pad) on signoff's netlist; -12.13 dB worst (ss_hot, 120 fF) at pre_layout=1 (R-6)
      - sign-off (sp); crossings (sp)
    * - R-2 The penalty's sign and margin came from the same 40 ohm
      - nfpen, both variants finger by finger: +0.35 dB; M1 alone physical +0.63 dB
      - serious
      - Judged on the finger-by-finger schematic; C_P over the input capacitance lowered with Cex; the design notes' cause corrected (per-instance rgo)
      - ``nfpen`` at tt; both variants' shares
-     - +0.296 dB at tt, at or below the 0.35 dB target
+     - +0.247 dB at tt, at or below the 0.35 dB target
      - sign-off (nfpen)
    * - R-3 M1's gate still sees 4.3 to 4.8 V under a PS zap
      - zapin PS at ss_hot: 4.76 V against 3.2 V
      - serious
      - Third attempt: the peak split at ss_hot (junction 1.02 V, diode resistance 1.52 V, straps 0.46 V, clamp 1.76 V, turn-on 0); a boosted clamp driver at the largest part gave 4.48 V, not adopted; the 4.0 V breakdown is an estimate. Unmet, 3 of 3
      - ``zapin`` at every corner
-     - Missed: 4.78 V at ss_hot, 4.30 V at tt (extracted)
+     - Missed: 4.61 V at ss_hot, 4.17 V at tt (extracted, drawn straps)
      - sign-off (zapin); zapin breakdown
    * - R-4 IREF and RFOUT have no ESD protection
      - A 2 kV zap into IREF puts 1.33 A through MB's 6 um drain
@@ -161,42 +162,42 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - serious
      - M1 25 units (50 fingers), Ld 1.9 nH, Cd 36 um, Ls 2.966 nH and L_G 8.967 nH sized on the mean of Zi1 and C_ESD over signoff's netlist and the same netlist at pre_layout=1 (the latter alone has no root, Re{Zi1'} peaks near 48.5 ohm); the command bench ``fullcap`` runs sp and noise on the pre_layout=1 netlist at every corner and pad
      - Project rows s11_fullcap, s21_fullcap, nf_fullcap, stability_fullcap beside s11, s21, nf, stability; ``fullcap`` also prints G1's and C_ESD's capacitance on both netlists
-     - @R6@
+     - Met on both netlists at every corner and pad. signoff's netlist: S11 -11.21 dB worst (ff_cold, 80 fF), S21 12.33 dB worst (ss_hot), NF 2.054 dB worst (ss_hot), K 16.82. pre_layout=1: S11 -12.13 dB worst (ss_hot, 120 fF), S21 11.59 dB (ss_hot), NF 2.498 dB (ss_hot), K 16.38. G1 412 fF extracted, 520 fF at pre_layout=1; C_ESD 82.3 and 110.1 fF (tt). Targets -11 dB and 11 dB met on both
      - sign-off (sp, noise, fullcap); sizing
    * - R-7 The clamp's drawn metal is more than the benches' strap budget
      - About 0.33 ohm port to port by a hand count against 0.15 ohm a side in zap; VDD 2.42 V and M4's Vds 1.63 V at ss_hot
      - serious
      - Via arrays at every level filling an 8 um plate on each side of every unit, 28 um rails, ports at the row's middle; layout/strap_resistance.py computes the path from the GDS with the kit's sheet and via resistances (0.266 ohm before, 0.068 ohm after) into benches/clamp_straps.params, which zap, zapin and the clamp's block bench include and CI rebuilds
      - ``zap`` at every corner; project rows clamp_budget (3.0 V) and the M2, M3, M4 stress rows (1.5 V); the clamp's block run (DRC, LVS)
-     - @R7@
+     - Path 0.266 ohm before, 0.068 ohm after (0.0357 VDD side, 0.0319 VSS side). VDD 2.08 V worst (ss_hot); M4 Vds 1.30 V, M3 0.96 V, M2 Vds 0.63 V worst: under 1.5 V. Clamp block: zero DRC errors, LVS match
      - sign-off (zap); block run (sagrin_clamp); pytest
    * - R-8 m1_gate_zap is bounded by the diode branch alone
      - zapin PS at ss_hot with the clamp replaced by 1 mohm: 2.91 V at 1.29 A, 0.29 V left under 3.2 V
      - serious
      - None in this design: the row stays unmet (3 of 3); a path that bypasses VDD (diode-triggered SCR) or STI diodes would change the input ESD topology and need pulsed data of the drawn cell
      - ``make zapin-bound`` (zapin at ss_hot, clamp bypassed by 1 mohm), recorded in docs/attempts/m1_gate_zap-bound.md and the pending row
-     - @R8@
+     - PS at ss_hot with the clamp bypassed: 2.91 V with the 0.3 ohm hand strap, 2.59 V with the drawn 0.068 ohm; the row stays unmet (4.61 V at ss_hot), 3 of 3
      - zapin-bound; sign-off (zapin)
    * - R-9 The core does not draw 4 mA
      - func: 3.83 mA at tt, 3.70 mA at ss_hot, 3.51 mA at ss_cold against 4.0 mA
      - moderate
      - M1 25 units of MB's finger pair (was 23); ``func`` prints the core, follower and reference currents against 4.0, 2.0 and 0.2 mA
      - Project row core_current (tt, within 3% of 4.0 mA); ``func`` at every corner
-     - @R9@
+     - Core 4.009 mA at tt (+0.22%), follower 1.997 mA, IREF 0.200 mA; 3.89 mA at ss_hot, 3.67 mA at ss_cold, 4.38 mA at ff_hot; power 7.45 mW at tt
      - sign-off (func)
    * - R-10 ``make`` fails on a fresh clone
      - In a fresh clone every row of ``make``'s table read "not measured": no GDS or extraction had been built
      - moderate
      - ``make`` builds the GDS, the extraction and the merged clamp first, then runs every bench at tt in one ``signoff sim`` (mismatch samples and the model included) and fails if a row is left unmeasured
      - ``make`` in a fresh clone
-     - @R10@
+     - Every row measured at tt in a fresh clone; see the README for the run
      - make, fresh clone
 
 Lesser points of the plan review: rfmode=1 on the RF devices, and the
 extraction's pre_layout=0 that takes the kit's overlap terms out of them
-(signoff/pending, a "tool:" row, with the sizing script's S11 of the
-chip's match on the schematic, -16.0 dB, as the own check); the coils' DC
-drop (M1 is 23 units of MB; 3.83 mA at tt, ``func``); the constant-R coil
+(signoff/pending, a "tool:" row, with the fullcap bench's rows as its
+own check, R-6); the coils' DC
+drop (M1 is 25 units of MB; 4.01 mA at tt, ``func``, R-9); the constant-R coil
 (``|Z(VDD)|`` and mu kept as rows beside K); IREF off in the zap benches; MB
 beside M1's fingers (the bias block's common-centroid array is drawn; M1
 sits in the core, so a systematic M1-to-MB offset is not in the mismatch

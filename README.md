@@ -31,30 +31,43 @@ every corner.
 <!-- results_table.py:summary -->
 | Row | Figure | Limit | Unit | tt | Worst | Where | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| s11 | sp.s11_max_db | <= -9 | dB | -16.73 | -15.52 | ff_cold cpad=8e-14 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| s21 | sp.s21_db | >= 10 | dB | 14.43 | 11.54 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| nf | noise.nf_db | <= 4 | dB | 1.638 | 2.115 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.2956 | 0.2956 | tt | schematic, both variants | make test, clean clone, 2026-12-24 |
-| stability | sp.kmin | >= 1 |  | 21.12 | 17.98 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp | zap.vdd_peak_v | <= 3.3 | V | 1.933 | 2.148 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| power | func.power_mw | <= 15 | mW | 7.23 | 7.23 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| function_tt | func.gain_db | >= 10 | dB | 14.33 | 14.33 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| function | func.gain_db | >= 10 | dB | 14.33 | 11.49 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| s21_mismatch | sp.s21_db | >= 10 | dB | 14.09 | 14.09 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| nf_mismatch | noise.nf_db | <= 4 | dB | 1.669 | 1.669 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| model_s21 | model.s21_error_db | <= 0.5 | dB | 0.0181 | 0.0181 | tt | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
-| nf_stretch (stretch) | noise.nf_db | <= 3 | dB | 1.638 | 1.638 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| ip1db (stretch) | p1db.ip1db_dbm | >= -28 | dBm | -23 | -23 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| s11 | sp.s11_max_db | <= -9 | dB | -11.81 | -11.21 | ff_cold cpad=8e-14 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| s21 | sp.s21_db | >= 10 | dB | 14.73 | 12.33 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| nf | noise.nf_db | <= 4 | dB | 1.621 | 2.054 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.2465 | 0.2465 | tt | schematic, both variants | make test, clean clone, 2026-12-24 |
+| stability | sp.kmin | >= 1 |  | 19.66 | 16.82 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| clamp | zap.vdd_peak_v | <= 3.3 | V | 1.877 | 2.077 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| power | func.power_mw | <= 15 | mW | 7.447 | 7.447 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| function_tt | func.gain_db | >= 10 | dB | 14.63 | 14.63 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| function | func.gain_db | >= 10 | dB | 14.63 | 12.28 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| s21_mismatch | sp.s21_db | >= 10 | dB | 14.4 | 14.4 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| nf_mismatch | noise.nf_db | <= 4 | dB | 1.652 | 1.652 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| model_s21 | model.s21_error_db | <= 0.5 | dB | 0.0194 | 0.0194 | tt | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
+| nf_stretch (stretch) | noise.nf_db | <= 3 | dB | 1.621 | 1.621 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| ip1db (stretch) | p1db.ip1db_dbm | >= -28 | dBm | -23.28 | -23.28 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
 | clamp_leak (stretch) | leak.leak_na | reported | nA | 15.86 | 74.7 | ff_hot temp=85 vdd=1.26 | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
-| supply_impedance | sp.zvdd_max_ohm | <= 5 | ohm | 3.717 | 3.966 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| supply_impedance | sp.zvdd_max_ohm | <= 5 | ohm | 3.726 | 3.976 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| s11_fullcap | fullcap.s11_max_db | <= -9 | dB | -14.03 | -12.13 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | make test, clean clone, 2026-12-24 |
+| s21_fullcap | fullcap.s21_db | >= 10 | dB | 13.58 | 11.59 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | make test, clean clone, 2026-12-24 |
+| nf_fullcap | fullcap.nf_db | <= 4 | dB | 2.005 | 2.498 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | make test, clean clone, 2026-12-24 |
+| stability_fullcap | fullcap.kmin | >= 1 |  | 18.85 | 16.38 | ff_cold | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | make test, clean clone, 2026-12-24 |
+| core_current | func.icore_error_pct | >= -3 and <= 3 | % | 0.2165 | 0.2165 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
 | stability_mu | sp.mu_min | >= 1 |  | 1.088 | 1.072 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m1_gate_zap | zapin.m1_gate_peak_v | <= 3.2 | V | 4.301 | 4.781 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m1_gate_zap | zapin.m1_gate_peak_v | <= 3.2 | V | 4.17 | 4.614 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
 | clamp_hold | zapin.trig_hold_ns | >= 1000 | ns | 1500 | 1395 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp_fires | zap.clamp_gate_peak_v | >= 1 | V | 1.472 | 1.313 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp_ramp | clamp_ramp.ramp_peak_ma | <= 1 | mA | 0.02172 | 0.02528 | ss_cold | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
+| clamp_fires | zap.clamp_gate_peak_v | >= 1 | V | 1.473 | 1.313 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| clamp_budget | zap.vdd_peak_v | <= 3 | V | 1.877 | 2.077 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m2_vgd_zap | zap.m2_vgd_peak_v | <= 1.5 | V | 0.04167 | 0.04645 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m2_vds_zap | zap.m2_vds_peak_v | <= 1.5 | V | 0.5342 | 0.6286 | ss_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m3_vgs_zap | zap.m3_vgs_peak_v | <= 1.5 | V | 0.7725 | 0.9596 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m3_vds_zap | zap.m3_vds_peak_v | <= 1.5 | V | 0.7725 | 0.9596 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m4_vgs_zap | zap.m4_vgs_peak_v | <= 1.5 | V | 0.02307 | 0.02815 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m4_vds_zap | zap.m4_vds_peak_v | <= 1.5 | V | 1.144 | 1.298 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| m1_vgs_zap | zap.m1_vgs_peak_v | <= 1.5 | V | 0.02093 | 0.02686 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
+| clamp_ramp | clamp_ramp.ramp_peak_ma | <= 1 | mA | 0.02197 | 0.02577 | ss_cold | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
 | esd_leak | leak.esd_vdd_leak_na | <= 10 | nA | 0.3246 | 1.204 | ff_cold temp=85 vdd=1.26 | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
-| model_gain | model.gain_db | >= 10 | dB | 14.41 | 11.53 | ss_hot | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
-| model_gain_tt | model.gain_db | >= 10 | dB | 14.41 | 14.41 | tt | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
+| model_gain | model.gain_db | >= 10 | dB | 14.71 | 12.32 | ss_hot | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
+| model_gain_tt | model.gain_db | >= 10 | dB | 14.71 | 14.71 | tt | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
 <!-- /results_table.py:summary -->
 
 The run ends SIGNOFF OPEN: what is not met stands in signoff/pending (the
@@ -74,7 +87,9 @@ signoff/pending.
 `make test` builds the layouts, the match and the finger-by-finger cells,
 runs the project's layout rules, pytest and the model in Icarus and
 Verilator, then `signoff run` on every configuration in signoff/ (the chip
-first). In a clean clone on 8 cores it took @CITIME@.
+first). In a clean clone on 8 cores with an empty HOME, `bash .ci/run` took 27
+minutes (1592 s), 9 of them for the planted faults and about 7 for the
+model tables that `make model-tables` builds before the sign-off.
 
 `make` builds the layouts and their extracted netlists, then runs every
 bench at typical in one `signoff sim` (four at a time, `TT_JOBS=N` to

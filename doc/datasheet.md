@@ -45,7 +45,7 @@ The blocks are listed in the following table.
 | sagrin_esd | drain junctions of 100 um sg13_hv PMOS and NMOS, held off, RFIN to VDD and VSS | drawn |
 | sagrin_core | M1 (50 fingers of 3 um x 0.18 um), M2 (24 x 5 um x 0.13 um), Cex from G1 to S1, Cd across Ld | drawn |
 | sagrin_bias | mirror MB to M1 through R_B (rhigh, 36 kohm), M4 sink of the follower, R_CAS and C_CAS to VDD | drawn |
-| sagrin_clamp | RC trigger (rppd, MIM), three sg13_hv inverters, 10 mm sg13_hv clamp NMOS, damped decap | drawn |
+| sagrin_clamp | RC trigger (rppd, MIM), three sg13_hv inverters, 10 mm sg13_hv clamp NMOS, damped decap; 0.068 ohm drawn strap path pin to pin | drawn |
 | sagrin_buffer | M3 source follower (32 x 5 um x 0.13 um), C_OUT | schematic, wire loads estimated |
 | Ls, Ld | lumped coils of Q 10 and 8 (the kit has no inductor model) | schematic |
 
@@ -88,6 +88,18 @@ L_G and Ls are the values in cells/match.params, which `make params`
 (sizing/match.py) sized at tt on the mean of the extracted blocks as
 simulated and the same blocks with the kit's full device capacitance.
 
+The currents that `func` measures after power-up in the run of section
+4.1 (blocks extracted) are given in the following table. The core's
+current at tt is held within 3% of 4.0 mA by the row core_current.
+
+| Corner | Core (mA) | Follower (mA) | IREF (mA) | Power (mW) |
+|---|---|---|---|---|
+| tt | 4.009 | 1.997 | 0.200 | 7.45 |
+| ss_hot | 3.886 | 1.908 | 0.200 | 6.83 |
+| ss_cold | 3.672 | 1.837 | 0.200 | 6.51 |
+| ff_cold | 4.101 | 2.077 | 0.200 | 8.04 |
+| ff_hot | 4.380 | 2.166 | 0.200 | 8.50 |
+
 The sign-off corners pair each MOS extreme with both extremes of the
 passives, as the next table shows.
 
@@ -112,31 +124,62 @@ condition or over mismatch samples shows its worst value at that corner.
 <!-- results_table.py:corners -->
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|---|
-| s11 | <= -9 | dB | -16.73 | -17.75 | -17.45 | -15.52 | -15.73 | extracted (esd, core, bias, clamp), buffer schematic |
-| s21 | >= 10 | dB | 14.43 | 11.54 | 13.35 | 13.71 | 12.3 | extracted (esd, core, bias, clamp), buffer schematic |
-| nf | <= 4 | dB | 1.638 | 2.115 | 1.385 | 1.316 | 1.978 | extracted (esd, core, bias, clamp), buffer schematic |
-| nf_penalty | <= 0.5 | dB | 0.2956 |  |  |  |  | schematic, both variants |
-| stability | >= 1 |  | 21.12 | 24.09 | 18.71 | 17.98 | 21.85 | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp | <= 3.3 | V | 1.933 | 2.148 | 2.016 | 1.737 | 1.845 | extracted (esd, core, bias, clamp), buffer schematic |
-| power | <= 15 | mW | 7.23 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| function_tt | >= 10 | dB | 14.33 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| function | >= 10 | dB | 14.33 | 11.49 | 13.25 | 13.62 | 12.25 | extracted (esd, core, bias, clamp), buffer schematic |
-| s21_mismatch | >= 10 | dB | 14.09 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| nf_mismatch | <= 4 | dB | 1.669 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| model_s21 | <= 0.5 | dB | 0.0181 | 0.0101 | 0.0162 | 0.0134 | 0.0089 | model (Icarus), its table from the extracted blocks |
-| nf_stretch (stretch) | <= 3 | dB | 1.638 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| ip1db (stretch) | >= -28 | dBm | -23 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| s11 | <= -9 | dB | -11.81 | -12.21 | -12.19 | -11.21 | -11.24 | extracted (esd, core, bias, clamp), buffer schematic |
+| s21 | >= 10 | dB | 14.73 | 12.33 | 13.18 | 13.47 | 13.03 | extracted (esd, core, bias, clamp), buffer schematic |
+| nf | <= 4 | dB | 1.621 | 2.054 | 1.381 | 1.32 | 1.932 | extracted (esd, core, bias, clamp), buffer schematic |
+| nf_penalty | <= 0.5 | dB | 0.2465 |  |  |  |  | schematic, both variants |
+| stability | >= 1 |  | 19.66 | 22.19 | 17.53 | 16.82 | 19.97 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp | <= 3.3 | V | 1.877 | 2.077 | 1.971 | 1.695 | 1.781 | extracted (esd, core, bias, clamp), buffer schematic |
+| power | <= 15 | mW | 7.447 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| function_tt | >= 10 | dB | 14.63 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| function | >= 10 | dB | 14.63 | 12.28 | 13.09 | 13.38 | 12.98 | extracted (esd, core, bias, clamp), buffer schematic |
+| s21_mismatch | >= 10 | dB | 14.4 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| nf_mismatch | <= 4 | dB | 1.652 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| model_s21 | <= 0.5 | dB | 0.0194 | 0.0123 | 0.0154 | 0.0128 | 0.011 | model (Icarus), its table from the extracted blocks |
+| nf_stretch (stretch) | <= 3 | dB | 1.621 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| ip1db (stretch) | >= -28 | dBm | -23.28 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
 | clamp_leak (stretch) | reported | nA | 15.86 | 3.52 | 3.52 | 74.7 | 74.7 | extracted (the deck's blocks) |
-| supply_impedance | <= 5 | ohm | 3.717 | 3.966 | 3.635 | 3.629 | 3.961 | extracted (esd, core, bias, clamp), buffer schematic |
+| supply_impedance | <= 5 | ohm | 3.726 | 3.976 | 3.642 | 3.636 | 3.972 | extracted (esd, core, bias, clamp), buffer schematic |
+| s11_fullcap | <= -9 | dB | -14.03 | -12.13 | -14.46 | -15.73 | -12.82 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
+| s21_fullcap | >= 10 | dB | 13.58 | 11.59 | 11.85 | 12.16 | 12.32 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
+| nf_fullcap | <= 4 | dB | 2.005 | 2.498 | 1.731 | 1.651 | 2.345 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
+| stability_fullcap | >= 1 |  | 18.85 | 20.98 | 17.49 | 16.38 | 18.51 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
+| core_current | >= -3 and <= 3 | % | 0.2165 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
 | stability_mu | >= 1 |  | 1.088 | 1.077 | 1.102 | 1.097 | 1.072 | extracted (esd, core, bias, clamp), buffer schematic |
-| m1_gate_zap | <= 3.2 | V | 4.301 | 4.781 | 4.252 | 3.866 | 4.448 | extracted (esd, core, bias, clamp), buffer schematic |
+| m1_gate_zap | <= 3.2 | V | 4.17 | 4.614 | 4.149 | 3.773 | 4.183 | extracted (esd, core, bias, clamp), buffer schematic |
 | clamp_hold | >= 1000 | ns | 1500 | 1500 | 1500 | 1500 | 1395 | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp_fires | >= 1 | V | 1.472 | 1.637 | 1.514 | 1.313 | 1.437 | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp_ramp | <= 1 | mA | 0.02172 | 0.01953 | 0.02528 | 0.0249 | 0.02147 | extracted (the deck's blocks) |
+| clamp_fires | >= 1 | V | 1.473 | 1.637 | 1.514 | 1.313 | 1.437 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_budget | <= 3 | V | 1.877 | 2.077 | 1.971 | 1.695 | 1.781 | extracted (esd, core, bias, clamp), buffer schematic |
+| m2_vgd_zap | <= 1.5 | V | 0.04167 | 0.04645 | 0.04224 | 0.03722 | 0.04032 | extracted (esd, core, bias, clamp), buffer schematic |
+| m2_vds_zap | <= 1.5 | V | 0.5342 | 0.6261 | 0.6286 | 0.5089 | 0.5237 | extracted (esd, core, bias, clamp), buffer schematic |
+| m3_vgs_zap | <= 1.5 | V | 0.7725 | 0.9139 | 0.8497 | 0.7263 | 0.9596 | extracted (esd, core, bias, clamp), buffer schematic |
+| m3_vds_zap | <= 1.5 | V | 0.7725 | 0.9139 | 0.85 | 0.726 | 0.9596 | extracted (esd, core, bias, clamp), buffer schematic |
+| m4_vgs_zap | <= 1.5 | V | 0.02307 | 0.02815 | 0.02117 | 0.01897 | 0.02536 | extracted (esd, core, bias, clamp), buffer schematic |
+| m4_vds_zap | <= 1.5 | V | 1.144 | 1.298 | 1.119 | 0.9823 | 1.215 | extracted (esd, core, bias, clamp), buffer schematic |
+| m1_vgs_zap | <= 1.5 | V | 0.02093 | 0.02565 | 0.01389 | 0.01495 | 0.02686 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_ramp | <= 1 | mA | 0.02197 | 0.01965 | 0.02577 | 0.02515 | 0.0216 | extracted (the deck's blocks) |
 | esd_leak | <= 10 | nA | 0.3246 | 0.09443 | 0.09443 | 1.204 | 1.204 | extracted (the deck's blocks) |
-| model_gain | >= 10 | dB | 14.41 | 11.53 | 13.33 | 13.7 | 12.29 | model (Icarus), its table from the extracted blocks |
-| model_gain_tt | >= 10 | dB | 14.41 |  |  |  |  | model (Icarus), its table from the extracted blocks |
+| model_gain | >= 10 | dB | 14.71 | 12.32 | 13.16 | 13.46 | 13.02 | model (Icarus), its table from the extracted blocks |
+| model_gain_tt | >= 10 | dB | 14.71 |  |  |  |  | model (Icarus), its table from the extracted blocks |
 <!-- /results_table.py:corners -->
+
+signoff's extraction simulates every rfmode MOS at pre_layout=0, which
+leaves out the kit's overlap and fringe capacitance, and Magic does not
+add it back. The rows s11_fullcap, s21_fullcap, nf_fullcap and
+stability_fullcap are the same figures on the same extracted netlist with
+pre_layout=1 restored (the fullcap bench), so the match holds on both.
+The fullcap bench also prints the capacitance at G1 (S1, G2 and D2 at AC
+ground, Cex in) and C_ESD on both netlists, each with G1 held at its tt
+bias of 0.598 V (benches/cin.sp), as the following table gives
+with the NF of each netlist (run of section 4.1).
+
+| Corner | C at G1, extracted (fF) | C at G1, pre_layout=1 (fF) | C_ESD, extracted (fF) | C_ESD, pre_layout=1 (fF) | NF, extracted (dB) | NF, pre_layout=1 (dB) |
+|---|---|---|---|---|---|---|
+| tt | 412.2 | 520.4 | 82.3 | 110.1 | 1.621 | 2.005 |
+| ss_hot | 383.4 | 485.8 | 84.9 | 112.1 | 2.054 | 2.498 |
+| ss_cold | 408.0 | 513.1 | 83.5 | 110.8 | 1.381 | 1.731 |
+| ff_cold | 445.2 | 560.4 | 80.0 | 108.5 | 1.320 | 1.651 |
+| ff_hot | 415.6 | 526.3 | 81.0 | 109.4 | 1.932 | 2.345 |
 
 ### 4.1 Run
 
@@ -175,11 +218,18 @@ protection are clamp (VDD under a 1 A step of 10 ns rise into the
 unpowered supply), clamp_fires, clamp_hold, clamp_ramp, esd_leak,
 clamp_leak and m1_gate_zap, all in the table of section 4.
 
-m1_gate_zap is not met. M1's gate peaks at 4.3 V at tt and 4.8 V at ss_hot
-under a 2 kV HBM zap on RFIN (PS), against 3.2 V (zapin in the run of
-section 4.1, blocks extracted), after three recorded
-attempts (docs/attempts/). The drop is shared between the diode junction,
-its on-resistance, the straps and the clamp; section 10 lists it.
+The zap benches take the clamp's strap resistance from its drawn metal:
+layout/strap_resistance.py reads the GDS and gives 0.0357 ohm on the VDD
+side and 0.0319 ohm on the VSS side (benches/clamp_straps.params), with
+the kit's typical sheet and via resistances.
+
+m1_gate_zap is not met. M1's gate peaks at 4.17 V at tt and 4.61 V at
+ss_hot under a 2 kV HBM zap on RFIN (PS), against 3.2 V (zapin in the run
+of section 4.1, blocks extracted), after three recorded attempts
+(docs/attempts/). With the clamp bypassed by 1 mohm (`make zapin-bound`,
+ss_hot), the diode branch alone puts 2.59 V on the gate, which leaves
+0.61 V for the clamp and its turn-on, where the clamp NMOS alone takes
+about 1.8 V at 1.29 A. Section 10 lists the row.
 
 The following plot shows VDD under the 1 A step at the five corners.
 
@@ -195,19 +245,19 @@ F − 1.
 
 | Figure | With ESD | Without ESD |
 |---|---|---|
-| NF (dB) | 1.6513 | 1.3556 |
-| Re{Zi1'} (ohm) | 49.733 | 49.754 |
-| S11 at 2.45 GHz (dB) | −28.14 | −28.03 |
-| share of Ld | 0.1260 | 0.0834 |
-| share of M1 | 0.1211 | 0.1023 |
-| share of L_G | 0.0845 | 0.0842 |
-| share of M2 | 0.0320 | 0.0278 |
-| share of M3 (follower) | 0.0312 | 0.0210 |
-| share of MN and MP (ESD) | 0.0129 | |
-| share of R_B | 0.0087 | 0.0088 |
+| NF (dB) | 1.5236 | 1.2770 |
+| Re{Zi1'} (ohm) | 49.317 | 49.629 |
+| S11 at 2.45 GHz (dB) | −29.25 | −28.53 |
+| share of M1 | 0.1191 | 0.1030 |
+| share of Ld | 0.1035 | 0.0706 |
+| share of L_G | 0.0797 | 0.0790 |
+| share of M2 | 0.0315 | 0.0276 |
+| share of M3 (follower) | 0.0253 | 0.0176 |
+| share of MN and MP (ESD) | 0.0116 | |
+| share of R_B | 0.0078 | 0.0079 |
 
-The penalty is 0.2956 dB against the specification's 0.5 dB. Most of it is
-not the diodes' own noise (0.013 of F − 1) but gain: the larger Re{Zi1}
+The penalty is 0.2465 dB against the specification's 0.5 dB. Most of it is
+not the diodes' own noise (0.012 of F − 1) but gain: the larger Re{Zi1}
 gives the input stage less Gm, so Ld, M2 and the follower count for more.
 
 ## 7. Layout and area
@@ -224,8 +274,8 @@ and each block's drawn area, from those configurations' runs in the same
 |---|---|---|---|---|---|---|---|
 | sagrin_bias | m4_ratio | >= 9 and <= 11 | A/A | 10.01 | 9.629 | 10.36 | 2909.1 |
 | sagrin_bias | m4_ratio_mismatch (30 samples) | >= 9 and <= 11 | A/A | 10.81 |  |  | 2909.1 |
-| sagrin_clamp | clamp_vdd_peak | <= 3 | V | 1.94 | 2.154 | 1.741 | 217728.0 |
-| sagrin_core | re_zi1 | >= 50 | ohm | 146.7 | 137.4 | 164 | 3237.5 |
+| sagrin_clamp | clamp_vdd_peak | <= 3 | V | 1.883 | 2.084 | 1.7 | 249984.0 |
+| sagrin_core | re_zi1 | >= 50 | ohm | 156.1 | 145.8 | 175.5 | 3143.1 |
 | sagrin_esd | c_esd | <= 90 | fF | 82.45 | 84.96 | 80.26 | 451.5 |
 <!-- /results_table.py:blocks -->
 
@@ -286,11 +336,11 @@ model-params`; each table's lines name their deck and netlist).
 <!-- results_table.py:model -->
 | Corner | gain_db (dB) | nf_db (dB) | ip1db_dbm (dBm) |
 |---|---|---|---|
-| tt | 14.4300 | 1.6376 | -23.0024 |
-| ss_hot | 11.5376 | 2.1148 | -20.6443 |
-| ss_cold | 13.3457 | 1.3853 | -22.5192 |
-| ff_cold | 13.7141 | 1.3162 | -21.7378 |
-| ff_hot | 12.2990 | 1.9781 | -20.1174 |
+| tt | 14.7323 | 1.6205 | -23.2769 |
+| ss_hot | 12.3309 | 2.0536 | -21.4275 |
+| ss_cold | 13.1794 | 1.3806 | -22.2973 |
+| ff_cold | 13.4726 | 1.3196 | -21.5324 |
+| ff_hot | 13.0338 | 1.9321 | -20.9782 |
 <!-- /results_table.py:model -->
 
 `make model` runs the testbench in both simulators on every table in
@@ -317,8 +367,8 @@ run.
 <!-- results_table.py:pending -->
 | Item | Reason |
 |---|---|
-| sagrin:spec:m1_gate_zap | unmet after three attempts (3 of 3): M1's peak gate voltage under a 2 kV HBM zap on RFIN, positive to VSS (PS), is 4.30 V at tt and 4.78 V at ss_hot (zapin, blocks extracted) against 3.2 V. At the ss_hot peak (attempt 3, finger-by-finger schematic, 4.76 V): junction drop 1.02 V, diode on-resistance 1.52 V (a hand estimate), straps 0.46 V, clamp 1.76 V. Best trial 4.48 V (a boosted clamp driver, not adopted). Records: docs/attempts/m1_gate_zap-1.md to -3.md |
+| sagrin:spec:m1_gate_zap | unmet after three attempts (3 of 3): M1's peak gate voltage under a 2 kV HBM zap on RFIN, positive to VSS (PS), is 4.16 V at tt and 4.61 V at ss_hot (zapin, blocks extracted, the clamp's drawn strap path of 0.068 ohm) against 3.2 V. Bound of the series path (make zapin-bound, ss_hot, the clamp bypassed by 1 mohm): 2.59 V from the diode branch alone (junction, its 1.0 ohm hand on-resistance, the straps), which leaves 0.61 V for the clamp, its turn-on and the undrawn route, where the clamp NMOS alone takes about 1.8 V at 1.29 A. Best trial 4.48 V (a boosted clamp driver, attempt 3, not adopted). Records: docs/attempts/m1_gate_zap-1.md to -3.md and m1_gate_zap-bound.md |
 | differential | not built yet: the differential version sharing one clamp |
-| extraction_pre_layout | tool: signoff's extraction gives every rfmode MOS pre_layout=0, which takes the kit's pre-layout overlap and charge-length terms (lov, dlq) out of the model, and Magic's capacitance extraction does not put them back: G1's capacitance on the core at tt (S1, D2, G2 at AC ground, Cex in) is 386 fF extracted, 485 fF with the same extracted netlist at pre_layout=1, 463 fF on the schematic; the tool notes expect up to 20% more after extraction, not 17% less. Every row is judged on signoff's netlist and the chip's match is sized on it; own check in its stead: sizing/match.py prints S11 of that match on the schematic (-16.0 dB at tt, lossless estimate), recorded in cells/match.params |
+| extraction_pre_layout | tool: signoff's extraction gives every rfmode MOS pre_layout=0, which takes the kit's pre-layout overlap and charge-length terms (lov, dlq) and gate fringe (cfrw) out of the model, and Magic's capacitance extraction does not put them back: G1's capacitance on the core at tt (S1, D2, G2 at AC ground, Cex in) is 412 fF extracted and 520 fF with the same extracted netlist at pre_layout=1, C_ESD 82 fF against 110 fF (fullcap at tt, benches/cin.sp on both netlists). Every locked row is judged on signoff's netlist, and the match is centred on the mean of the two netlists (sizing/match.py); own check in its stead: the bench fullcap (benches/fullcap.py) runs the sp and noise decks on the same extracted netlist with pre_layout=1 restored on every MOS that the extraction gave pre_layout=0, at every corner and pad, under the project rows s11_fullcap, s21_fullcap, nf_fullcap and stability_fullcap |
 | netlist_label | tool: signoff's spec check and values.csv call every figure of the chip 'on the schematic' (or 'configured') although esd, core, bias and clamp are simulated from their extracted netlists (the run's cells.spice holds them, 'extracted by Magic' or 'by the project'); only the buffer is on its schematic. Own check in its stead: docs/results_table.py names the netlist from the configuration's [[cell]] layout keys, and nfpen as the schematic of both variants |
 <!-- /results_table.py:pending -->

@@ -362,34 +362,41 @@ M4's Vds 1.30 V; worst over the five corners M3 0.96 V (ff_hot), M2's Vds
 
 The corners that the five locked ones leave out, once, outside CI, on the
 netlist that the sign-off simulates (esd, core, bias and clamp extracted,
-the buffer on its schematic), with the locked params line:
+the buffer on its schematic), with the locked params line. The first set
+was run on the design before the full-capacitance re-centring; the table
+below is from the re-centred design (M1 25 units, Ld 1.9 nH, the match
+on the mean of both netlists, the clamp's drawn straps), run as
 
-    signoff sim crossings/sagrin_crossings.toml BENCH --corner NAME --samples 0
+    signoff sim crossings/sagrin_crossings.toml sp noise fullcap func zap --samples 0 -j 6
 
-for BENCH in sp, noise, zap, zapin, clamp_ramp, leak and func, and NAME in
-the six corners below (ss 85 C with wcs passives at 1.14 V; ff -40 C with
-bcs at 1.26 V; ff 85 C at 1.14 V with bcs; ss -40 C at 1.26 V with wcs;
-tt at -40 C and 85 C). Every case meets its row but m1_gate_zap, which is
-on the pending list (3 of 3); the func case at x_ff_cold_bcs was rerun after
-the fix above. leak runs at the rows' own 85 C and 1.26 V, so its crossing
-figures repeat the locked corners' (clamp 3.5 to 74.7 nA, ESD at most
-1.20 nA).
+at the six corners below (ss 85 C with wcs passives at 1.14 V; ff -40 C
+with bcs at 1.26 V; ff 85 C at 1.14 V with bcs; ss -40 C at 1.26 V with
+wcs; tt at -40 C and 85 C). zapin, clamp_ramp and leak were not run again
+at the crossings after the re-centring; their earlier crossing figures
+(before the clamp's metal was redrawn) met every row but m1_gate_zap
+(3.91 to 4.71 V), with hold 1395 to 1500 ns and ramp current at most
+0.026 mA. Every case of the new run meets its row.
 
-| Corner | S11 worst dB | S21 dB | K | mu | Z(VDD) ohm | NF dB | zap VDD V | clamp gate V | M1 gate (zapin) V | hold ns | ramp mA | func gain dB | power mW |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| x_ss_hot_wcs | -20.52 | 12.08 | 24.6 | 1.113 | 3.61 | 2.195 | 2.09 | 1.64 | 4.71 (miss) | 1500 | 0.022 | 11.99 | 6.62 |
-| x_ff_cold_bcs | -16.66 | 13.39 | 18.1 | 1.066 | 3.94 | 1.254 | 1.78 | 1.31 | 3.91 (miss) | 1500 | 0.024 | 13.34 | 7.82 |
-| x_ff_hot_lowv | -22.06 | 12.05 | 22.5 | 1.073 | 3.96 | 2.020 | 1.84 | 1.44 | 4.45 (miss) | 1395 | 0.019 | 11.99 | 7.16 |
-| x_ss_cold_highv | -20.58 | 13.67 | 18.0 | 1.100 | 3.63 | 1.345 | 2.02 | 1.51 | 4.25 (miss) | 1500 | 0.026 | 13.58 | 7.31 |
-| x_tt_cold | -19.77 | 14.97 | 19.1 | 1.084 | 3.72 | 1.269 | 1.89 | 1.41 | 4.07 (miss) | 1500 | 0.025 | 14.87 | 7.03 |
-| x_tt_hot | -22.99 | 13.78 | 23.9 | 1.092 | 3.72 | 1.996 | 1.97 | 1.53 | 4.56 (miss) | 1500 | 0.022 | 13.69 | 7.41 |
+| Corner | S11 worst dB | S21 dB | K | mu | Z(VDD) ohm | NF dB | S11 full dB | S21 full dB | NF full dB | zap VDD V | M4 Vds V | func gain dB | core mA | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| x_ss_hot_wcs | -16.96 | 12.00 | 23.0 | 1.113 | 3.62 | 2.171 | -12.88 | 10.58 | 2.705 | 2.02 | 1.29 | 11.92 | 3.89 | 6.83 |
+| x_ff_cold_bcs | -11.55 | 14.08 | 16.8 | 1.066 | 3.95 | 1.234 | -14.48 | 13.48 | 1.508 | 1.74 | 1.01 | 14.02 | 4.10 | 8.04 |
+| x_ff_hot_lowv | -13.93 | 12.81 | 20.5 | 1.073 | 3.97 | 1.968 | -12.15 | 12.04 | 2.402 | 1.78 | 1.22 | 12.75 | 4.20 | 7.39 |
+| x_ss_cold_highv | -13.36 | 13.48 | 16.9 | 1.100 | 3.64 | 1.345 | -15.49 | 12.19 | 1.675 | 1.97 | 1.12 | 13.39 | 3.85 | 7.53 |
+| x_tt_cold | -13.07 | 15.24 | 17.9 | 1.084 | 3.73 | 1.260 | -14.68 | 14.12 | 1.567 | 1.85 | 1.06 | 15.14 | 3.88 | 7.24 |
+| x_tt_hot | -15.18 | 14.12 | 22.1 | 1.092 | 3.73 | 1.967 | -13.13 | 12.91 | 2.431 | 1.90 | 1.26 | 14.03 | 4.13 | 7.64 |
 
-Limits: S11 at most -9 dB (worst over the band and the 80, 100 and 120 fF
-pads), S21 at least 10 dB, K and mu at least 1, Z(VDD) at most 5 ohm, NF
-at most 4 dB, VDD at most 3.3 V, the clamp's gate at least 1 V, M1's gate
-at most 3.2 V, hold at least 1000 ns, ramp at most 1 mA, function gain at
-least 10 dB; power is bounded at tt only. Largest low-voltage stress under
-the 1 A step: M4 Vds 1.43 V, M3 Vds 1.10 V (both under 1.5 V).
+S11 is the worst over the band at the corner's nominal 100 fF pad; the
+row's worst over the 80 and 120 fF pads is -9.98 dB at x_ff_cold_bcs with
+80 fF (signoff's netlist), 1 dB inside the -9 dB limit and short of the
+-11 dB target of the locked corners. "full" is the fullcap bench on the
+pre_layout=1 netlist (worst pad). The tightest full-capacitance figure is
+S21 10.58 dB at x_ss_hot_wcs, where the tank detunes most against the
+slowest MOS. Limits: S11 at most -9 dB, S21 at least 10 dB, K and mu at
+least 1, Z(VDD) at most 5 ohm, NF at most 4 dB, VDD at most 3.0 V
+(clamp_budget), M4's Vds at most 1.5 V, function gain at least 10 dB;
+power and the core current are bounded at tt only (the core reads -3.8% to
++5.0% of 4.0 mA at the crossings).
 
 ## Sizing script
 
