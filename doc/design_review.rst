@@ -190,7 +190,7 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - moderate
      - ``make`` builds the GDS, the extraction and the merged clamp first, then runs every bench at tt in one ``signoff sim`` (mismatch samples and the model included) and fails if a row is left unmeasured
      - ``make`` in a fresh clone
-     - Every row measured at tt in a fresh clone; see the README for the run
+     - ``make`` in a fresh clone with an empty HOME: exit 0 in 7.4 minutes, all 37 rows measured at tt, m1_gate_zap named as the one miss
      - make, fresh clone
 
 Lesser points of the plan review: rfmode=1 on the RF devices, and the

@@ -93,7 +93,7 @@ model tables that `make model-tables` builds before the sign-off.
 
 `make` builds the layouts and their extracted netlists, then runs every
 bench at typical in one `signoff sim` (four at a time, `TT_JOBS=N` to
-change it; about 6 minutes on 8 cores), with the mismatch samples and the
+change it; 7 minutes in a fresh clone on 8 cores), with the mismatch samples and the
 model, and prints the table of every row with the misses named. It fails
 only when a run leaves a row unmeasured. `make zapin-bound` runs zapin at
 ss_hot with the clamp bypassed by 1 mohm, the bound of m1_gate_zap's
