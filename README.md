@@ -87,22 +87,23 @@ signoff/pending.
 `make test` builds the layouts, the match and the finger-by-finger cells,
 runs the project's layout rules, pytest and the model in Icarus and
 Verilator, then `signoff run` on every configuration in signoff/ (the chip
-first). In a clean clone on 8 cores with an empty HOME, `bash .ci/run` took 27
-minutes (1592 s), 9 of them for the planted faults and about 7 for the
-model tables that `make model-tables` builds before the sign-off.
+first). In a clean clone on 8 cores with an empty HOME, `bash .ci/run`
+took 27 minutes (1592 s), 9 of them for the planted faults and about 7 for
+the model tables that `make model-tables` builds before the sign-off.
 
 `make` builds the layouts and their extracted netlists, then runs every
 bench at typical in one `signoff sim` (four at a time, `TT_JOBS=N` to
-change it; 7 minutes in a fresh clone on 8 cores), with the mismatch samples and the
-model, and prints the table of every row with the misses named. It fails
-only when a run leaves a row unmeasured. `make zapin-bound` runs zapin at
-ss_hot with the clamp bypassed by 1 mohm, the bound of m1_gate_zap's
-series path (docs/attempts/m1_gate_zap-bound.md). Other targets: `make gds`, `make extract`, `make params` (rewrites
+change it; 7 minutes in a fresh clone on 8 cores), with the mismatch
+samples and the model, and prints the table of every row with the misses
+named. It fails only when a run leaves a row unmeasured. `make
+zapin-bound` runs zapin at ss_hot with the clamp bypassed by 1 mohm, the
+bound of m1_gate_zap's series path (docs/attempts/m1_gate_zap-bound.md).
+Other targets: `make gds`, `make extract`, `make params` (rewrites
 cells/match.params), `make rules`, `make strap-params` (rewrites
-benches/clamp_straps.params from the clamp's GDS), `make model`, `make model-params`
-(rewrites model/params/ from the model bench at every corner), `make plots`
-(doc/plots/, the datasheet's curves and layout, from the last sign-off
-run).
+benches/clamp_straps.params from the clamp's GDS), `make model`, `make
+model-params` (rewrites model/params/ from the model bench at every
+corner), `make plots` (doc/plots/, the datasheet's curves and layout, from
+the last sign-off run).
 
 Sagrin has no logic, so no logic bench, OpenROAD flow, timing slack or
 logic fault applies to it.

@@ -459,6 +459,20 @@ now handle:
   shorted S21 only when the bond inductance reads below 1 pH.
 - **`>` in a control expression is a redirect.** Symptom: "ambiguous
   output redirect" in the fixture runs. Fix: gt and lt in control lines.
+- **A comment read as a device.** Symptom: tests/test_fullcap.py's
+  schematic case, a netlist with no extracted MOS, failed with
+  "pre_layout=0 outside a subcircuit" in place of "no MOS at
+  pre_layout=0". Cause: benches/fullcap.py rewrote pre_layout=0 in comment
+  lines too, and the case's title comment holds the words. Fix: comment
+  lines are copied as they are.
+
+**`make` measured nothing in a fresh clone.** Symptom: in a fresh clone,
+`make` printed every row "not measured" and failed. Cause: its benches
+take the drawn blocks' extracted netlists, which only `make extract` (or
+`make test`) built. Fix: `make` depends on `extract` and runs every bench
+at tt in one `signoff sim`, with the model and the mismatch samples; in a
+fresh clone with an empty HOME it measured all 37 rows in 7.4 minutes and
+exited 0, naming m1_gate_zap as the miss.
 
 ## Model and planted faults
 
