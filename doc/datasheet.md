@@ -367,7 +367,7 @@ run.
 <!-- results_table.py:pending -->
 | Item | Reason |
 |---|---|
-| sagrin:spec:m1_gate_zap | unmet after three attempts (3 of 3): M1's peak gate voltage under a 2 kV HBM zap on RFIN, positive to VSS (PS), is 4.16 V at tt and 4.61 V at ss_hot (zapin, blocks extracted, the clamp's drawn strap path of 0.068 ohm) against 3.2 V. Bound of the series path (make zapin-bound, ss_hot, the clamp bypassed by 1 mohm): 2.59 V from the diode branch alone (junction, its 1.0 ohm hand on-resistance, the straps), which leaves 0.61 V for the clamp, its turn-on and the undrawn route, where the clamp NMOS alone takes about 1.8 V at 1.29 A. Best trial 4.48 V (a boosted clamp driver, attempt 3, not adopted). Records: docs/attempts/m1_gate_zap-1.md to -3.md and m1_gate_zap-bound.md |
+| sagrin:spec:m1_gate_zap | unmet after three attempts (3 of 3): M1's peak gate voltage under a 2 kV HBM zap on RFIN, positive to VSS (PS), is 4.17 V at tt and 4.61 V at ss_hot (zapin in the clean-clone sign-off of 2026-12-24, blocks extracted, the clamp's drawn strap path of 0.068 ohm) against 3.2 V. Bound of the series path (make zapin-bound, ss_hot, the clamp bypassed by 1 mohm): 2.59 V from the diode branch alone (junction, its 1.0 ohm hand on-resistance, the straps), which leaves 0.61 V for the clamp, its turn-on and the undrawn route, where the clamp NMOS alone takes about 1.8 V at 1.29 A. Best trial 4.48 V (a boosted clamp driver, attempt 3, not adopted). Records: docs/attempts/m1_gate_zap-1.md to -3.md and m1_gate_zap-bound.md |
 | differential | not built yet: the differential version sharing one clamp |
 | extraction_pre_layout | tool: signoff's extraction gives every rfmode MOS pre_layout=0, which takes the kit's pre-layout overlap and charge-length terms (lov, dlq) and gate fringe (cfrw) out of the model, and Magic's capacitance extraction does not put them back: G1's capacitance on the core at tt (S1, D2, G2 at AC ground, Cex in) is 412 fF extracted and 520 fF with the same extracted netlist at pre_layout=1, C_ESD 82 fF against 110 fF (fullcap at tt, benches/cin.sp on both netlists). Every locked row is judged on signoff's netlist, and the match is centred on the mean of the two netlists (sizing/match.py); own check in its stead: the bench fullcap (benches/fullcap.py) runs the sp and noise decks on the same extracted netlist with pre_layout=1 restored on every MOS that the extraction gave pre_layout=0, at every corner and pad, under the project rows s11_fullcap, s21_fullcap, nf_fullcap and stability_fullcap |
 | netlist_label | tool: signoff's spec check and values.csv call every figure of the chip 'on the schematic' (or 'configured') although esd, core, bias and clamp are simulated from their extracted netlists (the run's cells.spice holds them, 'extracted by Magic' or 'by the project'); only the buffer is on its schematic. Own check in its stead: docs/results_table.py names the netlist from the configuration's [[cell]] layout keys, and nfpen as the schematic of both variants |
