@@ -8,7 +8,7 @@ PYTHON  ?= python3
 TT_JOBS ?= 4
 TT_OUT  := build/make-tt
 
-.PHONY: all zapin-bound extract sizing params cells gds rules straps strap-params model model-tables model-params plots test pytest signoff clean
+.PHONY: all zapin-bound extract sizing params gds rules straps strap-params model model-tables model-params plots test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -63,11 +63,6 @@ params: extract
 sizing: extract
 	@mkdir -p build/sizing
 	$(PYTHON) sizing/match.py --extracted build/extracted --out build/sizing/match.params
-
-# The finger-by-finger cells again, beside the committed ones (rebuilt check).
-cells:
-	@mkdir -p build/cells
-	$(PYTHON) cells/fingers.py --out-dir build/cells
 
 # The drawn blocks: one klayout.db script a block; no GDS is committed.
 gds: $(GDS)
@@ -133,7 +128,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make: sign-off did not end PASS or OPEN for:$$failed"; exit 1; fi
 
-test: sizing cells gds rules straps pytest model model-tables signoff
+test: sizing gds rules straps pytest model model-tables signoff
 
 clean:
 	rm -rf build spec

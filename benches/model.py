@@ -76,7 +76,7 @@ def top_lines(top_text):
         m = LOCAL_INCLUDE.match(line)
         if not m:
             out.append(line)
-        elif m.group(2) in ("coil.sp", "match.params"):
+        elif m.group(2) in ("coil.sp", "match.params", "gate_resistance.params"):
             out.append(f".include {os.path.join(ROOT, 'cells', m.group(2))}")
     return out
 

@@ -8,6 +8,7 @@
 .include sagrin_buffer.sp
 .include sagrin_clamp.sp
 .include match.params
+.include gate_resistance.params
 
 * Ld 1.9 nH at Q 8 gives back S21 lost to Cex
 .param sagrin_ld = 1.9n
@@ -15,11 +16,13 @@
 .subckt sagrin RFIN RFOUT IREF VDD VSS
 Xesd   RFIN VDD VSS sagrin_esd
 XCwin  RFIN VSS cparasitic c=20f              $ pad to G1 route, estimate
-XRgb   RFIN G1 Rparasitic r=0.3                $ gate bus 0.2, route 0.1 ohm
-Xbias  IREF G1 G2 ISNK VDD VSS sagrin_bias
+XRgb   RFIN G1 Rparasitic r={0.1 + r_gate_m1}  $ route 0.1 ohm, estimate; M1's gate
+Xbias  IREF G1 G2B ISNK VDD VSS sagrin_bias
+XRg2   G2B G2 Rparasitic r={r_gate_m2}         $ M2's gate
 Xcore  G1 S1 G2 D2 VDD VSS sagrin_core
 Xls    S1 VSS coil l={ls_esd} q={qls}         $ from sizing/match.py
 Xld    VDD D2 coil l={sagrin_ld} q={qld}      $ drain tank, Cd in the core
-Xbuf   D2 RFOUT ISNK VDD VSS sagrin_buffer
+XRg3   D2 G3 Rparasitic r={r_gate_m3}          $ M3's gate
+Xbuf   G3 RFOUT ISNK VDD VSS sagrin_buffer
 Xclamp VDD VSS sagrin_clamp
 .ends sagrin
