@@ -8,7 +8,7 @@ PYTHON  ?= python3
 TT_JOBS ?= 4
 TT_OUT  := build/make-tt
 
-.PHONY: all zapin-bound extract sizing params gds rules straps strap-params model model-tables model-params plots test pytest signoff clean
+.PHONY: all zapin-bound extract sizing params gds rules straps strap-params model model-run model-params plots test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -85,27 +85,24 @@ straps: build/gds/sagrin_clamp.gds
 strap-params: straps
 	cp build/straps/clamp_straps.params benches/clamp_straps.params
 
-# The real-number model in Icarus and Verilator, self-checking on its
-# parameter tables and its test cases (model/Makefile).
+# The real-number model in Icarus and Verilator, self-checking on its test
+# cases (model/Makefile); model-run does the same on the parameter tables
+# that the chip's sign-off just made, one a corner (its model bench).
+RUN_TABLES = $(wildcard build/signoff/sagrin/spec/model/*/*.params)
+
 model:
 	$(MAKE) -C model
 
-# The model's parameter tables: the model bench at every corner writes
-# build/model-params/tables/CORNER.params (the sign-off's rebuilt check
-# compares them with the committed ones); model-params commits them for
-# users as model/params/CORNER.params.
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+model-run:
+	@[ -n "$(RUN_TABLES)" ] || { echo "make: no model tables from a sign-off run (build/signoff/sagrin/spec/model/); run make signoff first"; exit 1; }
+	$(MAKE) -C model TABLES="$(abspath $(RUN_TABLES))"
 
-model-tables: extract
-	signoff sim $(CONFIG) model --samples 0 --out build/model-params
-	@mkdir -p build/model-params/tables
-	@for c in $(CORNERS); do \
-	  cp build/model-params/spec/model/$$c/$$c.params build/model-params/tables/$$c.params || exit 1; \
-	done
-
-model-params: model-tables
+# The model's parameter tables for users, from the last sign-off run:
+# model/params/CORNER.params (not committed).
+model-params:
+	@[ -n "$(RUN_TABLES)" ] || { echo "make: no model tables from a sign-off run (build/signoff/sagrin/spec/model/); run make signoff first"; exit 1; }
 	@mkdir -p model/params
-	cp build/model-params/tables/*.params model/params/
+	cp $(RUN_TABLES) model/params/
 
 # The datasheet's plots, the layout among them, from a sign-off run
 # (committed: doc/plots/*.png).
@@ -128,7 +125,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make: sign-off did not end PASS or OPEN for:$$failed"; exit 1; fi
 
-test: sizing gds rules straps pytest model model-tables signoff
+test: sizing gds rules straps pytest model signoff model-run
 
 clean:
 	rm -rf build spec

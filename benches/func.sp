@@ -10,10 +10,10 @@ Sagrin func: the whole chip from power-up, then a 2.45 GHz tone
 .param ton={tramp+tidle} tend={ton+20n}
 * source EMF for the available power into 50 ohm, P = V^2/(8 R)
 .param vemf={sqrt(8*50*1e-3*10**(ptone_dbm/10))}
-.csparam vemf={vemf} ton={ton} tend={tend} ftone={ftone} vddv={vdd} irefv={iref}
+.csparam vemf={vemf} ton={ton} tend={tend} ftone={ftone} vddv={vdd}
 .csparam rls={2*3.141592653589793*2.45e9*ls_esd/qls}
-* specification's core, follower and reference currents, mA
-.csparam icore_spec_ma=4.0 ifol_spec_ma=2.0 iref_spec_ma=0.2
+* specification's core and follower currents, mA
+.csparam icore_spec_ma=4.0 ifol_spec_ma=2.0
 
 * --------------------------------------------------------------------------
 *  Supply and reference ramps
@@ -38,7 +38,9 @@ Vtick tick 0 PULSE(0 1 {ton} 4p 4p 4p 12p)
 Rtick tick 0 1k
 
 .control
-save vsup#branch VDD RFIN RFOUT qi qq xdut.xls.n
+* M3's two PCells on the buffer's schematic: the follower's own drain current
+save vsup#branch VDD IREF RFIN RFOUT qi qq xdut.xls.n
+save @n.xdut.xbuf.xm3a.nsg13_lv_nmos[ids] @n.xdut.xbuf.xm3b.nsg13_lv_nmos[ids]
 
 * --------------------------------------------------------------------------
 *  Operating point at full supply
@@ -59,14 +61,18 @@ let icore_start_ma = 1e3*vnl_start/rls
 * idle currents over the last microsecond
 meas tran isup_avg avg i(vsup) from=$&t1 to=$&ton
 meas tran vnl_avg avg v(xdut.xls.n) from=$&t1 to=$&ton
+let ids_m3 = 1e3*(@n.xdut.xbuf.xm3a.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xm3b.nsg13_lv_nmos[ids])
+meas tran ids_m3_avg avg ids_m3 from=$&t1 to=$&ton
+meas tran viref_avg avg v(IREF) from=$&t1 to=$&ton
+let ifol_ma = ids_m3_avg
+let iref_pin_v = viref_avg
 let power_mw = -1e3*vddv*isup_avg
 let icore_ma = 1e3*vnl_avg/rls
-let iref_ma = 1e3*irefv
-let ifol_ma = -1e3*isup_avg - icore_ma - iref_ma
+* what the supply carries beside the core and the follower: the mirror
+let isup_rest_ma = -1e3*isup_avg - icore_ma - ifol_ma
 * against the specification's
 let icore_error_pct = 100*(icore_ma - icore_spec_ma)/icore_spec_ma
 let ifol_error_pct = 100*(ifol_ma - ifol_spec_ma)/ifol_spec_ma
-let iref_error_pct = 100*(iref_ma - iref_spec_ma)/iref_spec_ma
 let icore_op_ma = $icore_op
 let icore_vs_op_pct = 100*(icore_ma - icore_op_ma)/icore_op_ma
 meas tran g1_a find v(RFIN) at=$&t1
@@ -86,7 +92,7 @@ let gain_db = 20*log10(vout_amp/(vemf/2))
 meas tran rfout_min min v(RFOUT) from=$&t1 to=$&ton
 meas tran rfout_max max v(RFOUT) from=$&t1 to=$&ton
 let idle_rfout_pp_mv = 1e3*(rfout_max - rfout_min)
-print vdd_start_v icore_start_ma gain_db power_mw icore_ma ifol_ma iref_ma icore_error_pct ifol_error_pct iref_error_pct icore_op_ma icore_vs_op_pct g1_drift_mv idle_rfout_pp_mv
+print vdd_start_v icore_start_ma gain_db power_mw icore_ma ifol_ma isup_rest_ma iref_pin_v icore_error_pct ifol_error_pct icore_op_ma icore_vs_op_pct g1_drift_mv idle_rfout_pp_mv
 set gain_tran = "$&gain_db"
 
 * --------------------------------------------------------------------------

@@ -6,9 +6,9 @@ Sagrin sagrin_core block: input impedance Zi1 at G1 and M1's drain current
 * --------------------------------------------------------------------------
 *  Netlists and parameters
 * --------------------------------------------------------------------------
-.include ../cells/coil.sp
-.include ../cells/match.params
-.include ../cells/sagrin_core.sp
+* The top brings the coil model, ls_esd and its own Ld (sagrin_ld); the
+* sign-off replaces its sagrin_core with the extracted one.
+.include ../cells/sagrin.sp
 .param vdd=1.2 iref=200u qls=10 qld=8
 
 * Supply, bond wire and the clamp's decap
@@ -41,7 +41,7 @@ Xls   S1 sx coil l={ls_esd} q={qls}
 Vls   sx 0 0
 
 * Ld and the follower's gate
-Xld   VDD D2 coil l=1.9n q={qld}
+Xld   VDD D2 coil l={sagrin_ld} q={qld}
 Cbuf  D2 0 70f
 
 * --------------------------------------------------------------------------

@@ -199,12 +199,13 @@ def pending_table(path):
     return "\n".join(lines)
 
 
-def model_table(params_dir, corners):
-    """The model's committed parameter tables, a corner a line."""
+def model_table(model_dir, corners):
+    """The model's parameter tables of a sign-off run (its model bench's
+    folder, CORNER/CORNER.params), a corner a line."""
     names = ("gain_db", "nf_db", "ip1db_dbm")
     lines = ["| Corner | gain_db (dB) | nf_db (dB) | ip1db_dbm (dBm) |", "|---|---|---|---|"]
     for corner in corners:
-        path = Path(params_dir) / f"{corner}.params"
+        path = Path(model_dir) / corner / f"{corner}.params"
         try:
             text = path.read_text()
         except OSError as error:
@@ -248,7 +249,7 @@ def main(argv=None):
                   "corners": corner_table(rows, values, corners, drawn),
                   "blocks": block_table(blocks, Path(args.values).parents[2]),
                   "pending": pending_table(ROOT / "signoff" / "pending"),
-                  "model": model_table(ROOT / "model" / "params", corners)}
+                  "model": model_table(Path(args.values).parent / "model", corners)}
         if not args.update:
             print("\n\n".join(tables.values()))
         for path in args.update:

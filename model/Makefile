@@ -12,11 +12,9 @@ CASES := $(ROOT)/tests/cases/model
 MODEL   := sagrin_constants.sv sagrin_params.sv sagrin_measure.sv sagrin_lna.sv
 MEASURE := sagrin_constants.sv sagrin_measure.sv measure_tb.sv
 
-# The per-corner tables once the bench has written them, else the pair
-TABLES := $(wildcard $(CURDIR)/params/*.params)
-ifeq ($(strip $(TABLES)),)
-TABLES := $(CASES)/typical.params $(CASES)/weak.params
-endif
+# The typical and weak cases, or the tables given (make model-run passes a
+# sign-off run's)
+TABLES ?= $(CASES)/typical.params $(CASES)/weak.params
 GARBLED := $(filter-out $(CASES)/typical.params $(CASES)/weak.params,$(wildcard $(CASES)/*.params))
 
 # ------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -121,17 +122,31 @@ def read_figures(log):
     return figures
 
 
-def run(workdir, bench, fixture=None, params=None, drop=(), include=(), clean=True):
+def kit_spiceinit():
+    """The kit's .spiceinit (model path, OSDI devices) for a fixture with kit devices."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchRunError("PDK_ROOT is not set: a fixture with kit devices needs the kit")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise BenchRunError(f"the kit's {path} is missing")
+    return path.read_text()
+
+
+def run(workdir, bench, fixture=None, params=None, drop=(), include=(), clean=True, kit=False):
     """Runs the bench's measurements over its fixture in 'workdir'; returns
-    (figures, log). With clean=True any error line fails the run."""
+    (figures, log). With clean=True any error line fails the run; kit=True
+    loads the kit's models for a fixture that holds kit devices."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    init = "set num_threads=1\n" + (kit_spiceinit() if kit else "")
+    (workdir / ".spiceinit").write_text(init)
     deck = workdir / "fixture_run.sp"
     deck.write_text(build(bench, fixture, params, drop, include))
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(workdir))
     try:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
+                              text=True, timeout=TIMEOUT_S, env=env)
     except FileNotFoundError:
         raise BenchRunError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:

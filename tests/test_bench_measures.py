@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench_harness as harness  # noqa: E402
 
 DETECTOR = ("fundamental.inc",)
+# func's fixture holds the follower's two kit PCells
+FUNC = dict(include=DETECTOR, kit=True)
 
 
 def figures(tmp_path, bench, **kw):
@@ -59,7 +61,7 @@ def test_harness_fails_loudly(call, message):
 # --------------------------------------------------------------------------
 
 def test_func_known_answers(tmp_path):
-    f = figures(tmp_path, "func", include=DETECTOR)
+    f = figures(tmp_path, "func", **FUNC)
     # VDD starts at 50 mV in the fixture.
     assert f["vdd_start_v"] == pytest.approx(0.05, abs=1e-6)
     # rls = 2*pi*2.45e9 * 1.5653 nH / 10 = 2.409592 ohm, so the coil node's
@@ -70,15 +72,18 @@ def test_func_known_answers(tmp_path):
     assert f["icore_op_ma"] == pytest.approx(5.0, rel=1e-3)
     assert f["icore_ma"] == pytest.approx(5.25, rel=1e-3)
     assert f["icore_vs_op_pct"] == pytest.approx(5.0, abs=0.05)
+    # The follower's drain currents are the sinks' 1.2 and 0.8 mA: 2.0 mA.
+    assert f["ifol_ma"] == pytest.approx(2.0, rel=1e-3)
     # Supply: 1.2 V / 100 ohm = 12 mA plus the 0 -> 2 mA ramp's 1 mA mean:
-    # 13 mA, 15.6 mW; the follower gets 13 - 5.25 - 0.2 (iref) = 7.55 mA.
+    # 13 mA, 15.6 mW; beside the core and the follower, 13 - 5.25 - 2.0.
     assert f["power_mw"] == pytest.approx(15.6, rel=1e-3)
-    assert f["iref_ma"] == pytest.approx(0.2, rel=1e-6)
-    assert f["ifol_ma"] == pytest.approx(7.55, rel=1e-3)
-    # Against 4.0, 2.0 and 0.2 mA: +31.25 %, +277.5 %, 0 %.
+    assert f["isup_rest_ma"] == pytest.approx(5.75, rel=1e-3)
+    # IREF ramps 0.45 -> 0.55 V across the idle window: 0.50 V.
+    assert f["iref_pin_v"] == pytest.approx(0.50, abs=1e-3)
+    # Against 4.0 and 2.0 mA: +31.25 % and 0 %.
     assert f["icore_error_pct"] == pytest.approx(31.25, abs=0.05)
-    assert f["ifol_error_pct"] == pytest.approx(277.5, abs=0.2)
-    assert f["iref_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert f["ifol_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert "iref_error_pct" not in f and "iref_ma" not in f
     # G1 rises from 0.600 to 0.601 V over the idle window: +1 mV.
     assert f["g1_drift_mv"] == pytest.approx(1.0, rel=1e-3)
     # RFOUT's idle window holds +0.5 mV and -0.3 mV: 0.8 mV peak to peak.
@@ -93,40 +98,47 @@ def test_func_known_answers(tmp_path):
 
 def test_func_current_errors_below_the_specification(tmp_path):
     # Ls doubled halves the core's current read from the same drop: 2.625 mA,
-    # -34.375 %; the follower gets 13 - 2.625 - 0.19 = 10.185 mA, +409.25 %;
-    # the reference 190 uA, -5 %.
-    f = figures(tmp_path, "func", include=DETECTOR, params={"ls_esd": "3.1306n", "iref": "190u"})
+    # -34.375 %; the second unit's sink at 0.3 mA leaves the follower at
+    # 1.5 mA, -25 %, which a read of one unit alone (1.2 or 0.3 mA) misses.
+    f = figures(tmp_path, "func", params={"ls_esd": "3.1306n", "isb": "0.3m"}, **FUNC)
     assert f["icore_ma"] == pytest.approx(2.625, rel=1e-3)
     assert f["icore_error_pct"] == pytest.approx(-34.375, abs=0.05)
-    assert f["ifol_error_pct"] == pytest.approx(409.25, abs=0.2)
-    assert f["iref_error_pct"] == pytest.approx(-5.0, abs=1e-3)
+    assert f["ifol_ma"] == pytest.approx(1.5, rel=1e-3)
+    assert f["ifol_error_pct"] == pytest.approx(-25.0, abs=0.1)
 
 
 def test_func_gain_does_not_depend_on_phase(tmp_path):
     # The same tone 1 rad later and the AC value at 60 degrees: same gains.
-    f = figures(tmp_path, "func", include=DETECTOR, params={"ph": 1.0, "acph": 60})
+    f = figures(tmp_path, "func", params={"ph": 1.0, "acph": 60}, **FUNC)
     assert f["gain_db"] == pytest.approx(15.0, abs=0.02)
     assert f["gain_ac_db"] == pytest.approx(14.5, abs=1e-3)
     assert f["gain_vs_ac_db"] == pytest.approx(0.5, abs=0.02)
 
 
 def test_func_missing_coil_node_leaves_currents_out(tmp_path):
-    f, log = broken_run(tmp_path, "func", include=DETECTOR, drop=("Vls",))
+    f, log = broken_run(tmp_path, "func", drop=("Vls",), **FUNC)
     assert "xdut.xls.n" in log
     for name in ("icore_op_ma", "icore_start_ma", "icore_ma", "ifol_ma", "icore_vs_op_pct",
                  "icore_error_pct", "ifol_error_pct"):
         assert name not in f
 
 
+def test_func_missing_follower_leaves_its_current_out(tmp_path):
+    f, log = broken_run(tmp_path, "func", drop=("XDUT",), **FUNC)
+    assert "xm3a" in log.lower()
+    for name in ("ifol_ma", "ifol_error_pct", "isup_rest_ma"):
+        assert name not in f
+
+
 def test_func_missing_output_leaves_gains_out(tmp_path):
-    f, _ = broken_run(tmp_path, "func", include=DETECTOR, drop=("Vac",))
+    f, _ = broken_run(tmp_path, "func", drop=("Vac",), **FUNC)
     for name in ("gain_db", "gain_ac_db", "gain_vs_ac_db"):
         assert name not in f
 
 
 def test_func_stopped_transient_leaves_figures_out(tmp_path):
     # The transient stops at about 12 us, before the idle window and tone.
-    f, log = broken_run(tmp_path, "func", include=DETECTOR, params={"abort": 1})
+    f, log = broken_run(tmp_path, "func", params={"abort": 1}, **FUNC)
     assert "aborted" in log
     for name in ("power_mw", "icore_ma", "ifol_ma", "g1_drift_mv", "gain_db", "gain_vs_ac_db",
                  "icore_error_pct", "ifol_error_pct"):

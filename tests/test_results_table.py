@@ -136,15 +136,16 @@ def test_pending_table(tmp_path):
 
 def test_model_table_and_its_garbled_input(tmp_path):
     for corner, gain in (("tt", 14.43), ("ss_hot", 11.5376)):
-        (tmp_path / f"{corner}.params").write_text(
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / f"{corner}.params").write_text(
             f"# {corner}.params\ngain_db {gain} dB S21\nnf_db 1.6 dB NF\nip1db_dbm -23.0 dBm P1dB\n")
     text = results_table.model_table(tmp_path, corners=("tt", "ss_hot"))
     assert text.splitlines()[2:] == ["| tt | 14.4300 | 1.6000 | -23.0000 |",
                                      "| ss_hot | 11.5376 | 1.6000 | -23.0000 |"]
-    (tmp_path / "tt.params").write_text("gain_db 14.43 dB\nnf_db x dB\nip1db_dbm -23 dBm\n")
+    (tmp_path / "tt" / "tt.params").write_text("gain_db 14.43 dB\nnf_db x dB\nip1db_dbm -23 dBm\n")
     with pytest.raises(results_table.TableError, match="nf_db = 'x' is not a number"):
         results_table.model_table(tmp_path, corners=("tt",))
-    (tmp_path / "tt.params").write_text("gain_db 14.43 dB\n")
+    (tmp_path / "tt" / "tt.params").write_text("gain_db 14.43 dB\n")
     with pytest.raises(results_table.TableError, match="no nf_db, ip1db_dbm"):
         results_table.model_table(tmp_path, corners=("tt",))
     with pytest.raises(results_table.TableError, match="No such file"):

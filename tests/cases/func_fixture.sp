@@ -19,6 +19,27 @@ Vvdd  VDD 0 PWL(0 50m {tramp} {vdd})
 * (dc), 0.5 mA at t = 0, then 5.0 -> 5.5 mA across the idle window
 Vls   xdut.xls.n 0 dc 12.04796m PWL(0 1.204796m {ton-1u} 12.04796m {ton} 13.25276m)
 
+* The follower: M3's two PCells as the buffer names them, each on its own
+* source held by an ideal sink (isa, isb), so their drain currents are the
+* sinks' at DC
+.lib cornerMOSlv.lib mos_tt
+.param isa=1.2m isb=0.8m
+.subckt fixture_buffer VDD IN
+XM3a VDD IN sa 0 sg13_lv_nmos w=80u l=0.13u ng=16 rfmode=0
+XM3b VDD IN sb 0 sg13_lv_nmos w=80u l=0.13u ng=16 rfmode=0
+Isa  sa 0 {isa}
+Isb  sb 0 {isb}
+.ends fixture_buffer
+.subckt fixture_chip VDD IN
+Xbuf VDD IN fixture_buffer
+.ends fixture_chip
+Vfd   fd 0 1.2
+Vfg   fg 0 1.2
+XDUT  fd fg fixture_chip
+
+* IREF pin: 0.50 V, ramping 0.45 -> 0.55 V across the idle window
+Viref IREF 0 PWL(0 0.45 {ton-1u} 0.45 {ton} 0.55)
+
 * G1: 0.6 V, drifting up 1 mV over the idle window
 Vg1   RFIN 0 PWL(0 0 {tramp} 0.6 {ton-1u} 0.6 {ton} 0.601)
 
