@@ -236,6 +236,37 @@ Cause: a `save` list before `sp` drops the S-parameter vectors.
 Fix: `sp` saves only for the AC run of |Z(VDD)|, after the S-parameter
 runs; `nfpen` deletes its vectors before `.noise`.
 
+**Two printed currents could not miss.**
+Symptom: `func` printed iref_error_pct 0 at every corner, and ifol_ma
+tracked the supply current to the last digit.
+Cause: iref_ma was the bench source's own value read back, and ifol_ma was
+the supply current less the core's and that value, so a follower drawing
+the wrong current and a mirror drawing extra both showed as the follower.
+Fix: the follower's current is M3's own drain current (the PSP op figure
+ids of both PCells on the buffer's schematic, averaged over the idle
+window), and the IREF pin's voltage is printed in place of its current.
+What the supply carries beside the core and the follower is printed as
+isup_rest_ma: 0.200 mA at tt, the mirror (`signoff sim signoff/sagrin.toml
+func --corner tt`, blocks extracted: ifol_ma 1.9969, IREF pin 0.598 V).
+The fixture of tests/test_bench_measures.py holds the two PCells, each on
+its own ideal sink (1.2 and 0.8 mA), so one unit read alone or a factor of
+2 fails.
+
+**The model bench ran twice in CI.**
+Symptom: `make test` took about 7 of its 25 minutes in `make
+model-tables`, which ran the model bench at every corner before the
+sign-off ran it again.
+Cause: the committed tables in model/params were compared by the
+sign-off's rebuilt check with tables built beforehand, and the sign-off
+runs that check beside its spec check, so the tables of its own model
+bench come too late for it.
+Fix: the tables are no longer committed. The model bench of the sign-off
+writes them (build/signoff/sagrin/spec/model/CORNER/CORNER.params), `make
+model-run` runs the model in Icarus and Verilator on those tables after the
+sign-off, the datasheet's model table is typed out of the same run, and
+`make model-params` copies them to model/params for the receiver's
+simulations.
+
 ## Protection
 
 **The kit's MOS junctions cannot carry an ESD current.**
