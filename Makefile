@@ -8,7 +8,7 @@ PYTHON  ?= python3
 TT_JOBS ?= 4
 TT_OUT  := build/make-tt
 
-.PHONY: all zapin-bound extract sizing params gds rules straps strap-params model model-tables model-params plots test pytest signoff clean
+.PHONY: all zapin-bound extract sizing params gds rules straps strap-params gates gate-params forms model model-tables model-params plots test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -85,6 +85,17 @@ straps: build/gds/sagrin_clamp.gds
 strap-params: straps
 	cp build/straps/clamp_straps.params benches/clamp_straps.params
 
+# The RF devices' drawn gate resistance, port to gate, from the core's GDS
+# (M3's from its planned geometry until the buffer is drawn): the top cell
+# reads cells/gate_resistance.params (the sign-off's rebuilt check compares
+# it with the one built here); gate-params commits it.
+gates: build/gds/sagrin_core.gds
+	@mkdir -p build/gates
+	$(PYTHON) layout/gate_resistance.py build/gds/sagrin_core.gds --out build/gates/gate_resistance.params
+
+gate-params: gates
+	cp build/gates/gate_resistance.params cells/gate_resistance.params
+
 # The real-number model in Icarus and Verilator, self-checking on its
 # parameter tables and its test cases (model/Makefile).
 model:
@@ -128,7 +139,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "make: sign-off did not end PASS or OPEN for:$$failed"; exit 1; fi
 
-test: sizing gds rules straps pytest model model-tables signoff
+test: sizing gds rules straps gates pytest model model-tables signoff
 
 clean:
 	rm -rf build spec
