@@ -96,6 +96,17 @@ gates: build/gds/sagrin_core.gds
 gate-params: gates
 	cp build/gates/gate_resistance.params cells/gate_resistance.params
 
+# M1's Cgg and Re{Z} and C_ESD in each device form at tt (benches/forms.sp
+# on the schematic's operating point), kept as docs/records/forms-tt.txt.
+forms:
+	@mkdir -p build/forms docs/records; rm -f build/forms/forms.txt
+	@cd build/forms && ngspice -b ../../benches/forms.sp > forms.log 2>&1; \
+	if [ $$? -ne 0 ] || grep -Eiq '^(error|warning)' forms.log || [ ! -s forms.txt ]; then \
+	  cat forms.log; echo "make: forms.sp failed (log: build/forms/forms.log)"; exit 1; fi
+	@{ echo "make forms (ngspice -b benches/forms.sp at tt), $$(date -u +%Y-%m-%d)"; \
+	  cat build/forms/forms.txt; } > docs/records/forms-tt.txt
+	@cat docs/records/forms-tt.txt
+
 # The real-number model in Icarus and Verilator, self-checking on its
 # parameter tables and its test cases (model/Makefile).
 model:
