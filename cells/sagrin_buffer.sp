@@ -3,7 +3,8 @@
 * ==========================================================================
 * Hand-written. M3 is written as its layout will be (two PCells of 16
 * fingers, like M1's rows) at rfmode=0 and pre_layout=1; its gate resistance
-* is a resistor in the top (cells/gate_resistance.params).
+* is a resistor in the top (cells/gate_resistance.params), estimated with
+* M2's drawn bar, contacts and strap until the buffer is drawn.
 .subckt sagrin_buffer IN OUT ISNK VDD VSS
 
 * --------------------------------------------------------------------------

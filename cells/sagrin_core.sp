@@ -3,9 +3,11 @@
 * ==========================================================================
 * Hand-written. Each RF device is its drawn PCells (count, ng and width of
 * layout/sagrin_core.py) at rfmode=0 and pre_layout=1, so its capacitance is
-* the kit's model of the drawn device. Its gate resistance is the drawn one
-* from the GDS, a resistor in the top (cells/gate_resistance.params). The
-* form drops the kit's non-quasi-static channel (rfmode=1 only).
+* the kit's model of the drawn device. Its gate resistance is the drawn one,
+* read from the GDS by layout/gate_resistance.py, a resistor in the top
+* (cells/gate_resistance.params). The form drops the kit's non-quasi-static
+* channel and RF charge terms (rfmode=1 only): M1's Cgg is 6% under the
+* same PCells at rfmode=1, whose 40 ohm of rgo each no drawn gate has.
 .subckt sagrin_core G1 S1 G2 D2 VDD VSS
 
 * --------------------------------------------------------------------------

@@ -917,3 +917,109 @@ corner's netlist. Each deck's include of the top cell becomes the netlist
 and the top cell's own lines, its other includes become absolute, and the
 corner's header goes after the deck's default .params, so the corner's
 values win.
+
+## Device forms and the drawn gate resistance
+
+**The schematic's RF devices did not carry the drawn devices' capacitance
+and gate resistance.**
+Symptom: M1 as one rfmode=1 instance a finger at pre_layout=1 reads Cgg
+327.2 fF at 2.45 GHz, where the kit's model of the drawn PCells (2 x ng=25)
+reads 245.3 fF at rfmode=0 and 261.0 fF at rfmode=1; the drawn PCells under
+rfmode=1 read Re{Z} 22.2 ohm into the gate, where the drawn gate has
+1.47 ohm (make forms, below; the kit's model at the chip's tt operating
+point, schematic).
+Cause: under rfmode=1 the kit adds two terms once an instance, whatever
+its ng: 40 ohm of gate resistance (rgo) and 40 nm of charge length for
+ng < 3. One instance a finger counts the charge length 50 times on M1;
+one instance of many fingers carries rgo that no drawn gate has.
+Fix: each RF device is written as its drawn PCells at rfmode=0 (the
+schematic's cells), and the drawn gate resistance, read from the core's
+GDS, is a resistor in the top cell.
+
+### The drawn gate resistance
+
+layout/gate_resistance.py (make gates; make gate-params commits
+cells/gate_resistance.params) traces each gate's net from its port label
+through Metal2, Via1, Metal1 and the contacts to the gate poly, and sums,
+at the SG13G2 Process Specification's target figures (sections 2.7, 2.13
+and 2.14), each finger as a line fed from one end (Rsh W/3L), the poly
+between the active and the bar, the bar from the finger to its contacts,
+the contacts, and the metal in cells of 0.1 um solved as a network with
+every finger drawing an equal share. The table below gives its figures
+for the committed core, against the hand estimates that stood before.
+
+| Gate | Fingers | Fingers' poly | Neck, bar, contacts | Metal and vias | Total | Hand estimate |
+|---|---|---|---|---|---|---|
+| M1 (G1) | 50 of 3 um x 0.18 um | 0.778 | 0.391 | 0.300 | 1.468 ohm | 1.10 ohm |
+| M2 (G2) | 24 of 5 um x 0.13 um | 3.739 | 0.954 | 0.470 | 5.162 ohm | 4.60 ohm |
+| M3, planned | 32 of 5 um x 0.13 um | 2.804 | 0.715 | 0.470 (M2's) | 3.989 ohm | 3.40 ohm |
+
+M3 is an estimate until the buffer is drawn: its planned fingers with M2's
+neck, bar, contacts and strap. M1's strap and vias come to 0.30 ohm,
+above the 0.2 ohm that the gate bus note under Layout and bench notes
+estimated without its vias. At the specification's maximum figures the
+totals are 1.773, 5.874 and 4.549 ohm. With these values the chip on
+signoff's extracted blocks (buffer on its schematic) gives NF 1.645 dB,
+S21 14.55 dB and S11 -17.91 dB over the band at the nominal pad, -14.83 dB
+at 0.8 times it, at tt (`make extract`, then `signoff sim
+signoff/sagrin.toml sp noise --corner tt --samples 0 -j 2 --out build/x`).
+
+### M1's and the ESD's capacitance in each form
+
+`make forms` runs benches/forms.sp: an operating point of the chip's
+schematic at tt (G1 0.5977 V, S1 18.3 mV, X 0.5213 V), then each form of
+M1 at that bias with S1 and X at AC ground, and each form of the ESD with
+RFIN at G1's level. The record is docs/records/forms-tt.txt (the kit's
+model, 2026-12-24); its figures are these.
+
+| Form of M1 | Cgg, fF | Re{Z}, ohm |
+|---|---|---|
+| signoff's netlist: 50 x ng=1, rfmode=0, pre_layout=0 | 242.3 | 0.48 |
+| per-finger bound: 50 x ng=1, rfmode=0, pre_layout=1 | 302.7 | 0.48 |
+| drawn PCells, rfmode=1 | 261.0 | 22.25 |
+| drawn PCells, rfmode=0, with r_gate_m1 (the chosen form) | 245.3 | 1.95 |
+| drawn PCells, rfmode=0, alone | 245.3 | 0.48 |
+| earlier per finger, rfmode=1, pre_layout=0 | 243.8 | 2.74 |
+| earlier per finger, rfmode=1, pre_layout=1 | 327.2 | 2.43 |
+| units, 10 x ng=5, rfmode=1 | 265.6 | 5.52 |
+
+C_ESD is 57.7 fF per finger at pre_layout=0 (signoff's netlist), 85.6 fF
+per finger at pre_layout=1 and 73.5 fF as the schematic's ng=20 PCells.
+The 0.48 ohm that every rfmode=0 form shows is the model's own
+silicide-to-poly term (rint), which the drawn figure above does not hold,
+so the chosen form's 1.95 ohm is the drawn 1.468 ohm and that term.
+
+### The run that chose the form
+
+Four forms of M1, M2 and M3 were run at tt on the schematic with the
+committed match, each in a scratch copy of the tree with only its cells
+changed (`signoff sim signoff/sagrin.toml sp noise --corner tt --samples 0
+-j 2 --schematic --out RUN`, run folders run_a to run_d beside the copies,
+not kept): (a) the drawn PCells at rfmode=0 with the drawn gate resistance
+above as resistors; (b) units of ng=5 under rfmode=1 (M1 10 x ng=5, M2
+8 x ng=3, M3 8 x ng=4), whose gate resistance is rgo over the count, with
+no extra resistor (1 mohm); (c) the drawn PCells under rfmode=1, no extra
+resistor; (d) the earlier schematic of one rfmode=1 instance a finger,
+with its 0.3 ohm gate bus. Cgg is M1's from make forms against the drawn
+PCells' model at rfmode=0 (245.3 fF) and rfmode=1 (261.0 fF); the gate
+resistance is M1's Re{Z} from make forms against the chosen form's
+1.95 ohm.
+
+| Form | NF, dB | S11 at the nominal pad, dB | S11 worst of the three pads, dB | S21, dB | M1's Cgg against the PCells' model | M1's gate resistance |
+|---|---|---|---|---|---|---|
+| (a) PCells, rfmode=0, drawn resistance | 1.666 | -12.69 | -10.88 | 14.47 | 0.0% / -6.0% | the GDS figure |
+| (b) units of ng=5, rfmode=1 | 1.834 | -15.39 | -12.95 | 14.13 | +8.3% / +1.7% | 2.8 times |
+| (c) PCells, rfmode=1 | 2.421 | -15.81 | -13.26 | 13.65 | +6.4% / 0.0% | 11.4 times |
+| (d) one instance a finger, rfmode=1 | 1.976 | -18.24 | -16.11 | 13.51 | +33.4% / +25.3% | 1.4 times |
+
+Form (a) is kept: it is the only one whose gate resistance is the drawn
+one, and its Cgg is the kit's rfmode=0 model of the drawn PCells. Under
+(b) M2's and M3's rgo over the count (5.0 ohm each) happen to lie near
+their drawn 5.16 and 3.99 ohm, but M1's 4.0 ohm is 2.7 times its drawn
+1.47 ohm, and its NF is 0.17 dB higher. The form gives up the kit's
+non-quasi-static channel and its RF charge terms (rfmode=1 only): M1's Cgg
+is 6.0% under the same PCells at rfmode=1, so the 3% that the chosen form
+holds is against the rfmode=0 model. The committed match is centred on
+the mean of signoff's netlist and the per-finger pre_layout=1 bound, so (a)
+sits off centre on the schematic (-10.88 dB at 0.8 times the pad) until
+the match is sized again on the drawn devices.
