@@ -7,6 +7,10 @@ import argparse
 import os
 import sys
 
+# One thread: the network is small, and the machine is shared in CI.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import numpy as np  # noqa: E402
 import klayout.db as db  # noqa: E402
@@ -106,8 +110,8 @@ def trace(layout, top, metal, pin):
     else:
         raise GateError(f"the net did not close in {GROWTH} passes")
     cont = cont.interacting(net["Metal1"])
-    return net, cuts.interacting(net["Metal1"]).interacting(net["Metal2"]), cont, \
-        poly.interacting(cont)
+    vias = cuts.interacting(net["Metal1"]).interacting(net["Metal2"])
+    return net, vias, cont, poly.interacting(cont)
 
 
 def fingers(layout, top, poly, cont, net_name):
@@ -170,7 +174,7 @@ def measure(comb, f, mine, dbu, net_name):
 #  Network
 # --------------------------------------------------------------------------
 def grid(polygons, pin, dbu, step_um):
-    """Lines, mask and cell lookup of one metal"""
+    """Lines and mask of one metal"""
     try:
         xs, ys, mask = straps.cells(polygons, pin, int(round(step_um / dbu)))
     except straps.StrapError as err:
