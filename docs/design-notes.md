@@ -562,12 +562,13 @@ from the devices' values and the kit's model cards.
 ### sagrin (top level)
 
 RFIN is M1's gate (G1). The off-chip L_G and the 10 pF board DC block feed
-it, and R_B in the bias block sets its DC level. XRgb (0.3 ohm) stands for
-the gate bus that extraction, capacitance only, loses: 0.2 ohm as drawn in
-the core (one square of Metal2 feed, 0.09 ohm, and the Metal1/Metal2 strap
-over both rows fed at its centre, 0.12 ohm), and about 0.1 ohm estimated
-for the RFIN route from the pad to G1 (TopMetal2, a few squares, and its
-via stack down to Metal2), which is not drawn yet. Ld is 1.9 nH at Q 8
+it, and R_B in the bias block sets its DC level. XRgb stands for M1's
+drawn gate resistance, which extraction (capacitance only) and the
+rfmode=0 model both leave out: 1.468 ohm from the GDS (cells/
+gate_resistance.params), and about 0.1 ohm estimated for the RFIN route
+from the pad to G1 (TopMetal2, a few squares, and its via stack down to
+Metal2), which is not drawn yet. XRg2 and XRg3 carry M2's and M3's gate
+resistance the same way. Ld is 1.9 nH at Q 8
 (R_tank about 230 ohm). Cex costs the input stage's Gm, and with 1.5 nH
 S21 fell to 10.9 dB at ss_hot, where the short passives tune the tank 6%
 high. 1.7 nH gave back about 0.8 dB there, and 1.9 nH holds 11.6 dB at
@@ -855,16 +856,14 @@ sources now carry short labels.
 
 ### sagrin_core.py, the G1 gate bus
 
-A Metal1 strap runs over both rows' poly bars with a Metal2 strap on it (two
-rows of Via1 along its length), and a 2 um Metal2 feed comes down from the
-strap's centre to the G1 port, so the rows are fed at the strap's middle.
-The drawn gate bus, from typical sheet resistances with no contacts or vias
-counted: the feed is 1 square of Metal2 from the port's centre (0.09 ohm);
-the strap is 1 um of Metal1 under 1 um of Metal2 (0.049 ohm per square
-together), 14.8 squares each way from the middle with the taps spread
-along it, 0.72/3 ohm a half and the halves in parallel, 0.12 ohm. About
-0.2 ohm in all, the figure that the top cell's XRgb carries as its gate bus
-share.
+A Metal1 strap runs over both rows' poly bars with a Metal2 strap on it,
+joined by a 32 x 2 Via1 array at each row's middle, and a 2 um Metal2 feed
+comes down from the strap's centre to the G1 port, so the rows are fed at
+the strap's middle. layout/gate_resistance.py reads the whole path from the
+GDS (fingers, neck, bar, contacts, Metal1, Via1 and Metal2): 1.468 ohm for
+M1, of which the metal and vias take 0.30 ohm (cells/gate_resistance.params,
+`make gates`). The top cell's XRgb carries it with 0.1 ohm estimated for
+the undrawn route from the pad.
 
 ### sagrin_bias_block.sp
 
