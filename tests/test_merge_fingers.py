@@ -66,3 +66,123 @@ def test_missing_file_fails_with_a_clear_error(tmp_path, capsys):
 def test_no_subcircuit_fails():
     with pytest.raises(mf.MergeError, match="holds no .subckt"):
         mf.merge("X0 A g B B sg13_hv_nmos w=1u l=1u\n")
+
+
+# --------------------------------------------------------------------------
+#  Drawn devices: fingers back into the schematic's instances
+# --------------------------------------------------------------------------
+SCHEMATIC = {"blk.sp": (CASES / "blk.sp").read_text()}
+
+
+def drawn_lines(text):
+    return {l.split()[0]: l for l in text.splitlines() if "pre_layout=1" in l}
+
+
+def sizes(line):
+    return {k: mf._number(v, "test") for k, v in re.findall(r"(\w+)=(\S+)", line)
+            if k in ("w", "l", "ng", "ad", "as", "pd", "ps")}
+
+
+def test_drawn_keeps_width_fingers_and_areas():
+    text, counts = mf.drawn((CASES / "drawn_fingers.spice").read_text(), SCHEMATIC)
+    assert counts == {"blk": (7, 3, 1)}
+    lines = drawn_lines(text)
+    assert sorted(lines) == ["XM1a", "XM1b", "XM2"]
+    # nets in the schematic's order, spelled as extracted; rfmode kept
+    assert lines["XM1a"].startswith("XM1a x G A VSS sg13_lv_nmos w=6u l=0.18u ng=2 ")
+    assert lines["XM2"].startswith("XM2 B G2 x VSS sg13_lv_nmos w=15u l=0.13u ng=3 ")
+    assert all(l.endswith(" rfmode=0 pre_layout=1") for l in lines.values())
+    # each instance's fingers summed, drain on the schematic's drain net:
+    # XM1a = X0 + X1 (mirrored), XM1b = X2 + X3 (mirrored), XM2 = X4 + X5 + X6
+    assert sizes(lines["XM1a"]) == pytest.approx({"w": 6e-6, "l": 0.18e-6, "ng": 2, "ad": 1.14e-12,
+                                                  "as": 1.59e-12, "pd": 6.76e-6, "ps": 10.06e-6})
+    assert sizes(lines["XM1b"]) == pytest.approx({"w": 6e-6, "l": 0.18e-6, "ng": 2, "ad": 1.19e-12,
+                                                  "as": 1.59e-12, "pd": 6.88e-6, "ps": 10.06e-6})
+    assert sizes(lines["XM2"]) == pytest.approx({"w": 15e-6, "l": 0.13e-6, "ng": 3, "ad": 2.85e-12,
+                                                 "as": 3.6e-12, "pd": 16.14e-6, "ps": 21.44e-6})
+    # total width and finger count as extracted: 4 x 3 um and 3 x 5 um
+    assert sum(sizes(l)["w"] for k, l in lines.items() if k.startswith("XM1")) == pytest.approx(12e-6)
+    assert sum(sizes(l)["ng"] for l in lines.values()) == 7
+    # every finger gone; the dummy, the MIM and Magic's capacitors kept
+    assert not re.search(r"^X[0-6] ", text, re.M)
+    for kept in ("X7 VSS VSS VSS VSS sg13_lv_nmos", "X8 A B cap_cmim l=8u w=8u",
+                 "Cw0 G VSS 1.5e-15", "Cw1 x VSS 2e-15"):
+        assert kept in text
+
+
+def test_drawn_of_m_count_fingers_gives_the_same_devices():
+    # the clamp's m=count netlist merges into the same instances
+    text = (CASES / "drawn_fingers.spice").read_text()
+    once, _, _ = mf.merge(text.replace("X7 VSS VSS VSS VSS", "* X7"), "case")
+    a, _ = mf.drawn(text, SCHEMATIC)
+    b, counts = mf.drawn(once, SCHEMATIC)
+    assert counts == {"blk": (7, 3, 0)}
+    la, lb = drawn_lines(a), drawn_lines(b)
+    for name in ("XM1a", "XM1b", "XM2"):
+        assert sizes(lb[name])["ng"] == sizes(la[name])["ng"]
+    for k in ("ad", "as", "pd", "ps"):
+        assert sum(sizes(l)[k] for l in lb.values()) == pytest.approx(sum(sizes(l)[k] for l in la.values()))
+
+
+def test_drawn_of_a_netlist_with_no_extracted_mos_fails():
+    with pytest.raises(mf.MergeError, match="holds no extracted MOS"):
+        mf.drawn((CASES / "no_mos.spice").read_text(), SCHEMATIC, "no_mos.spice")
+    # a schematic netlist: its MOS are not signoff's fingers
+    with pytest.raises(mf.MergeError, match="holds no extracted MOS"):
+        mf.drawn((CASES / "blk.sp").read_text(), SCHEMATIC, "blk.sp")
+    with pytest.raises(mf.MergeError, match="is empty"):
+        mf.drawn((CASES / "empty.spice").read_text(), SCHEMATIC, "empty.spice")
+
+
+def garbled(old, new):
+    text = (CASES / "drawn_fingers.spice").read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("text, message", [
+    # one of M1's four fingers missing
+    (garbled("X3 A G x", "* X3 A G x"), r"3 fingers of X G A VSS .* do not divide into the "
+                                        r"schematic's XM1a, XM1b \(4 fingers\)"),
+    # M2 not drawn
+    (garbled("X4 B G2", "* X4").replace("X5 x G2", "* X5").replace("X6 B G2", "* X6"),
+     r"the schematic's XM2 .* has no fingers in the extracted blk"),
+    # a finger of another width
+    (garbled("w=3u l=0.18u pre_layout=0\nX1", "w=2.5u l=0.18u pre_layout=0\nX1"),
+     r"finger X0 .* matches no device of the schematic's blk"),
+    # a finger on a net the schematic's devices do not have
+    (garbled("X2 x G A VSS", "X2 y G A VSS"), r"finger X2 .* matches no device"),
+    (garbled("X5 x G2 B VSS sg13_lv_nmos ad=0.95p pd=5.38u ",
+             "X5 x G2 B VSS sg13_lv_nmos pd=5.38u "), r"X5 has no ad="),
+    (garbled("l=0.13u pre_layout=0\nX7", "l=0.13u\nX7"), r"X5 is a kit MOS without pre_layout=0"),
+    (garbled("w=3u l=0.18u pre_layout=0\nX1", "w=3u l=0.18u pre_layout=0 oops\nX1"),
+     r"'oops' is not name=value"),
+    (garbled(".subckt blk", ".subckt other").replace(".ends blk", ".ends other"),
+     r"other is extracted, but no schematic of it was given"),
+    (garbled(".ends blk\n", ""), r"\.subckt blk has no \.ends"),
+])
+def test_drawn_garbled_input_fails(text, message):
+    with pytest.raises(mf.MergeError, match=message):
+        mf.drawn(text, SCHEMATIC, "case")
+
+
+def test_drawn_schematic_with_m_fails():
+    schematic = {"blk.sp": SCHEMATIC["blk.sp"].replace("ng=2 rfmode=0\nXM1b", "ng=2 m=2 rfmode=0\nXM1b")}
+    with pytest.raises(mf.MergeError, match="XM1a has m="):
+        mf.drawn((CASES / "drawn_fingers.spice").read_text(), schematic, "case")
+
+
+def test_drawn_command_line(tmp_path, capsys):
+    out = tmp_path / "out.spice"
+    args = ["merge_fingers.py", "--drawn", str(CASES), str(CASES / "drawn_fingers.spice"), str(out)]
+    assert mf.main(args) == 0
+    assert "7 MOS fingers written as 3 instances" in capsys.readouterr().out
+    text = out.read_text()
+    assert text.startswith("* out.spice: generated by layout/merge_fingers.py from ")
+    assert len(drawn_lines(text)) == 3
+    # no schematic in the folder given: a clear error, nothing written
+    out.unlink()
+    args[2] = str(tmp_path)
+    assert mf.main(args) == 1
+    assert "no schematic of it was given" in capsys.readouterr().err
+    assert not out.exists()
