@@ -3,7 +3,7 @@
 # ==========================================================================
 
 CONFIG  := signoff/sagrin.toml
-BENCHES := sp noise fullcap nfpen func p1db zap zapin leak clamp_ramp model
+BENCHES := sp noise fullcap drawn nfpen func p1db zap zapin leak clamp_ramp model
 PYTHON  ?= python3
 TT_JOBS ?= 4
 TT_OUT  := build/make-tt
@@ -54,7 +54,8 @@ extract: $(GDS)
 	signoff extract $(CONFIG) sagrin_esd sagrin_core sagrin_bias
 
 # Rebuild the input match (Ls, L_G) from AC runs at tt: both variants on the
-# schematic, and the chip's match again on the extracted blocks.
+# schematic, and the chip's match centred on the drawn devices (the extracted
+# blocks with each device's fingers merged back), its S11 on every form.
 params: extract
 	$(PYTHON) sizing/match.py --extracted build/extracted
 

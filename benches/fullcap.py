@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ==========================================================================
-#  fullcap.py  RF rows with the kit's full device capacitance
+#  fullcap.py  RF rows on a form of the drawn netlist
 # ==========================================================================
 
+import argparse
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -12,48 +12,21 @@ sys.path.insert(0, os.path.join(ROOT, "sizing"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import match  # noqa: E402  (the `name = value` reader)
 import model  # noqa: E402  (decks on the corner's netlist)
+import netlist_forms  # noqa: E402
+
+# Bench of each form
+BENCHES = {"full": "fullcap", "drawn": "drawn"}
 
 # Pad capacitance moved 20% either way, as in the s11 row
 PAD_FACTORS = (0.8, 1.0, 1.2)
 SP_FIGURES = ("s11_max_db", "s21_db", "kmin", "mu_min")
+NFMIN_FIGURES = ("nfmin_db", "nf_sp_db")
 CIN_FIGURES = ("cg1_ff", "cesd_ff")
-
-# signoff's extraction writes pre_layout=0 on each MOS it simulates finger
-# by finger; 1 restores the kit's overlap and fringe terms (lov, dlq, cfrw).
-PRE_LAYOUT_0 = re.compile(r"(?<![\w.])(pre_layout\s*=\s*)0(?![\w.])", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+NF_AGREE_DB = 0.01              # sp analysis's NF against the noise deck's
 
 
 class FullCapError(Exception):
     """Missing input or failed run"""
-
-
-# --------------------------------------------------------------------------
-#  Netlist with pre_layout=1
-# --------------------------------------------------------------------------
-def full_capacitance(netlist_text):
-    """Returns (netlist, {cell: MOS restored})"""
-    out, counts, cell = [], {}, None
-    for line in netlist_text.splitlines():
-        m = SUBCKT.match(line)
-        if m:
-            cell = m.group(1)
-        elif ENDS.match(line):
-            cell = None
-        if line.lstrip().startswith("*"):
-            out.append(line)
-            continue
-        line, n = PRE_LAYOUT_0.subn(r"\g<1>1", line)
-        if n:
-            if cell is None:
-                raise FullCapError(f"pre_layout=0 outside a subcircuit: {line.strip()!r}")
-            counts[cell] = counts.get(cell, 0) + n
-        out.append(line)
-    if not counts:
-        raise FullCapError("the netlist holds no MOS at pre_layout=0: it is not signoff's "
-                           "extracted netlist, so there is nothing to restore")
-    return "\n".join(out) + "\n", counts
 
 
 def worst_s11(s11_by_pad):
@@ -64,11 +37,20 @@ def worst_s11(s11_by_pad):
     return s11_by_pad[pad], pad
 
 
-def netlist_line(path, counts, origin):
-    restored = ", ".join(f"{c.removeprefix('sagrin_')} {n}" for c, n in sorted(counts.items()))
+def check_nfmin(nf_db, nf_sp_db, nfmin_db, tol_db=NF_AGREE_DB):
+    """NFmin trusted only beside the noise deck's NF"""
+    if abs(nf_sp_db - nf_db) > tol_db:
+        raise FullCapError(f"the sp analysis's NF at 50 ohm ({nf_sp_db:.4f} dB) is not the noise "
+                           f"deck's ({nf_db:.4f} dB): its NFmin is not taken")
+    if nfmin_db > nf_sp_db + tol_db:
+        raise FullCapError(f"NFmin {nfmin_db:.4f} dB lies above the NF of the same run "
+                           f"({nf_sp_db:.4f} dB)")
+    return nfmin_db
+
+
+def netlist_line(path, about, origin):
     return (f"netlist: {os.path.basename(path)}, signoff's netlist "
-            f"({model.describe_netlist(origin)}) with pre_layout=1 restored on "
-            f"{sum(counts.values())} MOS ({restored})")
+            f"({model.describe_netlist(origin)}) with {about}")
 
 
 # --------------------------------------------------------------------------
@@ -84,43 +66,55 @@ def run_deck(name, deck_path, header, netlist, top_text, rdir, figures, params):
     return match.read_figures(log, figures, f"{deck_path} ({name})")
 
 
-def run(env=os.environ):
+def run(env=os.environ, form="full"):
+    if form not in BENCHES:
+        raise FullCapError(f"no bench for the netlist form {form!r}: {', '.join(BENCHES)}")
+    bench = BENCHES[form]
     header, netlist, rdir, text, origin, cpad = model.corner_inputs(
-        env, "fullcap", ("SIGNOFF_CPAD",))
+        env, bench, ("SIGNOFF_CPAD",))
     cpad = match.spice_number(cpad, "SIGNOFF_CPAD")
-    full, counts = full_capacitance(text)
-    full_path = os.path.join(rdir, "fullcap.spice")
-    with open(full_path, "w") as fh:
-        fh.write(full)
+    try:
+        formed, counts = netlist_forms.form(form, text, what="$SIGNOFF_NETLIST")
+    except netlist_forms.FormError as e:
+        raise FullCapError(str(e)) from None
+    path = os.path.join(rdir, f"{bench}.spice")
+    with open(path, "w") as fh:
+        fh.write(formed)
     top_text = match.read_text(os.path.join(ROOT, "cells", "sagrin.sp"), "cells/sagrin.sp")
 
     # sp at each pad
     sp = {}
     for factor in PAD_FACTORS:
         name = f"sp_cpad{round(100 * factor)}"
-        sp[factor * cpad] = run_deck(name, "benches/sp.sp", header, full_path, top_text, rdir,
+        sp[factor * cpad] = run_deck(name, "benches/sp.sp", header, path, top_text, rdir,
                                      SP_FIGURES, {"cpad": factor * cpad})
-    noise = run_deck("noise", "benches/noise.sp", header, full_path, top_text, rdir,
-                     ("nf_db",), None)
+    noise = run_deck("noise", "benches/noise.sp", header, path, top_text, rdir, ("nf_db",), None)
+    nfmin = run_deck("nfmin", "benches/nfmin.sp", header, path, top_text, rdir,
+                     NFMIN_FIGURES, None)
 
-    # Input capacitances on both netlists
+    # Input capacitances on this form and on signoff's netlist
     cin = {}
-    for which, path in (("extracted", netlist), ("full", full_path)):
-        cin[which] = run_deck(f"cin_{which}", "benches/cin.sp", header, path, top_text, rdir,
+    for which, p in ((form, path), ("extracted", netlist)):
+        cin[which] = run_deck(f"cin_{which}", "benches/cin.sp", header, p, top_text, rdir,
                               CIN_FIGURES, None)
-    return dict(path=full_path, counts=counts, origin=origin, cpad=cpad, sp=sp, noise=noise,
-                cin=cin)
+    return dict(path=path, about=netlist_forms.about(form, counts), origin=origin, cpad=cpad, sp=sp, noise=noise,
+                nfmin=nfmin, cin=cin, form=form)
 
 
-def main(env=os.environ):
+def main(argv=None, env=os.environ):
+    ap = argparse.ArgumentParser(description="RF rows on a form of the drawn netlist.")
+    ap.add_argument("form", nargs="?", default="full", choices=sorted(BENCHES),
+                    help="full: pre_layout=1 finger by finger; drawn: the drawn devices")
+    a = ap.parse_args(argv)
     try:
-        res = run(env)
+        res = run(env, a.form)
         s11, pad = worst_s11({c: v["s11_max_db"] for c, v in res["sp"].items()})
+        check_nfmin(res["noise"]["nf_db"], res["nfmin"]["nf_sp_db"], res["nfmin"]["nfmin_db"])
     except (FullCapError, model.BenchError, match.SizingError) as e:
-        print(f"fullcap: error: {e}", file=sys.stderr)
+        print(f"{BENCHES[a.form]}: error: {e}", file=sys.stderr)
         return 1
     nominal = res["sp"][res["cpad"] * 1.0]
-    print(netlist_line(res["path"], res["counts"], res["origin"]))
+    print(netlist_line(res["path"], res["about"], res["origin"]))
     for c, v in sorted(res["sp"].items()):
         print(f"s11_max_db_cpad{round(c * 1e15)}f = {v['s11_max_db']:.4f}")
     print(f"s11_max_db = {s11:.4f}")
@@ -128,9 +122,12 @@ def main(env=os.environ):
     for name in ("s21_db", "kmin", "mu_min"):
         print(f"{name} = {nominal[name]:.4f}")
     print(f"nf_db = {res['noise']['nf_db']:.4f}")
-    for which, figures in res["cin"].items():
+    for name in NFMIN_FIGURES:
+        print(f"{name} = {res['nfmin'][name]:.4f}")
+    for which in (res["form"], "extracted"):
         for name in CIN_FIGURES:
-            print(f"{name.removesuffix('_ff')}_{which}_ff = {figures[name]:.2f}")
+            label = name if which == res["form"] else name.replace("_ff", "_extracted_ff")
+            print(f"{label} = {res['cin'][which][name]:.2f}")
     return 0
 
 

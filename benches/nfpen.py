@@ -161,7 +161,8 @@ def run(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "m
     twin = os.path.join(ROOT, "benches", "sagrin_noesd.sp")
     match.check_twin(top_text, match.read_text(twin, "benches/sagrin_noesd.sp"),
                      "sagrin_noesd", {"xesd"}, "ls_noesd", "benches/sagrin_noesd.sp")
-    net_inc = "\n".join(f".include {p}" for p in cells + [os.path.join(ROOT, "cells", "coil.sp")])
+    net_inc = "\n".join(f".include {p}" for p in cells + [os.path.join(ROOT, "cells", f) for f in
+                                                          ("coil.sp", "gate_resistance.params")])
     if runner is None:
         runner = match.ngspice_runner(rdir)
     out = {}

@@ -21,6 +21,7 @@ OWN_NETLIST = {
     "nfpen": "schematic, both variants",
     "model": "model (Icarus), its table from the extracted blocks",
     "fullcap": "extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic",
+    "drawn": "extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic",
 }
 
 

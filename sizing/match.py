@@ -16,6 +16,8 @@ import tempfile
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZING = os.path.join(ROOT, "sizing")
 CELLS  = os.path.join(ROOT, "cells")
+sys.path.insert(0, SIZING)
+import netlist_forms  # noqa: E402
 
 # --------------------------------------------------------------------------
 #  Board and search
@@ -432,7 +434,7 @@ def fill(template, **fields):
 
 def netlist_files(extracted=None, cells_dir=CELLS):
     """Drawn cells extracted when asked"""
-    files = [os.path.join(cells_dir, "coil.sp")]
+    files = [os.path.join(cells_dir, "coil.sp"), os.path.join(cells_dir, "gate_resistance.params")]
     drawn = []
     if extracted is not None and not os.path.isdir(extracted):
         raise SizingError(f"extracted netlists: {extracted} is not a folder")
@@ -448,24 +450,23 @@ def netlist_files(extracted=None, cells_dir=CELLS):
     return files, drawn
 
 
-def full_capacitance_files(files, drawn_paths, folder):
-    """Drawn netlists with pre_layout=1"""
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
-    import fullcap      # here, since fullcap imports this script
+def form_files(files, drawn_paths, form, folder, cells=CELLS):
+    """Drawn netlists in a form"""
     os.makedirs(folder, exist_ok=True)
-    out, restored = [], 0
+    out, counts = [], {}
     for path in files:
         if path in drawn_paths:
             try:
-                text, counts = fullcap.full_capacitance(read_text(path, f"extracted netlist {path}"))
-            except fullcap.FullCapError as e:
+                text, done = netlist_forms.form(form, read_text(path, f"extracted netlist {path}"),
+                                                cells, path)
+            except netlist_forms.FormError as e:
                 raise SizingError(f"{path}: {e}") from None
-            path = os.path.join(folder, os.path.basename(path))
+            path = os.path.abspath(os.path.join(folder, os.path.basename(path)))
             with open(path, "w") as fh:
                 fh.write(text)
-            restored += sum(counts.values())
+            counts.update(done)
         out.append(path)
-    return out, restored
+    return out, netlist_forms.about(form, counts)
 
 
 def top_values(runner, header_inc, cells_dir=CELLS):
@@ -513,16 +514,6 @@ class Amplifier:
 
     def runs(self):
         return f"zi1_00..zi1_{len(self.cache) - 1:02d}"
-
-
-class MeanAmplifier:
-    """Zi1 averaged over netlists"""
-
-    def __init__(self, amps):
-        self.amps = amps
-
-    def zi1(self, ls):
-        return sum(amp.zi1(ls) for amp in self.amps) / len(self.amps)
 
 
 def netlist_run(runner, header_inc, files, f, ld, **about):
@@ -610,7 +601,7 @@ def _relative(path):
 # ==========================================================================
 
 def run_sizing(out, run_dir, f=F_CARRIER, header=None, runners=None, extracted=None,
-               top=os.path.join(CELLS, "sagrin.sp")):
+               top=os.path.join(CELLS, "sagrin.sp"), cells=CELLS):
     """Writes out only after every run succeeds, leaving the old file on a failure."""
     omega(f)
     if header:
@@ -622,18 +613,18 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, runners=None, extracted=N
                read_text(os.path.join(SIZING, "sagrin_zi1.sp"), "sizing/sagrin_zi1.sp"),
                "sagrin_zi1", {"xesd", "xcwin", "xclamp"}, "ls", "sizing/sagrin_zi1.sp")
 
-    # Netlists: schematic; signoff's extracted; the same with pre_layout=1
+    # Netlists: the schematic, then signoff's and its two other forms
     plan = [("schematic", "cells/", netlist_files()[0], run_dir)]
     if extracted is not None:
         files, drawn = netlist_files(extracted)
         where = _relative(extracted).rstrip("/") + "/"
         plan.append(("extracted", f"signoff's: {', '.join(DRAWN[c] for c in drawn)} from {where}, "
                      "the rest from cells/", files, os.path.join(run_dir, "extracted")))
-        full_dir = os.path.join(run_dir, "full")
         drawn_paths = {os.path.abspath(os.path.join(extracted, DRAWN[c])) for c in drawn}
-        files, restored = full_capacitance_files(files, drawn_paths, os.path.join(full_dir, "netlists"))
-        plan.append(("full", f"the extracted with pre_layout=1 restored on {restored} MOS",
-                     files, full_dir))
+        for form in ("full", "drawn"):
+            folder = os.path.join(run_dir, form)
+            formed, about = form_files(files, drawn_paths, form, os.path.join(folder, "netlists"), cells)
+            plan.append((form, f"signoff's with {about}", formed, folder))
     runners = {name: (runners or {}).get(name) or ngspice_runner(folder) for name, _, _, folder in plan}
     top = top_values(runners["schematic"], header_inc)
     c_pad, c_route, ld = top["c_pad"], top["c_route"], top["l_d"]
@@ -647,16 +638,15 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, runners=None, extracted=N
     noesd = size_variant(sch["amp"], c_p_noesd, f)
     esd = size_variant(sch["amp"], sch["c_esd"] + c_p_noesd, f)
 
-    # Chip: mean Zi1 and C_ESD over the drawn netlists
-    drawn_nets = nets[1:] or nets
-    c_esd = sum(n["c_esd"] for n in drawn_nets) / len(drawn_nets)
-    chip = size_variant(MeanAmplifier([n["amp"] for n in drawn_nets]), c_esd + c_p_noesd, f)
+    # Chip: centred on the drawn devices, its Zi1 at each Ls and its C_ESD
+    centre = nets[-1]
+    chip = size_variant(centre["amp"], centre["c_esd"] + c_p_noesd, f)
     chip["s11_db"] = {}
     for n in nets[1:] + nets[:1]:
         zp = zi1_prime(n["amp"].zi1(chip["ls"]), n["c_esd"] + c_p_noesd, f)
         chip["s11_db"][n["name"]] = s11_lossless(zp, chip["lg"], f)
     chip_from = ("the schematic" if len(nets) == 1 else
-                 "the mean of the extracted and full netlists (Zi1 at each Ls, and C_ESD)")
+                 "the drawn devices (Zi1 at each Ls, and C_ESD)")
 
     res = dict(f=f, header="tt, built in" if not header else os.path.basename(header),
                netlists=nets, esd=esd, noesd=noesd, chip=chip, chip_from=chip_from,
@@ -668,8 +658,8 @@ def run_sizing(out, run_dir, f=F_CARRIER, header=None, runners=None, extracted=N
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Size Ls and L_G of Sagrin's input match.")
     ap.add_argument("--header", help="SPICE header with models and corner .params (default: tt)")
-    ap.add_argument("--extracted", help="folder of extracted CELL.spice: size the chip on them, "
-                    "as signoff simulates them and with pre_layout=1 restored")
+    ap.add_argument("--extracted", help="folder of extracted CELL.spice: size the chip on their "
+                    "drawn devices, and give S11 on each form")
     ap.add_argument("--out", default=os.path.join(CELLS, "match.params"))
     ap.add_argument("--run-dir", default=os.path.join(ROOT, "build", "sizing"))
     ap.add_argument("--freq", default=str(F_CARRIER), help="match frequency, Hz")

@@ -318,15 +318,15 @@ def test_run_sizing_writes_both_variants(tmp_path):
 
 
 # Drawn netlists: signoff's with a 90 fF ESD and Cgs 400 fF; with the kit's
-# full capacitance 130 fF and 440 fF. The chip is sized on their mean.
+# full capacitance finger by finger 130 fF and 440 fF; the drawn devices
+# 100 fF and 410 fF. The chip is sized on the drawn devices.
 EXT = dict(cgs=400e-15, c_esd=90e-15)
 FULL = dict(cgs=440e-15, c_esd=130e-15)
+DRAWN = dict(cgs=410e-15, c_esd=100e-15)
 
 
 def drawn_runners(ext, tmp_path, calls=None, **over):
     """Fakes that check which netlist each deck includes"""
-    full = tmp_path / "run" / "full" / "netlists"
-
     def make(name, values, folder):
         fake = over.get(name) or fake_runner(**values)
 
@@ -339,7 +339,8 @@ def drawn_runners(ext, tmp_path, calls=None, **over):
             return fake(run_name, deck)
         return run
     return {"schematic": fake_runner(), "extracted": make("extracted", EXT, ext),
-            "full": make("full", FULL, full)}
+            "full": make("full", FULL, tmp_path / "run" / "full" / "netlists"),
+            "drawn": make("drawn", DRAWN, tmp_path / "run" / "drawn" / "netlists")}
 
 
 def closed_ls(cgs, c_p):
@@ -347,54 +348,59 @@ def closed_ls(cgs, c_p):
     return match.solve_ls(lambda ls: match.re_zi1_prime(match.zi1_closed(GM, cgs, ls, F), c_p, F)).ls
 
 
-def test_run_sizing_on_the_mean_of_both_drawn_netlists(tmp_path):
+def test_run_sizing_centred_on_the_drawn_devices(tmp_path):
     ext = extracted_folder(tmp_path)
     calls = []
-    out, res = sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path, calls))
+    out, res = sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path, calls),
+                      cells=str(tmp_path / "cells"))
     text = out.read_text()
     chip, c_rest = res["chip"], 100e-15 + ROUTE
     nets = {n["name"]: n for n in res["netlists"]}
-    assert nets["extracted"]["c_esd"] == pytest.approx(90e-15, rel=1e-9, abs=0)
-    assert nets["full"]["c_esd"] == pytest.approx(130e-15, rel=1e-9, abs=0)
-    assert ("extracted", "esd_cap") in calls and ("full", "esd_cap") in calls
+    for name, values in (("extracted", EXT), ("full", FULL), ("drawn", DRAWN)):
+        assert nets[name]["c_esd"] == pytest.approx(values["c_esd"], rel=1e-9, abs=0)
+        assert (name, "esd_cap") in calls
 
-    # Mean C_ESD 110 fF, Zi1 the mean of the two closed forms at each Ls
-    assert chip["cp"] == pytest.approx(110e-15 + c_rest, rel=1e-9, abs=0)
-    z_mean = (match.zi1_closed(GM, 400e-15, chip["ls"], F) + match.zi1_closed(GM, 440e-15, chip["ls"], F)) / 2
-    assert chip["zi1"] == pytest.approx(z_mean, rel=1e-9, abs=0)
-    assert abs(match.re_zi1_prime(z_mean, 110e-15 + c_rest, F) - 50) <= 0.5
-    # between the two netlists' own matches; either alone, or their sum, is not it
+    # The drawn devices' C_ESD (100 fF) and Zi1 alone
+    assert chip["cp"] == pytest.approx(100e-15 + c_rest, rel=1e-9, abs=0)
+    z = match.zi1_closed(GM, 410e-15, chip["ls"], F)
+    assert chip["zi1"] == pytest.approx(z, rel=1e-9, abs=0)
+    assert abs(match.re_zi1_prime(z, 100e-15 + c_rest, F) - 50) <= 0.5
+    assert chip["ls"] == pytest.approx(closed_ls(410e-15, 100e-15 + c_rest), rel=1e-9)
+    # between the low and high netlists' own matches, nearer the low one
     ls_ext, ls_full = closed_ls(400e-15, 90e-15 + c_rest), closed_ls(440e-15, 130e-15 + c_rest)
-    assert ls_ext < chip["ls"] < ls_full
-    assert min(chip["ls"] - ls_ext, ls_full - chip["ls"]) > 0.2 * (ls_full - ls_ext)
+    assert ls_ext < chip["ls"] < (ls_ext + ls_full) / 2
 
     # S11 of the chip's match on each netlist, from the closed forms
     for name, cgs, c_esd in (("extracted", 400e-15, 90e-15), ("full", 440e-15, 130e-15),
-                             ("schematic", CGS, C_ESD)):
+                             ("drawn", 410e-15, 100e-15), ("schematic", CGS, C_ESD)):
         zp = match.zi1_prime(match.zi1_closed(GM, cgs, chip["ls"], F), c_esd + c_rest, F)
         assert chip["s11_db"][name] == pytest.approx(match.s11_lossless(zp, chip["lg"], F), abs=1e-4)
-    assert chip["s11_db"]["extracted"] < -15 and chip["s11_db"]["full"] < -15
-    # 60 fF of ESD: furthest off the drawn match
-    assert chip["s11_db"]["schematic"] > max(chip["s11_db"]["extracted"], chip["s11_db"]["full"])
+    assert list(chip["s11_db"]) == ["extracted", "full", "drawn", "schematic"]
+    assert chip["s11_db"]["drawn"] < -30 < chip["s11_db"]["full"]
+    assert chip["s11_db"]["drawn"] < chip["s11_db"]["extracted"] < chip["s11_db"]["full"]
 
     # The params file: the chip's match, the penalty's schematic pair
     ls = float(re.search(r"^\.param ls_esd = ([\d.]+)n$", text, re.M).group(1))
     ls_sch = float(re.search(r"^\.param ls_esd_sch = ([\d.]+)n$", text, re.M).group(1))
     assert ls == pytest.approx(chip["ls"] * 1e9, abs=1e-4)
     assert ls_sch == pytest.approx(res["esd"]["ls"] * 1e9, abs=1e-4)
-    assert "sized on the mean of the extracted and full netlists" in text
+    assert "sized on the drawn devices" in text
     assert re.search(r"S11 without coil loss, the chip's match: -[\d.]+ dB extracted, "
-                     r"-[\d.]+ dB full, -[\d.]+ dB schematic", text)
+                     r"-[\d.]+ dB full, -[\d.]+ dB drawn, -[\d.]+ dB schematic", text)
     assert "pre_layout=1 restored on 4 MOS" in text
+    assert ("fingers merged into the drawn devices at pre_layout=1 (bias 1 into 1, clamp 1 into 1, "
+            "core 1 into 1, esd 1 into 1)") in text
 
 
-def test_full_netlist_has_pre_layout_1_restored(tmp_path):
+def test_full_and_drawn_netlists_written(tmp_path):
     ext = extracted_folder(tmp_path)
-    sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path))
-    full = tmp_path / "run" / "full" / "netlists"
+    sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path),
+           cells=str(tmp_path / "cells"))
     for cell in ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp"):
-        text = (full / f"{cell}.spice").read_text()
-        assert "pre_layout=1" in text and "pre_layout=0" not in text
+        full = (tmp_path / "run" / "full" / "netlists" / f"{cell}.spice").read_text()
+        assert "pre_layout=1" in full and "pre_layout=0" not in full
+        drawn = (tmp_path / "run" / "drawn" / "netlists" / f"{cell}.spice").read_text()
+        assert "XM0 a b c d sg13_lv_nmos w=3u l=0.18u ng=1 ad=5.7e-13" in drawn
         assert "pre_layout=0" in (ext / ("merged" if cell == "sagrin_clamp" else "")
                                   / f"{cell}.spice").read_text()
 
@@ -404,7 +410,19 @@ def test_extracted_netlist_without_pre_layout_0_fails(tmp_path):
     ext = extracted_folder(tmp_path)
     (ext / "sagrin_core.spice").write_text(".subckt sagrin_core G1 S1\nR1 G1 S1 1k\n.ends\n")
     with pytest.raises(match.SizingError, match="sagrin_core.spice: .*no MOS at pre_layout=0"):
-        sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path))
+        sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path),
+               cells=str(tmp_path / "cells"))
+    assert not (tmp_path / "match.params").exists()
+
+
+def test_extracted_netlist_unlike_the_schematic_fails(tmp_path):
+    ext = extracted_folder(tmp_path)
+    core = (tmp_path / "cells" / "sagrin_core.sp")
+    core.write_text(core.read_text().replace("w=3u", "w=6u ng=2"))
+    with pytest.raises(match.SizingError, match="sagrin_core.spice: .*do not divide into the "
+                                                "schematic's XM0"):
+        sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path),
+               cells=str(tmp_path / "cells"))
     assert not (tmp_path / "match.params").exists()
 
 
@@ -420,12 +438,16 @@ def test_s11_lossless_known_answers():
 
 
 def extracted_folder(tmp_path):
-    ext = tmp_path / "ext"
+    """One finger a cell, and its schematic"""
+    ext, cells = tmp_path / "ext", tmp_path / "cells"
     (ext / "merged").mkdir(parents=True)
-    mos = "X0 a b c d sg13_lv_nmos w=3u l=0.18u pre_layout=0 rfmode=1\n"
-    for cell in ("sagrin_esd", "sagrin_core", "sagrin_bias"):
-        (ext / f"{cell}.spice").write_text(f".subckt {cell} a b c d\n{mos}.ends\n")
-    (ext / "merged" / "sagrin_clamp.spice").write_text(f".subckt sagrin_clamp a b c d\n{mos}.ends\n")
+    cells.mkdir()
+    mos = "X0 a b c d sg13_lv_nmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.18u pre_layout=0\n"
+    for cell in ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp"):
+        folder = ext / "merged" if cell == "sagrin_clamp" else ext
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} a b c d\n{mos}.ends\n")
+        (cells / f"{cell}.sp").write_text(f".subckt {cell} a b c d\n"
+                                          f"XM0 a b c d sg13_lv_nmos w=3u l=0.18u\n.ends\n")
     return ext
 
 
@@ -438,13 +460,14 @@ def test_run_sizing_extracted_folder_missing_or_incomplete(tmp_path):
         sizing(tmp_path, extracted=str(ext))
 
 
-@pytest.mark.parametrize("netlist", ["extracted", "full"])
+@pytest.mark.parametrize("netlist", ["extracted", "full", "drawn"])
 def test_run_sizing_failed_drawn_run(tmp_path, netlist):
     # a garbled drawn netlist stops ngspice, and the run says so
     ext = extracted_folder(tmp_path)
     failed = {netlist: lambda name, deck: case("zi1_failed.log")}
     with pytest.raises(match.SizingError, match="simulation failed"):
-        sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path, **failed))
+        sizing(tmp_path, extracted=str(ext), runners=drawn_runners(ext, tmp_path, **failed),
+               cells=str(tmp_path / "cells"))
     assert not (tmp_path / "match.params").exists()
 
 
