@@ -10,8 +10,8 @@
 .include match.params
 .include gate_resistance.params
 
-* Ld 1.9 nH at Q 8 gives back S21 lost to Cex
-.param sagrin_ld = 1.9n
+* Ld 2.2 nH at Q 8 gives back S21 lost to Cex
+.param sagrin_ld = 2.2n
 
 .subckt sagrin RFIN RFOUT IREF VDD VSS
 Xesd   RFIN VDD VSS sagrin_esd

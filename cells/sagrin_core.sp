@@ -24,9 +24,9 @@ XM2 D2 G2 X VSS sg13_lv_nmos w=120u l=0.13u ng=24 rfmode=0
 * --------------------------------------------------------------------------
 *  Capacitors
 * --------------------------------------------------------------------------
-* Cex: 100 fF so Re{Zi1'} reaches 50 ohm
-XCex G1 S1 cap_cmim w=8u l=8u
+* Cex: 180 fF, Re{Zi1'} reaches 50 ohm on the drawn devices
+XCex G1 S1 cap_cmim w=11u l=11u
 
-* Cd: tunes 1.9 nH to 2.45 GHz
-XCd D2 VDD cap_cmim w=36u l=36u
+* Cd: tunes 2.2 nH to 2.45 GHz
+XCd D2 VDD cap_cmim w=33.3u l=33.3u
 .ends sagrin_core

@@ -23,8 +23,8 @@ M2_ROW = 12.54
 # Rows, ties and caps
 STRIPE0 = 0.15          # first stripe centre
 TAP     = 1.0           # tie strip width
-CD_W    = 36.0          # Cd side, tunes the 1.9 nH Ld
-CEX_W   = 8.0           # Cex side, G1 to S1
+CD_W    = 33.3          # Cd side, tunes the 2.2 nH Ld
+CEX_W   = 11.0          # Cex side, G1 to S1
 
 
 # --------------------------------------------------------------------------

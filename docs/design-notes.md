@@ -672,6 +672,21 @@ is not shared), is kept as it was. The capacitances stay as extracted.
 
     python3 layout/merge_fingers.py IN.spice OUT.spice
 
+With --drawn CELLS it writes the drawn devices instead: each extracted
+subcircuit's fingers go back into the instances of its schematic
+(CELLS/CELL.sp). A finger belongs to the schematic devices whose drain and
+source (either order), gate, bulk, model, l and finger width (w/ng) it
+shares; those devices take the fingers in the netlist's order, ng each, a
+line with m=N counting as N fingers. Each instance keeps the schematic's
+name, w, l, ng and other parameters (rfmode), takes ad, as, pd and ps summed
+over its fingers with its drain on the schematic's drain net, and gets
+pre_layout=1. Shorted dummies (drain, gate and source on one net, which LVS
+drops) and every other line stay as extracted. Fingers that match no device
+or do not add up to the schematic's count, a device with no fingers, and a
+netlist with no MOS at pre_layout=0 stop it with an error.
+
+    python3 layout/merge_fingers.py --drawn cells IN.spice OUT.spice
+
 ### plot.py
 
 Places each built GDS (build/gds/CELL.gds) in one picture, each scaled on
@@ -808,11 +823,13 @@ least. A ceiling below 49.5 ohm stops the script with an error that names
 it. The search climbs the rising side by secant steps of at most 2.5 times
 Ls, closes on a root by the Illinois method once a run lands above the
 band, and looks for the peak by golden section once the curve turns down
-below it. The chip's match is found by the same search on the mean of two
-netlists' Zi1 at each Ls (signoff's extracted blocks, and the same blocks
-with pre_layout=1 restored), with the mean of their C_ESD in C_P, because
-the silicon's capacitance lies between the two and the second alone may
-have no root. C_PAD, the RFIN route load and Ld are printed by ngspice from the
+below it. The chip's match is found by the same search on the drawn
+devices' Zi1 at each Ls (signoff's extracted blocks with each device's
+fingers merged back into the schematic's instances at pre_layout=1), with
+their C_ESD in C_P, because that form is the kit's model of the devices as
+drawn; the lossless S11 of that match is printed on signoff's netlist, on
+the per-finger pre_layout=1 bound, on the drawn devices and on the
+schematic. C_PAD, the RFIN route load and Ld are printed by ngspice from the
 top cell (sizing/top.sp), so the route load carries the corner's scaling
 of parasitic capacitors. C_ESD is printed by ngspice as Im(Y)/w at G1's
 bias.
@@ -917,3 +934,88 @@ corner's netlist. Each deck's include of the top cell becomes the netlist
 and the top cell's own lines, its other includes become absolute, and the
 corner's header goes after the deck's default .params, so the corner's
 values win.
+
+## The match centred on the drawn devices
+
+The chip's match is now sized on the drawn devices: signoff's extracted
+netlist with each device's fingers merged back into the schematic's
+instances at pre_layout=1, Magic's wiring kept (layout/merge_fingers.py
+--drawn, through sizing/netlist_forms.py). The bench drawn runs the sp,
+noise, nfmin and cin decks on that form, as fullcap does on the per-finger
+pre_layout=1 bound. The attempts are docs/attempts/drawn_match-1.md to
+-4.md.
+
+**No match on the drawn devices with Cex 8 um.** Symptom: sizing/match.py
+centred on the drawn devices stopped at a Re{Zi1'} ceiling of 47.9 ohm (Ls
+3.25 nH, C_P 218 fF) at tt. Cause: the match was centred before on the
+mean of signoff's netlist and the pre_layout=1 bound, whose M1 carries
+more gate capacitance than the drawn PCells at rfmode=0, so the shunt at
+G1 stood closer to its limit against Cgs than it seemed. Fix: Cex 11 um
+(183 fF) puts the ceiling above 50 ohm; 9 um still gave 49.1 ohm.
+
+**The penalty over 0.25 dB with the larger Cex.** Symptom: nfpen at tt read
+0.2561 dB with Cex 10 um and Ld 1.9 nH (schematic). Cause: Cex lowers the
+input stage's fT, so M1's share and, through the lower Gm, every later share
+grow, more in the product than in the no-ESD reference. Fix: Ld 2.2 nH with
+Cd 33.3 um, whose larger tank impedance cuts the shares of Ld's loss and of
+the buffer: 0.2317 dB with Cex 11 um.
+
+**NF 0.10 dB off NFmin.** Symptom: with Cex 10 um and Ld 2.2 nH the drawn
+devices read NF 1.784 dB against NFmin 1.683 dB at tt. Cause: the optimum
+source at the board port was 67.0 - j19.3 ohm (the sp analysis's noise
+parameters), above the 50 ohm that the power match presents. Fix: Cex
+11 um lowers the optimum resistance: 1.678 against 1.613 dB.
+
+**A tank tuned high.** Symptom: with Ld 2.2 nH and Cd 33 um, S21 peaked at
+2.475 GHz and the penalty read 0.2432 dB. Cause: Cd scaled from 36 um by
+the inductance alone left the tank's fixed capacitance out. Fix: Cd 33.3 um
+centres the peak on 2.45 GHz, and the penalty falls by 0.011 dB.
+
+**NFmin at the circuit's temperature.** Symptom: the nfmin deck's fixture,
+a matched 6.02 dB pad at 85 C, read 6.02 dB where a 290 K source gives
+6.73 dB. Cause: ngspice's sp noise takes the source at the circuit's
+temperature. Fix: the deck scales F - 1 by T/290 K, T read from a resistor
+of the circuit; its NF at 50 ohm then equals the noise deck's to 0.1 mdB on
+every netlist, and the bench takes NFmin only when the two agree within
+0.01 dB.
+
+**cin at the tt bias at every corner.** Symptom: benches/cin.sp held G1 at
+a typed 0.598 V at every corner (review R-15). Fix: the deck runs the
+chip's operating point and holds G1, S1, G2, D2, RFIN and VDD there; a drive
+that took no bias from the chip prints no figure.
+
+**The gate resistors undefined in nfpen and the sizing.** Symptom:
+"Undefined parameter [r_gate_m1]" in nfpen and in every Zi1 run of the
+sizing script. Cause: the top's gate resistors read
+cells/gate_resistance.params, which the top includes, but both scripts copy
+the top's lines without its includes. Fix: both include it.
+
+The adopted design (Cex 11 um, Ld 2.2 nH, Cd 33.3 um, Ls 2.575 nH, L_G
+7.929 nH) reads as follows at every corner, S11 at the worst of the three
+pads (`signoff sim signoff/sagrin.toml BENCH --corner C --samples 0 -j 2`,
+one bench and one corner a run, 2026-12-24; sp and noise on signoff's
+netlist, fullcap on the per-finger pre_layout=1 bound, drawn on the drawn
+devices, all from the extracted blocks with the buffer on its schematic).
+
+| Corner | Netlist | S11 | S21 | NF | NFmin | K | G1 | C_ESD |
+|---|---|---|---|---|---|---|---|---|
+| tt | signoff's | -18.31 dB | 15.63 dB | 1.618 dB | | 17.35 | 512.7 fF | 82.3 fF |
+| tt | bound | -14.15 dB | 14.75 dB | 1.887 dB | 1.750 dB | 17.09 | 589.0 fF | 110.1 fF |
+| tt | drawn | -19.12 dB | 15.68 dB | 1.678 dB | 1.613 dB | 16.63 | 507.7 fF | 98.0 fF |
+| ss_hot | signoff's | -18.55 dB | 13.51 dB | 2.039 dB | | 19.36 | 485.3 fF | 84.8 fF |
+| ss_hot | bound | -12.13 dB | 12.95 dB | 2.350 dB | 2.206 dB | 19.13 | 558.4 fF | 112.1 fF |
+| ss_hot | drawn | -19.09 dB | 13.34 dB | 2.114 dB | 2.057 dB | 19.01 | 478.5 fF | 99.8 fF |
+| ss_cold | signoff's | -17.82 dB | 14.08 dB | 1.364 dB | | 15.65 | 537.2 fF | 83.4 fF |
+| ss_cold | bound | -14.88 dB | 13.09 dB | 1.607 dB | 1.471 dB | 15.65 | 614.7 fF | 110.7 fF |
+| ss_cold | drawn | -19.32 dB | 14.21 dB | 1.419 dB | 1.350 dB | 14.77 | 532.9 fF | 98.5 fF |
+| ff_cold | signoff's | -15.73 dB | 14.41 dB | 1.291 dB | | 14.86 | 545.5 fF | 80.1 fF |
+| ff_cold | bound | -16.47 dB | 13.42 dB | 1.519 dB | 1.396 dB | 14.65 | 626.3 fF | 108.6 fF |
+| ff_cold | drawn | -17.25 dB | 14.53 dB | 1.342 dB | 1.278 dB | 13.97 | 543.4 fF | 96.7 fF |
+| ff_hot | signoff's | -16.57 dB | 14.25 dB | 1.906 dB | | 17.28 | 491.9 fF | 81.2 fF |
+| ff_hot | bound | -12.90 dB | 13.70 dB | 2.194 dB | 2.062 dB | 16.91 | 567.6 fF | 109.6 fF |
+| ff_hot | drawn | -17.29 dB | 14.11 dB | 1.974 dB | 1.918 dB | 17.01 | 487.1 fF | 97.6 fF |
+
+G1 is G1's capacitance from benches/cin.sp (M1, Cex and the wiring, S1, G2
+and D2 at AC ground, each corner's own bias); the signoff's rows of G1 and
+C_ESD come from the same bench's run on signoff's netlist. nfpen at tt
+(schematic, both variants) read a penalty of 0.2317 dB.
