@@ -30,10 +30,10 @@ all: extract
 	if [ $$status -gt 1 ] || { [ $$status -eq 1 ] && [ -z "$$missed" ]; }; then \
 	  echo "make: the typical run failed (log: build/make-tt.log)"; exit 1; fi
 
-# The bound of m1_gate_zap's series path: zapin at ss_hot with the clamp
-# bypassed by 1 mohm, PS mode (docs/attempts/m1_gate_zap-bound.md records
-# it). Its rows are not judged here: with the clamp bypassed, clamp_hold
-# reads 0.
+# The bound of m1_gate_zap's series path: zapin at ss_hot with the pins'
+# rails joined by 1 mohm (the clamp, its straps and the route left out), PS
+# mode (docs/attempts/m1_gate_zap-bound.md records it). Its rows are not
+# judged here: with the clamp bypassed, clamp_hold reads 0.
 zapin-bound: extract
 	@signoff sim $(CONFIG) zapin --corner ss_hot --samples 0 --at rclamp=1e-3 --out build/zapin-bound \
 	  > build/zapin-bound.log 2>&1; \
@@ -42,7 +42,7 @@ zapin-bound: extract
 	vgb=$$(echo "$$line" | sed -n 's/.* m1_vgb_ps_v=\([-0-9.e+]*\),.*/\1/p'); \
 	[ -n "$$vgs" ] && [ -n "$$vgb" ] || { cat build/zapin-bound.log; echo "make: the bound run gave no PS gate peak"; exit 1; }; \
 	echo "$$line"; \
-	echo "zapin-bound: M1's gate in PS at ss_hot, clamp bypassed by 1 mohm: $$vgs V to source, $$vgb V to bulk (the row's limit 3.2 V)"
+	echo "zapin-bound: M1's gate in PS at ss_hot, rails joined by 1 mohm: $$vgs V to source, $$vgb V to bulk (the row's limit 3.2 V)"
 
 # The drawn blocks' netlists as the sign-off simulates them (Magic, through
 # signoff): build/extracted/CELL.spice. The clamp's is taken through its own
@@ -77,14 +77,14 @@ rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
 # The clamp's drawn strap resistance, each side, from its GDS: the zap
-# benches read benches/clamp_straps.params (the sign-off's rebuilt check
+# benches read cells/clamp_straps.params (the sign-off's rebuilt check
 # compares it with the one built here); strap-params commits it.
 straps: build/gds/sagrin_clamp.gds
 	@mkdir -p build/straps
 	$(PYTHON) layout/strap_resistance.py build/gds/sagrin_clamp.gds --out build/straps/clamp_straps.params
 
 strap-params: straps
-	cp build/straps/clamp_straps.params benches/clamp_straps.params
+	cp build/straps/clamp_straps.params cells/clamp_straps.params
 
 # The RF devices' drawn gate resistance, port to gate, from the core's GDS
 # (M3's from its planned geometry until the buffer is drawn): the top cell

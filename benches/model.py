@@ -76,8 +76,8 @@ def top_lines(top_text):
         m = LOCAL_INCLUDE.match(line)
         if not m:
             out.append(line)
-        elif m.group(2) in ("coil.sp", "match.params", "gate_resistance.params"):
-            out.append(f".include {os.path.join(ROOT, 'cells', m.group(2))}")
+        elif m.group(2) not in {f"{c}.sp" for c in CELLS}:
+            out.append(f".include {os.path.normpath(os.path.join(ROOT, 'cells', m.group(2)))}")
     return out
 
 

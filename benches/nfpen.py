@@ -137,6 +137,17 @@ def top_body(top_text):
                      if not l.strip().lower().startswith(".include"))
 
 
+def top_params(top_text):
+    """The top's parameter files but the match, absolute"""
+    out = []
+    for line in top_text.splitlines():
+        words = line.split()
+        if (len(words) == 2 and words[0].lower() == ".include" and words[1].endswith(".params")
+                and os.path.basename(words[1]) != "match.params"):
+            out.append(os.path.normpath(os.path.join(ROOT, "cells", words[1])))
+    return out
+
+
 def figures(log, variant):
     got = match.read_figures(log, ("s11_re", "s11_im", "zp_re", "zp_im", "inoise_spectrum"),
                              f"nfpen {variant}")
@@ -161,8 +172,8 @@ def run(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "m
     twin = os.path.join(ROOT, "benches", "sagrin_noesd.sp")
     match.check_twin(top_text, match.read_text(twin, "benches/sagrin_noesd.sp"),
                      "sagrin_noesd", {"xesd"}, "ls_noesd", "benches/sagrin_noesd.sp")
-    net_inc = "\n".join(f".include {p}" for p in cells + [os.path.join(ROOT, "cells", f) for f in
-                                                          ("coil.sp", "gate_resistance.params")])
+    net_inc = "\n".join(f".include {p}" for p in cells + [os.path.join(ROOT, "cells", "coil.sp")]
+                        + top_params(top_text))
     if runner is None:
         runner = match.ngspice_runner(rdir)
     out = {}

@@ -12,7 +12,7 @@ Iz    0 vpin PWL(0 0 10n 1 110n 1 120n 0)
 
 * Straps of the drawn path, as in the zap bench, since extraction gives
 * capacitance only
-.include clamp_straps.params
+.include ../cells/clamp_straps.params
 XRsv  vpin VDD Rparasitic r={r_strap_vdd}
 XRsg  VSS 0    Rparasitic r={r_strap_vss}
 

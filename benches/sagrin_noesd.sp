@@ -13,5 +13,5 @@ Xls    S1 VSS coil l={ls_noesd} q={qls}
 Xld    VDD D2 coil l={sagrin_ld} q={qld}
 XRg3   D2 G3 Rparasitic r={r_gate_m3}
 Xbuf   G3 RFOUT ISNK VDD VSS sagrin_buffer
-Xclamp VDD VSS sagrin_clamp
+Xclamp VDD VSS clamp_path
 .ends sagrin_noesd

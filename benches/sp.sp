@@ -35,7 +35,9 @@ let s11db = db(S_1_1)
 let s11_max_db = vecmax(s11db)
 let s21_db = db(S_2_1[5])
 let s11_db = db(S_1_1[5])
-print s11_max_db s21_db s11_db
+* S21's least over the band: a detuned drain tank shows here first
+let s21_min_db = vecmin(db(S_2_1))
+print s11_max_db s21_db s11_db s21_min_db
 
 * curves for the datasheet
 sp lin 81 1.5e9 3.5e9

@@ -26,34 +26,68 @@ XN1 N1 RC VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
 * INV2: strong NMOS, early INV3
 XP2 N2 N1 VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
 XN2 N2 N1 VSS VSS sg13_hv_nmos w=48u l=0.45u ng=6
-* INV3: 400 um PMOS charges 20 pF in 2 ns
+* INV3: 400 um PMOS holds the gate at the rail
 XP3 G N2 VDD VDD sg13_hv_pmos w=400u l=0.4u ng=40
 XN3 G N2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 
 * --------------------------------------------------------------------------
-*  Clamp NMOS, 10 mm as 20 units of 50 fingers
+*  Gate coupling and bleed
 * --------------------------------------------------------------------------
-* 10 mm lowers M1's gate stack in a PS zap
-XMC1 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC2 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC3 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC4 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC5 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC6 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC7 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC8 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC9 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC10 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC11 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC12 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC13 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC14 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC15 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC16 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC17 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC18 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC19 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
-XMC20 VDD G VSS VSS sg13_hv_nmos w=500u l=0.45u ng=50
+* C_G: 48 pF from the rail lifts G with a zap's edge, before the
+* inverters have a supply
+XCG1 VDD G cap_cmim w=148.5u l=36u
+XCG2 VDD G cap_cmim w=148.5u l=36u
+XCG3 VDD G cap_cmim w=148.5u l=36u
+XCG4 VDD G cap_cmim w=148.5u l=36u
+XCG5 VDD G cap_cmim w=148.5u l=36u
+XCG6 VDD G cap_cmim w=148.5u l=36u
+* R_G: 40 kohm holds G while INV3 has no supply
+XRG  G VSS VSS rppd w=0.5u l=76u
+
+* --------------------------------------------------------------------------
+*  Clamp NMOS, 25 mm as 20 units of two rows of 50 fingers
+* --------------------------------------------------------------------------
+* 25 mm: the rail 1.9 V at 1.29 A from RFIN at tt (10 mm gave 2.85 V)
+XMC1a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC1b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC2a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC2b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC3a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC3b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC4a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC4b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC5a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC5b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC6a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC6b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC7a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC7b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC8a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC8b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC9a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC9b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC10a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC10b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC11a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC11b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC12a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC12b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC13a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC13b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC14a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC14b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC15a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC15b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC16a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC16b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC17a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC17b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC18a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC18b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC19a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC19b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC20a VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
+XMC20b VDD G VSS VSS sg13_hv_nmos w=625u l=0.45u ng=50
 
 * --------------------------------------------------------------------------
 *  Supply decap, 155 pF in MIMs of at most 5625 um2

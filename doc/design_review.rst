@@ -6,7 +6,8 @@ Each finding of the plan review (DR-1 to DR-9), the two cases of its second
 round, and the review of the first cut (R-1 to R-5), with its failing case,
 severity, the fix or the reason for none, the test or run that covers it,
 its result and the run that made that result. R-6 to R-10 are from the
-review of the drawn core.
+review of the drawn core, R-11 to R-15 from the review of the
+full-capacitance repairs.
 
 Runs named here:
 
@@ -30,6 +31,12 @@ Runs named here:
   hand in a scratch folder on the finger-by-finger schematic
   (docs/attempts/m1_gate_zap-3.md).
 - **pytest**: ``python3 -m pytest tests`` (part of ``make test``).
+- **forms**: ``make forms`` (benches/forms.sp at tt on the schematic's
+  operating point), kept as docs/records/forms-tt.txt.
+- **zap runs**: ``signoff sim signoff/sagrin.toml zap zapin --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`` of 2026-12-25 (blocks
+  extracted), and the scratch runs of docs/attempts/zapin-2.md and -3.md on
+  copies of its ss_hot deck and netlist.
 
 Severity: *serious* would fail a row or damage the chip as used; *moderate*
 costs margin or leaves a figure unshown; *minor* is documentation.
@@ -167,7 +174,7 @@ costs margin or leaves a figure unshown; *minor* is documentation.
    * - R-7 The clamp's drawn metal is more than the benches' strap budget
      - About 0.33 ohm port to port by a hand count against 0.15 ohm a side in zap; VDD 2.42 V and M4's Vds 1.63 V at ss_hot
      - serious
-     - Via arrays at every level filling an 8 um plate on each side of every unit, 28 um rails, ports at the row's middle; layout/strap_resistance.py computes the path from the GDS with the kit's sheet and via resistances (0.266 ohm before, 0.068 ohm after) into benches/clamp_straps.params, which zap, zapin and the clamp's block bench include and CI rebuilds
+     - Via arrays at every level filling an 8 um plate on each side of every unit, 28 um rails, ports at the row's middle; layout/strap_resistance.py computes the path from the GDS with the kit's sheet and via resistances (0.266 ohm before, 0.068 ohm after) into cells/clamp_straps.params, which zap, zapin and the clamp's block bench include and CI rebuilds
      - ``zap`` at every corner; project rows clamp_budget (3.0 V) and the M2, M3, M4 stress rows (1.5 V); the clamp's block run (DRC, LVS)
      - Path 0.266 ohm before, 0.068 ohm after (0.0357 VDD side, 0.0319 VSS side). VDD 2.08 V worst (ss_hot); M4 Vds 1.30 V, M3 0.96 V, M2 Vds 0.63 V worst: under 1.5 V. Clamp block: zero DRC errors, LVS match
      - sign-off (zap); block run (sagrin_clamp); pytest
@@ -192,6 +199,42 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - ``make`` in a fresh clone
      - ``make`` in a fresh clone with an empty HOME: exit 0 in 7.4 minutes, all 37 rows measured at tt, m1_gate_zap named as the one miss
      - make, fresh clone
+
+   * - R-11 The schematic and the twin count every finger's edges
+     - M1 as 50 instances of ng=1 under rfmode=1: Cgg 327 fF at pre_layout=1 against 245 to 261 fF for its drawn PCells (2 x ng=25); the ESD 85.6 fF per finger at pre_layout=1 against 73.5 fF as its PCells; the match was centred about 40 fF above the drawn devices
+     - serious
+     - M1, M2 and M3 as their drawn PCells at rfmode=0 (Cgg within 0.1% of the PCells alone), their drawn gate resistance in the top from the core's GDS (layout/gate_resistance.py: 1.468, 5.162 and 3.989 ohm); the drawn-device netlist (layout/merge_fingers.py --drawn) and the bench drawn; the match centred on it (Cex 11 um, Ld 2.2 nH, Cd 33.3 um, Ls 2.575 nH, L_G 7.929 nH); extraction_pre_layout rewritten with the comparison
+     - forms record; project rows s11_drawn, s21_drawn, nf_drawn, stability_drawn at every corner and pad beside the locked rows and the fullcap bound; pytest (merge_fingers, gate_resistance, forms)
+     - M1 Cgg 245.3 fF in the chosen form, 261.0 fF drawn at rfmode=1, 302.7 fF per finger at pre_layout=1. Drawn devices at tt: S11 -19.12 dB, S21 15.68 dB, NF 1.678 dB against NFmin 1.613 dB; worst S11 -17.25 dB (ff_cold); bound worst S11 -12.13 dB (ss_hot); signoff's G1 512.7 fF against 507.7 fF drawn. nf_penalty 0.2317 dB (schematic). Every RF row met on the three netlists
+     - forms; sign-off (sp, noise, drawn, fullcap, nfpen)
+   * - R-12 The ESD capacitance row guards the low netlist only
+     - c_esd reads 82.45 fF on signoff's netlist while the match was sized with 96.2 fF and the twin reads 110 fF
+     - moderate
+     - c_esd (at most 90 fF, signoff's netlist) kept; c_esd_drawn on the drawn devices at every corner, at most 107.8 fF (the 98.0 fF the match is centred on plus 10%)
+     - Project row c_esd_drawn, every corner
+     - C_ESD on the drawn devices 98.0 fF at tt, 99.8 fF at ss_hot, the greatest; c_esd 82.45 fF at tt on signoff's netlist
+     - sign-off (drawn); block run (sagrin_esd)
+   * - R-13 The RFIN zap over-stresses the cascode
+     - zapin printed M1's gate alone; PS at ss_hot put 1.78 V on M2's Vds; zap had no M1 Vds or Vgd; the strap sat between the pin and the whole chip and the route estimate had left both benches
+     - serious
+     - zapin prints every lv device's peak Vds, Vgs and Vgd magnitudes and the rail in every mode; zap adds M1's Vds and Vgd; the strap and the route (0.15 ohm a side) on the clamp's side of the pins' nets in both benches and both diode branches. Design: the clamp NMOS 25 mm (was 10 mm) with C_G 48 pF and R_G 40 kohm on its gate (docs/attempts/zapin-1.md); with the benches moved, the 10 mm clamp read 2.48 V on M1's Vds and 2.45 V on M4's Vgd in ND at tt, and M2 1.65 V, M3 1.52 V in PS
+     - Project rows zapin_m1, zapin_m2, zapin_m3, zapin_m4, zapin_mb, zapin_rail, m1_vds_zap, m1_vgd_zap at every corner; the clamp's block run; pytest (the zap and zapin fixtures)
+     - Met: zapin_m3 (1.07 V worst), zapin_mb (0.85 V), zapin_rail (2.15 V), m1_vds_zap (1.42 V), m1_vgd_zap (1.40 V), clamp_ramp, clamp_hold. Not met after three attempts (signoff/pending): zapin_m1 1.68 V (ND, ss_hot), zapin_m2 1.51 V (PS, ss_hot), zapin_m4 2.35 V (ND, ss_hot; 2.02 V or more at every corner); m1_gate_zap 4.47 V (ss_hot)
+     - zap runs; block run (sagrin_clamp); sign-off (zap, zapin)
+   * - R-14 A current that cannot miss
+     - func's iref_error_pct was 0 by construction and the follower's current was the supply's remainder
+     - moderate
+     - iref_error_pct removed; func prints IREF's pin voltage, the follower's current as M3's own drain current, and the remainder as the rest of the supply; the datasheet's current table reads them
+     - func at every corner; pytest (the func fixture's known branch currents)
+     - Follower 1.99 mA at tt from M3's drain current; the table of datasheet section 3
+     - sign-off (func); pytest
+   * - R-15 Lesser points
+     - cin.sp held G1 at the tt bias at every corner; the core's block bench typed Ld 1.9 nH; ``make test`` built the model tables in a run of its own before the sign-off's model bench built them again
+     - minor
+     - cin.sp holds G1, S1, G2, D2, RFIN and VDD at each corner's operating point; the core's block bench takes Ld from the top's sagrin_ld; the model runs in Icarus and Verilator on the tables of the sign-off's model bench (``make model-run``); CI's time before and after stated in the README
+     - drawn and fullcap at every corner; block run (sagrin_core); ``bash .ci/run`` in a clean clone
+     - G1 478.5 fF at ss_hot and 543.4 fF at ff_cold on the drawn devices at each corner's bias; CI time in the README
+     - sign-off (drawn, fullcap); block run (sagrin_core); CI
 
 Lesser points of the plan review: rfmode=1 on the RF devices, and the
 extraction's pre_layout=0 that takes the kit's overlap terms out of them

@@ -6,6 +6,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -85,6 +86,68 @@ def read_values(path):
     return values
 
 
+# A figure printed by a bench: `name = value` (ngspice's print, or a Python bench's)
+PRINT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+
+def log_figures(path, names):
+    """One value per name from a run log"""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        match = PRINT.match(line)
+        if not match or match[1] not in names:
+            continue
+        if match[1] in found:
+            raise TableError(f"{path}: {match[1]} printed twice")
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise TableError(f"{path}: {match[1]} = {match[2]!r} is not a number")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def folder_corner(folder, corners):
+    """Corner of a bench's folder: its name, or its name and a sweep (tt_cpad_1e-13)"""
+    found = [c for c in corners if folder == c or folder.startswith(c + "_")]
+    return max(found, key=len) if found else None
+
+
+def bench_logs(spec_dir, bench, corners, log="run.log"):
+    """(corner, log) of each folder of a bench, in the corners' order; tt among them"""
+    where = Path(spec_dir) / bench
+    if not where.is_dir():
+        raise TableError(f"{where}: no {bench} logs: the run has no bench {bench}")
+    logs = []
+    for folder in sorted(p for p in where.iterdir() if p.is_dir()):
+        corner = folder_corner(folder.name, corners)
+        if corner is None:
+            raise TableError(f"{folder}: not a corner of the limits ({', '.join(corners)})")
+        logs.append((corner, folder / log))
+    logs.sort(key=lambda entry: corners.index(entry[0]))
+    if "tt" not in [corner for corner, _ in logs]:
+        raise TableError(f"{where}: no tt log")
+    return logs
+
+
+def bench_points(spec_dir, bench, corners, names, log="run.log"):
+    """Points (corner, value, bench) of each figure over a bench's logs"""
+    points = {name: [] for name in names}
+    for corner, path in bench_logs(spec_dir, bench, corners, log):
+        for name, value in log_figures(path, names).items():
+            points[name].append((corner, value, bench))
+    return points
+
+
 # --------------------------------------------------------------------------
 #  Figures
 # --------------------------------------------------------------------------
@@ -110,6 +173,26 @@ def limit_text(low, high):
 
 def source_text(figure, netlist, drawn):
     return OWN_NETLIST.get(figure.split(".")[0], netlist_text(netlist, drawn))
+
+
+def tt_worst_cell(points, low, high, what):
+    """tt value / worst value (worst corner), two decimals; the greatest without a limit"""
+    at_tt = at_corner(points, "tt")
+    if not at_tt:
+        raise TableError(f"{what}: no tt value")
+    where, value, _ = worst(points, low, high)
+    return f"{worst(at_tt, low, high)[1]:.2f} / {value:.2f} ({where.split()[0]})"
+
+
+def row_limits(rows):
+    """(min, max) of each row"""
+    return {name: (low, high) for name, _, low, high, _, _ in rows}
+
+
+def row_limit(limits, name):
+    if name not in limits:
+        raise TableError(f"no row {name} in the limits")
+    return limits[name]
 
 
 # --------------------------------------------------------------------------
@@ -226,6 +309,108 @@ def model_table(model_dir, corners):
     return "\n".join(lines)
 
 
+# HBM zap into RFIN: the modes, then each stress as device, stress, figure
+# (before _MODE_v) and the row whose max is its limit
+ZAP_MODES = ("ps", "ns", "pd", "nd")
+ZAP_STRESSES = (
+    ("M1", "gate-source", "m1_vgs", "m1_gate_zap"), ("M1", "gate-bulk", "m1_vgb", "m1_gate_zap"),
+    ("M1", "gate-drain", "m1_vgd", "m1_gate_zap"), ("M1", "drain-source", "m1_vds", "zapin_m1"),
+    ("M2", "drain-source", "m2_vds", "zapin_m2"), ("M2", "gate-source", "m2_vgs", "zapin_m2"),
+    ("M2", "gate-drain", "m2_vgd", "zapin_m2"),
+    ("M3", "drain-source", "m3_vds", "zapin_m3"), ("M3", "gate-source", "m3_vgs", "zapin_m3"),
+    ("M3", "gate-drain", "m3_vgd", "zapin_m3"),
+    ("M4", "drain-source", "m4_vds", "zapin_m4"), ("M4", "gate-source", "m4_vgs", "zapin_m4"),
+    ("M4", "gate-drain", "m4_vgd", "zapin_m4"),
+    ("MB", "drain-source (= gate-source; gate-drain nil)", "mb_vds", "zapin_mb"),
+    ("Rail", "VDD to VSS at the pins", "vdd", "zapin_rail"))
+
+
+def zapstress_table(spec_dir, corners, rows, run, drawn=()):
+    """Peak stress of each lv device in each mode of the 2 kV HBM zap into
+    RFIN, at tt and the worst (greatest) over the corners run"""
+    names = [f"{figure}_{mode}_v" for _, _, figure, _ in ZAP_STRESSES for mode in ZAP_MODES]
+    points = bench_points(spec_dir, "zapin", corners, names)
+    limits = row_limits(rows)
+    lines = ["| Device | Stress | Limit (V) | PS | NS | PD | ND |", "|---|---|---|---|---|---|---|"]
+    for device, stress, figure, row in ZAP_STRESSES:
+        high = row_limit(limits, row)[1]
+        if high is None:
+            raise TableError(f"row {row}: no max to judge {figure}")
+        cells = [tt_worst_cell(points[f"{figure}_{mode}_v"], None, None, f"{figure}_{mode}_v")
+                 for mode in ZAP_MODES]
+        lines.append(f"| {device} | {stress} | {high:.1f} | " + " | ".join(cells) + " |")
+    blocks = ", ".join(c.removeprefix("sagrin_") for c in drawn)
+    netlist = f"the extracted blocks ({blocks}) with the buffer on its schematic" if drawn else "the schematic"
+    lines += ["", f"Peak magnitude in V under a 2 kV HBM zap into RFIN (bench zapin), each cell the tt value / "
+                  f"the greatest over the corners run (its corner); run: {run}, on {netlist}."]
+    return "\n".join(lines)
+
+
+# Rows of the three netlists: figure, unit, then values.csv rows of signoff's
+# extracted netlist, the drawn devices and the pre_layout=1 bound
+NETLIST_ROWS = (("S11, worst over the band and pads", "dB", ("s11", "s11_drawn", "s11_fullcap")),
+                ("S21 at 2.45 GHz", "dB", ("s21", "s21_drawn", "s21_fullcap")),
+                ("NF at 2.45 GHz", "dB", ("nf", "nf_drawn", "nf_fullcap")),
+                ("K min, 0.1 to 10 GHz", "", ("stability", "stability_drawn", "stability_fullcap")))
+# Capacitances of benches/cin.sp in the drawn and fullcap logs: figure, print
+# name; signoff's netlist's is NAME_extracted_ff in the drawn log. Both are
+# command benches, whose output signoff keeps in command.log.
+NETLIST_CAPS = (("G1's capacitance", "cg1"), ("C_ESD", "cesd"))
+
+
+def netlists_table(rows, values, spec_dir, corners, run, what="values.csv"):
+    """signoff's extracted netlist, the drawn devices and the high-capacitance
+    bound side by side, at tt and at the worst corner"""
+    limits = row_limits(rows)
+    lines = ["| Figure | Unit | Limit | Extracted (sp, noise) | Drawn devices (drawn) | "
+             "pre_layout=1 bound (fullcap) |", "|---|---|---|---|---|---|"]
+    for figure, unit, names in NETLIST_ROWS:
+        low, high = row_limit(limits, names[0])
+        cells = []
+        for name in names:
+            if name not in values:
+                raise TableError(f"{what}: no values of row {name}")
+            cells.append(tt_worst_cell(values[name], *row_limit(limits, name), f"{what}, row {name}"))
+        lines.append(f"| {figure} | {unit} | {limit_text(low, high)} | " + " | ".join(cells) + " |")
+    drawn = bench_points(spec_dir, "drawn", corners,
+                         [f"{c}{end}" for _, c in NETLIST_CAPS for end in ("_extracted_ff", "_ff")],
+                         "command.log")
+    full = bench_points(spec_dir, "fullcap", corners, [f"{c}_ff" for _, c in NETLIST_CAPS], "command.log")
+    for figure, name in NETLIST_CAPS:
+        cells = [tt_worst_cell(points, None, None, f"{bench} {name}")
+                 for bench, points in (("drawn", drawn[f"{name}_extracted_ff"]),
+                                       ("drawn", drawn[f"{name}_ff"]), ("fullcap", full[f"{name}_ff"]))]
+        lines.append(f"| {figure} | fF | reported | " + " | ".join(cells) + " |")
+    lines += ["", f"Each cell the tt value / the worst over the corners run (its corner), the worst by the "
+                  f"row's limit, the greatest capacitance; run: {run}. S11, S21, NF and K min from its "
+                  f"rows; the capacitances from benches/cin.sp in the drawn and fullcap logs (signoff's "
+                  f"netlist's in the drawn log)."]
+    return "\n".join(lines)
+
+
+# func's currents after power-up: column, print name, decimals. The core's
+# is the DC drop across Ls's series resistance, the follower's M3's own
+# drain current, the rest the supply's remainder; IREF's is its pin voltage.
+CURRENTS = (("Core (mA)", "icore_ma", 3), ("Follower (mA)", "ifol_ma", 3),
+            ("Rest of the supply (mA)", "isup_rest_ma", 3), ("IREF pin (V)", "iref_pin_v", 3),
+            ("Power (mW)", "power_mw", 2))
+
+
+def currents_table(spec_dir, corners, run):
+    """func's measured currents, a corner a line"""
+    points = bench_points(spec_dir, "func", corners, [name for _, name, _ in CURRENTS])
+    lines = ["| Corner | " + " | ".join(label for label, _, _ in CURRENTS) + " |",
+             "|---|" + "---|" * len(CURRENTS)]
+    for corner in corners:
+        here = {name: at_corner(points[name], corner) for _, name, _ in CURRENTS}
+        if not all(here.values()):
+            continue
+        lines.append(f"| {corner} | " + " | ".join(f"{here[name][0][1]:.{digits}f}"
+                                                  for _, name, digits in CURRENTS) + " |")
+    lines += ["", f"Bench func after power-up; run: {run}."]
+    return "\n".join(lines)
+
+
 def update(text, name, body, what):
     """Text between markers replaced"""
     begin, end = f"<!-- results_table.py:{name} -->", f"<!-- /results_table.py:{name} -->"
@@ -244,13 +429,17 @@ def main(argv=None):
     try:
         rows, values, drawn = rows_of(), read_values(args.values), drawn_cells()
         corners = corners_of(tomllib.loads(LIMITS.read_text()))
+        spec_dir = Path(args.values).parent
         blocks = sorted(p for p in (ROOT / "signoff").glob("sagrin_*.toml")
                         if not p.name.endswith(".limits.toml"))
         tables = {"summary": table(rows, values, args.run, drawn),
                   "corners": corner_table(rows, values, corners, drawn),
                   "blocks": block_table(blocks, Path(args.values).parents[2]),
                   "pending": pending_table(ROOT / "signoff" / "pending"),
-                  "model": model_table(Path(args.values).parent / "model", corners)}
+                  "model": model_table(spec_dir / "model", corners),
+                  "zapstress": zapstress_table(spec_dir, corners, rows, args.run, drawn),
+                  "netlists": netlists_table(rows, values, spec_dir, corners, args.run, args.values),
+                  "currents": currents_table(spec_dir, corners, args.run)}
         if not args.update:
             print("\n\n".join(tables.values()))
         for path in args.update:

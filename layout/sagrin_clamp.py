@@ -159,55 +159,74 @@ def label(metal, net, x, y):
 # Keep every TopMetal2 line under 30 um wide for Slt.c, and 5 um from the
 # other rail's lines where they run side by side for the wide-line spacing.
 X_LEFT, X_RIGHT = -232.0, 920.0
+ROW = 12.5               # clamp finger, um, two rows a unit
+RISE = 28.0              # units' height over the 10 um finger row
 Y_VSS = (-38.0, -10.0)   # VSS rail, 28 um
-Y_VDD = (151.0, 179.0)   # VDD rail, 28 um
+Y_VDD = (151.0 + RISE, 179.0 + RISE)   # VDD rail, 28 um
 rect("TopMetal2", X_LEFT, Y_VSS[0], X_RIGHT, Y_VSS[1])
 rect("TopMetal2", X_LEFT, Y_VDD[0], X_RIGHT, Y_VDD[1])
 
 # Ports at the middle of the clamp row
-kit.port(top, layout, "TopMetal2", "VDD", 448, 158, 468, 172)
+kit.port(top, layout, "TopMetal2", "VDD", 448, Y_VDD[0] + 7, 468, Y_VDD[1] - 7)
 kit.port(top, layout, "TopMetal2", "VSS", 448, -31, 468, -17)
 
 # --------------------------------------------------------------------------
 #  Clamp NMOS
 # --------------------------------------------------------------------------
-# Each unit's substrate tie doubles as its VSS bus. With the sources taken up
-# to it, every N+ lies within 11 um of a tie for LU.b.
+# Each unit is two rows of 50 fingers about a VDD landing, their gate bars
+# on its G lines, their sources on a VSS landing over a substrate tie on
+# either side, so that every N+ lies within 14 um of a tie for LU.b.
 PITCH = 46.0
-Y_ACT = 6.0            # active 6 to 16
-UNITS = 20             # w=500u ng=50, 10 um fingers
+UNITS = 20             # two rows of w=625u ng=50
 STRIPE = 18.0          # stripe width
-VDD_LAND = (-6.0, 2.0)   # landing under the drains
-VSS_LAND = (17.0, 25.0)  # landing over the tie
+Y_LOW = 3.0                            # lower row, 3 to 15.5
+Y_UP = Y_LOW + ROW + 16.0              # upper row, 31.5 to 44
+VSS_LOW = (-6.0, 2.0)                  # landing over the lower tie
+VDD_LAND = (Y_LOW + ROW + 4.0, Y_UP - 4.0)
+Y_TIE = Y_UP + ROW + 1.0               # upper tie
+VSS_LAND = (Y_TIE, Y_TIE + 8.0)        # landing over the upper tie
+G_LOW = (Y_LOW + ROW + 1.0, Y_LOW + ROW + 3.4)
+G_UP = (Y_UP - 3.4, Y_UP - 1.0)
 for i in range(UNITS):
     x0 = i * PITCH
-    act, pads = mos("nmosHV", "500u", "0.45u", 50, x0, Y_ACT, "bottom",
-                    drain_to=2.0, source_to=17.2, both_ends=True)
-    ptap(x0, 17.0, act.width())                              # VSS bus and tie
+    w = f"{50 * ROW:g}u"
+    act, pads = mos("nmosHV", w, "0.45u", 50, x0, Y_LOW, "top",
+                    drain_to=VDD_LAND[0], source_to=VSS_LOW[1] - 0.2, both_ends=True)
+    for px, py in pads:                                      # gate up to G
+        rect("Metal1", px - 0.15, py, px + 0.15, G_LOW[0] + 1.6)
+        via("Metal1", "Metal3", px, G_LOW[0] + 1.2, 1, 2)
+    act2, pads = mos("nmosHV", w, "0.45u", 50, x0, Y_UP, "bottom",
+                     drain_to=VDD_LAND[1], source_to=Y_TIE + 0.2, both_ends=True)
     for px, py in pads:                                      # gate down to G
-        rect("Metal1", px - 0.15, 3.4, px + 0.15, py)
-        via("Metal1", "Metal3", px, 3.8, 1, 2)
+        rect("Metal1", px - 0.15, G_UP[1] - 1.6, px + 0.15, py)
+        via("Metal1", "Metal3", px, G_UP[1] - 1.2, 1, 2)
+    ptap(x0, VSS_LOW[1] - 1.6, act.width())                  # ties
+    ptap(x0, Y_TIE, act.width())
 
-    # VDD and VSS landings
+    # VDD landing between the rows, VSS landings outside
     landing(act.left, VDD_LAND[0], act.right, VDD_LAND[1], x0, x0 + STRIPE)
+    landing(act.left, VSS_LOW[0], act.right, VSS_LOW[1], x0 + 23, x0 + 23 + STRIPE)
     landing(act.left, VSS_LAND[0], act.right, VSS_LAND[1], x0 + 23, x0 + 23 + STRIPE)
 
     # VDD and VSS stripes
     rect("TopMetal2", x0, VDD_LAND[0], x0 + STRIPE, Y_VDD[0])
     rect("TopMetal2", x0 + 23, Y_VSS[1], x0 + 23 + STRIPE, VSS_LAND[1])
 
-# G line, Metal2 over Metal3
+# G lines, Metal2 over Metal3, joined at the left; the stub meets INV3
 G_X1 = -56.0
 for m in ("Metal2", "Metal3"):
-    rect(m, G_X1, 2.6, UNITS * PITCH - 3.0, 5.0)
-label("Metal2", "G", 200.0, 3.8)
+    rect(m, G_X1, 2.6, -2.4, 5.0)
+    rect(m, -4.0, G_LOW[0], UNITS * PITCH - 3.0, G_LOW[1])
+    rect(m, -4.0, G_UP[0], UNITS * PITCH - 3.0, G_UP[1])
+rect("Metal3", -4.0, 2.6, -2.4, G_UP[1])
+label("Metal2", "G", 200.0, (G_LOW[0] + G_LOW[1]) / 2)
 
 # --------------------------------------------------------------------------
 #  C_B
 # --------------------------------------------------------------------------
 # Eight branches of 2 x 2 MIMs on a Metal5 plate B_k, since a single MIM
 # stops at 5625 um2 (MIM.g).
-BY = 34.0
+BY = 34.0 + RISE
 for k in range(8):
     bx = 115.0 * k
     rect("Metal5", bx, BY, bx + 113.2, BY + 113.2)
@@ -224,7 +243,7 @@ for k in range(8):
     # Damping rppd, tie to B_k
     rx = bx + 52.6
     kit.place(top, kit.pcell(layout, "rppd", w="8u", l="0.5u"), rx, BY - 4.0)
-    rect("Metal1", rx, 18.4, rx + 8, BY - 4.4)
+    rect("Metal1", rx, Y_TIE + 1.4, rx + 8, BY - 4.4)
     rect("Metal1", rx, BY - 3.1, rx + 8, BY - 1.4)
     via("Metal1", "Metal5", rx + 4, BY - 1.8, 8, 2)
     rect("Metal5", bx + 50, BY - 2.7, bx + 63, BY)
@@ -349,6 +368,30 @@ for m in ("Metal2", "Metal3"):
     rect(m, G_X1, out3.bottom, out3.right, 5.0)
 for j in range(8):
     via("Metal1", "Metal3", G_X1 + 1.0 + 1.5 * j, (out3.bottom + out3.top) / 2, 1, 2)
+
+# --------------------------------------------------------------------------
+#  C_G and R_G
+# --------------------------------------------------------------------------
+# C_G: six MIMs across the VDD rail, top plates on it, bottom plates one
+# Metal5 sheet on G. G climbs to it on Metal4 beside INV3.
+CG_Y = Y_VDD[0] + 0.6
+CG_X = [2.0 + 150.0 * k for k in range(6)]
+for cx in CG_X:
+    tm1 = mim("148.5u", "36u", cx, CG_Y)
+    topvia2(tm1.left, tm1.bottom, tm1.right, Y_VDD[1])
+rect("Metal5", -4.0, CG_Y - 0.6, CG_X[-1] + 149.1, CG_Y + 36.6)
+GX = -40.0
+via("Metal3", "Metal4", GX, 3.3)
+rect("Metal4", GX - 1.0, 2.5, GX + 1.0, CG_Y + 31.0)
+rect("Metal4", GX - 1.0, CG_Y + 29.0, -1.0, CG_Y + 31.0)
+via("Metal4", "Metal5", -2.5, CG_Y + 30.0)
+
+# R_G under the lower VSS landings: G end to the stub, VSS end up
+RG_X, RG_Y = -3.0, -8.5
+kit.place(top, kit.pcell(layout, "rppd", w="0.5u", l="76u"), RG_X, RG_Y, rotation=-90)
+rect("Metal1", RG_X - 0.45, RG_Y - 0.5, RG_X - 0.11, 4.1)           # G end
+via("Metal1", "Metal2", RG_X - 0.28, 3.8)
+rect("Metal1", RG_X + 76.11, RG_Y - 0.5, RG_X + 76.45, VSS_LOW[0] + 1.0)
 
 # --------------------------------------------------------------------------
 #  Output

@@ -293,23 +293,27 @@ def test_sp_missing_bond_no_figure(tmp_path):
 # Slot values of cases/zap_fixture.sp. Each stress figure |a - b| peaks in
 # a slot where a and b are of opposite sign with a - b negative, and has a
 # smaller rival elsewhere: without abs(), or with either node left out, the
-# figure reads the rival or less.
+# figure reads the rival or less; a node read in place of another (RFIN for
+# G1, D2 for G3, S1 for X) reads another value.
 ZAP_STRESS = {
+    "m1_vgs_peak_v": 1.7,   # |G1 - S1|: -1.1 - 0.6 at G (0.5 at H, 0.7 at L, 0.9 at M)
+    "m1_vds_peak_v": 1.9,   # |X - S1|: -1.0 - 0.9 at M (1.5 at C, 1.1 at L)
+    "m1_vgd_peak_v": 1.8,   # |G1 - X|: -0.7 - 1.1 at L (1.5 at C, 1.1 at G, 1.0 at M)
     "m2_vgd_peak_v": 2.9,   # |G2 - D2|: -2.0 - 0.9 at A (rivals 1.2 at B, 0.8 at C)
-    "m2_vds_peak_v": 2.3,   # |D2 - X|: -0.8 - 1.5 at C (0.9 at A)
-    "m3_vgs_peak_v": 1.4,   # |D2 - ISNK|: -0.5 - 0.9 at D (0.9 at A, 0.6 at F)
-    "m3_vds_peak_v": 1.7,   # |VDD - ISNK|: -1.0 - 0.7 at E (0.9 at D, 0.6 at F)
+    "m2_vds_peak_v": 2.3,   # |D2 - X|: -0.8 - 1.5 at C (0.9 at A, 1.1 at L, 1.0 at M)
+    "m3_vgs_peak_v": 2.1,   # |G3 - ISNK|: -1.2 - 0.9 at D (0.7 at E, 0.6 at F)
+    "m3_vds_peak_v": 7.7,   # |VDD - ISNK|: -7.0 - 0.7 at E (the pin's 6.5 V bump)
     "m4_vgs_peak_v": 3.4,   # |IREF - VSS|: -2.4 - 1.0 at F (2.5 at J)
     "m4_vds_peak_v": 1.6,   # |ISNK - VSS|: -0.6 - 1.0 at F (0.9 at D)
-    "m1_vgs_peak_v": 0.95,  # |RFIN - S1|: -0.35 - 0.6 at G (0.5 at H)
 }
 
 
 @pytest.mark.parametrize("flip, peak_ns", [(0, 12.0), (1, 388.0)])
 def test_zap_known_peaks(tmp_path, flip, peak_ns):
-    # vpin: 6.5 V at 12 ns and 4.0 V at 150 ns; mirrored (flip=1) the 6.5 V
-    # peak is the later one, at 400 - 12 = 388 ns. Every stress figure's
-    # worst also moves to the other side of its rival.
+    # The pin: 6.5 V at 12 ns and 4.0 V at 150 ns; its -7.0 V dip at E is no
+    # peak. Mirrored (flip=1) the 6.5 V bump is the later one, at 400 - 12 =
+    # 388 ns, and every stress figure's worst moves to the other side of
+    # its rival.
     f = figures(tmp_path, "zap", params={"flip": flip})
     assert f["vdd_peak_v"] == pytest.approx(6.5, rel=1e-4)
     assert f["vdd_peak_ns"] == pytest.approx(peak_ns, abs=0.05)
@@ -327,20 +331,25 @@ def test_zap_pin_peak_second(tmp_path):
     assert f["vdd_peak_ns"] == pytest.approx(150.0, abs=0.05)
 
 
-@pytest.mark.parametrize("drop, missing", [
-    (("Vcgf", "Vcgk"), "clamp_gate_peak_v"),
-    (("Vx",), "m2_vds_peak_v"),
-    (("Vs1",), "m1_vgs_peak_v"),
+@pytest.mark.parametrize("drop, node, missing", [
+    (("Vcgf", "Vcgk"), "xdut.xclamp.xunit.g", ("clamp_gate_peak_v",)),
+    (("Vxc", "Vxl", "Vxm"), "xdut.xcore.x", ("m1_vds_peak_v", "m1_vgd_peak_v", "m2_vds_peak_v")),
+    (("Vs1g", "Vs1m"), "xdut.s1", ("m1_vgs_peak_v", "m1_vds_peak_v")),
+    (("Vg1g", "Vg1h", "Vg1l"), "xdut.g1", ("m1_vgs_peak_v", "m1_vgd_peak_v")),
+    (("Vg3",), "xdut.g3", ("m3_vgs_peak_v",)),
+    (("Vvsc",), "xdut.xclamp.vsc", ("clamp_gate_peak_v",)),
 ])
-def test_zap_missing_node_no_figure(tmp_path, drop, missing):
-    f, _ = broken_run(tmp_path, "zap", drop=drop)
-    assert missing not in f
+def test_zap_missing_node_no_figure(tmp_path, drop, node, missing):
+    f, log = broken_run(tmp_path, "zap", drop=drop)
+    assert node in log.lower()
+    for name in missing:
+        assert name not in f
 
 
 def test_zap_stopped_transient_no_figures(tmp_path):
     f, log = broken_run(tmp_path, "zap", params={"abort": 1})
     assert "aborted" in log
-    for name in ("vdd_peak_v", "clamp_gate_peak_v", *ZAP_STRESS):
+    for name in ("vdd_peak_v", "vdd_peak_ns", "clamp_gate_peak_v", *ZAP_STRESS):
         assert name not in f
 
 
@@ -349,28 +358,75 @@ def test_zap_stopped_transient_no_figures(tmp_path):
 # --------------------------------------------------------------------------
 
 MODES = ("ps", "ns", "pd", "nd")
-ZAPIN_VGS = {"ps": 4.4, "ns": 2.9, "pd": 3.0, "nd": 2.7}
-ZAPIN_VGB = {"ps": 4.5, "ns": 3.1, "pd": 2.8, "nd": 2.6}
-ZAPIN_RAIL = {"ps": 6.0, "ns": 0.5, "pd": 0.2, "nd": 2.4}
+# cases/zapin_fixture.sp's value of each stress (fixture parameter NAME_MODE,
+# figures NAME_MODE_v and NAME_peak_v) in PS, NS, PD and ND; each mode
+# holds the worst of some. MB's Vds is M4's Vgs, IREF - VSS.
+ZAPIN_KNOWN = {
+    "m1_vgs": (3.10, 3.11, 3.12, 3.13),
+    "m1_vgb": (3.17, 3.18, 3.19, 3.16),
+    "m1_vgd": (3.24, 3.25, 3.22, 3.23),
+    "m1_vds": (3.31, 3.28, 3.29, 3.30),
+    "m2_vds": (3.34, 3.35, 3.36, 3.37),
+    "m2_vgs": (3.41, 3.42, 3.43, 3.40),
+    "m2_vgd": (3.48, 3.49, 3.46, 3.47),
+    "m3_vds": (3.55, 3.52, 3.53, 3.54),
+    "m3_vgs": (3.58, 3.59, 3.60, 3.61),
+    "m3_vgd": (3.65, 3.66, 3.67, 3.64),
+    "m4_vds": (3.72, 3.73, 3.70, 3.71),
+    "m4_vgs": (3.79, 3.76, 3.77, 3.78),
+    "m4_vgd": (3.82, 3.83, 3.84, 3.85),
+    "vdd": (3.89, 3.90, 3.91, 3.88),
+}
 ZAPIN_HBM = {"ps": 1.2, "ns": 1.1, "pd": 1.0, "nd": 0.9}
+# each device's worst and the stresses it takes
+ZAPIN_DEVICE = {
+    "m1_gate_peak_v": ("m1_vgs", "m1_vgb", "m1_vgd"),
+    "m2_peak_v": ("m2_vds", "m2_vgs", "m2_vgd"),
+    "m3_peak_v": ("m3_vds", "m3_vgs", "m3_vgd"),
+    "m4_peak_v": ("m4_vds", "m4_vgs", "m4_vgd"),
+}
+
+
+def zapin_values(over=None):
+    """Each stress's value per mode, the fixture's with 'over' (NAME_MODE)."""
+    over = over or {}
+    return {name: {m: over.get(f"{name}_{m}", v) for m, v in zip(MODES, values)}
+            for name, values in ZAPIN_KNOWN.items()}
+
+
+def assert_zapin_figures(f, values):
+    """Every mode's figures and the worsts over the modes and per device."""
+    for name, per_mode in values.items():
+        for m in MODES:
+            assert f[f"{name}_{m}_v"] == pytest.approx(per_mode[m], rel=1e-4), (name, m)
+        assert f[f"{name}_peak_v"] == pytest.approx(max(per_mode.values()), rel=1e-4), name
+    for m in MODES:
+        assert f[f"mb_vds_{m}_v"] == pytest.approx(values["m4_vgs"][m], rel=1e-4), m
+    worst = {name: max(per_mode.values()) for name, per_mode in values.items()}
+    assert f["mb_vds_peak_v"] == pytest.approx(worst["m4_vgs"], rel=1e-4)
+    assert f["mb_peak_v"] == pytest.approx(worst["m4_vgs"], rel=1e-4)
+    for device, stresses in ZAPIN_DEVICE.items():
+        assert f[device] == pytest.approx(max(worst[s] for s in stresses), rel=1e-4), device
 
 
 def test_zapin_known_answers(tmp_path):
-    # Each mode's run gets its own peaks (cases/zapin_fixture.sp), read as
-    # |RFIN - S1|, |RFIN - VSS|, |VDD - VSS| and |I(Lhbm)|. Each voltage peak
-    # is negative with a positive rival (half its size for the gate
-    # figures and the NS, PD, ND rails; the PS rail's 4.0 V before its
-    # -6.0 V peak); the current follows pol.
+    # Each mode's run gets its own peaks (cases/zapin_fixture.sp): every
+    # stress |a - b| peaks negative with a positive rival half its size
+    # (the PS rail's is the 2.77 V ramp ahead of its -3.89 V at 800 ns),
+    # and either node alone reads half. The current follows pol.
     f = figures(tmp_path, "zapin")
+    assert_zapin_figures(f, zapin_values())
     for m in MODES:
-        assert f[f"m1_vgs_{m}_v"] == pytest.approx(ZAPIN_VGS[m], rel=1e-4)
-        assert f[f"m1_vgb_{m}_v"] == pytest.approx(ZAPIN_VGB[m], rel=1e-4)
-        assert f[f"vdd_{m}_v"] == pytest.approx(ZAPIN_RAIL[m], rel=1e-4)
         assert f[f"hbm_{m}_a"] == pytest.approx(ZAPIN_HBM[m], rel=1e-4)
-    assert f["m1_gate_peak_v"] == pytest.approx(4.5, rel=1e-4)
-    assert f["vdd_peak_v"] == pytest.approx(6.0, rel=1e-4)
-    # PS: rail(t) = 4*(605 - t)/600 V (t in ns); the gate is 0.95 rail to
-    # 200 ns (2.565 V), then falls linearly to 0 at 210 ns.
+    # Worst of each device: vgd everywhere with the fixture's values.
+    assert f["m1_gate_peak_v"] == pytest.approx(3.25, rel=1e-4)
+    assert f["m2_peak_v"] == pytest.approx(3.49, rel=1e-4)
+    assert f["m3_peak_v"] == pytest.approx(3.67, rel=1e-4)
+    assert f["m4_peak_v"] == pytest.approx(3.85, rel=1e-4)
+    assert f["vdd_peak_v"] == pytest.approx(3.91, rel=1e-4)
+    # PS: rail(t) = 4*(605 - t)/600 V (t in ns) across 190 to 220 ns; the
+    # gate is 0.95 of it to 200 ns (2.565 V), then falls linearly to 0 at
+    # 210 ns.
     #   clamp_on: 2.565*(210 - t)/10 = 0.7 at t = 207.27 ns
     #   trig_hold: 0.2565*(210 - t) = 0.9*(4/600)*(605 - t) at t = 200.54 ns
     # Both read the last sample (at most 1 ns apart) at or before.
@@ -383,44 +439,81 @@ def test_zapin_known_answers(tmp_path):
     assert f["hbm_left_ma"] == pytest.approx(957.3, abs=2.5)
 
 
-# the deck's g0..g7: vgs and vgb of PS, NS, PD, ND
-GATE_SLOTS = [(kind, m) for m in MODES for kind in ("vgs", "vgb")]
+# Each stress of a device the largest in turn, at 5.0 V in one mode (the
+# others at most 3.91 V); M1's Vds is no gate stress.
+DEVICE_CASES = [(device, stress) for device, stresses in ZAPIN_DEVICE.items()
+                for stress in stresses] + [("m1_gate_peak_v", "m1_vds")]
 
 
-@pytest.mark.parametrize("slot", range(8))
-def test_zapin_worst_in_every_mode(tmp_path, slot):
-    # A 9.0 V gate figure in slot g<slot> and a 12.0 V rail figure in mode
-    # slot % 4, the rest as in the known answers (at most 4.5 and 6.0 V).
-    kind, mode = GATE_SLOTS[slot]
-    rail_mode = MODES[slot % 4]
-    f = figures(tmp_path, "zapin", params={f"{kind}_{mode}": 9.0, f"rail_{rail_mode}": 12.0})
-    assert f[f"m1_{kind}_{mode}_v"] == pytest.approx(9.0, rel=1e-4)
-    assert f[f"vdd_{rail_mode}_v"] == pytest.approx(12.0, rel=1e-4)
-    assert f["m1_gate_peak_v"] == pytest.approx(9.0, rel=1e-4)
-    assert f["vdd_peak_v"] == pytest.approx(12.0, rel=1e-4)
+@pytest.mark.parametrize("k", range(len(DEVICE_CASES)))
+def test_zapin_device_worst(tmp_path, k):
+    device, stress = DEVICE_CASES[k]
+    mode = MODES[k % 4]
+    over = {f"{stress}_{mode}": 5.0}
+    f = figures(tmp_path, "zapin", params=over)
+    assert f[f"{stress}_{mode}_v"] == pytest.approx(5.0, rel=1e-4)
+    assert f[f"{stress}_peak_v"] == pytest.approx(5.0, rel=1e-4)
+    assert_zapin_figures(f, zapin_values(over))
+    if stress in ZAPIN_DEVICE[device]:
+        assert f[device] == pytest.approx(5.0, rel=1e-4)
+    else:
+        assert f[device] == pytest.approx(3.25, rel=1e-4)
 
 
-def test_zapin_missing_clamp_gate_no_timing(tmp_path):
-    f, _ = broken_run(tmp_path, "zapin", drop=("Bclg",))
+@pytest.mark.parametrize("mode", MODES)
+def test_zapin_worst_in_every_mode(tmp_path, mode):
+    # Every stress and the rail 4.1 to 5.4 V in one mode, the others as in
+    # the known answers (at most 3.91 V): every worst is that mode's.
+    over = {f"{name}_{mode}": round(4.1 + 0.1 * i, 2) for i, name in enumerate(ZAPIN_KNOWN)}
+    f = figures(tmp_path, "zapin", params=over)
+    assert_zapin_figures(f, zapin_values(over))
+    for i, name in enumerate(ZAPIN_KNOWN):
+        assert f[f"{name}_peak_v"] == pytest.approx(4.1 + 0.1 * i, rel=1e-4), name
+    assert f["m1_gate_peak_v"] == pytest.approx(4.3, rel=1e-4)
+    assert f["mb_peak_v"] == pytest.approx(5.2, rel=1e-4)
+    assert f["vdd_peak_v"] == pytest.approx(5.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("drop", [("Bclg",), ("Vvsc",), ("Vvc",)])
+def test_zapin_missing_clamp_node_no_timing(tmp_path, drop):
+    # the clamp's gate, the units' source or the units' rail left out
+    f, _ = broken_run(tmp_path, "zapin", drop=drop)
     for name in ("clamp_on_ns", "trig_hold_ns", "hbm_left_ma"):
         assert name not in f
 
 
-@pytest.mark.parametrize("drop, node, worst", [
-    (("Bs1",), "xdut.s1", "m1_gate_peak_v"),
-    (("Bvdd",), "vdd", "vdd_peak_v"),
+WORSTS = (*(f"{name}_peak_v" for name in ZAPIN_KNOWN), "mb_vds_peak_v", "mb_peak_v",
+          *ZAPIN_DEVICE)
+
+
+@pytest.mark.parametrize("drop, node", [
+    ("Bg1", "xdut.g1"), ("Bs1", "xdut.s1"), ("Bx", "xdut.xcore.x"), ("Bd2", "xdut.d2"),
+    ("Bg2", "xdut.g2"), ("Bg3", "xdut.g3"), ("Bsnk", "xdut.isnk"), ("Bir", "iref"),
+    ("Bvdd", "vdd"),
 ])
-def test_zapin_missing_node_no_worst(tmp_path, drop, node, worst):
-    f, log = broken_run(tmp_path, "zapin", drop=drop)
-    assert f"v({node})" in log
-    assert worst not in f
-
-
-def test_zapin_stopped_mode_no_worst(tmp_path):
-    f, log = broken_run(tmp_path, "zapin", params={"abort_ns": 1, "tkick": "2n"})
-    assert "aborted" in log
-    for name in ("m1_vgs_ns_v", "m1_vgb_ns_v", "vdd_ns_v", "m1_gate_peak_v", "vdd_peak_v"):
+def test_zapin_missing_node_no_worst(tmp_path, drop, node):
+    f, log = broken_run(tmp_path, "zapin", drop=(drop,))
+    assert f"v({node})" in log.lower()
+    for name in WORSTS:
         assert name not in f
+    for m in MODES:
+        assert f"m1_vgs_{m}_v" not in f and f"vdd_{m}_v" not in f
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_zapin_stopped_mode_no_worst(tmp_path, mode):
+    f, log = broken_run(tmp_path, "zapin", params={f"abort_{mode}": 1, "tkick": "2n"})
+    assert "aborted" in log
+    for name in (*(f"{s}_{mode}_v" for s in ZAPIN_KNOWN), f"mb_vds_{mode}_v", f"hbm_{mode}_a",
+                 *WORSTS):
+        assert name not in f
+    # the other modes' figures stand
+    for m in MODES:
+        if m != mode:
+            assert f[f"m1_vgs_{m}_v"] == pytest.approx(zapin_values()["m1_vgs"][m], rel=1e-4)
+    if mode == "ps":
+        for name in ("clamp_on_ns", "trig_hold_ns", "hbm_left_ma"):
+            assert name not in f
 
 
 # --------------------------------------------------------------------------

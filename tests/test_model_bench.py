@@ -54,7 +54,8 @@ def test_origin_missing_cell_fails():
 #  Decks
 # --------------------------------------------------------------------------
 def test_deck_on_the_corner_netlist():
-    top = "* top\n.include coil.sp\n.include sagrin_esd.sp\n.include match.params\n.param x=1\n"
+    top = ("* top\n.include coil.sp\n.include sagrin_esd.sp\n.include match.params\n"
+           ".include clamp_straps.params\n.param x=1\n")
     deck = model_bench.transistor_deck((CASES / "deck.sp").read_text(), "deck.sp",
                                        "/run/header.spice", "/run/cells.spice", top)
     lines = deck.splitlines()
@@ -62,6 +63,7 @@ def test_deck_on_the_corner_netlist():
     assert ".include /run/cells.spice" in lines
     assert not any("sagrin_esd.sp" in l or "../cells/sagrin.sp" in l for l in lines)
     assert f".include {ROOT / 'cells' / 'coil.sp'}" in lines
+    assert f".include {ROOT / 'cells' / 'clamp_straps.params'}" in lines
     assert f".include {ROOT / 'benches' / 'tone.inc'}" in lines
     # the corner's header after the deck's own defaults, so that it wins
     assert lines.index(".include /run/header.spice") > lines.index(".param vdd=1.2 cpad=100f")

@@ -150,3 +150,226 @@ def test_model_table_and_its_garbled_input(tmp_path):
         results_table.model_table(tmp_path, corners=("tt",))
     with pytest.raises(results_table.TableError, match="No such file"):
         results_table.model_table(tmp_path, corners=("ff_cold",))
+
+
+# --------------------------------------------------------------------------
+#  Zap stress and the three netlists, from the benches' logs
+# --------------------------------------------------------------------------
+CASES = ROOT / "tests" / "cases"
+DRAWN = ["sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+ZAP_ROWS = [(name, "zapin.x", None, high, "V", False) for name, high in (
+    ("m1_gate_zap", 3.2), ("zapin_m1", 1.5), ("zapin_m2", 1.5), ("zapin_m3", 1.5), ("zapin_m4", 1.5),
+    ("zapin_mb", 1.5), ("zapin_rail", 3.0))]
+NET_ROWS = [(f"{name}{form}", "x.y", low, high, unit, False)
+            for name, low, high, unit in (("s11", None, -9, "dB"), ("s21", 10, None, "dB"),
+                                          ("nf", None, 4.0, "dB"), ("stability", 1.0, None, ""))
+            for form in ("", "_drawn", "_fullcap")]
+
+
+def zap_run(tmp_path, folders=("tt", "ss_hot")):
+    """A run's zapin logs: the tt case, and the ss_hot case in the other folders"""
+    for folder in folders:
+        (tmp_path / "zapin" / folder).mkdir(parents=True)
+        case = "results_zapin_tt.log" if folder == "tt" else "results_zapin_ss_hot.log"
+        (tmp_path / "zapin" / folder / "run.log").write_text((CASES / case).read_text())
+    return tmp_path
+
+
+def test_zapstress_known_answer(tmp_path):
+    # M4 gate-drain: ss_hot the worst in PS, PD and ND, tt in NS (0.85 against 0.79)
+    text = results_table.zapstress_table(zap_run(tmp_path), CORNERS, ZAP_ROWS, "signoff run x", DRAWN)
+    lines = text.splitlines()
+    assert lines[0] == "| Device | Stress | Limit (V) | PS | NS | PD | ND |"
+    assert "| M4 | gate-drain | 1.5 | 0.87 / 0.97 (ss_hot) | 0.85 / 0.85 (tt) | 0.47 / 0.53 (ss_hot) | " \
+           "2.18 / 2.35 (ss_hot) |" in lines
+    assert "| Rail | VDD to VSS at the pins | 3.0 | 1.85 / 2.10 (ss_hot) | 0.00 / 0.00 (ss_hot) | " \
+           "0.06 / 0.09 (ss_hot) | 1.89 / 2.15 (ss_hot) |" in lines
+    assert "| M1 | gate-bulk | 3.2 | 4.04 / 4.47 (ss_hot) | 2.27 / 2.48 (ss_hot) | 2.27 / 2.48 (ss_hot) | " \
+           "2.27 / 2.48 (ss_hot) |" in lines
+    assert "| M1 | drain-source | 1.5 | 0.30 / 0.30 (tt) | 0.94 / 0.94 (tt) | 0.30 / 0.30 (tt) | " \
+           "1.47 / 1.68 (ss_hot) |" in lines
+    assert len([line for line in lines if line.startswith("| M")]) == 14
+    assert "run: signoff run x" in lines[-1]
+    assert "the extracted blocks (esd, core, bias, clamp) with the buffer on its schematic" in lines[-1]
+
+
+def test_zapstress_tt_alone_sweeps_and_order(tmp_path):
+    text = results_table.zapstress_table(zap_run(tmp_path / "a", ("tt",)), CORNERS, ZAP_ROWS, "run", DRAWN)
+    assert "| M4 | gate-drain | 1.5 | 0.87 / 0.87 (tt) | 0.85 / 0.85 (tt) | 0.47 / 0.47 (tt) | " \
+           "2.18 / 2.18 (tt) |" in text
+    # A sweep's folder counts at its corner, and the corners' order does not move the worst
+    swept = zap_run(tmp_path / "b", ("tt", "ss_hot_rclamp_1e-3"))
+    text = results_table.zapstress_table(swept, list(reversed(CORNERS)), ZAP_ROWS, "run", DRAWN)
+    assert "| M4 | gate-drain | 1.5 | 0.87 / 0.97 (ss_hot) | 0.85 / 0.85 (tt) | 0.47 / 0.53 (ss_hot) | " \
+           "2.18 / 2.35 (ss_hot) |" in text
+
+
+def test_tt_worst_cell_in_both_orders():
+    points = [("tt", 0.87, ""), ("ss_hot", 0.97, "")]
+    assert results_table.tt_worst_cell(points, None, None, "x") == "0.87 / 0.97 (ss_hot)"
+    assert results_table.tt_worst_cell(points[::-1], None, None, "x") == "0.87 / 0.97 (ss_hot)"
+    # against a min, the least; sweep points count at their corner
+    points = [("tt cpad=8e-14", 15.6, ""), ("tt cpad=1e-13", 15.1, ""), ("ss_hot", 12.1, "")]
+    assert results_table.tt_worst_cell(points, 10, None, "x") == "15.10 / 12.10 (ss_hot)"
+    assert results_table.tt_worst_cell(points[::-1], 10, None, "x") == "15.10 / 12.10 (ss_hot)"
+    assert results_table.tt_worst_cell(points, None, 20, "x") == "15.60 / 15.60 (tt)"
+    with pytest.raises(results_table.TableError, match="row s21: no tt value"):
+        results_table.tt_worst_cell(points[2:], 10, None, "row s21")
+
+
+def zap_error(run):
+    with pytest.raises(results_table.TableError) as caught:
+        results_table.zapstress_table(run, CORNERS, ZAP_ROWS, "run", DRAWN)
+    return str(caught.value)
+
+
+def test_zapstress_missing_and_garbled_logs(tmp_path):
+    assert "no zapin logs" in zap_error(tmp_path / "none")
+    assert zap_error(zap_run(tmp_path / "a", ("ss_hot",))).endswith("zapin: no tt log")
+    run = zap_run(tmp_path / "b")
+    (run / "zapin" / "ff_cold").mkdir()
+    assert zap_error(run).endswith("ff_cold/run.log: No such file or directory")
+    (run / "zapin" / "nokit").mkdir()
+    assert zap_error(run).endswith("zapin/nokit: not a corner of the limits (tt, ss_hot, ss_cold, ff_cold, ff_hot)")
+
+    run = zap_run(tmp_path / "c")
+    log = run / "zapin" / "ss_hot" / "run.log"
+    text = log.read_text()
+    log.write_text(text.replace("m4_vgd_nd_v = 2.34564e+00\n", ""))
+    assert zap_error(run) == f"{log}: no m4_vgd_nd_v"
+    log.write_text(text.replace("m4_vgd_nd_v = 2.34564e+00", "m4_vgd_nd_v = 2.34564e+0x"))
+    assert zap_error(run) == f"{log}: m4_vgd_nd_v = '2.34564e+0x' is not a number"
+    log.write_text(text.replace("m4_vgd_nd_v = 2.34564e+00", "m4_vgd_nd_v = nan"))
+    assert zap_error(run) == f"{log}: m4_vgd_nd_v = 'nan' is not a number"
+    log.write_text(text + "vdd_ps_v = 2.1e+00\n")
+    assert zap_error(run) == f"{log}: vdd_ps_v printed twice"
+    log.write_text(text)
+    with pytest.raises(results_table.TableError, match="no row zapin_rail in the limits"):
+        results_table.zapstress_table(run, CORNERS, ZAP_ROWS[:-1], "run", DRAWN)
+
+
+def netlist_run(tmp_path):
+    """drawn and fullcap logs at tt from the cases; drawn at ss_hot with a
+    larger C_ESD and a smaller G1 than at tt"""
+    for bench in ("drawn", "fullcap"):
+        (tmp_path / bench / "tt").mkdir(parents=True)
+        (tmp_path / bench / "tt" / "command.log").write_text((CASES / f"results_{bench}_tt.log").read_text())
+    (tmp_path / "drawn" / "ss_hot").mkdir()
+    (tmp_path / "drawn" / "ss_hot" / "command.log").write_text(
+        (CASES / "results_drawn_tt.log").read_text().replace("cesd_ff = 98.01", "cesd_ff = 103.42")
+        .replace("cg1_ff = 507.65", "cg1_ff = 480.10").replace("cesd_extracted_ff = 82.28", "cesd_extracted_ff = 86.90"))
+    return tmp_path
+
+
+NET_VALUES = {
+    "s11": [("tt cpad=8e-14", -18.69, ""), ("tt cpad=1e-13", -22.87, ""), ("ss_hot cpad=8e-14", -17.70, "")],
+    "s21": [("tt", 15.60, ""), ("ss_hot", 12.10, "")], "nf": [("tt", 1.63, ""), ("ss_hot", 2.20, "")],
+    "stability": [("ss_hot", 30.0, ""), ("tt", 24.54, "")],
+    "s11_drawn": [("tt", -19.33, "")], "s21_drawn": [("ss_hot", 12.9, ""), ("tt", 15.65, "")],
+    "nf_drawn": [("tt", 1.69, "")], "stability_drawn": [("tt", 19.89, ""), ("ss_hot", 18.0, "")],
+    "s11_fullcap": [("tt", -14.07, "")], "s21_fullcap": [("tt", 14.70, "")],
+    "nf_fullcap": [("tt", 1.90, "")], "stability_fullcap": [("tt", 24.25, "")]}
+
+
+def test_netlists_known_answer(tmp_path):
+    text = results_table.netlists_table(NET_ROWS, NET_VALUES, netlist_run(tmp_path), CORNERS, "signoff run x")
+    lines = text.splitlines()
+    assert lines[0] == "| Figure | Unit | Limit | Extracted (sp, noise) | Drawn devices (drawn) | " \
+                       "pre_layout=1 bound (fullcap) |"
+    assert "| S11, worst over the band and pads | dB | <= -9 | -18.69 / -17.70 (ss_hot) | " \
+           "-19.33 / -19.33 (tt) | -14.07 / -14.07 (tt) |" in lines
+    assert "| S21 at 2.45 GHz | dB | >= 10 | 15.60 / 12.10 (ss_hot) | 15.65 / 12.90 (ss_hot) | " \
+           "14.70 / 14.70 (tt) |" in lines
+    assert "| NF at 2.45 GHz | dB | <= 4 | 1.63 / 2.20 (ss_hot) | 1.69 / 1.69 (tt) | 1.90 / 1.90 (tt) |" in lines
+    # K against a min: at signoff's netlist tt is the least, at the drawn devices ss_hot
+    assert "| K min, 0.1 to 10 GHz |  | >= 1 | 24.54 / 24.54 (tt) | 19.89 / 18.00 (ss_hot) | " \
+           "24.25 / 24.25 (tt) |" in lines
+    # signoff's capacitances from the drawn log's _extracted_ff, each form's from its own log
+    assert "| G1's capacitance | fF | reported | 512.73 / 512.73 (tt) | 507.65 / 507.65 (tt) | " \
+           "588.96 / 588.96 (tt) |" in lines
+    assert "| C_ESD | fF | reported | 82.28 / 86.90 (ss_hot) | 98.01 / 103.42 (ss_hot) | " \
+           "110.14 / 110.14 (tt) |" in lines
+    assert "run: signoff run x" in lines[-1]
+
+
+def test_netlists_missing_inputs(tmp_path):
+    run = netlist_run(tmp_path)
+    values = {k: v for k, v in NET_VALUES.items() if k != "nf_drawn"}
+    with pytest.raises(results_table.TableError, match="values.csv: no values of row nf_drawn"):
+        results_table.netlists_table(NET_ROWS, values, run, CORNERS, "run")
+    values = dict(NET_VALUES, s21=[("ss_hot", 12.1, "")])
+    with pytest.raises(results_table.TableError, match="values.csv, row s21: no tt value"):
+        results_table.netlists_table(NET_ROWS, values, run, CORNERS, "run")
+    log = run / "drawn" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("cg1_extracted_ff = 512.73", "cg1_extracted_ff = ?"))
+    with pytest.raises(results_table.TableError, match="cg1_extracted_ff = '\\?' is not a number"):
+        results_table.netlists_table(NET_ROWS, NET_VALUES, run, CORNERS, "run")
+    log.write_text(log.read_text().replace("cg1_extracted_ff = ?\n", ""))
+    with pytest.raises(results_table.TableError, match="ss_hot/command.log: no cg1_extracted_ff"):
+        results_table.netlists_table(NET_ROWS, NET_VALUES, run, CORNERS, "run")
+    log.unlink()
+    with pytest.raises(results_table.TableError, match="ss_hot/command.log: No such file"):
+        results_table.netlists_table(NET_ROWS, NET_VALUES, run, CORNERS, "run")
+    log.parent.rmdir()
+    (run / "fullcap" / "tt" / "command.log").unlink()
+    with pytest.raises(results_table.TableError, match="fullcap/tt/command.log: No such file"):
+        results_table.netlists_table(NET_ROWS, NET_VALUES, run, CORNERS, "run")
+
+
+def test_main_registers_both_tables(tmp_path, monkeypatch):
+    calls = {}
+    for name in ("table", "corner_table", "block_table", "pending_table", "model_table", "currents_table"):
+        monkeypatch.setattr(results_table, name, lambda *a, name=name: name)
+    monkeypatch.setattr(results_table, "rows_of", lambda: ZAP_ROWS)
+    monkeypatch.setattr(results_table, "read_values", lambda path: NET_VALUES)
+    monkeypatch.setattr(results_table, "drawn_cells", lambda: DRAWN)
+    monkeypatch.setattr(results_table, "zapstress_table",
+                        lambda *a: calls.setdefault("zapstress", a) and "zap body")
+    monkeypatch.setattr(results_table, "netlists_table",
+                        lambda *a: calls.setdefault("netlists", a) and "netlists body")
+    doc = tmp_path / "datasheet.md"
+    doc.write_text("<!-- results_table.py:zapstress -->\n<!-- /results_table.py:zapstress -->\n"
+                   "<!-- results_table.py:netlists -->\nold\n<!-- /results_table.py:netlists -->\n")
+    values = tmp_path / "spec" / "values.csv"
+    assert results_table.main(["--values", str(values), "--run", "r", "--update", str(doc)]) == 0
+    assert doc.read_text() == ("<!-- results_table.py:zapstress -->\nzap body\n<!-- /results_table.py:zapstress -->\n"
+                               "<!-- results_table.py:netlists -->\nnetlists body\n"
+                               "<!-- /results_table.py:netlists -->\n")
+    assert calls["zapstress"][0] == values.parent and calls["zapstress"][3] == "r"
+    assert calls["netlists"][2] == values.parent and calls["netlists"][4] == "r"
+
+
+# --------------------------------------------------------------------------
+#  Currents of func
+# --------------------------------------------------------------------------
+def func_run(tmp_path, corners):
+    """func logs with a figure set a corner; ss_hot's differ from tt's in every column"""
+    figures = {"tt": (4.009, 1.997, 0.512, 0.598, 7.45), "ss_hot": (3.886, 1.908, 0.401, 0.655, 6.83)}
+    for corner in corners:
+        folder = tmp_path / "spec" / "func" / corner
+        folder.mkdir(parents=True)
+        icore, ifol, rest, viref, power = figures[corner]
+        (folder / "run.log").write_text(
+            f"icore_ma = {icore:e}\nifol_ma = {ifol:e}\nisup_rest_ma = {rest:e}\n"
+            f"iref_pin_v = {viref:e}\npower_mw = {power:e}\n")
+    return tmp_path / "spec"
+
+
+def test_currents_known_answer(tmp_path):
+    text = results_table.currents_table(func_run(tmp_path, ("tt", "ss_hot")), CORNERS, "run y")
+    lines = text.splitlines()
+    assert lines[0] == "| Corner | Core (mA) | Follower (mA) | Rest of the supply (mA) | IREF pin (V) | Power (mW) |"
+    assert lines[2] == "| tt | 4.009 | 1.997 | 0.512 | 0.598 | 7.45 |"
+    assert lines[3] == "| ss_hot | 3.886 | 1.908 | 0.401 | 0.655 | 6.83 |"
+    assert "run: run y" in lines[-1]
+
+
+def test_currents_missing_figure_and_log(tmp_path):
+    spec_dir = func_run(tmp_path / "a", ("tt",))
+    log = spec_dir / "func" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("ifol_ma", "ifol_x"))
+    with pytest.raises(results_table.TableError, match="ifol_ma"):
+        results_table.currents_table(spec_dir, CORNERS, "run")
+    with pytest.raises(results_table.TableError, match="no func logs"):
+        results_table.currents_table(tmp_path / "b", CORNERS, "run")

@@ -16,7 +16,7 @@ capacitance. The datasheet is doc/datasheet.md.
                        │        (to VDD, VSS)  │    S1     G2=VDD      │
                       VSS                      │    Ls (Q 10)          └─ M3 follower ─ C_OUT ─ RFOUT ─ 50 ohm ∥ 150 fF
                                  sagrin_bias ──┘ (MB, R_B, R_CAS, C_CAS, M4 sink) ─ IREF (200 uA)
- VDD pin ─ 1 nH, 0.2 ohm ─ supply          sagrin_clamp: RC trigger, hv inverters, 10 mm hv NMOS, damped 155 pF decap
+ VDD pin ─ 1 nH, 0.2 ohm ─ supply          sagrin_clamp: RC trigger, hv inverters, 25 mm hv NMOS, C_G, damped 155 pF decap
 ```
 
 ## Results
@@ -84,25 +84,34 @@ signoff/pending.
     export PDK_ROOT=/opt/pdk
     bash .ci/run          # installs what the check uses, then make test
 
-`make test` builds the layouts, the match and the finger-by-finger cells,
-runs the project's layout rules, pytest and the model in Icarus and
-Verilator, then `signoff run` on every configuration in signoff/ (the chip
-first). In a clean clone on 8 cores with an empty HOME, `bash .ci/run`
-took 27 minutes (1592 s), 9 of them for the planted faults and about 7 for
-the model tables that `make model-tables` builds before the sign-off.
+`make test` builds the layouts, the match and the drawn gate and strap
+resistances, runs the project's layout rules, pytest and the model in
+Icarus and Verilator on its test cases, then `signoff run` on every
+configuration in signoff/ (the chip first), and last the model again on
+the parameter tables that the chip's own model bench made in that run
+(`make model-run`), so the model bench is not run twice.
+
+CI time (`bash .ci/run` in a clean clone on 8 cores with an empty HOME):
+before the model tables were taken from the sign-off's run, 1500 to 1592 s
+(the last landed run 1485 s), of which about 9 minutes were the planted
+faults and about 7 the model tables built before the sign-off. After:
+CI_TIME_AFTER.
 
 `make` builds the layouts and their extracted netlists, then runs every
 bench at typical in one `signoff sim` (four at a time, `TT_JOBS=N` to
 change it; 7 minutes in a fresh clone on 8 cores), with the mismatch
 samples and the model, and prints the table of every row with the misses
 named. It fails only when a run leaves a row unmeasured. `make
-zapin-bound` runs zapin at ss_hot with the clamp bypassed by 1 mohm, the
-bound of m1_gate_zap's series path (docs/attempts/m1_gate_zap-bound.md).
+zapin-bound` runs zapin at ss_hot with the pins' rails joined by 1 mohm,
+the bound of m1_gate_zap's series path (docs/attempts/m1_gate_zap-bound.md).
 Other targets: `make gds`, `make extract`, `make params` (rewrites
 cells/match.params), `make rules`, `make strap-params` (rewrites
-benches/clamp_straps.params from the clamp's GDS), `make model`, `make
-model-params` (rewrites model/params/ from the model bench at every
-corner), `make plots` (doc/plots/, the datasheet's curves and layout, from
+cells/clamp_straps.params from the clamp's GDS), `make gate-params`
+(rewrites cells/gate_resistance.params from the core's GDS), `make forms`
+(M1's Cgg and C_ESD in each device form at tt, docs/records/forms-tt.txt),
+`make model`, `make model-run` (the model on the last sign-off run's
+tables), `make model-params` (copies those tables to model/params/, not
+committed), `make plots` (doc/plots/, the datasheet's curves and layout, from
 the last sign-off run).
 
 Sagrin has no logic, so no logic bench, OpenROAD flow, timing slack or
@@ -110,13 +119,16 @@ logic fault applies to it.
 
 ## Repository
 
-- cells/: the blocks, the top and the coil model (SPICE). sagrin_core.sp
-  and sagrin_buffer.sp are typed out by cells/fingers.py and match.params
-  by sizing/match.py; each says so.
+- cells/: the blocks, the top and the coil model (SPICE), all
+  hand-written, and three generated parameter files, each saying so:
+  match.params (sizing/match.py), gate_resistance.params (the RF devices'
+  drawn gate resistance, layout/gate_resistance.py) and clamp_straps.params
+  (the clamp's drawn straps, layout/strap_resistance.py).
 - layout/: one klayout.db script a drawn block, kit.py, rules.py (LU.b and
   wide-metal spacing), merge_fingers.py (parallel fingers as m=count, or
   back into the schematic's instances), strap_resistance.py (the clamp's
-  drawn strap resistance for the zap benches), plot.py.
+  drawn strap resistance for the zap benches), gate_resistance.py (the RF
+  devices' gate resistance from the core's GDS), plot.py.
 - sizing/: the input-match sizing script, its decks and netlist_forms.py
   (the three forms of the extracted netlist, which the benches share).
 - benches/: the ngspice decks of the sign-off, the nfpen, model, fullcap
@@ -124,10 +136,11 @@ logic fault applies to it.
   noise, nfmin and cin decks on a form of the extracted netlist: fullcap
   with pre_layout=1 restored finger by finger, the high-capacitance bound;
   drawn with each device's fingers merged back into the schematic's
-  instances, the drawn devices), and clamp_straps.params (typed out by
-  layout/strap_resistance.py; it says so).
-- model/: the real-number SystemVerilog model, its testbench and
-  model/params/ (generated by `make model-params`).
+  instances, the drawn devices; their G1 and C_ESD from cin.sp and NFmin
+  from nfmin.sp), and forms.sp (M1's Cgg and C_ESD in each device form).
+- model/: the real-number SystemVerilog model and its testbench; its
+  parameter tables come from the sign-off's model bench (model/params/ by
+  `make model-params`, not committed).
 - signoff/: the chip's configuration (sagrin.toml), one for each drawn
   block, the locked limits (sagrin.limits.toml) and the pending list.
 - crossings/: the crossings of the specification's ranges, run once
@@ -137,5 +150,5 @@ logic fault applies to it.
 - doc/: datasheet.md, design_review.rst (the review findings, their tests
   and results) and plots/ (made by docs/plots.py).
 - docs/: design-notes.md (each design failure: symptom, cause, fix),
-  results_table.py, plots.py and attempts/ (the recorded attempts at a row
-  still missed).
+  results_table.py, plots.py, attempts/ (the recorded attempts at a row
+  still missed) and records/ (forms-tt.txt, from `make forms`).

@@ -35,7 +35,7 @@ Its results are in cells/match.params.
                        │        (to VDD, VSS)  │    S1     G2=VDD      │
                       VSS                      │    Ls (Q 10)          └─ M3 follower ─ C_OUT ─ RFOUT ─ 50 ohm ∥ 150 fF
                                  sagrin_bias ──┘ (MB, R_B, R_CAS, C_CAS, M4 sink) ─ IREF (200 uA)
- VDD pin ─ 1 nH, 0.2 ohm ─ supply          sagrin_clamp: RC trigger, hv inverters, 10 mm hv NMOS, damped 155 pF decap
+ VDD pin ─ 1 nH, 0.2 ohm ─ supply          sagrin_clamp: RC trigger, hv inverters, 25 mm hv NMOS, C_G, damped 155 pF decap
 ```
 
 The blocks are listed in the following table.
@@ -43,10 +43,10 @@ The blocks are listed in the following table.
 | Block | What it is | View |
 |---|---|---|
 | sagrin_esd | drain junctions of 100 um sg13_hv PMOS and NMOS, held off, RFIN to VDD and VSS | drawn |
-| sagrin_core | M1 (50 fingers of 3 um x 0.18 um), M2 (24 x 5 um x 0.13 um), Cex from G1 to S1, Cd across Ld | drawn |
+| sagrin_core | M1 (two PCells of 25 fingers of 3 um x 0.18 um), M2 (one PCell of 24 fingers of 5 um x 0.13 um), both at rfmode=0 with their drawn gate resistance in the top; Cex 11 um from G1 to S1, Cd 33.3 um across Ld | drawn |
 | sagrin_bias | mirror MB to M1 through R_B (rhigh, 36 kohm), M4 sink of the follower, R_CAS and C_CAS to VDD | drawn |
-| sagrin_clamp | RC trigger (rppd, MIM), three sg13_hv inverters, 10 mm sg13_hv clamp NMOS, damped decap; 0.068 ohm drawn strap path pin to pin | drawn |
-| sagrin_buffer | M3 source follower (32 x 5 um x 0.13 um), C_OUT | schematic, wire loads estimated |
+| sagrin_clamp | RC trigger (rppd, MIM), three sg13_hv inverters, 25 mm sg13_hv clamp NMOS (20 units of two rows of 50 fingers), C_G 48 pF from VDD to its gate with R_G 40 kohm to VSS, damped decap; 0.066 ohm drawn strap path pin to pin | drawn |
+| sagrin_buffer | M3 source follower (two PCells of 16 fingers of 5 um x 0.13 um, rfmode=0, as its layout will be), C_OUT | schematic, wire loads estimated |
 | Ls, Ld | lumped coils of Q 10 and 8 (the kit has no inductor model) | schematic |
 
 Sagrin has no logic. No logic bench, OpenROAD flow, timing slack or logic
@@ -77,28 +77,30 @@ table, which are also the sign-off benches' conditions.
 |---|---|
 | Supply VDD | 1.14 to 1.26 V (1.20 V typical), through a 1 nH, 0.2 ohm bond wire |
 | Temperature | −40 to 85 °C |
-| Source | 50 ohm, 10 pF DC block, off-chip L_G of Q 30 (8.97 nH, lg_esd) |
+| Source | 50 ohm, 10 pF DC block, off-chip L_G of Q 30 (7.93 nH, lg_esd) |
 | Pad capacitance C_PAD | 100 fF (80 to 120 fF in the S11 row) |
 | Load | 50 ohm in parallel with 150 fF (the mixer's input) |
 | IREF | 200 uA from the receiver |
 | Current | core 4 mA, follower 2 mA, mirror 0.2 mA |
-| Coils | Ls 2.97 nH (ls_esd) at Q 10, Ld 1.9 nH at Q 8 |
+| Coils | Ls 2.58 nH (ls_esd) at Q 10, Ld 2.2 nH (sagrin_ld) at Q 8 |
 
 L_G and Ls are the values in cells/match.params, which `make params`
-(sizing/match.py) sized at tt on the mean of the extracted blocks as
-simulated and the same blocks with the kit's full device capacitance.
+(sizing/match.py) sized at tt on the drawn devices: the extracted blocks
+with each device's fingers merged back into the schematic's instances at
+pre_layout=1, Magic's wiring capacitance kept (section 4).
 
 The currents that `func` measures after power-up in the run of section
-4.1 (blocks extracted) are given in the following table. The core's
-current at tt is held within 3% of 4.0 mA by the row core_current.
+4.1 (blocks extracted) are given in the following table. Each is a branch
+of the run, none a bench source read back: the core's is the DC drop
+across Ls's series resistance, the follower's is M3's own drain current
+(its two PCells on the buffer's schematic), and the rest (mirror, R_B's
+and the clamp's leakage) is what the supply's current leaves. IREF is
+the bench's 200 uA source, so its pin voltage is given, not its current.
+The core's current at tt is held within 3% of 4.0 mA by the row
+core_current.
 
-| Corner | Core (mA) | Follower (mA) | IREF (mA) | Power (mW) |
-|---|---|---|---|---|
-| tt | 4.009 | 1.997 | 0.200 | 7.45 |
-| ss_hot | 3.886 | 1.908 | 0.200 | 6.83 |
-| ss_cold | 3.672 | 1.837 | 0.200 | 6.51 |
-| ff_cold | 4.101 | 2.077 | 0.200 | 8.04 |
-| ff_hot | 4.380 | 2.166 | 0.200 | 8.50 |
+<!-- results_table.py:currents -->
+<!-- /results_table.py:currents -->
 
 The sign-off corners pair each MOS extreme with both extremes of the
 passives, as the next table shows.
@@ -163,23 +165,24 @@ condition or over mismatch samples shows its worst value at that corner.
 | model_gain_tt | >= 10 | dB | 14.71 |  |  |  |  | model (Icarus), its table from the extracted blocks |
 <!-- /results_table.py:corners -->
 
-signoff's extraction simulates every rfmode MOS at pre_layout=0, which
-leaves out the kit's overlap and fringe capacitance, and Magic does not
-add it back. The rows s11_fullcap, s21_fullcap, nf_fullcap and
-stability_fullcap are the same figures on the same extracted netlist with
-pre_layout=1 restored (the fullcap bench), so the match holds on both.
-The fullcap bench also prints the capacitance at G1 (S1, G2 and D2 at AC
-ground, Cex in) and C_ESD on both netlists, each with G1 held at its tt
-bias of 0.598 V (benches/cin.sp), as the following table gives
-with the NF of each netlist (run of section 4.1).
+The chip is judged on three netlists. signoff's extracted netlist
+simulates every MOS finger by finger at pre_layout=0, which leaves out the
+kit's overlap and charge-length terms, and Magic does not add them back;
+it reads M1 within 1.5% of the drawn devices but C_ESD a sixth low. The
+drawn devices (bench drawn) are the same extracted netlist with each
+device's fingers merged back into the schematic's instances at
+pre_layout=1, Magic's wiring kept (layout/merge_fingers.py --drawn); the
+match is centred on them, and the rows s11_drawn, s21_drawn, nf_drawn,
+stability_drawn and c_esd_drawn judge them. The per-finger pre_layout=1
+netlist (bench fullcap) counts the charge length of every finger's
+edges and is the high-capacitance bound, under s11_fullcap, s21_fullcap,
+nf_fullcap and stability_fullcap. G1's capacitance (M1, Cex and the
+wiring, with S1, G2 and D2 at AC ground) and C_ESD come from
+benches/cin.sp at each corner's own bias. The following table gives the
+three side by side.
 
-| Corner | C at G1, extracted (fF) | C at G1, pre_layout=1 (fF) | C_ESD, extracted (fF) | C_ESD, pre_layout=1 (fF) | NF, extracted (dB) | NF, pre_layout=1 (dB) |
-|---|---|---|---|---|---|---|
-| tt | 412.2 | 520.4 | 82.3 | 110.1 | 1.621 | 2.005 |
-| ss_hot | 383.4 | 485.8 | 84.9 | 112.1 | 2.054 | 2.498 |
-| ss_cold | 408.0 | 513.1 | 83.5 | 110.8 | 1.381 | 1.731 |
-| ff_cold | 445.2 | 560.4 | 80.0 | 108.5 | 1.320 | 1.651 |
-| ff_hot | 415.6 | 526.3 | 81.0 | 109.4 | 1.932 | 2.345 |
+<!-- results_table.py:netlists -->
+<!-- /results_table.py:netlists -->
 
 ### 4.1 Run
 
@@ -212,24 +215,41 @@ available power (the p1db bench).
 A positive zap on RFIN is taken by the PMOS drain junction to VDD and then
 by the rail clamp, and a negative one by the NMOS junction to VSS. The
 clamp's RC trigger (rppd and MIM, 430 kohm and 5.05 pF, 2.2 us at tt from
-the cell's values) holds its NMOS on through an HBM
-pulse but lets a 10 us power-up ramp pass. The rows that cover the
-protection are clamp (VDD under a 1 A step of 10 ns rise into the
-unpowered supply), clamp_fires, clamp_hold, clamp_ramp, esd_leak,
-clamp_leak and m1_gate_zap, all in the table of section 4.
+the cell's values) holds its NMOS on through an HBM pulse but lets a 10 us
+power-up ramp pass; C_G (48 pF from VDD to the clamp's gate) lifts the gate
+with a zap's edge before the inverters have a supply, and R_G (40 kohm)
+holds it off when unpowered. The rows that cover the protection are clamp
+(VDD under a 1 A step of 10 ns rise into the unpowered supply),
+clamp_budget, clamp_fires, clamp_hold, clamp_ramp, esd_leak, clamp_leak,
+the lv stress rows of the step (m1_vgs_zap to m4_vds_zap) and of the RFIN
+zap (m1_gate_zap, zapin_m1 to zapin_mb, zapin_rail), all in the table of
+section 4.
 
-The zap benches take the clamp's strap resistance from its drawn metal:
-layout/strap_resistance.py reads the GDS and gives 0.0357 ohm on the VDD
-side and 0.0319 ohm on the VSS side (benches/clamp_straps.params), with
-the kit's typical sheet and via resistances.
+The blocks sit on the pins' nets; the clamp is reached through the route
+from the pads (0.15 ohm a side, the plan's hand estimate until the top is
+drawn) and its drawn straps, which layout/strap_resistance.py reads from
+the GDS with the kit's typical sheet and via resistances: 0.0358 ohm on the
+VDD side and 0.0301 ohm on the VSS side (cells/clamp_straps.params).
 
-m1_gate_zap is not met. M1's gate peaks at 4.17 V at tt and 4.61 V at
-ss_hot under a 2 kV HBM zap on RFIN (PS), against 3.2 V (zapin in the run
-of section 4.1, blocks extracted), after three recorded attempts
-(docs/attempts/). With the clamp bypassed by 1 mohm (`make zapin-bound`,
-ss_hot), the diode branch alone puts 2.59 V on the gate, which leaves
-0.61 V for the clamp and its turn-on, where the clamp NMOS alone takes
-about 1.8 V at 1.29 A. Section 10 lists the row.
+Under the 2 kV HBM zap into RFIN (bench zapin: PS and NS, RFIN positive
+and negative with VDD floating, PD and ND with VSS floating; high-current
+branches of the ESD junctions with a 1.0 ohm hand on-resistance in the
+bench), the following table gives each lv device's peak stress in each
+mode.
+
+<!-- results_table.py:zapstress -->
+<!-- /results_table.py:zapstress -->
+
+Four stress rows are not met and stand in section 10, each after three
+recorded attempts (docs/attempts/): M1's gate (to source, bulk and drain,
+4.04 V at tt and 4.47 V at ss_hot in PS against 3.2 V), M1's Vds in ND at
+ss_hot and ff_hot, M2's Vgs in PS at ss_hot (by 10 mV), and M4's Vgd in
+ND at every corner. In ND both stacks stand across the rail (2.15 V at
+ss_hot, of which about 0.47 V is the route's estimate and the straps)
+with the upper device on and the lower off; M4's gate is drawn 0.8 V below
+VSS through R_B by G1, which follows RFIN. With the rails joined by
+1 mohm (`make zapin-bound`, ss_hot), the diode branch alone puts 2.50 V on
+M1's gate.
 
 The following plot shows VDD under the 1 A step at the five corners.
 
@@ -329,9 +349,10 @@ transistors', which reads about 0.08 dB above the table's value (the model
 bench at tt in the run of section 4.1: model, on the table from the
 extracted blocks).
 
-The committed tables hold the following values, from the model bench at
-each corner on the extracted blocks and the buffer's schematic (`make
-model-params`; each table's lines name their deck and netlist).
+The tables of the run of section 4.1 hold the following values, from the
+model bench at each corner on the extracted blocks and the buffer's
+schematic (`make model-params` copies them to model/params/; each table's
+lines name their deck and netlist).
 
 <!-- results_table.py:model -->
 | Corner | gain_db (dB) | nf_db (dB) | ip1db_dbm (dBm) |
@@ -343,8 +364,9 @@ model-params`; each table's lines name their deck and netlist).
 | ff_hot | 13.0338 | 1.9321 | -20.9782 |
 <!-- /results_table.py:model -->
 
-`make model` runs the testbench in both simulators on every table in
-model/params and on the cases in tests/cases/model. Each table's gain,
+`make model` runs the testbench in both simulators on the cases in
+tests/cases/model, and `make model-run` on the five tables of the last
+sign-off run. Each table's gain,
 noise figure and 1 dB point must be met within 0.05, 0.05 and 0.1 dB, and
 each garbled table or missing file must stop the run with its message.
 
@@ -356,7 +378,7 @@ a copy of the project. Each must turn a passing check into a failing one.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_unit_as_dummy | one M4 unit drawn as a dummy | LVS of the bias block |
-| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.97 nH), detuning the tank | model_gain_tt |
+| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.58 nH, not 2.2 nH), detuning the tank to about 2.25 GHz | s21_band (S21 at 2.45 GHz stays above 10 dB) |
 | trigger_r_rhigh | the clamp's trigger resistor drawn and typed as rhigh, not rppd | clamp_ramp, every corner |
 
 ## 10. Not met

@@ -661,16 +661,21 @@ the clamp is off.
   overshot to 3.5 V at ss_hot, and with this chain to 3.0 V (6 mm clamp,
   the PS zap of zapin). The 40 um NMOS holds G at VSS in operation against
   coupling from VDD.
-- Clamp NMOS: 10 mm, 1000 fingers of 10 um at the 0.45 um minimum. With
-  its gate at VDD it carries 1 A at about 1.65 V at ss_hot (0.1 mA/um, the
-  weakest corner, 0.72x of tt at 85 C), 2.08 V at the pin with the drawn
-  straps (zap). 3 to 4 mm would hold the 1 A step under 3.0 V, but a positive zap
-  on RFIN with VSS grounded (PS) puts this clamp's voltage in series with
-  the PMOS diode on M1's gate, and 10 mm takes about 0.4 V off that stack
-  against 6 mm (zapin, ss_hot). Its off-state leakage at 85 C is the larger
-  part of the clamp's (leak). It is drawn as 20 units of 50 fingers
-  (w=500u) in one row, each with its own substrate tie, and written as the
-  same 20 instances.
+- Clamp NMOS: 25 mm, 2000 fingers of 12.5 um at the 0.45 um minimum (was
+  10 mm in 1000 fingers of 10 um). Under the RFIN zap both lv stacks stand
+  across the rail, and with the route's estimate and the straps on the
+  clamp's side of the pins the 10 mm clamp let the rail reach 2.85 V in ND
+  at tt; 25 mm gives 1.89 V (docs/attempts/zapin-1.md). It is drawn as 20
+  units of two rows of 50 fingers (w=625u) about a shared VDD landing, each
+  row with its own substrate tie, and written as the same 40 instances.
+  Its off-state leakage at 85 C is the larger part of the clamp's (leak;
+  174 nA at ff_hot).
+- C_G and R_G: 48 pF of MIM (six of 148.5 um x 36 um, across the VDD rail)
+  from VDD to the clamp's gate, so that the gate rises with a zap's edge
+  before the inverters have a supply, and 40 kohm of rppd (0.5 um x 76 um)
+  from the gate to VSS, which holds it off unpowered. On the 10 us
+  power-up ramp the pair puts about 0.23 V on the gate (by hand, 48 pF x
+  0.12 V/us x 40 kohm); clamp_ramp reads at most 0.13 mA.
 - Supply decap: 155 pF. VDD is the tank's RF ground behind a 1 nH, 0.2 ohm
   bond wire, and a bare 155 pF would resonate with it near 400 MHz. The kit
   allows at most 5625 um2 in one MIM (MIM.g), so every larger cap is drawn,
@@ -765,20 +770,24 @@ Floor plan (um, x to the right, y up):
   y  -6..2    each unit's VDD landing: plates Metal1 to TopMetal1 across
               the unit, Via1 to TopVia1 arrays filling them, a TopVia2
               array under the unit's VDD stripe
-  y   2..17   clamp NMOS: 20 units of nmosHV w=500u ng=50 in one row at a
-              46 um pitch, drains down to the VDD landing; the gate line G
-              (Metal2 + Metal3) between the VDD landing and the gates
-  y  17..25   each unit's substrate tie (VSS) under its VSS landing, built
-              as the VDD one, the TopVia2 array under the VSS stripe
-  y  28..32   the eight damping rppd, each between a unit's tie and its
+  y   3..44   clamp NMOS: 20 units at a 46 um pitch, each two rows of
+              nmosHV w=625u ng=50 (y 3 to 15.5 and 31.5 to 44) about a
+              shared VDD landing, their gate lines G (Metal2 + Metal3)
+              beside it; a substrate tie (VSS) under a VSS landing below
+              the lower row and above the upper one, built as the VDD one,
+              the TopVia2 arrays under the stripes
+  y  56..60   the eight damping rppd, each between a unit's tie and its
               C_B bottom plate
-  y  34..148  C_B: eight blocks of 2 x 2 MIM of 55 um x 55 um
-  y 151..179  VDD rail, TopMetal2, 28 um, its port at the row's middle;
+  y  62..176  C_B: eight blocks of 2 x 2 MIM of 55 um x 55 um
+  y 179..207  VDD rail, TopMetal2, 28 um, its port at the row's middle;
               VDD stripes (18 um) run down from it over the C_B caps to the
               VDD landings, VSS stripes run up from the VSS rail to the VSS
-              landings, interleaved 5 um apart
-  x < 0       C_A (2 x 41 um x 82 um), C_T, the six trigger rppd, and the
-              three inverters
+              landings, interleaved 5 um apart.
+  y 180..216  C_G: six MIMs of 148.5 um x 36 um from the VDD rail up, top
+              plates on it, bottom plates one Metal5 sheet on G, which
+              climbs to it on Metal4 beside INV3
+  x < 0       C_A (2 x 41 um x 82 um), C_T, the six trigger rppd, the three
+              inverters, and R_G (rppd, under the lower VSS landings)
 Rails and stripes stay under 30 um wide (Slt.c). A VDD stripe ends 4 um
 above the VSS rail: the facing run is the stripe's 18 um, under the 50 um
 of the wide-line rule.
@@ -1155,3 +1164,72 @@ G1 is G1's capacitance from benches/cin.sp (M1, Cex and the wiring, S1, G2
 and D2 at AC ground, each corner's own bias); the signoff's rows of G1 and
 C_ESD come from the same bench's run on signoff's netlist. nfpen at tt
 (schematic, both variants) read a penalty of 0.2317 dB.
+
+## The low-voltage devices under the RFIN zap
+
+zapin now prints every lv device's peak Vds, Vgs and Vgd magnitudes in each
+of its four modes and the rail at the pins; zap adds M1's Vds and Vgd. The
+attempts are docs/attempts/zapin-1.md to -3.md.
+
+**Every stack over 1.5 V once the route was back in the benches.** Symptom:
+with the clamp's drawn straps and the route's 0.15 ohm a side moved to the
+clamp's side of the pins' nets, where the blocks see the pin, the 10 mm
+clamp read 2.48 V on M1's Vds and 2.45 V on M4's Vgd in ND, 1.65 V on M2
+and 1.52 V on M3 in PS, and 1.56 V on M1's Vds under the 1 A step, at tt
+(`signoff sim signoff/sagrin.toml zap zapin --corner tt --samples 0`,
+extracted blocks). Cause: the rail reached 2.85 V in ND, and each stack
+stands across it with one device off. Fix: the clamp NMOS 25 mm, with
+C_G 48 pF from VDD lifting its gate before the inverters have a supply and
+R_G 40 kohm holding it off unpowered: the rail 1.89 V at tt, 2.15 V at
+ss_hot, and zapin_m3, m1_vds_zap and m1_vgd_zap met at every corner.
+
+**The rail does not follow the clamp's size.** Symptom: the clamp's
+fingers times 1.6 (40 mm) left the ND rail at 2.15 V at ss_hot. Cause: the
+rail peaks at 2 ns, on the HBM edge, while the clamp's gate is still 0.7 V
+under the rail; with the gate tied to the rail the peak is 1.90 V, of which
+about 0.47 V is the route's estimate and the straps. Fix: none adopted;
+zapin_m1 (1.68 V) and zapin_m2 (1.51 V) stay on signoff/pending.
+
+**M4's gate pulled below VSS.** Symptom: zapin_m4 2.35 V (ND, ss_hot), of
+which 0.79 V is M4's gate below VSS. Cause: G1 follows RFIN below VSS and
+draws IREF through R_B until MB's drain junction conducts, while ISNK,
+charged through M3 at the rail's peak, has no path down with M4 off. Fix
+tried: M4's gate behind 200 kohm and 10 pF (1.65 V); not adopted, since
+ISNK's own 1.56 V above VSS still misses; the row stays on
+signoff/pending.
+
+**A planted slip that the design had outgrown.** Symptom: the fault
+ld_copied_from_ls (Ld at Ls's value) passed model_gain_tt with 12.2 dB at
+tt (`signoff sim signoff/sagrin.toml model --corner tt` on a patched
+copy). Cause: with Ls 2.58 nH the copied value is only 17% above Ld's
+2.2 nH, the tank moves to about 2.25 GHz, and S21 at 2.45 GHz keeps 2 dB
+over its limit. Fix: the project row s21_band holds S21's least over 2.40
+to 2.50 GHz to the same 10 dB (the nominal design's least is 12.3 dB, at
+ss_hot); the slip reads 9.0 dB there at ff_cold.
+
+**The zap benches' fixtures on the old nodes.** Symptom: twelve fixture
+tests failed with "vector vpin is not available" after the benches were
+rewritten. Cause: the fixtures drove the old pin node and gate names.
+Fix: the fixtures drive the nodes that the benches read now.
+
+**The straps' parameters beside the benches.** Symptom: the top cell
+included ../benches/clamp_straps.params once the straps moved into it.
+Cause: the file was written for the benches. Fix: it lives in cells/
+with the other generated parameter files, and `make strap-params` writes
+it there.
+
+**The clamp's gate read against the VSS pin.** Symptom: with the route and
+straps between the pins and the clamp, zap's clamp_gate_peak_v and
+zapin's clamp timing read the gate against the VSS pin, about 0.18 V under
+the units' own source at 1 A. Cause: the benches were written when the
+clamp sat on the pins. Fix: both read the gate against the units' source
+(xclamp.vsc) and zapin's hold against the units' rail; clamp_fires reads
+1.04 V at ff_cold (`signoff sim signoff/sagrin.toml zap zapin --corner
+tt,ss_hot,ff_hot,ss_cold,ff_cold --samples 0`, extracted blocks).
+
+**Gate to bulk of M2 and M3 is not judged.** M1's gate to bulk is judged
+(m1_gate_zap) because M1 is off under a PS zap with its gate at RFIN. M2
+and M3 have their bulk on VSS too, and G3 - VSS can exceed G3 - ISNK; but
+under the zaps both conduct while their gate is high, and the channel then
+holds the oxide at Vgs and Vgd, which the rows judge. Not printed; to be
+read if a zap mode is found with either device off and its gate high.

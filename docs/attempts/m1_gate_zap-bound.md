@@ -24,3 +24,12 @@ the clamp NMOS alone needs about 1.8 V at that current (attempt 3). No
 sizing of the series path meets the row. A path that bypasses VDD (a
 diode-triggered SCR) or STI diodes would change the input ESD topology and
 would need pulsed data of the drawn cell; neither is in this design.
+
+With the route's hand estimate (0.15 ohm a side) and the clamp's straps
+moved to the clamp's side of the pins' nets, the bound's 1 mohm joins the
+pins' rails and leaves all of that path out: 2.50 V at ss_hot (`signoff
+sim signoff/sagrin.toml zapin --corner ss_hot --samples 0 --at
+rclamp=1e-3`, 2026-12-25, the 25 mm clamp drawn), the junction and its
+1.0 ohm hand on-resistance alone. The 25 mm clamp with its gate tied to
+the rail still leaves 1.90 V on the rail at ss_hot (docs/attempts/zapin-3.md,
+d), so the sum stays above 3.2 V.
