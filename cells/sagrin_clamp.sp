@@ -33,14 +33,20 @@ XN3 G N2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 * --------------------------------------------------------------------------
 *  Gate coupling and bleed
 * --------------------------------------------------------------------------
-* C_G: 48 pF from the rail lifts G with a zap's edge, before the
-* inverters have a supply
+* C_G: 96 pF from the rail lifts G with a zap's edge, before the
+* inverters have a supply; 48 pF left M2 at 1.51 V at ss_hot (zapin)
 XCG1 VDD G cap_cmim w=148.5u l=36u
 XCG2 VDD G cap_cmim w=148.5u l=36u
 XCG3 VDD G cap_cmim w=148.5u l=36u
 XCG4 VDD G cap_cmim w=148.5u l=36u
 XCG5 VDD G cap_cmim w=148.5u l=36u
 XCG6 VDD G cap_cmim w=148.5u l=36u
+XCG7 VDD G cap_cmim w=148.5u l=36u
+XCG8 VDD G cap_cmim w=148.5u l=36u
+XCG9 VDD G cap_cmim w=148.5u l=36u
+XCG10 VDD G cap_cmim w=148.5u l=36u
+XCG11 VDD G cap_cmim w=148.5u l=36u
+XCG12 VDD G cap_cmim w=148.5u l=36u
 * R_G: 40 kohm holds G while INV3 has no supply
 XRG  G VSS VSS rppd w=0.5u l=76u
 

@@ -217,9 +217,9 @@ costs margin or leaves a figure unshown; *minor* is documentation.
    * - R-13 The RFIN zap over-stresses the cascode
      - zapin printed M1's gate alone; PS at ss_hot put 1.78 V on M2's Vds; zap had no M1 Vds or Vgd; the strap sat between the pin and the whole chip and the route estimate had left both benches
      - serious
-     - zapin prints every lv device's peak Vds, Vgs and Vgd magnitudes and the rail in every mode; zap adds M1's Vds and Vgd; the strap and the route (0.15 ohm a side) on the clamp's side of the pins' nets in both benches and both diode branches. Design: the clamp NMOS 25 mm (was 10 mm) with C_G 48 pF and R_G 40 kohm on its gate (docs/attempts/zapin-1.md); with the benches moved, the 10 mm clamp read 2.48 V on M1's Vds and 2.45 V on M4's Vgd in ND at tt, and M2 1.65 V, M3 1.52 V in PS
+     - zapin prints every lv device's peak Vds, Vgs and Vgd magnitudes and the rail in every mode; zap adds M1's Vds and Vgd; the strap and the route (0.15 ohm a side) on the clamp's side of the pins' nets in both benches and both diode branches. Design: the clamp NMOS 25 mm (was 10 mm) with C_G 96 pF and R_G 40 kohm on its gate (docs/attempts/zapin-1.md and -4.md); with the benches moved, the 10 mm clamp read 2.48 V on M1's Vds and 2.45 V on M4's Vgd in ND at tt, and M2 1.65 V, M3 1.52 V in PS
      - Project rows zapin_m1, zapin_m2, zapin_m3, zapin_m4, zapin_mb, zapin_rail, m1_vds_zap, m1_vgd_zap at every corner; the clamp's block run; pytest (the zap and zapin fixtures)
-     - Met: zapin_m3 (1.07 V worst), zapin_mb (0.85 V), zapin_rail (2.15 V), m1_vds_zap (1.42 V), m1_vgd_zap (1.40 V), clamp_ramp, clamp_hold. Not met after three attempts (signoff/pending): zapin_m1 1.68 V (ND, ss_hot), zapin_m2 1.51 V (PS, ss_hot), zapin_m4 2.35 V (ND, ss_hot; 2.02 V or more at every corner); m1_gate_zap 4.47 V (ss_hot)
+     - Met at every corner: zapin_m2 (1.48 V worst, ss_hot), zapin_m3 (1.00 V), zapin_mb (0.91 V), zapin_rail (2.07 V), m1_vds_zap (1.42 V), m1_vgd_zap (1.40 V), clamp_ramp (0.18 mA), clamp_hold (1371 ns). Not met after four attempts (signoff/pending): zapin_m1 1.60 V (ND, ss_hot; 1.52 V at ff_hot), zapin_m4 2.33 V (ND, ss_hot; 2.01 V or more at every corner); m1_gate_zap 4.48 V (ss_hot)
      - zap runs; block run (sagrin_clamp); sign-off (zap, zapin)
    * - R-14 A current that cannot miss
      - func's iref_error_pct was 0 by construction and the follower's current was the supply's remainder

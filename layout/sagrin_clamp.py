@@ -372,14 +372,21 @@ for j in range(8):
 # --------------------------------------------------------------------------
 #  C_G and R_G
 # --------------------------------------------------------------------------
-# C_G: six MIMs across the VDD rail, top plates on it, bottom plates one
-# Metal5 sheet on G. G climbs to it on Metal4 beside INV3.
+# C_G: twelve MIMs in two rows, the lower across the VDD rail, top plates
+# on it; the upper row's top plates reach the rail through a 28 um
+# TopMetal2 stripe each (under 30 um for Slt.c). Bottom plates one Metal5
+# sheet on G. G climbs to it on Metal4 beside INV3.
 CG_Y = Y_VDD[0] + 0.6
+CG_Y2 = CG_Y + 37.5
 CG_X = [2.0 + 150.0 * k for k in range(6)]
 for cx in CG_X:
     tm1 = mim("148.5u", "36u", cx, CG_Y)
     topvia2(tm1.left, tm1.bottom, tm1.right, Y_VDD[1])
-rect("Metal5", -4.0, CG_Y - 0.6, CG_X[-1] + 149.1, CG_Y + 36.6)
+    tm2 = mim("148.5u", "36u", cx, CG_Y2)
+    sx = cx + 60.0
+    rect("TopMetal2", sx, Y_VDD[1] - 1.0, sx + 28.0, tm2.top)
+    topvia2(sx, tm2.bottom, sx + 28.0, tm2.top)
+rect("Metal5", -4.0, CG_Y - 0.6, CG_X[-1] + 149.1, CG_Y2 + 36.6)
 GX = -40.0
 via("Metal3", "Metal4", GX, 3.3)
 rect("Metal4", GX - 1.0, 2.5, GX + 1.0, CG_Y + 31.0)

@@ -45,7 +45,7 @@ The blocks are listed in the following table.
 | sagrin_esd | drain junctions of 100 um sg13_hv PMOS and NMOS, held off, RFIN to VDD and VSS | drawn |
 | sagrin_core | M1 (two PCells of 25 fingers of 3 um x 0.18 um), M2 (one PCell of 24 fingers of 5 um x 0.13 um), both at rfmode=0 with their drawn gate resistance in the top; Cex 11 um from G1 to S1, Cd 33.3 um across Ld | drawn |
 | sagrin_bias | mirror MB to M1 through R_B (rhigh, 36 kohm), M4 sink of the follower, R_CAS and C_CAS to VDD | drawn |
-| sagrin_clamp | RC trigger (rppd, MIM), three sg13_hv inverters, 25 mm sg13_hv clamp NMOS (20 units of two rows of 50 fingers), C_G 48 pF from VDD to its gate with R_G 40 kohm to VSS, damped decap; 0.066 ohm drawn strap path pin to pin | drawn |
+| sagrin_clamp | RC trigger (rppd, MIM), three sg13_hv inverters, 25 mm sg13_hv clamp NMOS (20 units of two rows of 50 fingers), C_G 96 pF from VDD to its gate with R_G 40 kohm to VSS, damped decap; 0.065 ohm drawn strap path pin to pin | drawn |
 | sagrin_buffer | M3 source follower (two PCells of 16 fingers of 5 um x 0.13 um, rfmode=0, as its layout will be), C_OUT | schematic, wire loads estimated |
 | Ls, Ld | lumped coils of Q 10 and 8 (the kit has no inductor model) | schematic |
 
@@ -216,7 +216,7 @@ A positive zap on RFIN is taken by the PMOS drain junction to VDD and then
 by the rail clamp, and a negative one by the NMOS junction to VSS. The
 clamp's RC trigger (rppd and MIM, 430 kohm and 5.05 pF, 2.2 us at tt from
 the cell's values) holds its NMOS on through an HBM pulse but lets a 10 us
-power-up ramp pass; C_G (48 pF from VDD to the clamp's gate) lifts the gate
+power-up ramp pass; C_G (96 pF from VDD to the clamp's gate) lifts the gate
 with a zap's edge before the inverters have a supply, and R_G (40 kohm)
 holds it off when unpowered. The rows that cover the protection are clamp
 (VDD under a 1 A step of 10 ns rise into the unpowered supply),
@@ -228,7 +228,7 @@ section 4.
 The blocks sit on the pins' nets; the clamp is reached through the route
 from the pads (0.15 ohm a side, the plan's hand estimate until the top is
 drawn) and its drawn straps, which layout/strap_resistance.py reads from
-the GDS with the kit's typical sheet and via resistances: 0.0358 ohm on the
+the GDS with the kit's typical sheet and via resistances: 0.0350 ohm on the
 VDD side and 0.0301 ohm on the VSS side (cells/clamp_straps.params).
 
 Under the 2 kV HBM zap into RFIN (bench zapin: PS and NS, RFIN positive
@@ -240,12 +240,12 @@ mode.
 <!-- results_table.py:zapstress -->
 <!-- /results_table.py:zapstress -->
 
-Four stress rows are not met and stand in section 10, each after three
-recorded attempts (docs/attempts/): M1's gate (to source, bulk and drain,
-4.04 V at tt and 4.47 V at ss_hot in PS against 3.2 V), M1's Vds in ND at
-ss_hot and ff_hot, M2's Vgs in PS at ss_hot (by 10 mV), and M4's Vgd in
-ND at every corner. In ND both stacks stand across the rail (2.15 V at
-ss_hot, of which about 0.47 V is the route's estimate and the straps)
+Three stress rows are not met and stand in section 10, each after at least
+three recorded attempts (docs/attempts/): M1's gate (to source, bulk and
+drain, 4.05 V at tt and 4.48 V at ss_hot in PS against 3.2 V), M1's Vds in
+ND at ss_hot and ff_hot, and M4's Vgd in ND at every corner. In ND both
+stacks stand across the rail (2.07 V at ss_hot, of which about 0.47 V is
+the route's estimate and the straps)
 with the upper device on and the lower off; M4's gate is drawn 0.8 V below
 VSS through R_B by G1, which follows RFIN. With the rails joined by
 1 mohm (`make zapin-bound`, ss_hot), the diode branch alone puts 2.50 V on

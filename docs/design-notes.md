@@ -670,12 +670,13 @@ the clamp is off.
   row with its own substrate tie, and written as the same 40 instances.
   Its off-state leakage at 85 C is the larger part of the clamp's (leak;
   174 nA at ff_hot).
-- C_G and R_G: 48 pF of MIM (six of 148.5 um x 36 um, across the VDD rail)
-  from VDD to the clamp's gate, so that the gate rises with a zap's edge
-  before the inverters have a supply, and 40 kohm of rppd (0.5 um x 76 um)
-  from the gate to VSS, which holds it off unpowered. On the 10 us
-  power-up ramp the pair puts about 0.23 V on the gate (by hand, 48 pF x
-  0.12 V/us x 40 kohm); clamp_ramp reads at most 0.13 mA.
+- C_G and R_G: 96 pF of MIM (twelve of 148.5 um x 36 um in two rows, the
+  lower across the VDD rail) from VDD to the clamp's gate, so that the gate
+  rises with a zap's edge before the inverters have a supply, and 40 kohm
+  of rppd (0.5 um x 76 um) from the gate to VSS, which holds it off
+  unpowered. 48 pF left M2 at 1.51 V at ss_hot (docs/attempts/zapin-4.md).
+  On the 10 us power-up ramp the pair puts about 0.46 V on the gate (by
+  hand, 96 pF x 0.12 V/us x 40 kohm); clamp_ramp reads at most 0.18 mA.
 - Supply decap: 155 pF. VDD is the tank's RF ground behind a 1 nH, 0.2 ohm
   bond wire, and a bare 155 pF would resonate with it near 400 MHz. The kit
   allows at most 5625 um2 in one MIM (MIM.g), so every larger cap is drawn,
@@ -783,9 +784,11 @@ Floor plan (um, x to the right, y up):
               VDD stripes (18 um) run down from it over the C_B caps to the
               VDD landings, VSS stripes run up from the VSS rail to the VSS
               landings, interleaved 5 um apart.
-  y 180..216  C_G: six MIMs of 148.5 um x 36 um from the VDD rail up, top
-              plates on it, bottom plates one Metal5 sheet on G, which
-              climbs to it on Metal4 beside INV3
+  y 180..254  C_G: twelve MIMs of 148.5 um x 36 um in two rows from the
+              VDD rail up, the lower row's top plates on the rail, the
+              upper row's reached by a 28 um TopMetal2 stripe each; bottom
+              plates one Metal5 sheet on G, which climbs to it on Metal4
+              beside INV3
   x < 0       C_A (2 x 41 um x 82 um), C_T, the six trigger rppd, the three
               inverters, and R_G (rppd, under the lower VSS landings)
 Rails and stripes stay under 30 um wide (Slt.c). A VDD stripe ends 4 um
@@ -1181,16 +1184,19 @@ extracted blocks). Cause: the rail reached 2.85 V in ND, and each stack
 stands across it with one device off. Fix: the clamp NMOS 25 mm, with
 C_G 48 pF from VDD lifting its gate before the inverters have a supply and
 R_G 40 kohm holding it off unpowered: the rail 1.89 V at tt, 2.15 V at
-ss_hot, and zapin_m3, m1_vds_zap and m1_vgd_zap met at every corner.
+ss_hot, and zapin_m3, m1_vds_zap and m1_vgd_zap met at every corner. Then
+C_G 96 pF: the rail 2.07 V at ss_hot and zapin_m2 met at every corner
+(1.48 V at ss_hot).
 
 **The rail does not follow the clamp's size.** Symptom: the clamp's
 fingers times 1.6 (40 mm) left the ND rail at 2.15 V at ss_hot. Cause: the
 rail peaks at 2 ns, on the HBM edge, while the clamp's gate is still 0.7 V
 under the rail; with the gate tied to the rail the peak is 1.90 V, of which
-about 0.47 V is the route's estimate and the straps. Fix: none adopted;
-zapin_m1 (1.68 V) and zapin_m2 (1.51 V) stay on signoff/pending.
+about 0.47 V is the route's estimate and the straps. Fix: twice the gate
+coupling (C_G 96 pF) takes the rail to 2.07 V and meets zapin_m2; zapin_m1
+(1.60 V at ss_hot) stays on signoff/pending.
 
-**M4's gate pulled below VSS.** Symptom: zapin_m4 2.35 V (ND, ss_hot), of
+**M4's gate pulled below VSS.** Symptom: zapin_m4 2.35 V (ND, ss_hot; 2.33 V with C_G 96 pF), of
 which 0.79 V is M4's gate below VSS. Cause: G1 follows RFIN below VSS and
 draws IREF through R_B until MB's drain junction conducts, while ISNK,
 charged through M3 at the rail's peak, has no path down with M4 off. Fix

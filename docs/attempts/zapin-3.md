@@ -32,8 +32,8 @@ from M1 to M2 (1.91 V) rather than sharing it, since D2 rises with Ld's
 current. C_G 96 pF meets zapin_m2 at ss_hot in this run, alone of the
 three rows, at one corner; it needs six more 148.5 x 36 um MIMs drawn and
 the ramp row run again with twice the coupling (by hand, 96 pF x 0.12
-V/us x 40 kohm = 0.46 V on the gate during the 10 us ramp), and is not
-adopted yet.
+V/us x 40 kohm = 0.46 V on the gate during the 10 us ramp), and was not
+adopted in this attempt (drawn afterwards: zapin-4.md).
 
 What is left: a lower rail (a clamp larger than 25 mm together with a
 faster trigger, and the route drawn to replace the 0.3 ohm estimate), and
