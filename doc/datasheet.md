@@ -77,12 +77,12 @@ table, which are also the sign-off benches' conditions.
 |---|---|
 | Supply VDD | 1.14 to 1.26 V (1.20 V typical), through a 1 nH, 0.2 ohm bond wire |
 | Temperature | −40 to 85 °C |
-| Source | 50 ohm, 10 pF DC block, off-chip L_G of Q 30 (7.93 nH, lg_esd) |
+| Source | 50 ohm, 10 pF DC block, off-chip L_G of Q 30 (7.92 nH, lg_esd) |
 | Pad capacitance C_PAD | 100 fF (80 to 120 fF in the S11 row) |
 | Load | 50 ohm in parallel with 150 fF (the mixer's input) |
 | IREF | 200 uA from the receiver |
 | Current | core 4 mA, follower 2 mA, mirror 0.2 mA |
-| Coils | Ls 2.58 nH (ls_esd) at Q 10, Ld 2.2 nH (sagrin_ld) at Q 8 |
+| Coils | Ls 2.56 nH (ls_esd) at Q 10, Ld 2.2 nH (sagrin_ld) at Q 8 |
 
 L_G and Ls are the values in cells/match.params, which `make params`
 (sizing/match.py) sized at tt on the drawn devices: the extracted blocks
@@ -245,9 +245,9 @@ three recorded attempts (docs/attempts/): M1's gate (to source, bulk and
 drain, 4.05 V at tt and 4.48 V at ss_hot in PS against 3.2 V), M1's Vds in
 ND at ss_hot and ff_hot, and M4's Vgd in ND at every corner. In ND both
 stacks stand across the rail (2.07 V at ss_hot, of which about 0.47 V is
-the route's estimate and the straps)
-with the upper device on and the lower off; M4's gate is drawn 0.8 V below
-VSS through R_B by G1, which follows RFIN. With the rails joined by
+the route's estimate and the straps) with the upper device on and the
+lower off; M4's gate is drawn 0.8 V below VSS through R_B by G1, which
+follows RFIN. With the rails joined by
 1 mohm (`make zapin-bound`, ss_hot), the diode branch alone puts 2.50 V on
 M1's gate.
 
@@ -378,7 +378,7 @@ a copy of the project. Each must turn a passing check into a failing one.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_unit_as_dummy | one M4 unit drawn as a dummy | LVS of the bias block |
-| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.58 nH, not 2.2 nH), detuning the tank to about 2.25 GHz | s21_band (S21 at 2.45 GHz stays above 10 dB) |
+| ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.56 nH, not 2.2 nH), detuning the tank to about 2.25 GHz | s21_band (S21 at 2.45 GHz stays above 10 dB) |
 | trigger_r_rhigh | the clamp's trigger resistor drawn and typed as rhigh, not rppd | clamp_ramp, every corner |
 
 ## 10. Not met
