@@ -11,7 +11,8 @@ full-capacitance repairs.
 
 Runs named here:
 
-- **sign-off**: ``signoff run signoff/sagrin.toml`` of 2026-12-24 (``make
+- **sign-off**: ``signoff run signoff/sagrin.toml`` of 2026-12-24 for
+  R-1 to R-10 and of 2026-12-25 for R-11 to R-15 (``make
   test`` in a clean clone, as CI runs it), at the five
   locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and 30 mismatch
   samples at tt, with esd, core, bias and clamp extracted from their drawn
@@ -205,14 +206,14 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - serious
      - M1, M2 and M3 as their drawn PCells at rfmode=0 (Cgg within 0.1% of the PCells alone), their drawn gate resistance in the top from the core's GDS (layout/gate_resistance.py: 1.468, 5.162 and 3.989 ohm); the drawn-device netlist (layout/merge_fingers.py --drawn) and the bench drawn; the match centred on it (Cex 11 um, Ld 2.2 nH, Cd 33.3 um, Ls 2.575 nH and L_G 7.929 nH, then 2.564 and 7.921 nH with the clamp's route and C_G in the top); extraction_pre_layout rewritten with the comparison
      - forms record; project rows s11_drawn, s21_drawn, nf_drawn, stability_drawn at every corner and pad beside the locked rows and the fullcap bound; pytest (merge_fingers, gate_resistance, forms)
-     - M1 Cgg 245.3 fF in the chosen form, 261.0 fF drawn at rfmode=1, 302.7 fF per finger at pre_layout=1. Drawn devices at tt: S11 -19.12 dB, S21 15.68 dB, NF 1.678 dB against NFmin 1.613 dB; worst S11 -17.25 dB (ff_cold); bound worst S11 -12.13 dB (ss_hot); signoff's G1 512.7 fF against 507.7 fF drawn. nf_penalty 0.2317 dB (schematic). Every RF row met on the three netlists
+     - M1 Cgg 245.3 fF in the chosen form, 261.0 fF drawn at rfmode=1, 302.7 fF per finger at pre_layout=1. Drawn devices at tt: S11 -19.44 dB, S21 15.66 dB, NF 1.688 dB against NFmin 1.624 dB; worst S11 -17.22 dB (ff_cold); bound worst S11 -11.96 dB (ss_hot); signoff's G1 512.7 fF against 507.7 fF drawn. nf_penalty 0.2262 dB (schematic). Every RF row met on the three netlists
      - forms; sign-off (sp, noise, drawn, fullcap, nfpen)
    * - R-12 The ESD capacitance row guards the low netlist only
      - c_esd reads 82.45 fF on signoff's netlist while the match was sized with 96.2 fF and the twin reads 110 fF
      - moderate
      - c_esd (at most 90 fF, signoff's netlist) kept; c_esd_drawn on the drawn devices at every corner, at most 107.8 fF (the 98.0 fF the match is centred on plus 10%)
      - Project row c_esd_drawn, every corner
-     - C_ESD on the drawn devices 98.0 fF at tt, 99.8 fF at ss_hot, the greatest; c_esd 82.45 fF at tt on signoff's netlist
+     - C_ESD on the drawn devices 98.0 fF at tt, 99.8 fF at ss_hot, the greatest; c_esd 82.45 fF at tt on signoff's netlist (block run)
      - sign-off (drawn); block run (sagrin_esd)
    * - R-13 The RFIN zap over-stresses the cascode
      - zapin printed M1's gate alone; PS at ss_hot put 1.78 V on M2's Vds; zap had no M1 Vds or Vgd; the strap sat between the pin and the whole chip and the route estimate had left both benches
@@ -226,14 +227,14 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - moderate
      - iref_error_pct removed; func prints IREF's pin voltage, the follower's current as M3's own drain current, and the remainder as the rest of the supply; the datasheet's current table reads them
      - func at every corner; pytest (the func fixture's known branch currents)
-     - Follower 1.99 mA at tt from M3's drain current; the table of datasheet section 3
+     - Follower 1.995 mA at tt from M3's drain current, IREF's pin at 0.598 V; the table of datasheet section 3
      - sign-off (func); pytest
    * - R-15 Lesser points
      - cin.sp held G1 at the tt bias at every corner; the core's block bench typed Ld 1.9 nH; ``make test`` built the model tables in a run of its own before the sign-off's model bench built them again
      - minor
      - cin.sp holds G1, S1, G2, D2, RFIN and VDD at each corner's operating point; the core's block bench takes Ld from the top's sagrin_ld; the model runs in Icarus and Verilator on the tables of the sign-off's model bench (``make model-run``); CI's time before and after stated in the README
      - drawn and fullcap at every corner; block run (sagrin_core); ``bash .ci/run`` in a clean clone
-     - G1 478.5 fF at ss_hot and 543.4 fF at ff_cold on the drawn devices at each corner's bias; CI time in the README
+     - G1 478.5 fF at ss_hot and 543.4 fF at ff_cold on the drawn devices at each corner's bias; CI 524 s after, against 1485 to 1592 s in earlier runs (README)
      - sign-off (drawn, fullcap); block run (sagrin_core); CI
 
 Lesser points of the plan review: rfmode=1 on the RF devices, and the

@@ -31,43 +31,57 @@ every corner.
 <!-- results_table.py:summary -->
 | Row | Figure | Limit | Unit | tt | Worst | Where | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| s11 | sp.s11_max_db | <= -9 | dB | -11.81 | -11.21 | ff_cold cpad=8e-14 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| s21 | sp.s21_db | >= 10 | dB | 14.73 | 12.33 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| nf | noise.nf_db | <= 4 | dB | 1.621 | 2.054 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.2465 | 0.2465 | tt | schematic, both variants | make test, clean clone, 2026-12-24 |
-| stability | sp.kmin | >= 1 |  | 19.66 | 16.82 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp | zap.vdd_peak_v | <= 3.3 | V | 1.877 | 2.077 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| power | func.power_mw | <= 15 | mW | 7.447 | 7.447 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| function_tt | func.gain_db | >= 10 | dB | 14.63 | 14.63 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| function | func.gain_db | >= 10 | dB | 14.63 | 12.28 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| s21_mismatch | sp.s21_db | >= 10 | dB | 14.4 | 14.4 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| nf_mismatch | noise.nf_db | <= 4 | dB | 1.652 | 1.652 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| model_s21 | model.s21_error_db | <= 0.5 | dB | 0.0194 | 0.0194 | tt | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
-| nf_stretch (stretch) | noise.nf_db | <= 3 | dB | 1.621 | 1.621 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| ip1db (stretch) | p1db.ip1db_dbm | >= -28 | dBm | -23.28 | -23.28 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp_leak (stretch) | leak.leak_na | reported | nA | 15.86 | 74.7 | ff_hot temp=85 vdd=1.26 | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
-| supply_impedance | sp.zvdd_max_ohm | <= 5 | ohm | 3.726 | 3.976 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| s11_fullcap | fullcap.s11_max_db | <= -9 | dB | -14.03 | -12.13 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | make test, clean clone, 2026-12-24 |
-| s21_fullcap | fullcap.s21_db | >= 10 | dB | 13.58 | 11.59 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | make test, clean clone, 2026-12-24 |
-| nf_fullcap | fullcap.nf_db | <= 4 | dB | 2.005 | 2.498 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | make test, clean clone, 2026-12-24 |
-| stability_fullcap | fullcap.kmin | >= 1 |  | 18.85 | 16.38 | ff_cold | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | make test, clean clone, 2026-12-24 |
-| core_current | func.icore_error_pct | >= -3 and <= 3 | % | 0.2165 | 0.2165 | tt | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| stability_mu | sp.mu_min | >= 1 |  | 1.088 | 1.072 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m1_gate_zap | zapin.m1_gate_peak_v | <= 3.2 | V | 4.17 | 4.614 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp_hold | zapin.trig_hold_ns | >= 1000 | ns | 1500 | 1395 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp_fires | zap.clamp_gate_peak_v | >= 1 | V | 1.473 | 1.313 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp_budget | zap.vdd_peak_v | <= 3 | V | 1.877 | 2.077 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m2_vgd_zap | zap.m2_vgd_peak_v | <= 1.5 | V | 0.04167 | 0.04645 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m2_vds_zap | zap.m2_vds_peak_v | <= 1.5 | V | 0.5342 | 0.6286 | ss_cold | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m3_vgs_zap | zap.m3_vgs_peak_v | <= 1.5 | V | 0.7725 | 0.9596 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m3_vds_zap | zap.m3_vds_peak_v | <= 1.5 | V | 0.7725 | 0.9596 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m4_vgs_zap | zap.m4_vgs_peak_v | <= 1.5 | V | 0.02307 | 0.02815 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m4_vds_zap | zap.m4_vds_peak_v | <= 1.5 | V | 1.144 | 1.298 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| m1_vgs_zap | zap.m1_vgs_peak_v | <= 1.5 | V | 0.02093 | 0.02686 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | make test, clean clone, 2026-12-24 |
-| clamp_ramp | clamp_ramp.ramp_peak_ma | <= 1 | mA | 0.02197 | 0.02577 | ss_cold | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
-| esd_leak | leak.esd_vdd_leak_na | <= 10 | nA | 0.3246 | 1.204 | ff_cold temp=85 vdd=1.26 | extracted (the deck's blocks) | make test, clean clone, 2026-12-24 |
-| model_gain | model.gain_db | >= 10 | dB | 14.71 | 12.32 | ss_hot | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
-| model_gain_tt | model.gain_db | >= 10 | dB | 14.71 | 14.71 | tt | model (Icarus), its table from the extracted blocks | make test, clean clone, 2026-12-24 |
+| s11 | sp.s11_max_db | <= -9 | dB | -18.83 | -15.78 | ff_cold cpad=8e-14 | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| s21 | sp.s21_db | >= 10 | dB | 15.62 | 13.57 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| nf | noise.nf_db | <= 4 | dB | 1.628 | 2.052 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.2262 | 0.2262 | tt | schematic, both variants | signoff run signoff/sagrin.toml |
+| stability | sp.kmin | >= 1 |  | 26.06 | 22.54 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| clamp | zap.vdd_peak_v | <= 3.3 | V | 1.602 | 1.795 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| power | func.power_mw | <= 15 | mW | 7.548 | 7.548 | tt | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| function_tt | func.gain_db | >= 10 | dB | 15.52 | 15.52 | tt | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| function | func.gain_db | >= 10 | dB | 15.52 | 13.52 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| s21_mismatch | sp.s21_db | >= 10 | dB | 15.27 | 15.27 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| nf_mismatch | noise.nf_db | <= 4 | dB | 1.664 | 1.664 | tt sample 13 | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| model_s21 | model.s21_error_db | <= 0.5 | dB | 0.0229 | 0.0229 | tt | model (Icarus), its table from the extracted blocks | signoff run signoff/sagrin.toml |
+| nf_stretch (stretch) | noise.nf_db | <= 3 | dB | 1.628 | 1.628 | tt | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| ip1db (stretch) | p1db.ip1db_dbm | >= -28 | dBm | -23.99 | -23.99 | tt | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| clamp_leak (stretch) | leak.leak_na | reported | nA | 36.59 | 174.3 | ff_cold temp=85 vdd=1.26 | extracted (the deck's blocks) | signoff run signoff/sagrin.toml |
+| supply_impedance | sp.zvdd_max_ohm | <= 5 | ohm | 3.712 | 3.866 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| s11_fullcap | fullcap.s11_max_db | <= -9 | dB | -14.04 | -11.96 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | signoff run signoff/sagrin.toml |
+| s21_fullcap | fullcap.s21_db | >= 10 | dB | 14.71 | 12.99 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | signoff run signoff/sagrin.toml |
+| nf_fullcap | fullcap.nf_db | <= 4 | dB | 1.895 | 2.361 | ss_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | signoff run signoff/sagrin.toml |
+| stability_fullcap | fullcap.kmin | >= 1 |  | 25.76 | 21.93 | ff_hot | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic | signoff run signoff/sagrin.toml |
+| s11_drawn | drawn.s11_max_db | <= -9 | dB | -19.44 | -17.22 | ff_cold | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin.toml |
+| s21_drawn | drawn.s21_db | >= 10 | dB | 15.66 | 13.36 | ss_hot | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin.toml |
+| nf_drawn | drawn.nf_db | <= 4 | dB | 1.688 | 2.128 | ss_hot | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin.toml |
+| stability_drawn | drawn.kmin | >= 1 |  | 20.36 | 18.79 | ff_hot | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin.toml |
+| c_esd_drawn | drawn.cesd_ff | <= 107.8 | fF | 98.01 | 99.76 | ss_hot | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin.toml |
+| core_current | func.icore_error_pct | >= -3 and <= 3 | % | 2.379 | 2.379 | tt | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| stability_mu | sp.mu_min | >= 1 |  | 1.088 | 1.072 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m1_gate_zap | zapin.m1_gate_peak_v | <= 3.2 | V | 4.045 | 4.483 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| zapin_m1 | zapin.m1_vds_peak_v | <= 1.5 | V | 1.392 | 1.596 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| zapin_m2 | zapin.m2_peak_v | <= 1.5 | V | 1.288 | 1.476 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| zapin_m3 | zapin.m3_peak_v | <= 1.5 | V | 0.9347 | 0.9997 | ss_cold | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| zapin_m4 | zapin.m4_peak_v | <= 1.5 | V | 2.171 | 2.326 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| zapin_mb | zapin.mb_peak_v | <= 1.5 | V | 0.8489 | 0.9137 | ss_cold | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| zapin_rail | zapin.vdd_peak_v | <= 3 | V | 1.831 | 2.071 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| clamp_hold | zapin.trig_hold_ns | >= 1000 | ns | 1500 | 1370 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| clamp_fires | zap.clamp_gate_peak_v | >= 1 | V | 1.147 | 1.041 | ff_cold | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| clamp_budget | zap.vdd_peak_v | <= 3 | V | 1.602 | 1.795 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m2_vgd_zap | zap.m2_vgd_peak_v | <= 1.5 | V | 0.02935 | 0.03244 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m2_vds_zap | zap.m2_vds_peak_v | <= 1.5 | V | 0.5342 | 0.6424 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m3_vgs_zap | zap.m3_vgs_peak_v | <= 1.5 | V | 0.8706 | 1.12 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m3_vds_zap | zap.m3_vds_peak_v | <= 1.5 | V | 0.8706 | 1.12 | ff_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m4_vgs_zap | zap.m4_vgs_peak_v | <= 1.5 | V | 0.0217 | 0.02574 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m4_vds_zap | zap.m4_vds_peak_v | <= 1.5 | V | 1.167 | 1.333 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m1_vds_zap | zap.m1_vds_peak_v | <= 1.5 | V | 1.256 | 1.421 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m1_vgd_zap | zap.m1_vgd_peak_v | <= 1.5 | V | 1.242 | 1.405 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| m1_vgs_zap | zap.m1_vgs_peak_v | <= 1.5 | V | 0.01422 | 0.01628 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
+| clamp_ramp | clamp_ramp.ramp_peak_ma | <= 1 | mA | 0.08623 | 0.1844 | ss_cold | extracted (the deck's blocks) | signoff run signoff/sagrin.toml |
+| esd_leak | leak.esd_vdd_leak_na | <= 10 | nA | 0.3246 | 1.204 | ff_cold temp=85 vdd=1.26 | extracted (the deck's blocks) | signoff run signoff/sagrin.toml |
+| model_gain | model.gain_db | >= 10 | dB | 15.6 | 13.56 | ss_hot | model (Icarus), its table from the extracted blocks | signoff run signoff/sagrin.toml |
+| model_gain_tt | model.gain_db | >= 10 | dB | 15.6 | 15.6 | tt | model (Icarus), its table from the extracted blocks | signoff run signoff/sagrin.toml |
+| s21_band | sp.s21_min_db | >= 10 | dB | 15.13 | 12.3 | ss_hot | extracted (esd, core, bias, clamp), buffer schematic | signoff run signoff/sagrin.toml |
 <!-- /results_table.py:summary -->
 
 The run ends SIGNOFF OPEN: what is not met stands in signoff/pending (the
@@ -93,13 +107,20 @@ the parameter tables that the chip's own model bench made in that run
 
 CI time (`bash .ci/run` in a clean clone on 8 cores with an empty HOME):
 before the model tables were taken from the sign-off's run, 1500 to 1592 s
-(the last landed run 1485 s), of which about 9 minutes were the planted
-faults and about 7 the model tables built before the sign-off. After:
-CI_TIME_AFTER.
+in earlier runs (the last landed run 1485 s), of which about 9 minutes were
+the planted faults and about 7 the model tables built before the
+sign-off. After, on 2026-12-25: 524 s. Of that, the chip's configuration
+took its benches at the five corners with 30 mismatch samples (144 s)
+and the two planted faults (87 s), and the clamp's block configuration its
+extraction, LVS and DRC (about 50 s) and its row at three corners (140 s);
+the rest is the layouts, the extraction and the match's sizing, pytest
+and the model in Icarus and Verilator. The drop is larger than the model
+tables' share; the earlier runs were not repeated on this machine, so how
+much of it is the machine is not known.
 
 `make` builds the layouts and their extracted netlists, then runs every
 bench at typical in one `signoff sim` (four at a time, `TT_JOBS=N` to
-change it; 7 minutes in a fresh clone on 8 cores), with the mismatch
+change it; 7 minutes in a fresh clone on 8 cores in an earlier run), with the mismatch
 samples and the model, and prints the table of every row with the misses
 named. It fails only when a run leaves a row unmeasured. `make
 zapin-bound` runs zapin at ss_hot with the pins' rails joined by 1 mohm,

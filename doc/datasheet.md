@@ -100,6 +100,15 @@ The core's current at tt is held within 3% of 4.0 mA by the row
 core_current.
 
 <!-- results_table.py:currents -->
+| Corner | Core (mA) | Follower (mA) | Rest of the supply (mA) | IREF pin (V) | Power (mW) |
+|---|---|---|---|---|---|
+| tt | 4.095 | 1.995 | 0.200 | 0.598 | 7.55 |
+| ss_hot | 3.961 | 1.906 | 0.200 | 0.634 | 6.92 |
+| ss_cold | 3.753 | 1.835 | 0.200 | 0.674 | 6.60 |
+| ff_cold | 4.200 | 2.075 | 0.200 | 0.568 | 8.16 |
+| ff_hot | 4.472 | 2.164 | 0.200 | 0.524 | 8.61 |
+
+Bench func after power-up; run: signoff run signoff/sagrin.toml.
 <!-- /results_table.py:currents -->
 
 The sign-off corners pair each MOS extreme with both extremes of the
@@ -126,43 +135,57 @@ condition or over mismatch samples shows its worst value at that corner.
 <!-- results_table.py:corners -->
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|---|
-| s11 | <= -9 | dB | -11.81 | -12.21 | -12.19 | -11.21 | -11.24 | extracted (esd, core, bias, clamp), buffer schematic |
-| s21 | >= 10 | dB | 14.73 | 12.33 | 13.18 | 13.47 | 13.03 | extracted (esd, core, bias, clamp), buffer schematic |
-| nf | <= 4 | dB | 1.621 | 2.054 | 1.381 | 1.32 | 1.932 | extracted (esd, core, bias, clamp), buffer schematic |
-| nf_penalty | <= 0.5 | dB | 0.2465 |  |  |  |  | schematic, both variants |
-| stability | >= 1 |  | 19.66 | 22.19 | 17.53 | 16.82 | 19.97 | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp | <= 3.3 | V | 1.877 | 2.077 | 1.971 | 1.695 | 1.781 | extracted (esd, core, bias, clamp), buffer schematic |
-| power | <= 15 | mW | 7.447 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| function_tt | >= 10 | dB | 14.63 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| function | >= 10 | dB | 14.63 | 12.28 | 13.09 | 13.38 | 12.98 | extracted (esd, core, bias, clamp), buffer schematic |
-| s21_mismatch | >= 10 | dB | 14.4 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| nf_mismatch | <= 4 | dB | 1.652 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| model_s21 | <= 0.5 | dB | 0.0194 | 0.0123 | 0.0154 | 0.0128 | 0.011 | model (Icarus), its table from the extracted blocks |
-| nf_stretch (stretch) | <= 3 | dB | 1.621 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| ip1db (stretch) | >= -28 | dBm | -23.28 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp_leak (stretch) | reported | nA | 15.86 | 3.52 | 3.52 | 74.7 | 74.7 | extracted (the deck's blocks) |
-| supply_impedance | <= 5 | ohm | 3.726 | 3.976 | 3.642 | 3.636 | 3.972 | extracted (esd, core, bias, clamp), buffer schematic |
-| s11_fullcap | <= -9 | dB | -14.03 | -12.13 | -14.46 | -15.73 | -12.82 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
-| s21_fullcap | >= 10 | dB | 13.58 | 11.59 | 11.85 | 12.16 | 12.32 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
-| nf_fullcap | <= 4 | dB | 2.005 | 2.498 | 1.731 | 1.651 | 2.345 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
-| stability_fullcap | >= 1 |  | 18.85 | 20.98 | 17.49 | 16.38 | 18.51 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
-| core_current | >= -3 and <= 3 | % | 0.2165 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| s11 | <= -9 | dB | -18.83 | -18.74 | -17.87 | -15.78 | -16.76 | extracted (esd, core, bias, clamp), buffer schematic |
+| s21 | >= 10 | dB | 15.62 | 13.57 | 14.06 | 14.39 | 14.31 | extracted (esd, core, bias, clamp), buffer schematic |
+| nf | <= 4 | dB | 1.628 | 2.052 | 1.37 | 1.297 | 1.92 | extracted (esd, core, bias, clamp), buffer schematic |
+| nf_penalty | <= 0.5 | dB | 0.2262 |  |  |  |  | schematic, both variants |
+| stability | >= 1 |  | 26.06 | 25.84 | 26.3 | 25.49 | 22.54 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp | <= 3.3 | V | 1.602 | 1.795 | 1.579 | 1.401 | 1.615 | extracted (esd, core, bias, clamp), buffer schematic |
+| power | <= 15 | mW | 7.548 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| function_tt | >= 10 | dB | 15.52 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| function | >= 10 | dB | 15.52 | 13.52 | 13.98 | 14.31 | 14.25 | extracted (esd, core, bias, clamp), buffer schematic |
+| s21_mismatch | >= 10 | dB | 15.27 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| nf_mismatch | <= 4 | dB | 1.664 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| model_s21 | <= 0.5 | dB | 0.0229 | 0.0163 | 0.0193 | 0.016 | 0.0144 | model (Icarus), its table from the extracted blocks |
+| nf_stretch (stretch) | <= 3 | dB | 1.628 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| ip1db (stretch) | >= -28 | dBm | -23.99 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_leak (stretch) | reported | nA | 36.59 | 7.972 | 7.972 | 174.3 | 174.3 | extracted (the deck's blocks) |
+| supply_impedance | <= 5 | ohm | 3.712 | 3.866 | 3.692 | 3.633 | 3.835 | extracted (esd, core, bias, clamp), buffer schematic |
+| s11_fullcap | <= -9 | dB | -14.04 | -11.96 | -15.01 | -16.6 | -12.7 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
+| s21_fullcap | >= 10 | dB | 14.71 | 12.99 | 13.07 | 13.4 | 13.73 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
+| nf_fullcap | <= 4 | dB | 1.895 | 2.361 | 1.611 | 1.524 | 2.206 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
+| stability_fullcap | >= 1 |  | 25.76 | 25.31 | 27.97 | 26.17 | 21.93 | extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic |
+| s11_drawn | <= -9 | dB | -19.44 | -19.27 | -19.28 | -17.22 | -17.47 | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic |
+| s21_drawn | >= 10 | dB | 15.66 | 13.36 | 14.2 | 14.51 | 14.13 | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic |
+| nf_drawn | <= 4 | dB | 1.688 | 2.128 | 1.424 | 1.348 | 1.989 | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic |
+| stability_drawn | >= 1 |  | 20.36 | 21.16 | 20.25 | 19.24 | 18.79 | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic |
+| c_esd_drawn | <= 107.8 | fF | 98.01 | 99.76 | 98.51 | 96.65 | 97.56 | extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic |
+| core_current | >= -3 and <= 3 | % | 2.379 |  |  |  |  | extracted (esd, core, bias, clamp), buffer schematic |
 | stability_mu | >= 1 |  | 1.088 | 1.077 | 1.102 | 1.097 | 1.072 | extracted (esd, core, bias, clamp), buffer schematic |
-| m1_gate_zap | <= 3.2 | V | 4.17 | 4.614 | 4.149 | 3.773 | 4.183 | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp_hold | >= 1000 | ns | 1500 | 1500 | 1500 | 1500 | 1395 | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp_fires | >= 1 | V | 1.473 | 1.637 | 1.514 | 1.313 | 1.437 | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp_budget | <= 3 | V | 1.877 | 2.077 | 1.971 | 1.695 | 1.781 | extracted (esd, core, bias, clamp), buffer schematic |
-| m2_vgd_zap | <= 1.5 | V | 0.04167 | 0.04645 | 0.04224 | 0.03722 | 0.04032 | extracted (esd, core, bias, clamp), buffer schematic |
-| m2_vds_zap | <= 1.5 | V | 0.5342 | 0.6261 | 0.6286 | 0.5089 | 0.5237 | extracted (esd, core, bias, clamp), buffer schematic |
-| m3_vgs_zap | <= 1.5 | V | 0.7725 | 0.9139 | 0.8497 | 0.7263 | 0.9596 | extracted (esd, core, bias, clamp), buffer schematic |
-| m3_vds_zap | <= 1.5 | V | 0.7725 | 0.9139 | 0.85 | 0.726 | 0.9596 | extracted (esd, core, bias, clamp), buffer schematic |
-| m4_vgs_zap | <= 1.5 | V | 0.02307 | 0.02815 | 0.02117 | 0.01897 | 0.02536 | extracted (esd, core, bias, clamp), buffer schematic |
-| m4_vds_zap | <= 1.5 | V | 1.144 | 1.298 | 1.119 | 0.9823 | 1.215 | extracted (esd, core, bias, clamp), buffer schematic |
-| m1_vgs_zap | <= 1.5 | V | 0.02093 | 0.02565 | 0.01389 | 0.01495 | 0.02686 | extracted (esd, core, bias, clamp), buffer schematic |
-| clamp_ramp | <= 1 | mA | 0.02197 | 0.01965 | 0.02577 | 0.02515 | 0.0216 | extracted (the deck's blocks) |
+| m1_gate_zap | <= 3.2 | V | 4.045 | 4.483 | 3.754 | 3.562 | 4.282 | extracted (esd, core, bias, clamp), buffer schematic |
+| zapin_m1 | <= 1.5 | V | 1.392 | 1.596 | 1.245 | 1.173 | 1.517 | extracted (esd, core, bias, clamp), buffer schematic |
+| zapin_m2 | <= 1.5 | V | 1.288 | 1.476 | 1.312 | 1.13 | 1.26 | extracted (esd, core, bias, clamp), buffer schematic |
+| zapin_m3 | <= 1.5 | V | 0.9347 | 0.9903 | 0.9997 | 0.8748 | 0.8678 | extracted (esd, core, bias, clamp), buffer schematic |
+| zapin_m4 | <= 1.5 | V | 2.171 | 2.326 | 2.09 | 2.012 | 2.244 | extracted (esd, core, bias, clamp), buffer schematic |
+| zapin_mb | <= 1.5 | V | 0.8489 | 0.7924 | 0.9137 | 0.9135 | 0.7921 | extracted (esd, core, bias, clamp), buffer schematic |
+| zapin_rail | <= 3 | V | 1.831 | 2.071 | 1.777 | 1.585 | 1.874 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_hold | >= 1000 | ns | 1500 | 1500 | 1500 | 1500 | 1370 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_fires | >= 1 | V | 1.147 | 1.254 | 1.207 | 1.041 | 1.088 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_budget | <= 3 | V | 1.602 | 1.795 | 1.579 | 1.401 | 1.615 | extracted (esd, core, bias, clamp), buffer schematic |
+| m2_vgd_zap | <= 1.5 | V | 0.02935 | 0.03244 | 0.03186 | 0.0259 | 0.03114 | extracted (esd, core, bias, clamp), buffer schematic |
+| m2_vds_zap | <= 1.5 | V | 0.5342 | 0.6424 | 0.5517 | 0.4333 | 0.5187 | extracted (esd, core, bias, clamp), buffer schematic |
+| m3_vgs_zap | <= 1.5 | V | 0.8706 | 1.055 | 0.6929 | 0.6645 | 1.12 | extracted (esd, core, bias, clamp), buffer schematic |
+| m3_vds_zap | <= 1.5 | V | 0.8706 | 1.055 | 0.6926 | 0.6645 | 1.12 | extracted (esd, core, bias, clamp), buffer schematic |
+| m4_vgs_zap | <= 1.5 | V | 0.0217 | 0.02574 | 0.0184 | 0.01762 | 0.02484 | extracted (esd, core, bias, clamp), buffer schematic |
+| m4_vds_zap | <= 1.5 | V | 1.167 | 1.333 | 1.033 | 0.98 | 1.279 | extracted (esd, core, bias, clamp), buffer schematic |
+| m1_vds_zap | <= 1.5 | V | 1.256 | 1.421 | 1.101 | 1.061 | 1.309 | extracted (esd, core, bias, clamp), buffer schematic |
+| m1_vgd_zap | <= 1.5 | V | 1.242 | 1.405 | 1.089 | 1.049 | 1.295 | extracted (esd, core, bias, clamp), buffer schematic |
+| m1_vgs_zap | <= 1.5 | V | 0.01422 | 0.01628 | 0.01271 | 0.01197 | 0.01503 | extracted (esd, core, bias, clamp), buffer schematic |
+| clamp_ramp | <= 1 | mA | 0.08623 | 0.05756 | 0.1844 | 0.1711 | 0.07156 | extracted (the deck's blocks) |
 | esd_leak | <= 10 | nA | 0.3246 | 0.09443 | 0.09443 | 1.204 | 1.204 | extracted (the deck's blocks) |
-| model_gain | >= 10 | dB | 14.71 | 12.32 | 13.16 | 13.46 | 13.02 | model (Icarus), its table from the extracted blocks |
-| model_gain_tt | >= 10 | dB | 14.71 |  |  |  |  | model (Icarus), its table from the extracted blocks |
+| model_gain | >= 10 | dB | 15.6 | 13.56 | 14.04 | 14.37 | 14.29 | model (Icarus), its table from the extracted blocks |
+| model_gain_tt | >= 10 | dB | 15.6 |  |  |  |  | model (Icarus), its table from the extracted blocks |
+| s21_band | >= 10 | dB | 15.13 | 12.3 | 12.67 | 13.02 | 13.06 | extracted (esd, core, bias, clamp), buffer schematic |
 <!-- /results_table.py:corners -->
 
 The chip is judged on three netlists. signoff's extracted netlist
@@ -182,12 +205,23 @@ benches/cin.sp at each corner's own bias. The following table gives the
 three side by side.
 
 <!-- results_table.py:netlists -->
+| Figure | Unit | Limit | Extracted (sp, noise) | Drawn devices (drawn) | pre_layout=1 bound (fullcap) |
+|---|---|---|---|---|---|
+| S11, worst over the band and pads | dB | <= -9 | -18.83 / -15.78 (ff_cold) | -19.44 / -17.22 (ff_cold) | -14.04 / -11.96 (ss_hot) |
+| S21 at 2.45 GHz | dB | >= 10 | 15.62 / 13.57 (ss_hot) | 15.66 / 13.36 (ss_hot) | 14.71 / 12.99 (ss_hot) |
+| NF at 2.45 GHz | dB | <= 4 | 1.63 / 2.05 (ss_hot) | 1.69 / 2.13 (ss_hot) | 1.90 / 2.36 (ss_hot) |
+| K min, 0.1 to 10 GHz |  | >= 1 | 26.06 / 22.54 (ff_hot) | 20.36 / 18.79 (ff_hot) | 25.76 / 21.93 (ff_hot) |
+| G1's capacitance | fF | reported | 512.74 / 545.49 (ff_cold) | 507.66 / 543.37 (ff_cold) | 588.97 / 626.27 (ff_cold) |
+| C_ESD | fF | reported | 82.28 / 84.84 (ss_hot) | 98.01 / 99.76 (ss_hot) | 110.14 / 112.08 (ss_hot) |
+
+Each cell the tt value / the worst over the corners run (its corner), the worst by the row's limit, the greatest capacitance; run: signoff run signoff/sagrin.toml. S11, S21, NF and K min from its rows; the capacitances from benches/cin.sp in the drawn and fullcap logs (signoff's netlist's in the drawn log).
 <!-- /results_table.py:netlists -->
 
 ### 4.1 Run
 
 The values above come from `signoff run signoff/sagrin.toml` in `make
-test`. The same run's worst values and where they fall are in the
+test`, run by `bash .ci/run` in a clean clone with an empty HOME on
+2026-12-25. The same run's worst values and where they fall are in the
 README's table of results.
 
 ### 4.2 Curves
@@ -238,6 +272,25 @@ bench), the following table gives each lv device's peak stress in each
 mode.
 
 <!-- results_table.py:zapstress -->
+| Device | Stress | Limit (V) | PS | NS | PD | ND |
+|---|---|---|---|---|---|---|
+| M1 | gate-source | 3.2 | 3.82 / 4.25 (ss_hot) | 2.27 / 2.48 (ss_hot) | 2.27 / 2.48 (ss_hot) | 2.27 / 2.48 (ss_hot) |
+| M1 | gate-bulk | 3.2 | 4.05 / 4.48 (ss_hot) | 2.27 / 2.48 (ss_hot) | 2.27 / 2.48 (ss_hot) | 2.27 / 2.48 (ss_hot) |
+| M1 | gate-drain | 3.2 | 3.64 / 4.04 (ss_hot) | 2.04 / 2.35 (ff_hot) | 2.27 / 2.48 (ss_hot) | 3.65 / 4.06 (ss_hot) |
+| M1 | drain-source | 1.5 | 0.30 / 0.35 (ss_cold) | 0.94 / 1.00 (ff_cold) | 0.30 / 0.35 (ss_cold) | 1.39 / 1.60 (ss_hot) |
+| M2 | drain-source | 1.5 | 1.13 / 1.32 (ss_hot) | 0.37 / 0.43 (ss_cold) | 0.46 / 0.51 (ff_cold) | 0.56 / 0.64 (ss_cold) |
+| M2 | gate-source | 1.5 | 1.29 / 1.48 (ss_hot) | 0.36 / 0.42 (ss_cold) | 0.44 / 0.49 (ff_cold) | 0.52 / 0.61 (ss_cold) |
+| M2 | gate-drain | 1.5 | 0.29 / 0.29 (tt) | 0.02 / 0.02 (ff_hot) | 0.02 / 0.02 (ff_cold) | 0.05 / 0.06 (ss_cold) |
+| M3 | drain-source | 1.5 | 0.93 / 1.00 (ss_cold) | 0.00 / 0.00 (ss_cold) | 0.05 / 0.10 (ff_hot) | 0.72 / 0.79 (ss_cold) |
+| M3 | gate-source | 1.5 | 0.71 / 0.78 (ss_cold) | 0.00 / 0.01 (ff_hot) | 0.05 / 0.10 (ff_hot) | 0.71 / 0.78 (ss_cold) |
+| M3 | gate-drain | 1.5 | 0.36 / 0.36 (ss_hot) | 0.00 / 0.01 (ff_hot) | 0.02 / 0.03 (ff_cold) | 0.03 / 0.03 (tt) |
+| M4 | drain-source | 1.5 | 1.06 / 1.21 (ss_hot) | 0.00 / 0.00 (ff_hot) | 0.00 / 0.00 (ff_hot) | 1.32 / 1.53 (ss_hot) |
+| M4 | gate-source | 1.5 | 0.52 / 0.61 (ss_hot) | 0.85 / 0.91 (ss_cold) | 0.47 / 0.53 (ss_hot) | 0.85 / 0.91 (ss_cold) |
+| M4 | gate-drain | 1.5 | 0.80 / 0.87 (ss_hot) | 0.85 / 0.91 (ss_cold) | 0.47 / 0.53 (ss_hot) | 2.17 / 2.33 (ss_hot) |
+| MB | drain-source (= gate-source; gate-drain nil) | 1.5 | 0.52 / 0.61 (ss_hot) | 0.85 / 0.91 (ss_cold) | 0.47 / 0.53 (ss_hot) | 0.85 / 0.91 (ss_cold) |
+| Rail | VDD to VSS at the pins | 3.0 | 1.79 / 2.03 (ss_hot) | 0.00 / 0.00 (ff_hot) | 0.05 / 0.10 (ff_hot) | 1.83 / 2.07 (ss_hot) |
+
+Peak magnitude in V under a 2 kV HBM zap into RFIN (bench zapin), each cell the tt value / the greatest over the corners run (its corner); run: signoff run signoff/sagrin.toml, on the extracted blocks (esd, core, bias, clamp) with the buffer on its schematic.
 <!-- /results_table.py:zapstress -->
 
 Three stress rows are not met and stand in section 10, each after at least
@@ -265,20 +318,24 @@ F − 1.
 
 | Figure | With ESD | Without ESD |
 |---|---|---|
-| NF (dB) | 1.5236 | 1.2770 |
-| Re{Zi1'} (ohm) | 49.317 | 49.629 |
-| S11 at 2.45 GHz (dB) | −29.25 | −28.53 |
-| share of M1 | 0.1191 | 0.1030 |
-| share of Ld | 0.1035 | 0.0706 |
-| share of L_G | 0.0797 | 0.0790 |
-| share of M2 | 0.0315 | 0.0276 |
-| share of M3 (follower) | 0.0253 | 0.0176 |
-| share of MN and MP (ESD) | 0.0116 | |
-| share of R_B | 0.0078 | 0.0079 |
+| NF (dB) | 1.4312 | 1.2051 |
+| Re{Zi1'} (ohm) | 49.922 | 49.966 |
+| S11 at 2.45 GHz (dB) | −27.80 | −27.78 |
+| share of M1 (two PCells) | 0.1130 | 0.0896 |
+| share of Ld | 0.0891 | 0.0610 |
+| share of L_G | 0.0808 | 0.0807 |
+| share of Ls | 0.0206 | 0.0198 |
+| share of M2 | 0.0184 | 0.0162 |
+| share of M1's gate bus and drawn gate resistance (XRgb) | 0.0156 | 0.0209 |
+| share of M3 (follower, two PCells) | 0.0160 | 0.0111 |
+| share of MN and MP (ESD) | 0.0119 | |
+| share of R_B | 0.0083 | 0.0084 |
+| share of M2's and M3's gate resistance | 0.0039 | 0.0031 |
+| the rest | 0.0127 | 0.0091 |
 
-The penalty is 0.2465 dB against the specification's 0.5 dB. Most of it is
+The penalty is 0.2262 dB against the specification's 0.5 dB. Most of it is
 not the diodes' own noise (0.012 of F − 1) but gain: the larger Re{Zi1}
-gives the input stage less Gm, so Ld, M2 and the follower count for more.
+gives the input stage less Gm, so M1, Ld and the follower count for more.
 
 ## 7. Layout and area
 
@@ -294,8 +351,8 @@ and each block's drawn area, from those configurations' runs in the same
 |---|---|---|---|---|---|---|---|
 | sagrin_bias | m4_ratio | >= 9 and <= 11 | A/A | 10.01 | 9.629 | 10.36 | 2909.1 |
 | sagrin_bias | m4_ratio_mismatch (30 samples) | >= 9 and <= 11 | A/A | 10.81 |  |  | 2909.1 |
-| sagrin_clamp | clamp_vdd_peak | <= 3 | V | 1.883 | 2.084 | 1.7 | 249984.0 |
-| sagrin_core | re_zi1 | >= 50 | ohm | 156.1 | 145.8 | 175.5 | 3143.1 |
+| sagrin_clamp | clamp_vdd_peak | <= 3 | V | 1.302 | 1.434 | 1.172 | 336038.4 |
+| sagrin_core | re_zi1 | >= 50 | ohm | 116.4 | 105.3 | 136.8 | 3102.7 |
 | sagrin_esd | c_esd | <= 90 | fF | 82.45 | 84.96 | 80.26 | 451.5 |
 <!-- /results_table.py:blocks -->
 
@@ -357,11 +414,11 @@ lines name their deck and netlist).
 <!-- results_table.py:model -->
 | Corner | gain_db (dB) | nf_db (dB) | ip1db_dbm (dBm) |
 |---|---|---|---|
-| tt | 14.7323 | 1.6205 | -23.2769 |
-| ss_hot | 12.3309 | 2.0536 | -21.4275 |
-| ss_cold | 13.1794 | 1.3806 | -22.2973 |
-| ff_cold | 13.4726 | 1.3196 | -21.5324 |
-| ff_hot | 13.0338 | 1.9321 | -20.9782 |
+| tt | 15.6184 | 1.6283 | -23.9857 |
+| ss_hot | 13.5720 | 2.0522 | -22.5831 |
+| ss_cold | 14.0576 | 1.3704 | -23.2565 |
+| ff_cold | 14.3894 | 1.2974 | -22.4513 |
+| ff_hot | 14.3057 | 1.9197 | -22.0754 |
 <!-- /results_table.py:model -->
 
 `make model` runs the testbench in both simulators on the cases in
@@ -389,8 +446,10 @@ run.
 <!-- results_table.py:pending -->
 | Item | Reason |
 |---|---|
-| sagrin:spec:m1_gate_zap | unmet after three attempts (3 of 3): M1's peak gate voltage under a 2 kV HBM zap on RFIN, positive to VSS (PS), is 4.17 V at tt and 4.61 V at ss_hot (zapin in the clean-clone sign-off of 2026-12-24, blocks extracted, the clamp's drawn strap path of 0.068 ohm) against 3.2 V. Bound of the series path (make zapin-bound, ss_hot, the clamp bypassed by 1 mohm): 2.59 V from the diode branch alone (junction, its 1.0 ohm hand on-resistance, the straps), which leaves 0.61 V for the clamp, its turn-on and the undrawn route, where the clamp NMOS alone takes about 1.8 V at 1.29 A. Best trial 4.48 V (a boosted clamp driver, attempt 3, not adopted). Records: docs/attempts/m1_gate_zap-1.md to -3.md and m1_gate_zap-bound.md |
+| sagrin:spec:m1_gate_zap | unmet after three attempts (3 of 3): M1's peak gate voltage (to source, to bulk and to drain) under a 2 kV HBM zap on RFIN, positive to VSS (PS), is 4.05 V at tt and 4.48 V at ss_hot, to bulk (`signoff sim signoff/sagrin.toml zap zapin --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, 2026-12-25, extracted blocks, the 25 mm clamp with C_G 96 pF behind the route's 0.15 ohm a side and its drawn straps) against 3.2 V; gate to drain 4.06 V in ND at ss_hot. Bound of the series path (make zapin-bound, ss_hot, the pins' rails joined by 1 mohm, which leaves out the clamp, its straps and the route): 2.50 V from the diode branch alone (junction and its 1.0 ohm hand on-resistance), which leaves 0.70 V for the clamp, its turn-on, its straps and the undrawn route, where the clamp NMOS alone takes about 1.4 V at 1.29 A with its gate at the rail. Best trial 4.48 V before the 25 mm clamp (a boosted clamp driver, attempt 3, not adopted). Records: docs/attempts/m1_gate_zap-1.md to -3.md and m1_gate_zap-bound.md; the 25 mm clamp and C_G: docs/attempts/zapin-1.md and -4.md |
+| sagrin:spec:zapin_m1 | unmet after four recorded attempts: M1's peak /Vds/ under a 2 kV HBM zap on RFIN is 1.60 V at ss_hot and 1.52 V at ff_hot in ND (VDD grounded, RFIN negative), met at tt (1.39 V) and the cold corners, against 1.5 V (`signoff sim signoff/sagrin.toml zap zapin --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, 2026-12-25, extracted blocks, buffer on its schematic). In ND M1 is off with its gate at RFIN and M2 on, so M1 takes the rail (2.07 V at ss_hot, of which about 0.47 V is the route's hand estimate and the clamp's drawn straps) less one threshold; more gate coupling on the clamp gains less each time (C_G 144 pF: 1.56 V), even a clamp gate tied to the rail leaves 1.47 V, and holding the cascode's gate between the rails moves the stress to M2 (1.91 V). Best figure of the design 1.60 V (ss_hot). Records: docs/attempts/zapin-1.md to -4.md |
+| sagrin:spec:zapin_m4 | unmet after four recorded attempts: M4's peak /Vgd/ under a 2 kV HBM zap on RFIN, negative with VDD grounded (ND), is 2.33 V at ss_hot, 2.17 V at tt and at least 2.01 V at every corner, against 1.5 V (`signoff sim signoff/sagrin.toml zap zapin --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, 2026-12-25, extracted blocks, buffer on its schematic). G1 follows RFIN below VSS and draws IREF 0.8 V below VSS through R_B, while ISNK stays charged about 1.3 to 1.56 V above VSS with M3 on and M4 off. M4's gate behind 200 kohm and 10 pF gave 1.65 V at ss_hot (1.44 V at tt) in a scratch run, not drawn; its Vds alone stays about 1.5 V at ss_hot. Best figure of the design 2.33 V (ss_hot); best trial 1.53 V (that RC with the clamp's gate tied to the rail, a bound). Records: docs/attempts/zapin-1.md to -4.md |
 | differential | not built yet: the differential version sharing one clamp |
-| extraction_pre_layout | tool: signoff's extraction gives every rfmode MOS pre_layout=0, which takes the kit's pre-layout overlap and charge-length terms (lov, dlq) and gate fringe (cfrw) out of the model, and Magic's capacitance extraction does not put them back: G1's capacitance on the core at tt (S1, D2, G2 at AC ground, Cex in) is 412 fF extracted and 520 fF with the same extracted netlist at pre_layout=1, C_ESD 82 fF against 110 fF (fullcap at tt, benches/cin.sp on both netlists). Every locked row is judged on signoff's netlist, and the match is centred on the mean of the two netlists (sizing/match.py); own check in its stead: the bench fullcap (benches/fullcap.py) runs the sp and noise decks on the same extracted netlist with pre_layout=1 restored on every MOS that the extraction gave pre_layout=0, at every corner and pad, under the project rows s11_fullcap, s21_fullcap, nf_fullcap and stability_fullcap |
+| extraction_pre_layout | tool: signoff's extraction simulates every MOS finger by finger at pre_layout=0, which takes the kit's overlap and charge-length terms (lov, dlq) out of the model, and Magic's capacitance extraction does not put them back. Against the drawn devices (the same extracted netlist with each device's fingers merged back into the schematic's instances at pre_layout=1, Magic's wiring kept), benches/cin.sp at each corner's own bias reads G1's capacitance (M1, Cex, wiring) 512.7 fF on signoff's netlist and 507.7 fF drawn at tt (+1.0%; 485.3 against 478.5 fF at ss_hot), so signoff's netlist is right for M1 within 1.5%, but C_ESD 82.3 fF against 98.0 fF (-16%; 84.8 against 99.8 fF at ss_hot): signoff's netlist still leaves out a sixth of the ESD's capacitance, which the match absorbs (`signoff sim signoff/sagrin.toml drawn --corner tt --samples 0`, and at ss_hot, 2026-12-24, extracted blocks). The per-finger pre_layout=1 bound reads 589.0 fF and 110.1 fF at tt (bench fullcap). Every locked row is judged on signoff's netlist and the match is centred on the drawn devices (sizing/match.py); own check in its stead: the bench drawn (benches/fullcap.py drawn) runs the sp, noise, nfmin and cin decks on the drawn devices at every corner and pad under the project rows s11_drawn, s21_drawn, nf_drawn, stability_drawn and c_esd_drawn (at most the 98.0 fF the match is centred on plus 10%), and the bench fullcap the same decks on the high-capacitance bound under s11_fullcap, s21_fullcap, nf_fullcap and stability_fullcap |
 | netlist_label | tool: signoff's spec check and values.csv call every figure of the chip 'on the schematic' (or 'configured') although esd, core, bias and clamp are simulated from their extracted netlists (the run's cells.spice holds them, 'extracted by Magic' or 'by the project'); only the buffer is on its schematic. Own check in its stead: docs/results_table.py names the netlist from the configuration's [[cell]] layout keys, and nfpen as the schematic of both variants |
 <!-- /results_table.py:pending -->

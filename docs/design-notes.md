@@ -669,7 +669,7 @@ the clamp is off.
   units of two rows of 50 fingers (w=625u) about a shared VDD landing, each
   row with its own substrate tie, and written as the same 40 instances.
   Its off-state leakage at 85 C is the larger part of the clamp's (leak;
-  174 nA at ff_hot).
+  174 nA at the fast corners, 85 C and 1.26 V).
 - C_G and R_G: 96 pF of MIM (twelve of 148.5 um x 36 um in two rows, the
   lower across the VDD rail) from VDD to the clamp's gate, so that the gate
   rises with a zap's edge before the inverters have a supply, and 40 kohm
