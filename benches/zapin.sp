@@ -93,8 +93,8 @@ foreach mode ps ns pd nd
   let m4_vds_{$mode}_v = vecmax(abs(v(xdut.isnk) - v(VSS)))
   let m4_vgs_{$mode}_v = vecmax(abs(v(IREF) - v(VSS)))
   let m4_vgd_{$mode}_v = vecmax(abs(v(IREF) - v(xdut.isnk)))
-  * MB diode-connected: Vgs = Vds, Vgd nil
-  let mb_vds_{$mode}_v = vecmax(abs(v(IREF) - v(VSS)))
+  * MB diode-connected: Vds = Vgs, M4's gate to source; Vgd nil
+  let mb_vds_{$mode}_v = m4_vgs_{$mode}_v
   * rail at the pins, and the zap
   let vdd_{$mode}_v = vecmax(abs(v(VDD) - v(VSS)))
   let hbm_{$mode}_a = vecmax(abs(i(lhbm)))

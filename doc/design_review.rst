@@ -204,7 +204,7 @@ costs margin or leaves a figure unshown; *minor* is documentation.
    * - R-11 The schematic and the twin count every finger's edges
      - M1 as 50 instances of ng=1 under rfmode=1: Cgg 327 fF at pre_layout=1 against 245 to 261 fF for its drawn PCells (2 x ng=25); the ESD 85.6 fF per finger at pre_layout=1 against 73.5 fF as its PCells; the match was centred about 40 fF above the drawn devices
      - serious
-     - M1, M2 and M3 as their drawn PCells at rfmode=0 (Cgg within 0.1% of the PCells alone), their drawn gate resistance in the top from the core's GDS (layout/gate_resistance.py: 1.468, 5.162 and 3.989 ohm); the drawn-device netlist (layout/merge_fingers.py --drawn) and the bench drawn; the match centred on it (Cex 11 um, Ld 2.2 nH, Cd 33.3 um, Ls 2.575 nH and L_G 7.929 nH, then 2.564 and 7.921 nH with the clamp's route and C_G in the top); extraction_pre_layout rewritten with the comparison
+     - M1, M2 and M3 as their drawn PCells at rfmode=0 (Cgg within 0.1% of the PCells alone), their drawn gate resistance in the top from the core's GDS (layout/gate_resistance.py: 1.468, 5.162 and 3.989 ohm); the drawn-device netlist (layout/merge_fingers.py --drawn) and the bench drawn; the match centred on it (Cex 11 um, Ld 2.2 nH, Cd 33.3 um, Ls 2.564 nH and L_G 7.921 nH as rebuilt from the sources; the 2.575 and 7.929 nH first committed were not rebuilt after the last change); extraction_pre_layout rewritten with the comparison
      - forms record; project rows s11_drawn, s21_drawn, nf_drawn, stability_drawn at every corner and pad beside the locked rows and the fullcap bound; pytest (merge_fingers, gate_resistance, forms)
      - M1 Cgg 245.3 fF in the chosen form, 261.0 fF drawn at rfmode=1, 302.7 fF per finger at pre_layout=1. Drawn devices at tt: S11 -19.44 dB, S21 15.66 dB, NF 1.688 dB against NFmin 1.624 dB; worst S11 -17.22 dB (ff_cold); bound worst S11 -11.96 dB (ss_hot); signoff's G1 512.7 fF against 507.7 fF drawn. nf_penalty 0.2262 dB (schematic). Every RF row met on the three netlists
      - forms; sign-off (sp, noise, drawn, fullcap, nfpen)

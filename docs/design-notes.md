@@ -1168,10 +1168,10 @@ and D2 at AC ground, each corner's own bias); the signoff's rows of G1 and
 C_ESD come from the same bench's run on signoff's netlist. nfpen at tt
 (schematic, both variants) read a penalty of 0.2317 dB.
 
-With the route's estimate and the clamp's straps moved into the top and
-C_G 96 pF on the clamp (the zap work below), `make sizing` moved the match
-to Ls 2.564 nH and L_G 7.921 nH (cells/match.params, 2026-12-25); the
-sign-off's figures of that design are the datasheet's.
+The match committed with this table was not the one its sources give:
+rebuilt by `make sizing` it is Ls 2.564 nH and L_G 7.921 nH
+(cells/match.params, 2026-12-25; see "The committed match not rebuilt"
+below). The sign-off's figures of that design are the datasheet's.
 
 ## The low-voltage devices under the RFIN zap
 
@@ -1245,10 +1245,13 @@ under the zaps both conduct while their gate is high, and the channel then
 holds the oxide at Vgs and Vgd, which the rows judge. Not printed; to be
 read if a zap mode is found with either device off and its gate high.
 
-**The committed match behind the top it was sized on.** Symptom: the
-clean-clone CI run ended SIGNOFF FAIL on rebuilt: cells/match.params
-differed from the one `make sizing` built (Ls 2.5751 against 2.5638 nH).
-Cause: the sizing simulates the whole top, and the route's resistors, the
-straps and C_G changed VDD's AC ground after the match was last written.
-Fix: the rebuilt match.params committed; a change to the top or the clamp
-is followed by `make params`.
+**The committed match not rebuilt.** Symptom: the clean-clone CI run
+ended SIGNOFF FAIL on rebuilt: cells/match.params differed from the one
+`make sizing` built (Ls 2.5751 against 2.5638 nH, ls_esd_sch 1.8754
+against 1.8689 nH). Cause: the file committed with the match centred on
+the drawn devices was not rebuilt after the last change to its sources in
+that work; which change, is not traced. The route, the straps and C_G have
+no part in it: the schematic sizing (`python3 sizing/match.py` without
+--extracted) gives the same file on the top and clamp before and after
+them (2026-12-25). Fix: the rebuilt match.params committed; `make params`
+after any change to the cells that the sizing reads.
