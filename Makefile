@@ -111,7 +111,7 @@ forms:
 # The real-number model in Icarus and Verilator, self-checking on its test
 # cases (model/Makefile); model-run does the same on the parameter tables
 # that the chip's sign-off just made, one a corner (its model bench).
-RUN_TABLES = $(wildcard build/signoff/sagrin/spec/model/*/*.params)
+RUN_TABLES = $(wildcard build/signoff/sagrin/spec/model/*/*.params build/signoff/sagrin_diff/spec/model/*/*.params)
 
 model:
 	$(MAKE) -C model
@@ -120,12 +120,17 @@ model-run:
 	@[ -n "$(RUN_TABLES)" ] || { echo "make: no model tables from a sign-off run (build/signoff/sagrin/spec/model/); run make signoff first"; exit 1; }
 	$(MAKE) -C model TABLES="$(abspath $(RUN_TABLES))"
 
-# The model's parameter tables for users, from the last sign-off run:
-# model/params/CORNER.params (not committed).
+# The model's parameter tables for users, from the last sign-off runs:
+# model/params/CORNER.params and model/params/diff/CORNER.params (not
+# committed).
+SE_TABLES   = $(wildcard build/signoff/sagrin/spec/model/*/*.params)
+DIFF_TABLES = $(wildcard build/signoff/sagrin_diff/spec/model/*/*.params)
+
 model-params:
-	@[ -n "$(RUN_TABLES)" ] || { echo "make: no model tables from a sign-off run (build/signoff/sagrin/spec/model/); run make signoff first"; exit 1; }
-	@mkdir -p model/params
-	cp $(RUN_TABLES) model/params/
+	@[ -n "$(SE_TABLES)" ] && [ -n "$(DIFF_TABLES)" ] || { echo "make: no model tables from both chips' sign-off runs (build/signoff/sagrin*/spec/model/); run make signoff first"; exit 1; }
+	@mkdir -p model/params/diff
+	cp $(SE_TABLES) model/params/
+	cp $(DIFF_TABLES) model/params/diff/
 
 # The datasheet's plots, the layout among them, from a sign-off run
 # (committed: doc/plots/*.png).

@@ -3,6 +3,7 @@
 #  model.py  Model bench: transistors, parameter table, model
 # ==========================================================================
 
+import argparse
 import math
 import os
 import re
@@ -23,17 +24,36 @@ DECKS = (
     ("benches/noise.sp", "nf_db",     "nf_db"),
     ("benches/p1db.sp",  "ip1db_dbm", "ip1db_dbm"),
 )
-TOP_INCLUDE = re.compile(r"^\s*\.include\s+\.\./cells/sagrin\.sp\s*$", re.IGNORECASE)
+# The differential chip's decks; its sp deck's figures come from its post
+# script, in the same run folder
+DIFF_DECKS = (
+    ("benches/sp_diff.sp",    "s21_db",    "gain_db"),
+    ("benches/noise_diff.sp", "nf_db",     "nf_db"),
+    ("benches/p1db_diff.sp",  "ip1db_dbm", "ip1db_dbm"),
+)
+DIFF_POST = {"benches/sp_diff.sp": "benches/mixed_mode.py"}
+TOP_INCLUDE = re.compile(r"^\s*\.include\s+\.\./cells/(sagrin\w*)\.sp\s*$", re.IGNORECASE)
 LOCAL_INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
 MODEL_SOURCES = ("model/sagrin_constants.sv", "model/sagrin_params.sv", "model/sagrin_measure.sv",
                  "model/sagrin_lna.sv", "model/sagrin_lna_tb.sv")
 MODEL_FIGURES = ("gain_db", "nf_db", "ip1db_dbm")
-UNITS = {"gain_db": "dB", "nf_db": "dB", "ip1db_dbm": "dBm"}
+UNITS = {"gain_db": "dB", "nf_db": "dB", "ip1db_dbm": "dBm", "r0_ohm": "ohm"}
 WHAT = {"gain_db": "S21 at 2.45 GHz, sp deck",
         "nf_db": "NF at 2.45 GHz from .noise, noise deck",
-        "ip1db_dbm": "input 1 dB point of a 2.45 GHz tone, p1db deck"}
+        "ip1db_dbm": "input 1 dB point of a 2.45 GHz tone, p1db deck",
+        "r0_ohm": "source and load of these figures"}
 CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp", "sagrin_buffer")
+DIFF_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias2", "sagrin_decap", "sagrin_clamp",
+              "sagrin_buffer")
+
+# Each chip: its top, leaf cells, decks and reference impedance. The
+# differential figures refer to the 100 ohm differential source and load.
+VARIANTS = {
+    "single": dict(top="sagrin", cells=CELLS, decks=DECKS, post={}, r0_ohm=50.0),
+    "diff":   dict(top="sagrin_diff", cells=DIFF_CELLS, decks=DIFF_DECKS, post=DIFF_POST,
+                   r0_ohm=100.0),
+}
 CELL_LINE = re.compile(r"^\*\s+(sagrin_\w+)(?:,\s+(extracted by .+?))?\s*$")
 
 
@@ -69,19 +89,27 @@ def describe_netlist(origin):
     return "; ".join(f"{', '.join(names)} {how}" for how, names in sorted(groups.items()))
 
 
-def top_lines(top_text):
-    """Cell includes dropped, rest absolute"""
+def top_lines(top_text, cells=CELLS):
+    """Cell includes dropped, a nested top's lines inlined, the rest absolute"""
     out = []
     for line in top_text.splitlines():
         m = LOCAL_INCLUDE.match(line)
         if not m:
             out.append(line)
-        elif m.group(2) not in {f"{c}.sp" for c in CELLS}:
-            out.append(f".include {os.path.normpath(os.path.join(ROOT, 'cells', m.group(2)))}")
+            continue
+        name = m.group(2)
+        path = os.path.normpath(os.path.join(ROOT, "cells", name))
+        if name in {f"{c}.sp" for c in cells}:
+            continue
+        if name.startswith("sagrin") and name.endswith(".sp"):
+            out += top_lines(match.read_text(path, f"cells/{name}"), cells)
+        else:
+            out.append(f".include {path}")
     return out
 
 
-def transistor_deck(deck_text, deck_path, header, netlist, top_text, params=None):
+def transistor_deck(deck_text, deck_path, header, netlist, top_text, params=None, top="sagrin",
+                    cells=CELLS):
     """The corner's header follows the deck's default .params, so the corner's
     values win; `params` come after the header and win over both."""
     lines = deck_text.splitlines()
@@ -89,8 +117,9 @@ def transistor_deck(deck_text, deck_path, header, netlist, top_text, params=None
         raise BenchError(f"{deck_path} is empty")
     body, found = [], False
     for line in lines[1:]:
-        if TOP_INCLUDE.match(line):
-            body += [f".include {netlist}"] + top_lines(top_text)
+        m = TOP_INCLUDE.match(line)
+        if m and m.group(1) == top:
+            body += [f".include {netlist}"] + top_lines(top_text, cells)
             found = True
             continue
         m = LOCAL_INCLUDE.match(line)
@@ -101,7 +130,7 @@ def transistor_deck(deck_text, deck_path, header, netlist, top_text, params=None
             body += [f".param {name}={value:.6g}" for name, value in (params or {}).items()]
         body.append(line)
     if not found:
-        raise BenchError(f"{deck_path} does not include ../cells/sagrin.sp")
+        raise BenchError(f"{deck_path} does not include ../cells/{top}.sp")
     if f".include {header}" not in body:
         raise BenchError(f"{deck_path} has no .control section")
     return "\n".join([lines[0] + " (model bench)"] + body) + "\n"
@@ -110,8 +139,10 @@ def transistor_deck(deck_text, deck_path, header, netlist, top_text, params=None
 # --------------------------------------------------------------------------
 #  Parameter table
 # --------------------------------------------------------------------------
-def params_text(corner, values, netlist_line):
+def params_text(corner, values, netlist_line, r0_ohm=50.0):
     """Model parameter table"""
+    if not isinstance(r0_ohm, (int, float)) or not r0_ohm > 0:
+        raise BenchError(f"the reference impedance {r0_ohm!r} is not a positive resistance")
     for name in MODEL_FIGURES:
         v = values.get(name)
         if not isinstance(v, (int, float)) or not math.isfinite(v):
@@ -119,6 +150,7 @@ def params_text(corner, values, netlist_line):
     rows = [f"{name:<12}{values[name]:>10.4f}  {UNITS[name]:<4}  "
             f"{WHAT[name]}, model bench at {corner}: {netlist_line}"
             for name in MODEL_FIGURES]
+    rows.append(f"{'r0_ohm':<12}{r0_ohm:>10.1f}  {UNITS['r0_ohm']:<4}  {WHAT['r0_ohm']}")
     return "\n".join([
         "# " + "=" * 74,
         f"#  {corner}.params  Sagrin model parameters at corner {corner}",
@@ -139,11 +171,12 @@ def s21_error_db(model_gain_db, transistor_s21_db):
 # --------------------------------------------------------------------------
 #  Runs
 # --------------------------------------------------------------------------
-def run_tool(argv, cwd, log, what):
+def run_tool(argv, cwd, log, what, env=None):
     """Output logged and returned"""
     if shutil.which(argv[0]) is None:
         raise BenchError(f"{argv[0]} is not on PATH")
-    p = subprocess.run(argv, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    p = subprocess.run(argv, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                       env=env)
     with open(log, "w") as fh:
         fh.write(p.stdout)
     if p.returncode != 0:
@@ -165,7 +198,7 @@ def run_model(params_path, rdir):
         raise BenchError(str(e)) from None
 
 
-def corner_inputs(env, bench, extra):
+def corner_inputs(env, bench, extra, cells=CELLS):
     """Header, netlist, run folder and netlist text from signoff, the
     netlist's origin per cell, then the values named in extra"""
     try:
@@ -175,24 +208,32 @@ def corner_inputs(env, bench, extra):
         raise BenchError(f"{e.args[0]} is not set: the {bench} bench runs under signoff") from None
     header, netlist, rdir = (os.path.abspath(p) for p in (header, netlist, rdir))
     netlist_text = match.read_text(netlist, "$SIGNOFF_NETLIST")
-    origin = netlist_origin(netlist_text, CELLS)
+    origin = netlist_origin(netlist_text, cells)
     return (header, netlist, rdir, netlist_text, origin, *values)
 
 
-def run(env=os.environ):
+def run(env=os.environ, variant="single"):
+    chip = VARIANTS[variant]
     header, netlist, rdir, netlist_text, origin, corner = corner_inputs(
-        env, "model", ("SIGNOFF_CORNER",))
-    top_text = match.read_text(os.path.join(ROOT, "cells", "sagrin.sp"), "cells/sagrin.sp")
+        env, "model", ("SIGNOFF_CORNER",), chip["cells"])
+    top_path = os.path.join(ROOT, "cells", f"{chip['top']}.sp")
+    top_text = match.read_text(top_path, f"cells/{chip['top']}.sp")
 
     transistors = {}
-    for deck_path, figure, parameter in DECKS:
+    for deck_path, figure, parameter in chip["decks"]:
         name = os.path.splitext(os.path.basename(deck_path))[0]
         deck = transistor_deck(match.read_text(os.path.join(ROOT, deck_path), deck_path),
-                               deck_path, header, netlist, top_text)
+                               deck_path, header, netlist, top_text, top=chip["top"],
+                               cells=chip["cells"])
         with open(os.path.join(rdir, f"{name}.sp"), "w") as fh:
             fh.write(deck)
         log = run_tool(["ngspice", "-b", f"{name}.sp"], rdir,
                        os.path.join(rdir, f"{name}.log"), deck_path)
+        post = chip["post"].get(deck_path)
+        if post:
+            log = run_tool([sys.executable, os.path.join(ROOT, post)], rdir,
+                           os.path.join(rdir, f"{name}.post.log"), post,
+                           env=dict(env, SIGNOFF_DIR=rdir))
         try:
             transistors[parameter] = match.read_figures(log, (figure,), deck_path)[figure]
         except match.SizingError as e:
@@ -200,14 +241,18 @@ def run(env=os.environ):
 
     params_path = os.path.join(rdir, f"{corner}.params")
     with open(params_path, "w") as fh:
-        fh.write(params_text(corner, transistors, describe_netlist(origin)))
+        fh.write(params_text(corner, transistors, describe_netlist(origin), chip["r0_ohm"]))
     model = run_model(params_path, rdir)
     return transistors, model
 
 
-def main(env=os.environ):
+def main(argv=None, env=os.environ):
+    ap = argparse.ArgumentParser(description="The real-number model against the transistors.")
+    ap.add_argument("--diff", action="store_true",
+                    help="the differential chip, its figures in 100 ohm")
+    a = ap.parse_args(argv)
     try:
-        transistors, model = run(env)
+        transistors, model = run(env, "diff" if a.diff else "single")
         error = s21_error_db(model["gain_db"], transistors["gain_db"])
     except (BenchError, match.SizingError) as e:
         print(f"model: error: {e}", file=sys.stderr)

@@ -17,13 +17,18 @@ VALUES = ROOT / "build" / "signoff" / "sagrin" / "spec" / "values.csv"
 RUN = "signoff run signoff/sagrin.toml"
 LIMITS = ROOT / "signoff" / "sagrin.limits.toml"
 
-# Benches with their own netlist
+CONFIG = ROOT / "signoff" / "sagrin.toml"
+
+# Benches with their own netlist; {drawn} and {schematic} name the cells
 OWN_NETLIST = {
     "nfpen": "schematic, both variants",
     "model": "model (Icarus), its table from the extracted blocks",
-    "fullcap": "extracted (esd, core, bias, clamp) at pre_layout=1, buffer schematic",
-    "drawn": "extracted (esd, core, bias, clamp) as the drawn devices, buffer schematic",
+    "fullcap": "extracted ({drawn}) at pre_layout=1, {schematic} schematic",
+    "drawn": "extracted ({drawn}) as the drawn devices, {schematic} schematic",
 }
+
+# The differential chip's tables, under markers named diff_TABLE
+DIFF_TABLES = ("summary", "corners", "netlists", "model")
 
 
 class TableError(Exception):
@@ -33,21 +38,32 @@ class TableError(Exception):
 # --------------------------------------------------------------------------
 #  Inputs
 # --------------------------------------------------------------------------
-def drawn_cells(config=ROOT / "signoff" / "sagrin.toml"):
+def drawn_cells(config=CONFIG):
     """Cells with a layout"""
     data = tomllib.loads(Path(config).read_text())
     return [c["name"] for c in data.get("cell", []) if c.get("layout")]
 
 
-def netlist_text(label, drawn):
+def schematic_cells(config=CONFIG):
+    """Library cells without a layout"""
+    data = tomllib.loads(Path(config).read_text())
+    drawn = drawn_cells(config)
+    return [c for c in data.get("library", {}).get("cells", []) if c not in drawn]
+
+
+def short_names(cells):
+    return ", ".join(c.removeprefix("sagrin_") for c in cells)
+
+
+def netlist_text(label, drawn, schematic=("sagrin_buffer",)):
     """signoff writes 'schematic' when any cell of the bench is on its schematic
     (the buffer) and 'configured' when the deck names its own cells. The drawn
     cells are extracted in both."""
-    names = ", ".join(c.removeprefix("sagrin_") for c in drawn)
+    names = short_names(drawn)
     if not drawn:
         return label
     if label == "schematic":
-        return f"extracted ({names}), buffer schematic"
+        return f"extracted ({names}), {short_names(schematic)} schematic"
     if label == "configured":
         return "extracted (the deck's blocks)"
     return label
@@ -58,7 +74,7 @@ def corners_of(data):
     return [corner["name"] for corner in data.get("corner", [])]
 
 
-def rows_of(config=ROOT / "signoff" / "sagrin.toml"):
+def rows_of(config=CONFIG):
     """Locked rows, then the project's"""
     found = []
     for path in (LIMITS, config):
@@ -171,8 +187,11 @@ def limit_text(low, high):
     return " and ".join(parts) or "reported"
 
 
-def source_text(figure, netlist, drawn):
-    return OWN_NETLIST.get(figure.split(".")[0], netlist_text(netlist, drawn))
+def source_text(figure, netlist, drawn, schematic=("sagrin_buffer",)):
+    own = OWN_NETLIST.get(figure.split(".")[0])
+    if own:
+        return own.format(drawn=short_names(drawn), schematic=short_names(schematic))
+    return netlist_text(netlist, drawn, schematic)
 
 
 def tt_worst_cell(points, low, high, what):
@@ -198,7 +217,7 @@ def row_limit(limits, name):
 # --------------------------------------------------------------------------
 #  Tables
 # --------------------------------------------------------------------------
-def table(rows, values, run, drawn=()):
+def table(rows, values, run, drawn=(), schematic=("sagrin_buffer",)):
     """Summary of every row"""
     lines = ["| Row | Figure | Limit | Unit | tt | Worst | Where | From | Run |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -212,7 +231,7 @@ def table(rows, values, run, drawn=()):
         tt_text = f"{worst(at_tt, low, high)[1]:.4g}" if at_tt else ""
         where, value, netlist = worst(points, low, high)
         lines.append(f"| {label} | {figure} | {limit_text(low, high)} | {unit} | {tt_text} | "
-                     f"{value:.4g} | {where} | {source_text(figure, netlist, drawn)} | {run} |")
+                     f"{value:.4g} | {where} | {source_text(figure, netlist, drawn, schematic)} | {run} |")
     return "\n".join(lines)
 
 
@@ -225,7 +244,7 @@ def corner_cells(points, corners, low, high):
     return cells
 
 
-def corner_table(rows, values, corners, drawn=()):
+def corner_table(rows, values, corners, drawn=(), schematic=("sagrin_buffer",)):
     """Worst value per corner"""
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | From |",
              "|---|---|---|" + "---|" * len(corners) + "---|"]
@@ -233,7 +252,7 @@ def corner_table(rows, values, corners, drawn=()):
         points = values.get(name, [])
         cells = corner_cells(points, corners, low, high)
         label = f"{name} (stretch)" if stretch else name
-        source = source_text(figure, points[0][2], drawn) if points else "not measured"
+        source = source_text(figure, points[0][2], drawn, schematic) if points else "not measured"
         lines.append(f"| {label} | {limit_text(low, high)} | {unit} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
 
@@ -358,9 +377,10 @@ NETLIST_ROWS = (("S11, worst over the band and pads", "dB", ("s11", "s11_drawn",
 NETLIST_CAPS = (("G1's capacitance", "cg1"), ("C_ESD", "cesd"))
 
 
-def netlists_table(rows, values, spec_dir, corners, run, what="values.csv"):
+def netlists_table(rows, values, spec_dir, corners, run, what="values.csv", caps=True):
     """signoff's extracted netlist, the drawn devices and the high-capacitance
-    bound side by side, at tt and at the worst corner"""
+    bound side by side, at tt and at the worst corner; with caps, the
+    capacitances of benches/cin.sp too"""
     limits = row_limits(rows)
     lines = ["| Figure | Unit | Limit | Extracted (sp, noise) | Drawn devices (drawn) | "
              "pre_layout=1 bound (fullcap) |", "|---|---|---|---|---|---|"]
@@ -372,6 +392,10 @@ def netlists_table(rows, values, spec_dir, corners, run, what="values.csv"):
                 raise TableError(f"{what}: no values of row {name}")
             cells.append(tt_worst_cell(values[name], *row_limit(limits, name), f"{what}, row {name}"))
         lines.append(f"| {figure} | {unit} | {limit_text(low, high)} | " + " | ".join(cells) + " |")
+    if not caps:
+        lines += ["", f"Each cell the tt value / the worst over the corners run (its corner), the worst by "
+                      f"the row's limit; run: {run}. From the rows of the three netlists."]
+        return "\n".join(lines)
     drawn = bench_points(spec_dir, "drawn", corners,
                          [f"{c}{end}" for _, c in NETLIST_CAPS for end in ("_extracted_ff", "_ff")],
                          "command.log")
@@ -424,22 +448,34 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Tables of results from a sign-off run")
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--run", default=RUN)
+    parser.add_argument("--config", default=str(CONFIG),
+                        help="the chip's configuration, for its rows and drawn cells")
+    parser.add_argument("--diff", action="store_true",
+                        help="the differential chip: its tables under diff_ markers")
     parser.add_argument("--update", nargs="*", default=[])
     args = parser.parse_args(argv)
     try:
-        rows, values, drawn = rows_of(), read_values(args.values), drawn_cells()
+        rows, values = rows_of(args.config), read_values(args.values)
+        drawn, schematic = drawn_cells(args.config), schematic_cells(args.config)
         corners = corners_of(tomllib.loads(LIMITS.read_text()))
         spec_dir = Path(args.values).parent
-        blocks = sorted(p for p in (ROOT / "signoff").glob("sagrin_*.toml")
-                        if not p.name.endswith(".limits.toml"))
-        tables = {"summary": table(rows, values, args.run, drawn),
-                  "corners": corner_table(rows, values, corners, drawn),
-                  "blocks": block_table(blocks, Path(args.values).parents[2]),
-                  "pending": pending_table(ROOT / "signoff" / "pending"),
-                  "model": model_table(spec_dir / "model", corners),
-                  "zapstress": zapstress_table(spec_dir, corners, rows, args.run, drawn),
-                  "netlists": netlists_table(rows, values, spec_dir, corners, args.run, args.values),
-                  "currents": currents_table(spec_dir, corners, args.run)}
+        if args.diff:
+            tables = {"diff_summary": table(rows, values, args.run, drawn, schematic),
+                      "diff_corners": corner_table(rows, values, corners, drawn, schematic),
+                      "diff_netlists": netlists_table(rows, values, spec_dir, corners, args.run,
+                                                      args.values, caps=False),
+                      "diff_model": model_table(spec_dir / "model", corners)}
+        else:
+            blocks = sorted(p for p in (ROOT / "signoff").glob("sagrin_*.toml")
+                            if tomllib.loads(p.read_text()).get("kind") == "analog")
+            tables = {"summary": table(rows, values, args.run, drawn, schematic),
+                      "corners": corner_table(rows, values, corners, drawn, schematic),
+                      "blocks": block_table(blocks, Path(args.values).parents[2]),
+                      "pending": pending_table(ROOT / "signoff" / "pending"),
+                      "model": model_table(spec_dir / "model", corners),
+                      "zapstress": zapstress_table(spec_dir, corners, rows, args.run, drawn),
+                      "netlists": netlists_table(rows, values, spec_dir, corners, args.run, args.values),
+                      "currents": currents_table(spec_dir, corners, args.run)}
         if not args.update:
             print("\n\n".join(tables.values()))
         for path in args.update:

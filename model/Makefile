@@ -12,10 +12,10 @@ CASES := $(ROOT)/tests/cases/model
 MODEL   := sagrin_constants.sv sagrin_params.sv sagrin_measure.sv sagrin_lna.sv
 MEASURE := sagrin_constants.sv sagrin_measure.sv measure_tb.sv
 
-# The typical and weak cases, or the tables given (make model-run passes a
-# sign-off run's)
-TABLES ?= $(CASES)/typical.params $(CASES)/weak.params
-GARBLED := $(filter-out $(CASES)/typical.params $(CASES)/weak.params,$(wildcard $(CASES)/*.params))
+# The typical and weak cases (50 ohm) and a typical one in 100 ohm, or the
+# tables given (make model-run passes a sign-off run's)
+TABLES ?= $(CASES)/typical.params $(CASES)/weak.params $(CASES)/typical_100ohm.params
+GARBLED := $(filter-out $(CASES)/typical.params $(CASES)/weak.params $(CASES)/typical_100ohm.params,$(wildcard $(CASES)/*.params))
 
 # ------------------------------------------------------------------------
 #  Simulators
@@ -33,6 +33,7 @@ VERILATOR_TB      := $(BUILD)/verilator/sagrin_lna_tb/sagrin_lna_tb
 all: $(ICARUS_MEASURE) $(ICARUS_TB) $(VERILATOR_MEASURE) $(VERILATOR_TB)
 	@BUILD="$(BUILD)" TABLES="$(TABLES)" GARBLED="$(GARBLED)" \
 	  TYPICAL="$(CASES)/typical.params" WEAK="$(CASES)/weak.params" \
+	  TYPICAL_100="$(CASES)/typical_100ohm.params" \
 	  MISSING="$(CASES)/no_such_table.params" bash cases.sh
 
 $(ICARUS_MEASURE): $(MEASURE)

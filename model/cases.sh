@@ -108,6 +108,9 @@ for simulator in icarus verilator; do
   run "$simulator" "$logs/weak_against_typical.log" "$testbench" "+sagrin_params=$WEAK" "+sagrin_expect=$TYPICAL"
   must_fail "$simulator" "weak model against typical table" "$logs/weak_against_typical.log" \
     "missed: gain_db nf_db ip1db_dbm"
+  run "$simulator" "$logs/typical_against_100ohm.log" "$testbench" "+sagrin_params=$TYPICAL" "+sagrin_expect=$TYPICAL_100"
+  must_fail "$simulator" "50 ohm model against 100 ohm table" "$logs/typical_against_100ohm.log" \
+    "the model's table refers to 50.0 ohm, the expected one to 100.0 ohm"
 done
 
 # ------------------------------------------------------------------------

@@ -51,7 +51,7 @@ module measure_tb;
     real record [];
     real amplitude;
     real x;
-    amplitude = dbm_to_amplitude(p_dbm);
+    amplitude = dbm_to_amplitude(p_dbm, 50.0);
     record    = new[64];
     foreach (record[i]) begin
       x         = amplitude * $cos(2.0 * PI * i / 8.0 + 0.2);
@@ -98,19 +98,23 @@ module measure_tb;
     record = tone(64, 8, 2.0, 0.7, 0.0);
     check("sine 2 V, power 2 V^2", noise_power(record), 2.0, 1e-9, 0);
 
-    // Noise figure from a variance (kT0 R0 FS/2 = 1.9619e-9 V^2 at 19.6 GHz)
-    check("kT0 R0 FS/2 at 0 dB gain, 3.0103 dB",
-          noise_figure_db(1.961902229e-9, 0.0, 19.6e9), 3.010299957, 1e-6, 0);
+    // Noise figure from a variance (kT0 r0 FS/2 = 1.9619e-9 V^2 in 50 ohm at 19.6 GHz)
+    check("kT0 r0 FS/2 at 0 dB gain, 3.0103 dB",
+          noise_figure_db(1.961902229e-9, 0.0, 19.6e9, 50.0), 3.010299957, 1e-6, 0);
     check("half that at 20 dB gain times 100, 1.7609 dB",
-          noise_figure_db(100.0 * 0.5 * 1.961902229e-9, 20.0, 19.6e9), 1.760912591, 1e-6, 0);
+          noise_figure_db(100.0 * 0.5 * 1.961902229e-9, 20.0, 19.6e9, 50.0), 1.760912591, 1e-6, 0);
+    check("the same variance in 100 ohm, 1.7609 dB",
+          noise_figure_db(1.961902229e-9, 0.0, 19.6e9, 100.0), 1.760912591, 1e-6, 0);
 
     // Power and amplitude
-    check("-40 dBm is 3.1623 mV", dbm_to_amplitude(-40.0), 3.16227766e-3, 1e-11, 0);
-    check("0.1 V is -10 dBm", amplitude_to_dbm(0.1), -10.0, 1e-9, 0);
+    check("-40 dBm is 3.1623 mV in 50 ohm", dbm_to_amplitude(-40.0, 50.0), 3.16227766e-3, 1e-11, 0);
+    check("-40 dBm is 4.4721 mV in 100 ohm", dbm_to_amplitude(-40.0, 100.0), 4.47213595e-3, 1e-11, 0);
+    check("0.1 V is -10 dBm in 50 ohm", amplitude_to_dbm(0.1, 50.0), -10.0, 1e-9, 0);
+    check("0.1 V is -13.0103 dBm in 100 ohm", amplitude_to_dbm(0.1, 100.0), -13.0102999566, 1e-9, 0);
 
     // Cubic at 13.98 dB and -23.02 dBm, a3 = 0.145 a1 / A1dB^2
     a1   = 5.0;
-    a1db = dbm_to_amplitude(-23.02);
+    a1db = dbm_to_amplitude(-23.02, 50.0);
     a3   = 0.145 * a1 / (a1db * a1db);
     check("cubic tone gain at -40 dBm, prediction against DFT",
           cubic_gain_db(a1, -a3, -40.0), cubic_tone_gain_db(20.0 * $log10(a1), -23.02, -40.0), 1e-6, 0);

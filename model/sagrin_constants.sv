@@ -8,6 +8,5 @@ package sagrin_constants;
 
   localparam real K_BOLTZMANN = 1.380649e-23;  // J/K
   localparam real T0          = 290.0;         // K, noise reference
-  localparam real R0          = 50.0;          // ohm, source and load
   localparam real PI          = 3.14159265358979323846;
 endpackage

@@ -32,6 +32,7 @@ module sagrin_lna #(
   real gain_db;
   real nf_db;
   real ip1db_dbm;
+  real r0_ohm;        // source and load the figures refer to
 
   real a1;            // small-signal gain, V/V
   real f;             // noise factor
@@ -43,7 +44,7 @@ module sagrin_lna #(
   real y_sat;         // the cubic's peak, V
 
   initial begin
-    read_table(table_path(PARAM_FILE), gain_db, nf_db, ip1db_dbm);
+    read_table(table_path(PARAM_FILE), gain_db, nf_db, ip1db_dbm, r0_ohm);
 
     // rf_in is half the EMF, which makes a1 S21 and gain_db the transducer gain
     a1 = 10.0 ** (gain_db / 20.0);
@@ -51,11 +52,11 @@ module sagrin_lna #(
     // Add only (F-1)kT0 over the Nyquist band. The source's kT0 belongs to
     // the block upstream.
     f           = 10.0 ** (nf_db / 10.0);
-    noise_sigma = $sqrt(K_BOLTZMANN * T0 * (f - 1.0) * R0 * FS_HZ / 2.0);
+    noise_sigma = $sqrt(K_BOLTZMANN * T0 * (f - 1.0) * r0_ohm * FS_HZ / 2.0);
 
     // A1dB = sqrt(0.145 |a1/a3|)
     p1db_w = 1.0e-3 * 10.0 ** (ip1db_dbm / 10.0);
-    a1db   = $sqrt(2.0 * R0 * p1db_w);
+    a1db   = $sqrt(2.0 * r0_ohm * p1db_w);
     a3     = 0.145 * a1 / (a1db * a1db);
     x_sat  = $sqrt(a1 / (3.0 * a3));
     y_sat  = 2.0 / 3.0 * a1 * x_sat;

@@ -44,6 +44,7 @@ module sagrin_lna_tb #(
   logic clk;
   real  rf_in;
   real  rf_out;
+  real  r0_ohm;   // the model's table's reference impedance
 
   sagrin_lna #(
     .PARAM_FILE (PARAM_FILE),
@@ -66,7 +67,7 @@ module sagrin_lna_tb #(
   task automatic tone_gain_db(input real p_dbm, output real gain_db);
     real amplitude;
     real record [];
-    amplitude = dbm_to_amplitude(p_dbm);
+    amplitude = dbm_to_amplitude(p_dbm, r0_ohm);
     record    = new[TONE_SAMPLES];
     for (int n = 0; n <= SETTLE_SAMPLES + TONE_SAMPLES; n++) begin
       @(negedge clk);
@@ -94,6 +95,8 @@ module sagrin_lna_tb #(
   real               table_gain_db;
   real               table_nf_db;
   real               table_ip1db_dbm;
+  real               table_r0_ohm;
+  real               unused_db;
   real               expected_gain_db;
   real               expected_ip1db_dbm;
   real               gain_db;
@@ -110,7 +113,13 @@ module sagrin_lna_tb #(
     // Expected figures; +sagrin_expect=PATH compares against another table
     expect_path = table_path(PARAM_FILE);
     void'($value$plusargs("sagrin_expect=%s", expect_path));
-    read_table(expect_path, table_gain_db, table_nf_db, table_ip1db_dbm);
+    read_table(expect_path, table_gain_db, table_nf_db, table_ip1db_dbm, table_r0_ohm);
+
+    // Stimulus and noise in the model's own reference impedance
+    read_table(table_path(PARAM_FILE), unused_db, unused_db, unused_db, r0_ohm);
+    if (r0_ohm != table_r0_ohm)
+      $fatal(1, "sagrin_lna_tb: the model's table refers to %.1f ohm, the expected one to %.1f ohm",
+             r0_ohm, table_r0_ohm);
 
     // Shift both expectations by the cubic's known compression. The cubic
     // already compresses the -40 dBm tone, and the 1 dB point is taken from
@@ -123,7 +132,7 @@ module sagrin_lna_tb #(
 
     // Noise figure, referred through the table's small-signal gain
     output_noise(variance);
-    nf_db = noise_figure_db(variance, table_gain_db, SAMPLE_RATE_HZ);
+    nf_db = noise_figure_db(variance, table_gain_db, SAMPLE_RATE_HZ, r0_ohm);
 
     // 1 dB point
     search = new(TEST_DBM, gain_db, STEP_DB, STOP_DBM, RESOLUTION_DB);

@@ -16,14 +16,14 @@ package sagrin_measure;
   localparam real CUBIC_DROP  = 0.75 * 0.145;
 
   // ------------------------------------------------------------------------
-  //  Available power and amplitude, 50 ohm
+  //  Available power and amplitude in r0
   // ------------------------------------------------------------------------
-  function automatic real dbm_to_amplitude(input real p_dbm);
-    return $sqrt(2.0 * R0 * 1.0e-3 * 10.0 ** (p_dbm / 10.0));
+  function automatic real dbm_to_amplitude(input real p_dbm, input real r0);
+    return $sqrt(2.0 * r0 * 1.0e-3 * 10.0 ** (p_dbm / 10.0));
   endfunction
 
-  function automatic real amplitude_to_dbm(input real amplitude);
-    return 10.0 * $log10(amplitude * amplitude / (2.0 * R0) / 1.0e-3);
+  function automatic real amplitude_to_dbm(input real amplitude, input real r0);
+    return 10.0 * $log10(amplitude * amplitude / (2.0 * r0) / 1.0e-3);
   endfunction
 
   // ------------------------------------------------------------------------
@@ -59,11 +59,12 @@ package sagrin_measure;
     return sum / real'(record.size());
   endfunction
 
-  // F = 1 + variance / (a1^2 k T0 R0 FS/2)
-  function automatic real noise_figure_db(input real variance, input real gain_db, input real fs_hz);
+  // F = 1 + variance / (a1^2 k T0 r0 FS/2)
+  function automatic real noise_figure_db(input real variance, input real gain_db, input real fs_hz,
+                                          input real r0);
     real gain;
     gain = 10.0 ** (gain_db / 10.0);
-    return 10.0 * $log10(1.0 + variance / (gain * K_BOLTZMANN * T0 * R0 * fs_hz / 2.0));
+    return 10.0 * $log10(1.0 + variance / (gain * K_BOLTZMANN * T0 * r0 * fs_hz / 2.0));
   endfunction
 
   // ------------------------------------------------------------------------

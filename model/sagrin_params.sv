@@ -22,8 +22,9 @@ package sagrin_params;
   //  Words and numbers
   // ------------------------------------------------------------------------
 
+  // Carriage return as 13: Icarus reads the literal "\r" as the letter r
   function automatic bit is_space(input byte c);
-    return c == " " || c == "\t" || c == "\n" || c == "\r";
+    return c == " " || c == "\t" || c == "\n" || c == 8'd13;
   endfunction
 
   function automatic bit is_digit(input byte c);
@@ -108,16 +109,18 @@ package sagrin_params;
     $fatal(1, "sagrin_params: %s line %0d: %s", path, line_number, what);
   endtask
 
-  // gain_db, nf_db and ip1db_dbm, each once
+  // gain_db, nf_db, ip1db_dbm and r0_ohm, each once
   task automatic read_table(input  string path,
                             output real   gain_db,
                             output real   nf_db,
-                            output real   ip1db_dbm);
+                            output real   ip1db_dbm,
+                            output real   r0_ohm);
     int    fd;
     int    line_number;
     int    gain_line;
     int    nf_line;
     int    ip1db_line;
+    int    r0_line;
     string line;
     string name;
     string text;
@@ -126,9 +129,11 @@ package sagrin_params;
     gain_db     = 0.0;
     nf_db       = 0.0;
     ip1db_dbm   = 0.0;
+    r0_ohm      = 0.0;
     gain_line   = 0;
     nf_line     = 0;
     ip1db_line  = 0;
+    r0_line     = 0;
     line_number = 0;
 
     fd = $fopen(path, "r");
@@ -140,14 +145,16 @@ package sagrin_params;
       if (name.len() == 0 || name[0] == "#") continue;
 
       // Name
-      if (name != "gain_db" && name != "nf_db" && name != "ip1db_dbm")
-        fail(path, line_number, $sformatf("unknown name '%s' (gain_db, nf_db and ip1db_dbm are read)", name));
+      if (name != "gain_db" && name != "nf_db" && name != "ip1db_dbm" && name != "r0_ohm")
+        fail(path, line_number, $sformatf("unknown name '%s' (gain_db, nf_db, ip1db_dbm and r0_ohm are read)", name));
       if (name == "gain_db" && gain_line != 0)
         fail(path, line_number, $sformatf("duplicate gain_db (first on line %0d)", gain_line));
       if (name == "nf_db" && nf_line != 0)
         fail(path, line_number, $sformatf("duplicate nf_db (first on line %0d)", nf_line));
       if (name == "ip1db_dbm" && ip1db_line != 0)
         fail(path, line_number, $sformatf("duplicate ip1db_dbm (first on line %0d)", ip1db_line));
+      if (name == "r0_ohm" && r0_line != 0)
+        fail(path, line_number, $sformatf("duplicate r0_ohm (first on line %0d)", r0_line));
 
       // Value
       text = word(line, 1);
@@ -167,18 +174,24 @@ package sagrin_params;
       end else if (name == "nf_db") begin
         nf_db     = value;
         nf_line   = line_number;
-      end else begin
+      end else if (name == "ip1db_dbm") begin
         ip1db_dbm  = value;
         ip1db_line = line_number;
+      end else begin
+        r0_ohm  = value;
+        r0_line = line_number;
       end
       if (name == "nf_db" && value < 0.0)
         fail(path, line_number, $sformatf("nf_db %s dB is below 0 dB", text));
+      if (name == "r0_ohm" && value <= 0.0)
+        fail(path, line_number, $sformatf("r0_ohm %s is not a positive resistance", text));
     end
     $fclose(fd);
 
     if (gain_line == 0)  $fatal(1, "sagrin_params: %s: no gain_db line", path);
     if (nf_line == 0)    $fatal(1, "sagrin_params: %s: no nf_db line", path);
     if (ip1db_line == 0) $fatal(1, "sagrin_params: %s: no ip1db_dbm line", path);
+    if (r0_line == 0)    $fatal(1, "sagrin_params: %s: no r0_ohm line", path);
   endtask
 
 endpackage

@@ -70,6 +70,25 @@ def test_deck_on_the_corner_netlist():
     assert lines.index(".include /run/header.spice") == lines.index(".control") - 1
 
 
+def test_differential_top_inlines_the_single_ended_lines():
+    top = (ROOT / "cells" / "sagrin_diff.sp").read_text()
+    deck = model_bench.transistor_deck(
+        "title\n.include ../cells/sagrin_diff.sp\n.control\n.endc\n", "d.sp", "/h",
+        "/run/cells.spice", top, top="sagrin_diff", cells=model_bench.DIFF_CELLS)
+    lines = deck.splitlines()
+    # every leaf cell from the corner's netlist, none from cells/
+    for cell in model_bench.DIFF_CELLS:
+        assert not any(l.strip().endswith(f"{cell}.sp") for l in lines if ".include" in l)
+    # the single-ended top's parameters and clamp path come along, once
+    assert f".include {ROOT / 'cells' / 'match.params'}" in lines
+    assert sum(l.lower().startswith(".subckt clamp_path") for l in lines) == 1
+    assert any(l.lower().startswith(".subckt sagrin_diff ") for l in lines)
+    # a single-ended deck is not the differential chip's
+    with pytest.raises(model_bench.BenchError, match="does not include ../cells/sagrin_diff.sp"):
+        model_bench.transistor_deck("t\n.include ../cells/sagrin.sp\n.control\n.endc\n", "s.sp",
+                                    "/h", "/n", top, top="sagrin_diff", cells=model_bench.DIFF_CELLS)
+
+
 def test_deck_without_top_or_control_fails():
     with pytest.raises(model_bench.BenchError, match="no .control"):
         model_bench.transistor_deck((CASES / "deck_no_control.sp").read_text(), "x.sp",
@@ -88,9 +107,26 @@ def test_params_table_rows():
                                    "esd extracted by Magic; buffer schematic")
     rows = [l.split() for l in text.splitlines() if l and not l.startswith("#")]
     assert [(r[0], float(r[1]), r[2]) for r in rows] == [
-        ("gain_db", 11.5, "dB"), ("nf_db", 2.1, "dB"), ("ip1db_dbm", -21.25, "dBm")]
-    assert all("model bench at ss_hot" in " ".join(r) for r in rows)
+        ("gain_db", 11.5, "dB"), ("nf_db", 2.1, "dB"), ("ip1db_dbm", -21.25, "dBm"),
+        ("r0_ohm", 50.0, "ohm")]
+    assert all("model bench at ss_hot" in " ".join(r) for r in rows[:3])
     assert "ss_hot.params" in text
+
+
+def test_params_table_differential_reference():
+    text = model_bench.params_text("tt", {"gain_db": 16.0, "nf_db": 1.6, "ip1db_dbm": -20.0},
+                                   "x", r0_ohm=100.0)
+    rows = {l.split()[0]: float(l.split()[1]) for l in text.splitlines()
+            if l and not l.startswith("#")}
+    assert rows["r0_ohm"] == 100.0
+    assert model_bench.VARIANTS["diff"]["r0_ohm"] == 2 * model_bench.VARIANTS["single"]["r0_ohm"]
+
+
+@pytest.mark.parametrize("bad", [0.0, -50.0, None])
+def test_params_table_refuses_bad_reference(bad):
+    with pytest.raises(model_bench.BenchError, match="not a positive resistance"):
+        model_bench.params_text("tt", {"gain_db": 14.0, "nf_db": 1.0, "ip1db_dbm": -23.0}, "x",
+                                r0_ohm=bad)
 
 
 def test_params_table_refuses_missing_figure():
@@ -110,5 +146,7 @@ def test_garbled_model_output_fails():
 
 
 def test_missing_environment_fails(capsys):
-    assert model_bench.main(env={}) == 1
+    assert model_bench.main([], env={}) == 1
+    assert "is not set" in capsys.readouterr().err
+    assert model_bench.main(["--diff"], env={}) == 1
     assert "is not set" in capsys.readouterr().err

@@ -61,6 +61,10 @@ def test_nfpen_is_named_schematic_whatever_the_run_says():
 def test_netlist_named_from_the_drawn_cells():
     drawn = ["sagrin_esd", "sagrin_core"]
     assert results_table.netlist_text("schematic", drawn) == "extracted (esd, core), buffer schematic"
+    assert (results_table.netlist_text("schematic", drawn, ["sagrin_decap", "sagrin_buffer"])
+            == "extracted (esd, core), decap, buffer schematic")
+    assert (results_table.source_text("drawn.s21_db", "configured", drawn, ["sagrin_buffer"])
+            == "extracted (esd, core) as the drawn devices, buffer schematic")
     assert results_table.netlist_text("configured", drawn) == "extracted (the deck's blocks)"
     assert results_table.netlist_text("schematic", []) == "schematic"
     rows = [("s21", "sp.s21_db", 10, None, "dB", False)]
@@ -321,9 +325,10 @@ def test_main_registers_both_tables(tmp_path, monkeypatch):
     calls = {}
     for name in ("table", "corner_table", "block_table", "pending_table", "model_table", "currents_table"):
         monkeypatch.setattr(results_table, name, lambda *a, name=name: name)
-    monkeypatch.setattr(results_table, "rows_of", lambda: ZAP_ROWS)
+    monkeypatch.setattr(results_table, "rows_of", lambda config: ZAP_ROWS)
     monkeypatch.setattr(results_table, "read_values", lambda path: NET_VALUES)
-    monkeypatch.setattr(results_table, "drawn_cells", lambda: DRAWN)
+    monkeypatch.setattr(results_table, "drawn_cells", lambda config: DRAWN)
+    monkeypatch.setattr(results_table, "schematic_cells", lambda config: ["sagrin_buffer"])
     monkeypatch.setattr(results_table, "zapstress_table",
                         lambda *a: calls.setdefault("zapstress", a) and "zap body")
     monkeypatch.setattr(results_table, "netlists_table",
@@ -373,3 +378,27 @@ def test_currents_missing_figure_and_log(tmp_path):
         results_table.currents_table(spec_dir, CORNERS, "run")
     with pytest.raises(results_table.TableError, match="no func logs"):
         results_table.currents_table(tmp_path / "b", CORNERS, "run")
+
+
+def test_main_differential_tables_under_their_own_markers(tmp_path, monkeypatch):
+    calls = {}
+    for name in ("table", "corner_table", "model_table"):
+        monkeypatch.setattr(results_table, name, lambda *a, name=name: name)
+    for name in ("zapstress_table", "currents_table", "block_table", "pending_table"):
+        monkeypatch.setattr(results_table, name, lambda *a, name=name: pytest.fail(f"{name} called"))
+    monkeypatch.setattr(results_table, "rows_of", lambda config: calls.setdefault("config", config) and ZAP_ROWS)
+    monkeypatch.setattr(results_table, "read_values", lambda path: NET_VALUES)
+    monkeypatch.setattr(results_table, "drawn_cells", lambda config: DRAWN)
+    monkeypatch.setattr(results_table, "schematic_cells", lambda config: ["sagrin_buffer"])
+    monkeypatch.setattr(results_table, "netlists_table",
+                        lambda *a, caps=True: calls.setdefault("caps", caps) is not None and "diff netlists")
+    doc = tmp_path / "datasheet.md"
+    doc.write_text("<!-- results_table.py:netlists -->\nsingle\n<!-- /results_table.py:netlists -->\n"
+                   "<!-- results_table.py:diff_netlists -->\n<!-- /results_table.py:diff_netlists -->\n")
+    values = tmp_path / "spec" / "values.csv"
+    assert results_table.main(["--values", str(values), "--config", "signoff/sagrin_diff.toml",
+                               "--diff", "--update", str(doc)]) == 0
+    assert doc.read_text() == ("<!-- results_table.py:netlists -->\nsingle\n<!-- /results_table.py:netlists -->\n"
+                               "<!-- results_table.py:diff_netlists -->\ndiff netlists\n"
+                               "<!-- /results_table.py:diff_netlists -->\n")
+    assert calls["config"] == "signoff/sagrin_diff.toml" and calls["caps"] is False
