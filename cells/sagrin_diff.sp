@@ -13,7 +13,7 @@ Xp     RFINP G1P G2 RFOUTP ISNKP VDD VSS sagrin_half
 Xn     RFINN G1N G2 RFOUTN ISNKN VDD VSS sagrin_half
 Xbias  IREF G1P G1N G2 ISNKP ISNKN VDD VSS sagrin_bias2
 Xclamp VDD VSS clamp_path                   $ clamp behind route, straps
-Xdecap VDD VSS sagrin_decap                 $ halves' common-mode supply current
+Xdecap VDD VSS sagrin_decap                 $ with the second VDD pad
 .ends sagrin_diff
 
 * --------------------------------------------------------------------------
