@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import match  # noqa: E402  (the `name = value` reader)
 import model  # noqa: E402  (decks on the corner's netlist)
 import netlist_forms  # noqa: E402
+import mixed_mode  # noqa: E402
 
 # Bench of each form
 BENCHES = {"full": "fullcap", "drawn": "drawn"}
@@ -23,6 +25,14 @@ SP_FIGURES = ("s11_max_db", "s21_db", "kmin", "mu_min")
 NFMIN_FIGURES = ("nfmin_db", "nf_sp_db")
 CIN_FIGURES = ("cg1_ff", "cesd_ff")
 NF_AGREE_DB = 0.01              # sp analysis's NF against the noise deck's
+
+# The differential chip: sp and noise only. nfmin.sp and cin.sp probe the
+# single-ended chip's one input, so NFmin and the input capacitances stay
+# single-ended figures.
+DIFF_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias2", "sagrin_decap", "sagrin_clamp",
+              "sagrin_buffer")
+DIFF_DECKS = {"sp": "benches/sp_diff.sp", "noise": "benches/noise_diff.sp"}
+DIFF_INCLUDE = re.compile(r"^\s*\.include\s+\.\./cells/sagrin_diff\.sp\s*$", re.IGNORECASE)
 
 
 class FullCapError(Exception):
@@ -53,12 +63,43 @@ def netlist_line(path, about, origin):
             f"({model.describe_netlist(origin)}) with {about}")
 
 
+def diff_top(top_text, diff_text):
+    """Single-ended top, then the differential one less its includes"""
+    return top_text + "\n" + "\n".join(
+        line for line in diff_text.splitlines() if not line.strip().lower().startswith(".include"))
+
+
+def as_top_deck(deck_text, deck_path):
+    """A differential deck, its top include read as the single-ended one's"""
+    lines = deck_text.splitlines()
+    hits = [n for n, line in enumerate(lines) if DIFF_INCLUDE.match(line)]
+    if not hits:
+        raise FullCapError(f"{deck_path} does not include ../cells/sagrin_diff.sp")
+    for n in hits:
+        lines[n] = ".include ../cells/sagrin.sp"
+    return "\n".join(lines) + "\n"
+
+
+def corner_inputs(env, bench, cells):
+    """model.corner_inputs with the differential chip's cells"""
+    try:
+        header, netlist, rdir, cpad = (env[k] for k in
+            ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CPAD"))
+    except KeyError as e:
+        raise model.BenchError(f"{e.args[0]} is not set: the {bench} bench runs under signoff") from None
+    header, netlist, rdir = (os.path.abspath(p) for p in (header, netlist, rdir))
+    text = match.read_text(netlist, "$SIGNOFF_NETLIST")
+    return header, netlist, rdir, text, model.netlist_origin(text, cells), cpad
+
+
 # --------------------------------------------------------------------------
 #  Runs
 # --------------------------------------------------------------------------
-def run_deck(name, deck_path, header, netlist, top_text, rdir, figures, params):
-    deck = model.transistor_deck(match.read_text(os.path.join(ROOT, deck_path), deck_path),
-                                 deck_path, header, netlist, top_text, params)
+def run_deck(name, deck_path, header, netlist, top_text, rdir, figures, params, diff=False):
+    text = match.read_text(os.path.join(ROOT, deck_path), deck_path)
+    if diff:
+        text = as_top_deck(text, deck_path)
+    deck = model.transistor_deck(text, deck_path, header, netlist, top_text, params)
     with open(os.path.join(rdir, f"{name}.sp"), "w") as fh:
         fh.write(deck)
     log = model.run_tool(["ngspice", "-b", f"{name}.sp"], rdir,
@@ -66,12 +107,36 @@ def run_deck(name, deck_path, header, netlist, top_text, rdir, figures, params):
     return match.read_figures(log, figures, f"{deck_path} ({name})")
 
 
-def run(env=os.environ, form="full"):
+def run_sp_diff(name, header, netlist, top_text, rdir, params):
+    """sp_diff in a folder of its own, its files read by mixed_mode"""
+    folder = os.path.join(rdir, name)
+    os.makedirs(folder, exist_ok=True)
+    for old in os.listdir(folder):
+        os.remove(os.path.join(folder, old))
+    deck_path = DIFF_DECKS["sp"]
+    deck = model.transistor_deck(as_top_deck(match.read_text(os.path.join(ROOT, deck_path),
+                                                             deck_path), deck_path),
+                                 deck_path, header, netlist, top_text, params)
+    with open(os.path.join(folder, f"{name}.sp"), "w") as fh:
+        fh.write(deck)
+    model.run_tool(["ngspice", "-b", f"{name}.sp"], folder,
+                   os.path.join(folder, f"{name}.log"), deck_path)
+    try:
+        got = mixed_mode.figures(folder)
+    except mixed_mode.MixedModeError as e:
+        raise FullCapError(f"{deck_path} ({name}): {e}") from None
+    return {k: got[k] for k in SP_FIGURES}
+
+
+def run(env=os.environ, form="full", diff=False):
     if form not in BENCHES:
         raise FullCapError(f"no bench for the netlist form {form!r}: {', '.join(BENCHES)}")
     bench = BENCHES[form]
-    header, netlist, rdir, text, origin, cpad = model.corner_inputs(
-        env, bench, ("SIGNOFF_CPAD",))
+    if diff:
+        header, netlist, rdir, text, origin, cpad = corner_inputs(env, bench, DIFF_CELLS)
+    else:
+        header, netlist, rdir, text, origin, cpad = model.corner_inputs(
+            env, bench, ("SIGNOFF_CPAD",))
     cpad = match.spice_number(cpad, "SIGNOFF_CPAD")
     try:
         formed, counts = netlist_forms.form(form, text, what="$SIGNOFF_NETLIST")
@@ -81,6 +146,18 @@ def run(env=os.environ, form="full"):
     with open(path, "w") as fh:
         fh.write(formed)
     top_text = match.read_text(os.path.join(ROOT, "cells", "sagrin.sp"), "cells/sagrin.sp")
+    if diff:
+        top_text = diff_top(top_text, match.read_text(os.path.join(ROOT, "cells", "sagrin_diff.sp"),
+                                                      "cells/sagrin_diff.sp"))
+        sp = {}
+        for factor in PAD_FACTORS:
+            name = f"sp_cpad{round(100 * factor)}"
+            sp[factor * cpad] = run_sp_diff(name, header, path, top_text, rdir,
+                                            {"cpad": factor * cpad})
+        noise = run_deck("noise", DIFF_DECKS["noise"], header, path, top_text, rdir, ("nf_db",),
+                         None, diff=True)
+        return dict(path=path, about=netlist_forms.about(form, counts), origin=origin, cpad=cpad,
+                    sp=sp, noise=noise, form=form, diff=True)
 
     # sp at each pad
     sp = {}
@@ -98,18 +175,21 @@ def run(env=os.environ, form="full"):
         cin[which] = run_deck(f"cin_{which}", "benches/cin.sp", header, p, top_text, rdir,
                               CIN_FIGURES, None)
     return dict(path=path, about=netlist_forms.about(form, counts), origin=origin, cpad=cpad, sp=sp, noise=noise,
-                nfmin=nfmin, cin=cin, form=form)
+                nfmin=nfmin, cin=cin, form=form, diff=False)
 
 
 def main(argv=None, env=os.environ):
     ap = argparse.ArgumentParser(description="RF rows on a form of the drawn netlist.")
     ap.add_argument("form", nargs="?", default="full", choices=sorted(BENCHES),
                     help="full: pre_layout=1 finger by finger; drawn: the drawn devices")
+    ap.add_argument("--diff", action="store_true",
+                    help="the differential chip: Sdd11, Sdd21, K, mu and NF against 100 ohm")
     a = ap.parse_args(argv)
     try:
-        res = run(env, a.form)
+        res = run(env, a.form, a.diff)
         s11, pad = worst_s11({c: v["s11_max_db"] for c, v in res["sp"].items()})
-        check_nfmin(res["noise"]["nf_db"], res["nfmin"]["nf_sp_db"], res["nfmin"]["nfmin_db"])
+        if not res["diff"]:
+            check_nfmin(res["noise"]["nf_db"], res["nfmin"]["nf_sp_db"], res["nfmin"]["nfmin_db"])
     except (FullCapError, model.BenchError, match.SizingError) as e:
         print(f"{BENCHES[a.form]}: error: {e}", file=sys.stderr)
         return 1
@@ -122,6 +202,8 @@ def main(argv=None, env=os.environ):
     for name in ("s21_db", "kmin", "mu_min"):
         print(f"{name} = {nominal[name]:.4f}")
     print(f"nf_db = {res['noise']['nf_db']:.4f}")
+    if res["diff"]:
+        return 0
     for name in NFMIN_FIGURES:
         print(f"{name} = {res['nfmin'][name]:.4f}")
     for which in (res["form"], "extracted"):

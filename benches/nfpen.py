@@ -3,6 +3,7 @@
 #  nfpen.py  Noise-figure penalty of Sagrin's ESD, on the schematic
 # ==========================================================================
 
+import argparse
 import math
 import os
 import sys
@@ -16,6 +17,7 @@ import noise_shares  # noqa: E402
 K_B            = 1.380649e-23   # J/K
 T0             = 290.0          # K, noise-figure reference
 Z0             = 50.0           # ohm, both ports
+Z0_DIFF        = 100.0          # ohm, the differential source
 F_CARRIER      = 2.45e9         # Hz
 S11_REF_MAX_DB = -15.0          # dB, reference match bound
 
@@ -23,6 +25,10 @@ VARIANTS = (
     # name, subcircuit, Ls, L_G
     ("esd", "sagrin", "ls_esd", "lg_esd"),
     ("noesd", "sagrin_noesd", "ls_noesd", "lg_noesd"),
+)
+VARIANTS_DIFF = (
+    ("esd", "sagrin_diff", "ls_esd", "lg_esd"),
+    ("noesd", "sagrin_diff_noesd", "ls_noesd", "lg_noesd"),
 )
 
 BENCH = """\
@@ -70,6 +76,65 @@ print all > nfpen_@VARIANT@_spectra.txt
 """
 
 
+# The differential chip: both halves' match is the single-ended chip's.
+# The balun splits the differential EMF Vs = 1 V, so Sdd11 = 2(vP - vN) - 1
+# at the boards' ports, Zd = (vP - vN) over the differential current
+# (iP - iN)/2 at the pins (100 ohm when matched), and inoise refers to Vs.
+BENCH_DIFF = """\
+Sagrin nfpen, differential chip, variant @VARIANT@: Sdd11, Re{Zd} and NF at @FREQ@ Hz
+@HEADER@
+@NETLIST@
+* the match, from @MATCH@ (schematic sizing of both variants)
+@PARAMS@
+@TOP@
+@DIFF@
+.include @TWIN@
+
+Vsup  vsup 0 {vdd}
+Lbond vsup vb 1n
+Rbond vb VDD 0.2
+Iref  vsup IREF {iref}
+
+Vs     src 0 dc 0 ac 1
+EsrcP  ep 0 src 0 0.5
+EsrcN  en 0 src 0 -0.5
+RsP    ep p1 50 noisy=0
+RsN    en p3 50 noisy=0
+CdcbP  p1 gp 10p
+XLgP   gp glp coil l={@LG@} q={qlg}
+VmeasP glp RFINP dc 0
+CpadP  RFINP 0 {cpad}
+CdcbN  p3 gn 10p
+XLgN   gn gln coil l={@LG@} q={qlg}
+VmeasN gln RFINN dc 0
+CpadN  RFINN 0 {cpad}
+XDUT   RFINP RFINN RFOUTP RFOUTN IREF VDD 0 @SUBCKT@
+CloadP RFOUTP 0 {cload}
+RloadP RFOUTP 0 50 noisy=0
+CloadN RFOUTN 0 {cload}
+RloadN RFOUTN 0 50 noisy=0
+
+.control
+set numdgt=12
+save p1 p3 RFINP RFINN RFOUTP RFOUTN vmeasp#branch vmeasn#branch
+op
+ac lin 1 @FREQ@ @FREQ@
+let s11c = 2*(v(p1) - v(p3)) - 1
+let s11_re = real(s11c)
+let s11_im = imag(s11c)
+let zp = (v(RFINP) - v(RFINN))/((i(vmeasp) - i(vmeasn))/2)
+let zp_re = real(zp)
+let zp_im = imag(zp)
+print s11_re s11_im zp_re zp_im
+delete all
+noise v(RFOUTP,RFOUTN) vs lin 1 @FREQ@ @FREQ@ 1
+print inoise_spectrum onoise_spectrum
+print all > nfpen_@VARIANT@_spectra.txt
+.endc
+.end
+"""
+
+
 # Schematic match, deck names
 MATCH_NAMES = ("ls_esd_sch", "lg_esd_sch", "ls_noesd", "lg_noesd")
 DECK_PARAM = {"ls_esd_sch": "ls_esd", "lg_esd_sch": "lg_esd",
@@ -85,6 +150,8 @@ def params_lines(values):
 # come from cells/ and not from $SIGNOFF_NETLIST, which holds the drawn
 # blocks' extracted netlists.
 SCHEMATIC_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_buffer", "sagrin_clamp")
+# The differential top holds the single-ended one's subcircuits too
+SCHEMATIC_CELLS_DIFF = SCHEMATIC_CELLS + ("sagrin_bias2", "sagrin_decap")
 
 
 class BenchError(Exception):
@@ -148,48 +215,77 @@ def top_params(top_text):
     return out
 
 
-def figures(log, variant):
+def check_diff_twin(diff_text, twin_text, what="benches/sagrin_diff_noesd.sp"):
+    """Twin is the differential top, each half less its ESD"""
+    pairs = (("sagrin_half", "sagrin_half_noesd", {"xesd"}),
+             ("sagrin_diff", "sagrin_diff_noesd", set()))
+    for top, twin, drop in pairs:
+        want = [line.replace("{ls_esd}", "{ls_noesd}").replace(" sagrin_half", " sagrin_half_noesd")
+                for line in match.subckt_instances(diff_text, top, "cells/sagrin_diff.sp")
+                if line.split()[0].lower() not in drop]
+        have = match.subckt_instances(twin_text, twin, what)
+        missing = [line for line in want if line not in have]
+        extra = [line for line in have if line not in want]
+        if missing or extra:
+            raise BenchError(f"{what} ({twin}) is no longer {top}"
+                             + (f" less {', '.join(sorted(drop))}" if drop else "") + ": "
+                             + "; ".join([f"missing '{line}'" for line in missing]
+                                         + [f"extra '{line}'" for line in extra]))
+
+
+def figures(log, variant, rs=Z0):
     got = match.read_figures(log, ("s11_re", "s11_im", "zp_re", "zp_im", "inoise_spectrum"),
                              f"nfpen {variant}")
     s = complex(got["s11_re"], got["s11_im"])
-    return dict(nf_db=nf_db(got["inoise_spectrum"]), s11_db=s11_db(s), rezi1_ohm=got["zp_re"])
+    return dict(nf_db=nf_db(got["inoise_spectrum"], rs), s11_db=s11_db(s), rezi1_ohm=got["zp_re"])
 
 
-def run(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "match.params")):
+def run(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "match.params"),
+        diff=False):
     try:
         header, rdir = (env[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_DIR"))
     except KeyError as e:
         raise BenchError(f"{e.args[0]} is not set: nfpen runs under signoff's command benches") from None
     if not os.path.isfile(header):
         raise BenchError(f"{header} does not exist")
-    cells = [os.path.join(ROOT, "cells", f"{c}.sp") for c in SCHEMATIC_CELLS]
+    cells = [os.path.join(ROOT, "cells", f"{c}.sp")
+             for c in (SCHEMATIC_CELLS_DIFF if diff else SCHEMATIC_CELLS)]
     for p in cells:
         if not os.path.isfile(p):
             raise BenchError(f"{p} does not exist")
     mp = os.path.abspath(match_params)
     values = read_match_params(match.read_text(mp, "cells/match.params"))
     top_text = match.read_text(os.path.join(ROOT, "cells", "sagrin.sp"), "cells/sagrin.sp")
-    twin = os.path.join(ROOT, "benches", "sagrin_noesd.sp")
-    match.check_twin(top_text, match.read_text(twin, "benches/sagrin_noesd.sp"),
-                     "sagrin_noesd", {"xesd"}, "ls_noesd", "benches/sagrin_noesd.sp")
+    if diff:
+        diff_text = match.read_text(os.path.join(ROOT, "cells", "sagrin_diff.sp"),
+                                    "cells/sagrin_diff.sp")
+        twin = os.path.join(ROOT, "benches", "sagrin_diff_noesd.sp")
+        check_diff_twin(diff_text, match.read_text(twin, "benches/sagrin_diff_noesd.sp"))
+        template, variants, rs = BENCH_DIFF, VARIANTS_DIFF, Z0_DIFF
+        more = dict(diff=top_body(diff_text))
+    else:
+        twin = os.path.join(ROOT, "benches", "sagrin_noesd.sp")
+        match.check_twin(top_text, match.read_text(twin, "benches/sagrin_noesd.sp"),
+                         "sagrin_noesd", {"xesd"}, "ls_noesd", "benches/sagrin_noesd.sp")
+        template, variants, rs, more = BENCH, VARIANTS, Z0, {}
     net_inc = "\n".join(f".include {p}" for p in cells + [os.path.join(ROOT, "cells", "coil.sp")]
                         + top_params(top_text))
     if runner is None:
         runner = match.ngspice_runner(rdir)
     out = {}
-    for variant, subckt, _ls, lg in VARIANTS:
-        deck = match.fill(BENCH, variant=variant, freq=f"{F_CARRIER:.10g}",
+    for variant, subckt, _ls, lg in variants:
+        deck = match.fill(template, variant=variant, freq=f"{F_CARRIER:.10g}",
                           header=f".include {os.path.abspath(header)}", netlist=net_inc,
                           match=os.path.relpath(mp, ROOT), params=params_lines(values),
-                          top=top_body(top_text), twin=twin, lg=lg, subckt=subckt)
-        out[variant] = figures(runner(f"nfpen_{variant}", deck), variant)
+                          top=top_body(top_text), twin=twin, lg=lg, subckt=subckt, **more)
+        out[variant] = figures(runner(f"nfpen_{variant}", deck), variant, rs)
         spectra = os.path.join(rdir, f"nfpen_{variant}_spectra.txt")
         try:
             with open(spectra) as fh:
                 text = fh.read()
             out[variant]["shares"] = noise_shares.report(
                 noise_shares.read_spectra(text), prefix=f"share_{variant}_",
-                total=f"nf_shares_{variant}_db")
+                total=f"nf_shares_{variant}_db", rs=rs)
         except OSError as e:
             raise BenchError(f"{spectra}: the noise run's densities can't be read: {e.strerror}") from None
         except noise_shares.NoiseFileError as e:
@@ -197,14 +293,16 @@ def run(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "m
     return out
 
 
-def main(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "match.params")):
+def main(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "match.params"),
+         diff=False):
     try:
-        out = run(env, runner, match_params)
+        out = run(env, runner, match_params, diff)
     except (BenchError, match.SizingError) as e:
         print(f"nfpen: error: {e}", file=sys.stderr)
         return 1
     for v in ("esd", "noesd"):
         print(f"nf_{v}_db = {out[v]['nf_db']:.4f}")
+    # the differential chip's is Re{Zd} at the pins, 100 ohm when matched
     for v in ("esd", "noesd"):
         print(f"rezi1_{v}_ohm = {out[v]['rezi1_ohm']:.3f}")
     for v in ("esd", "noesd"):
@@ -219,5 +317,12 @@ def main(env=os.environ, runner=None, match_params=os.path.join(ROOT, "cells", "
     return 0
 
 
+def parse_args(argv):
+    ap = argparse.ArgumentParser(description="NF penalty of the ESD, on the schematic.")
+    ap.add_argument("--diff", action="store_true",
+                    help="the differential chip, Sdd11 and NF against the 100 ohm source")
+    return ap.parse_args(argv)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(diff=parse_args(sys.argv[1:]).diff))

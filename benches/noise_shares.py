@@ -101,8 +101,8 @@ def shares(values, rs=R_SOURCE, t0=T0, gates=None):
     return nf_db, parts, 10 * math.log10(1 + sum(parts.values()))
 
 
-def report(values, floor=1e-3, gates=None, prefix="share_", total="nf_shares_db"):
-    nf_db, parts, nf_sum_db = shares(values, gates=gates)
+def report(values, floor=1e-3, gates=None, prefix="share_", total="nf_shares_db", rs=R_SOURCE):
+    nf_db, parts, nf_sum_db = shares(values, rs=rs, gates=gates)
     if abs(nf_sum_db - nf_db) > 0.02:
         raise NoiseFileError(f"the shares add up to {nf_sum_db:.3f} dB, not the total {nf_db:.3f} dB")
     lines = [f"{prefix}{label} = {share:.5f}" for label, share in sorted(parts.items(), key=lambda item: -item[1]) if share >= floor]
