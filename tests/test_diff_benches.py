@@ -241,3 +241,19 @@ def test_diff_main_prints_no_single_ended_figures(monkeypatch, capsys):
 def test_diff_main_reports_error(tmp_path, capsys):
     assert fullcap.main(["full", "--diff"], {"SIGNOFF_DIR": str(tmp_path)}) == 1
     assert "fullcap: error:" in capsys.readouterr().err
+
+
+# --------------------------------------------------------------------------
+#  The planted copies of the differential checks
+# --------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["g2_held_bias", "g2_held_top", "ld_n_shorted"])
+def test_planted_patches_apply_and_say_so(tmp_path, name):
+    import subprocess
+    patch = CASES / "diff" / f"{name}.patch"
+    assert patch.read_text().startswith("This is a deliberate test bug")
+    assert shutil.which("patch"), "patch is not on the PATH"
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "FAILED" not in done.stdout and "fuzz" not in done.stdout
