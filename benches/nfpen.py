@@ -76,7 +76,8 @@ print all > nfpen_@VARIANT@_spectra.txt
 """
 
 
-# The differential chip: both halves' match is the single-ended chip's.
+# The differential chip: both halves' match is the single-ended chip's; its
+# two VDD pads each have a bond wire.
 # The balun splits the differential EMF Vs = 1 V, so Sdd11 = 2(vP - vN) - 1
 # at the boards' ports, Zd = (vP - vN) over the differential current
 # (iP - iN)/2 at the pins (100 ohm when matched), and inoise refers to Vs.
@@ -90,10 +91,12 @@ Sagrin nfpen, differential chip, variant @VARIANT@: Sdd11, Re{Zd} and NF at @FRE
 @DIFF@
 .include @TWIN@
 
-Vsup  vsup 0 {vdd}
-Lbond vsup vb 1n
-Rbond vb VDD 0.2
-Iref  vsup IREF {iref}
+Vsup   vsup 0 {vdd}
+Lbond  vsup vb 1n
+Rbond  vb VDD 0.2
+Lbond2 vsup vb2 1n
+Rbond2 vb2 VDD 0.2
+Iref   vsup IREF {iref}
 
 Vs     src 0 dc 0 ac 1
 EsrcP  ep 0 src 0 0.5

@@ -10,11 +10,13 @@ Sagrin noise_diff: differential noise figure at 2.45 GHz from .noise
 .param vdd=1.2 cpad=100f cload=150f iref=200u qlg=30 qls=10 qld=8
 
 * --------------------------------------------------------------------------
-*  Supply through the bond wire
+*  Supply through two VDD pads, each on its own bond wire
 * --------------------------------------------------------------------------
-Vsup  vsup 0 {vdd}
-Lbond vsup vb 1n
-Rbond vb VDD 0.2
+Vsup   vsup 0 {vdd}
+Lbond  vsup vb 1n
+Rbond  vb VDD 0.2
+Lbond2 vsup vb2 1n
+Rbond2 vb2 VDD 0.2
 Iref  vsup IREF {iref}
 
 * --------------------------------------------------------------------------

@@ -9,11 +9,13 @@ Sagrin sp_diff: four-port S-parameters and supply impedance, differential chip
 .param vdd=1.2 cpad=100f cload=150f iref=200u qlg=30 qls=10 qld=8
 
 * --------------------------------------------------------------------------
-*  Supply through the bond wire
+*  Supply through two VDD pads, each on its own bond wire
 * --------------------------------------------------------------------------
-Vsup  vsup 0 {vdd}
-Lbond vsup vb 1n
-Rbond vb VDD 0.2
+Vsup   vsup 0 {vdd}
+Lbond  vsup vb 1n
+Rbond  vb VDD 0.2
+Lbond2 vsup vb2 1n
+Rbond2 vb2 VDD 0.2
 Iref  vsup IREF {iref}
 
 * --------------------------------------------------------------------------
@@ -52,20 +54,22 @@ sp dec 40 0.1e9 10e9
 wrdata sp_stab.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
 * --------------------------------------------------------------------------
-*  2.45 GHz with the bond wire shorted
+*  2.45 GHz with the bond wires shorted
 * --------------------------------------------------------------------------
-* Only the common mode draws current through the wire. The file is
-* written only if the wire was really shorted.
+* Only the common mode draws current through the wires. The file is
+* written only if both wires were really shorted.
 alter lbond 1e-15
+alter lbond2 1e-15
 sp lin 1 2.45e9 2.45e9
-let lb_short = @lbond[inductance]
+let lb_short = @lbond[inductance] + @lbond2[inductance]
 if lb_short lt 1e-12
   wrdata sp_nobond.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 end
 alter lbond 1e-9
+alter lbond2 1e-9
 
 * --------------------------------------------------------------------------
-*  |Z(VDD)| behind the bond wire, ports terminated
+*  |Z(VDD)| behind the bond wires, ports terminated
 * --------------------------------------------------------------------------
 alter vp1 ac = 0
 alter izv ac = 1

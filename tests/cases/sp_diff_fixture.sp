@@ -1,7 +1,8 @@
 * sp_diff fixture: the deck's four ports (Vp1 on p1, Vp2 on RFOUTP, Vp3 on
 * p3, Vp4 on RFOUTN), a matched 6 dB T pad in each half (50/3 ohm arms),
 * each half's shunt arm returned to VDD, and VDD to ground through Lbond,
-* which the Izv probe drives. Knobs:
+* which the Izv probe drives. The deck's second wire Lbond2 is kept out of
+* the circuit by 1 Tohm, so the figures are those of Lbond alone. Knobs:
 *   lb    Lbond in the band and stability sweeps (the deck shorts it at
 *         2.45 GHz and sets it back to 1 nH for the probe)
 *   rshn  the N half's shunt arm, 200/3 ohm as the P half's
@@ -20,4 +21,6 @@ R3b   nm RFOUTN {50/3}
 Vp4   RFOUTN 0 dc 0 ac 0 portnum 4 z0 50
 
 Lbond VDD 0 {lb}
+Lbond2 VDD open2 {lb}
+Ropen2 open2 0 1T
 Izv   0 VDD dc 0 ac 0
