@@ -40,8 +40,8 @@ Vtick tick 0 PULSE(0 1 {ton} 4p 4p 4p 12p)
 Rtick tick 0 1k
 
 .control
-* each M3's two PCells on the buffer's schematic: the followers' own drain
-* currents
+* each M3's two PCells on the buffer's schematic: the followers' own
+* drain currents
 save vsup#branch VDD IREF RFINP RFINN RFOUTP RFOUTN qi qq xdut.xp.xls.n xdut.xn.xls.n
 save @n.xdut.xp.xbuf.xm3a.nsg13_lv_nmos[ids] @n.xdut.xp.xbuf.xm3b.nsg13_lv_nmos[ids]
 save @n.xdut.xn.xbuf.xm3a.nsg13_lv_nmos[ids] @n.xdut.xn.xbuf.xm3b.nsg13_lv_nmos[ids]
@@ -92,21 +92,21 @@ if treached ge 0.9999*tend
   let icore_n_error_pct = 100*(icore_n_ma - icore_spec_ma)/icore_spec_ma
   let ifol_p_error_pct = 100*(ifol_p_ma - ifol_spec_ma)/ifol_spec_ma
   let ifol_n_error_pct = 100*(ifol_n_ma - ifol_spec_ma)/ifol_spec_ma
-  * the worse half: the larger error in magnitude, with its sign (pcore 1
-  * for P, 0 for N, undefined if either half is)
-  let pcore = abs(icore_p_error_pct) ge abs(icore_n_error_pct)
-  let icore_ma = pcore*icore_p_ma + (1 - pcore)*icore_n_ma
-  let icore_error_pct = pcore*icore_p_error_pct + (1 - pcore)*icore_n_error_pct
-  let pfol = abs(ifol_p_error_pct) ge abs(ifol_n_error_pct)
-  let ifol_ma = pfol*ifol_p_ma + (1 - pfol)*ifol_n_ma
-  let ifol_error_pct = pfol*ifol_p_error_pct + (1 - pfol)*ifol_n_error_pct
+  * The worse half is the one with the larger error in magnitude, with its
+  * sign; the flag is 1 for P, 0 for N, and undefined if either half is.
+  let core_p_worse = abs(icore_p_error_pct) ge abs(icore_n_error_pct)
+  let icore_ma = core_p_worse*icore_p_ma + (1 - core_p_worse)*icore_n_ma
+  let icore_error_pct = core_p_worse*icore_p_error_pct + (1 - core_p_worse)*icore_n_error_pct
+  let fol_p_worse = abs(ifol_p_error_pct) ge abs(ifol_n_error_pct)
+  let ifol_ma = fol_p_worse*ifol_p_ma + (1 - fol_p_worse)*ifol_n_ma
+  let ifol_error_pct = fol_p_worse*ifol_p_error_pct + (1 - fol_p_worse)*ifol_n_error_pct
   * idle against the operating point, each half and the larger
   let icore_op_p_ma = $icore_op_p
   let icore_op_n_ma = $icore_op_n
   let icore_vs_op_p_pct = 100*(icore_p_ma - icore_op_p_ma)/icore_op_p_ma
   let icore_vs_op_n_pct = 100*(icore_n_ma - icore_op_n_ma)/icore_op_n_ma
-  let pop = abs(icore_vs_op_p_pct) ge abs(icore_vs_op_n_pct)
-  let icore_vs_op_pct = pop*icore_vs_op_p_pct + (1 - pop)*icore_vs_op_n_pct
+  let op_p_worse = abs(icore_vs_op_p_pct) ge abs(icore_vs_op_n_pct)
+  let icore_vs_op_pct = op_p_worse*icore_vs_op_p_pct + (1 - op_p_worse)*icore_vs_op_n_pct
   * G1 drift over the idle window, each side and the larger
   meas tran g1p_a find v(RFINP) at=$&t1
   meas tran g1p_b find v(RFINP) at=$&ton
@@ -114,8 +114,8 @@ if treached ge 0.9999*tend
   meas tran g1n_b find v(RFINN) at=$&ton
   let g1p_drift_mv = 1e3*(g1p_b - g1p_a)
   let g1n_drift_mv = 1e3*(g1n_b - g1n_a)
-  let pg1 = abs(g1p_drift_mv) ge abs(g1n_drift_mv)
-  let g1_drift_mv = pg1*g1p_drift_mv + (1 - pg1)*g1n_drift_mv
+  let g1_p_worse = abs(g1p_drift_mv) ge abs(g1n_drift_mv)
+  let g1_drift_mv = g1_p_worse*g1p_drift_mv + (1 - g1_p_worse)*g1n_drift_mv
 
   * tone gain over the last 24 cycles
   let tw = 24/ftone
@@ -131,8 +131,8 @@ if treached ge 0.9999*tend
   meas tran rfoutn_max max v(RFOUTN) from=$&t1 to=$&ton
   let idle_rfoutp_pp_mv = 1e3*(rfoutp_max - rfoutp_min)
   let idle_rfoutn_pp_mv = 1e3*(rfoutn_max - rfoutn_min)
-  let pout = idle_rfoutp_pp_mv ge idle_rfoutn_pp_mv
-  let idle_rfout_pp_mv = pout*idle_rfoutp_pp_mv + (1 - pout)*idle_rfoutn_pp_mv
+  let rfout_p_worse = idle_rfoutp_pp_mv ge idle_rfoutn_pp_mv
+  let idle_rfout_pp_mv = rfout_p_worse*idle_rfoutp_pp_mv + (1 - rfout_p_worse)*idle_rfoutn_pp_mv
   print vdd_start_v power_mw iref_pin_v
   print icore_start_p_ma icore_start_n_ma
   print icore_p_ma icore_n_ma icore_p_error_pct icore_n_error_pct icore_ma icore_error_pct

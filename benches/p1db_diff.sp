@@ -20,6 +20,9 @@ Vsup  vsup 0 {vdd}
 Lbond vsup vb 1n
 Rbond vb VDD 0.2
 Iref  vsup IREF {iref}
+* func_diff's guess: without it each step's operating point needs gmin
+* stepping and takes a third longer
+.nodeset v(xdut.g1p)=0.6 v(xdut.g1n)=0.6 v(xdut.isnkp)=0.6 v(xdut.isnkn)=0.6
 .include tone_diff.inc
 .include fundamental_diff.inc
 

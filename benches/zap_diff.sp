@@ -1,6 +1,6 @@
 Sagrin zap_diff: 1 A step into the differential chip's unpowered VDD pin
 * ==========================================================================
-*  zap_diff.sp  1 A step into the unpowered VDD pin, both halves
+*  zap_diff.sp  1 A step into the unpowered VDD pin
 * ==========================================================================
 * As zap.sp on the single-ended chip: the supply and its bond wire are
 * disconnected, every node starts at 0 V. Each lv stress is printed for

@@ -6,9 +6,9 @@ Sagrin zapin_diff: 2 kV HBM from RFINP to RFINN, rails floating
 * through esd_p, across the shared clamp and down through esd_n. Both
 * polarities run: the chip is symmetric, so the negative zap is the
 * positive one with the halves swapped, and the two runs show it. Each is
-* recorded to 300 ns, as zapin.sp's modes without the clamp's hold: the
-* zap current is down to 14% of its peak there, and every peak printed
-* comes within the first 40 ns.
+* recorded to 100 ns: every peak printed comes within the first 40 ns, and
+* the zap current falls from 6 ns on (51% of its peak at 100 ns). A 300 ns
+* record gave the same figures at tt, ss_hot and ss_cold.
 .include ../cells/sagrin_diff.sp
 .param cpad=100f cload=150f
 .param pol=1
@@ -30,6 +30,7 @@ Sagrin zapin_diff: 2 kV HBM from RFINP to RFINN, rails floating
 Chbm  hv 0 100p IC={pol*2000}
 Lhbm  hv h1 2u
 Rhbm  h1 RFINP 1.5k
+* RFINN the tester's return; the rails float
 Rret  RFINN 0 1m
 Rgs   VSS 0 1T
 Rgd   VDD 0 1T
@@ -76,7 +77,7 @@ foreach mode pos neg
   set k = "$&kk"
   alterparam pol = $pols[$k]
   reset
-  tran 0.1n 300n 0 1n uic
+  tran 0.1n 100n 0 1n uic
   * M1P: drain X, gate G1P, source S1, bulk VSS
   let m1p_vgs_{$mode}_v = vecmax(abs(v(xdut.g1p) - v(xdut.xp.s1)))
   let m1p_vgb_{$mode}_v = vecmax(abs(v(xdut.g1p) - v(VSS)))
@@ -126,7 +127,7 @@ foreach mode pos neg
   + + m4n_vds_{$mode}_v + m4n_vgs_{$mode}_v + m4n_vgd_{$mode}_v + mb_vds_{$mode}_v
   + + vdd_{$mode}_v + hbm_{$mode}_a
   let ok = 0
-  let ok = (vecmax(time) gt 0.9999*300e-9) * (every gt -1)
+  let ok = (vecmax(time) gt 0.9999*100e-9) * (every gt -1)
   if ok = 1
     print m1p_vgs_{$mode}_v m1p_vgb_{$mode}_v m1p_vgd_{$mode}_v m1p_vds_{$mode}_v
     print m2p_vds_{$mode}_v m2p_vgs_{$mode}_v m2p_vgd_{$mode}_v

@@ -78,7 +78,7 @@ def text():
         "* (+1 pos, -1 neg). Typed out by zapin_diff_fixture.py.",
         "*",
         "* Each stress a - b has its own shape f (0 V but for -1 at its slot and",
-        "* +0.5 at its rival's, 5 ns later), half of it on a and half on b with",
+        "* +0.5 at its rival's, 1.75 ns later), half of it on a and half on b with",
         "* opposite signs: a += v/2*f, b -= v/2*f, with v the mode's value of that",
         "* figure. So a - b peaks at -v with a positive rival v/2, and either node",
         "* alone reads v/2; with every value between 3.1 and 6.2 V no figure moves",
@@ -87,14 +87,14 @@ def text():
     ]
     slots = []
     for k, (name, a, b) in enumerate(shapes()):
-        slots.append((name, a, b, 10 + 11 * k))
+        slots.append((name, a, b, 4 + 3.5 * k))
     lines.append("*   slot (ns)  stress")
     for name, a, b, t in slots:
-        lines.append(f"*   {t:3d}  {name:10s} {a} - {b}")
+        lines.append(f"*   {t:4.1f}  {name:10s} {a} - {b}")
     params = [f"{k}={v:.2f}" for k, v in VALUES.items()]
     for i in range(0, len(params), 4):
         lines.append(".param " + " ".join(params[i:i + 4]))
-    lines.append(".param h_pos=%.1f h_neg=%.1f abort_pos=0 abort_neg=0 tkick=100n" % (HBM["pos"], HBM["neg"]))
+    lines.append(".param h_pos=%.1f h_neg=%.1f abort_pos=0 abort_neg=0 tkick=50n" % (HBM["pos"], HBM["neg"]))
     lines += ["", "* the mode's values",
               ".param mpos={pol > 0 ? 1 : 0} mneg={pol < 0 ? 1 : 0}"]
     for name, _, _, _ in slots:
@@ -102,7 +102,7 @@ def text():
     lines.append(".param h={mpos*h_pos + mneg*h_neg} abort={mpos*abort_pos + mneg*abort_neg}")
     lines += ["", "* stress shapes: -1 at the slot, +0.5 at the rival"]
     for name, _, _, t in slots:
-        pts = [0, 0, t - 1.5, 0, t, -1, t + 1.5, 0, t + 3.5, 0, t + 5, 0.5, t + 6.5, 0]
+        pts = [0, 0, t - 0.5, 0, t, -1, t + 0.5, 0, t + 1.25, 0, t + 1.75, 0.5, t + 2.25, 0]
         pwl = " ".join(f"{p:g}n" if i % 2 == 0 and p else f"{p:g}" for i, p in enumerate(pts))
         lines.append(f"Vf_{name} f_{name} 0 PWL({pwl})")
     terms = {}
