@@ -23,6 +23,9 @@ Sagrin func_diff: the differential chip from power-up, then a 2.45 GHz tone
 Vsup  vsup 0 dc {vdd} PWL(0 0 {tramp} {vdd})
 Lbond vsup vb 1n
 Rbond vb VDD 0.2
+* the second VDD pad's bond wire
+Lbond2 vsup vb2 1n
+Rbond2 vb2 VDD 0.2
 Iref  vsup IREF dc {iref} PWL(0 0 {tramp} {iref})
 
 * Without this guess ngspice can settle on a false operating point with G1

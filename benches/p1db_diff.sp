@@ -19,6 +19,9 @@ Sagrin p1db_diff: the differential chip's input 1 dB compression point
 Vsup  vsup 0 {vdd}
 Lbond vsup vb 1n
 Rbond vb VDD 0.2
+* the second VDD pad's bond wire
+Lbond2 vsup vb2 1n
+Rbond2 vb2 VDD 0.2
 Iref  vsup IREF {iref}
 * func_diff's guess: without it each step's operating point needs gmin
 * stepping and takes a third longer

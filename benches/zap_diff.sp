@@ -2,8 +2,8 @@ Sagrin zap_diff: 1 A step into the differential chip's unpowered VDD pin
 * ==========================================================================
 *  zap_diff.sp  1 A step into the unpowered VDD pin
 * ==========================================================================
-* As zap.sp on the single-ended chip: the supply and its bond wire are
-* disconnected, every node starts at 0 V. Each lv stress is printed for
+* As zap.sp on the single-ended chip: the supply and both VDD pads' bond
+* wires are disconnected, every node starts at 0 V. Each lv stress is printed for
 * M1P to M4P and M1N to M4N, and as the worse of the two halves under
 * zap.sp's name.
 .include ../cells/sagrin_diff.sp

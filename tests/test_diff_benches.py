@@ -246,7 +246,7 @@ def test_diff_main_reports_error(tmp_path, capsys):
 # --------------------------------------------------------------------------
 #  The planted copies of the differential checks
 # --------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["g2_held_bias", "g2_held_top", "ld_n_shorted"])
+@pytest.mark.parametrize("name", ["g2_held_top", "g2_vdd_held", "ld_n_shorted"])
 def test_planted_patches_apply_and_say_so(tmp_path, name):
     import subprocess
     patch = CASES / "diff" / f"{name}.patch"
