@@ -8,7 +8,7 @@ PYTHON  ?= python3
 TT_JOBS ?= 4
 TT_OUT  := build/make-tt
 
-.PHONY: all zapin-bound extract sizing params gds rules straps strap-params gates gate-params forms model model-run model-params plots test pytest signoff clean
+.PHONY: all zapin-bound diff-checks extract sizing params gds rules straps strap-params gates gate-params forms model model-run model-params plots test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -43,6 +43,12 @@ zapin-bound: extract
 	[ -n "$$vgs" ] && [ -n "$$vgb" ] || { cat build/zapin-bound.log; echo "make: the bound run gave no PS gate peak"; exit 1; }; \
 	echo "$$line"; \
 	echo "zapin-bound: M1's gate in PS at ss_hot, rails joined by 1 mohm: $$vgs V to source, $$vgb V to bulk (the row's limit 3.2 V)"
+
+# The differential benches against the single-ended chip at tt, on the
+# chips as committed, on copies with G2 held in both tops and with the N
+# half's tank shorted (tests/cases/diff/): docs/records/diff-checks-tt.txt
+diff-checks: $(GDS)
+	$(PYTHON) docs/diff_checks.py -j $(TT_JOBS)
 
 # The drawn blocks' netlists as the sign-off simulates them (Magic, through
 # signoff): build/extracted/CELL.spice. The clamp's is taken through its own

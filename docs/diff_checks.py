@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+# ==========================================================================
+#  diff_checks.py  Differential benches against the single-ended chip
+# ==========================================================================
+
+import argparse
+import datetime
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "diff-checks"
+RECORD = ROOT / "docs" / "records" / "diff-checks-tt.txt"
+
+# Each case: the planted copy's patch (None: the chip as committed) and the
+# chips run on it
+CASES = (
+    ("as built",        None,                                      ("single", "diff")),
+    ("G2 held",         "tests/cases/diff/g2_held_top.patch",      ("single", "diff")),
+    ("N tank shorted",  "tests/cases/diff/ld_n_shorted.patch",     ("diff",)),
+)
+CONFIGS = {"single": "signoff/sagrin.toml", "diff": "signoff/sagrin_diff.toml"}
+# nfpen's twin check stops on a copy whose top was patched
+BENCHES = ("sp", "noise", "nfpen", "func", "p1db")
+PATCHED_BENCHES = ("sp", "noise", "func", "p1db")
+
+# Figure, what it is, and the differential figure expected less the
+# single-ended one (D-1 of the design review)
+FIGURES = (
+    ("sp.s21_db",        "S21 / Sdd21 at 2.45 GHz (dB)", 0.0),
+    ("func.gain_db",     "func's gain (dB)",             0.0),
+    ("noise.nf_db",      "NF (dB)",                      0.0),
+    ("nfpen.penalty_db", "NF penalty (dB)",              0.0),
+    ("p1db.ip1db_dbm",   "input 1 dB point (dBm)",       3.0),
+)
+TOLERANCE_DB = 0.1
+DEAD_HALF_DB = -6.0             # one half's gain lost: Sdd21 and func halve
+
+SUMMARY = re.compile(r"^(\w+) tt: (.*)$")
+
+
+class CheckError(Exception):
+    """Missing run, figure or copy"""
+
+
+# --------------------------------------------------------------------------
+#  Figures
+# --------------------------------------------------------------------------
+def summary_figures(log_text, benches):
+    """bench.name -> value from signoff sim's `BENCH tt: a=1, b=2` lines"""
+    found = {}
+    for line in log_text.splitlines():
+        m = SUMMARY.match(line)
+        if not m or m.group(1) not in benches:
+            continue
+        for item in m.group(2).split(", "):
+            name, sep, value = item.partition("=")
+            if not sep:
+                raise CheckError(f"unparsed figure {item!r} of bench {m.group(1)}")
+            try:
+                found[f"{m.group(1)}.{name.strip()}"] = float(value)
+            except ValueError:
+                raise CheckError(f"{m.group(1)}.{name.strip()} = {value!r} is not a number") from None
+    missing = [b for b in benches if not any(k.startswith(b + ".") for k in found)]
+    if missing:
+        raise CheckError(f"no figures of {', '.join(missing)} in the run's log")
+    return found
+
+
+def compare(single, diff, figures=FIGURES):
+    """(figure, what, single, diff, diff - single, expected, within) rows;
+    a figure missing from either run is an error"""
+    rows = []
+    for figure, what, expected in figures:
+        if figure not in single or figure not in diff:
+            if figure not in single and figure not in diff:
+                continue
+            raise CheckError(f"{figure} is in one chip's run only")
+        delta = diff[figure] - single[figure]
+        rows.append((figure, what, single[figure], diff[figure], delta, expected,
+                     abs(delta - expected) <= TOLERANCE_DB))
+    if not rows:
+        raise CheckError("no figure common to both runs")
+    return rows
+
+
+def dead_half(sound, dead):
+    """Sdd21 and func's gain of the copy with one tank shorted, against the
+    sound chip's"""
+    rows = []
+    for figure in ("sp.s21_db", "func.gain_db"):
+        if figure not in sound or figure not in dead:
+            raise CheckError(f"no {figure} in both differential runs")
+        rows.append((figure, sound[figure], dead[figure], dead[figure] - sound[figure]))
+    return rows
+
+
+# --------------------------------------------------------------------------
+#  Runs
+# --------------------------------------------------------------------------
+def copy_with(patch, where):
+    """The committed tree with one planted patch applied, and the GDS"""
+    if where.exists():
+        shutil.rmtree(where)
+    where.mkdir(parents=True)
+    archive = subprocess.run(["git", "archive", "HEAD"], cwd=ROOT, capture_output=True)
+    if archive.returncode != 0:
+        raise CheckError(f"git archive failed: {archive.stderr.decode().strip()}")
+    subprocess.run(["tar", "-x", "-C", str(where)], input=archive.stdout, check=True)
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=where,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CheckError(f"{patch} does not apply: {done.stdout}{done.stderr}")
+    shutil.copytree(ROOT / "build" / "gds", where / "build" / "gds")
+    return where
+
+
+def run_chip(tree, chip, benches, out, jobs):
+    """signoff sim at tt; a row missed is no error here, a missing figure is"""
+    log = out / f"{chip}.log"
+    with open(log, "w") as fh:
+        subprocess.run(["signoff", "sim", CONFIGS[chip], *benches, "--corner", "tt",
+                        "--samples", "0", "-j", str(jobs), "--out", str(out / chip)],
+                       cwd=tree, stdout=fh, stderr=subprocess.STDOUT)
+    return summary_figures(log.read_text(), benches)
+
+
+def record(results):
+    """The record's text"""
+    lines = [f"make diff-checks (docs/diff_checks.py), {datetime.date.today().isoformat()}: "
+             "signoff sim at tt, no mismatch, esd, core, bias and clamp of each chip extracted",
+             "Generated by docs/diff_checks.py; not edited.", ""]
+    for case in ("as built", "G2 held"):
+        lines.append(f"{case}: differential chip against the single-ended chip")
+        lines.append(f"  {'figure':<34}{'single':>10}{'diff':>10}{'diff-single':>13}"
+                     f"{'expected':>10}  within {TOLERANCE_DB} dB")
+        for figure, what, s, d, delta, expected, within in compare(results[case]["single"],
+                                                                     results[case]["diff"]):
+            lines.append(f"  {what:<34}{s:>10.3f}{d:>10.3f}{delta:>+13.3f}{expected:>+10.1f}  "
+                         f"{'yes' if within else 'no'}")
+        lines.append("")
+    lines.append(f"N tank shorted: differential chip against the sound one (expected about "
+                 f"{DEAD_HALF_DB:+.0f} dB)")
+    for figure, sound, dead, delta in dead_half(results["as built"]["diff"],
+                                                results["N tank shorted"]["diff"]):
+        lines.append(f"  {figure:<34}{sound:>10.3f}{dead:>10.3f}{delta:>+13.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Differential benches against the single-ended chip.")
+    ap.add_argument("-j", "--jobs", type=int, default=4)
+    ap.add_argument("--record", default=str(RECORD))
+    a = ap.parse_args(argv)
+    try:
+        results = {}
+        for case, patch, chips in CASES:
+            slug = case.replace(" ", "_").lower()
+            tree = ROOT if patch is None else copy_with(patch, OUT / "copies" / slug)
+            benches = BENCHES if patch is None else PATCHED_BENCHES
+            results[case] = {chip: run_chip(tree, chip, benches, OUT / slug, a.jobs)
+                             for chip in chips}
+        text = record(results)
+    except (CheckError, OSError, subprocess.CalledProcessError) as e:
+        print(f"diff_checks: error: {e}", file=sys.stderr)
+        return 1
+    Path(a.record).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.record).write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

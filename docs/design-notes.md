@@ -1255,3 +1255,86 @@ no part in it: the schematic sizing (`python3 sizing/match.py` without
 --extracted) gives the same file on the top and clamp before and after
 them (2026-12-25). Fix: the rebuilt match.params committed; `make params`
 after any change to the cells that the sizing reads.
+
+## The differential chip
+
+Figures here are from `signoff sim signoff/sagrin_diff.toml BENCH --corner
+C --samples 0` of 2026-12-25, with esd, core, bias2 and clamp extracted
+and the decap and buffer on their schematics unless said otherwise.
+
+**The supply loop at twice the impedance.** Symptom: the first
+differential chip, with the clamp's decap alone behind the one bond wire,
+read |Z(VDD)| 3.59 ohm at tt, so 7.2 ohm for each half in the common mode
+against 5 ohm. Cause: both halves' common-mode current returns through
+the same wire and decap. A second bond wire alone gave 3.0 ohm at ss_hot;
+lower damping resistance on more MIM made the resonance worse (3.3 to
+3.9 ohm), since the clamp's 3.1 ohm damping is already near sqrt(L/C) for
+1 nH. A MIM decap of 288 pF behind 3.1 ohm met the row (2.16 ohm at
+ss_hot, scratch runs on copies of the sp deck), but it was drawn and
+failed the kit's recommended MIM area for a chip (MIM.gR, 174,800 um2):
+the decap alone held 193,600 um2. Fix: a second VDD pad with its own bond
+wire in every differential bench, and sagrin_decap as eight thick-oxide
+NMOS gates (17,200 um2 of gate, 1 um channels so that the channel's
+resistance stays under the damping) each behind 12.5 ohm of rppd:
+twice |Z(VDD)| 4.33 ohm at tt and 4.38 ohm at ss_hot. A 10 um channel gave
+0.6 ohm more, its channel resistance in series with each branch.
+
+**The recommended MIM area is passed on the single-ended chip too.** The
+clamp holds 171,040 um2 of MIM (C_T, C_G and the damped decap), the core
+1,230, the bias block 1,800 and the buffer's C_OUT, undrawn, about 5,300:
+about 179,400 um2 in all, 2.6% over MIM.gR, and the differential chip
+about 186,000 um2 before its decap. Each block's DRC passes, since the
+rule counts one block at a time, and no top cell is drawn. Not fixed: the
+clamp's C_G and decap would move to thick-oxide gates, a redesign of the
+clamp.
+
+**Sdd21 0.44 dB above the single-ended S21.** Symptom: at tt Sdd21 read
+16.06 dB and func's differential gain 15.97 dB, against 15.62 and
+15.52 dB single-ended, where the benches' self-check expects agreement
+within 0.1 dB. Cause: the shared G2 is a virtual ground for the
+differential mode, while the single-ended chip's G2 sits behind C_CAS's
+48 ohm at 2.45 GHz, so the single-ended cascode loses gain through M2's
+gate and the differential chip's halves couple through G2 (S41 −10.7 dB
+at tt). With 60 pF added from G2 to VDD in a scratch run, each half alone
+read 16.09 dB and Sdd21 16.06 dB. Fix: none in the product, since the
+differential mode is the better one. The benches' self-check runs on
+copies with G2 held by 1 nF in both tops (tests/cases/diff/
+g2_held_top.patch, `make diff-checks`), where the two chips agree within
+0.1 dB; the single-ended chip could gain about 0.45 dB of S21 from a
+larger C_CAS, not done.
+
+**ip1db 3.25 dB above, not 3 dB.** Symptom: with G2 held in both chips
+the differential ip1db in total available power sits 3.25 dB above the
+single-ended one (func and p1db at tt, copies with g2_held_top.patch).
+Cause: the single-ended tank current returns through the bond wire and
+the die's supply, while the halves' currents cancel there; holding VDD
+by 1 nF in both chips as well (g2_vdd_held.patch) gives 3.09 dB. The last
+0.09 dB is not traced. Fix: none; the differential chip compresses a
+little later than two single-ended chips would.
+
+**Icarus read a carriage return as the letter r.** Symptom: with r0_ohm
+added to the model's parameter table, Icarus stopped on "unknown name
+'0_ohm'" while Verilator read the table. Cause: the table reader's
+is_space compared each byte with the literal "\r", which Icarus takes for
+the letter r, so every name beginning with r lost its first letter. Fix:
+the reader compares with 13.
+
+**A stopped transient could print a gain.** Symptom: a fixture run of
+func_diff that stopped at 12 us printed gain_db = -inf. Cause: `meas
+integ` over a window past the end of the run gives 0 or part of the
+integral and does not fail. Fix: func_diff and the single-ended func.sp
+print nothing from a transient that stopped short (the single-ended deck
+had hidden it only because g1_drift_mv shares gain_db's print line).
+
+**A worst of two halves could read one half.** Built with vector(2), a
+missing half stays 0 and the worst reads the other half. zap_diff takes
+(a + b + |a - b|)/2, which is undefined when either half is, and each
+group of figures is printed on its own line, so one missing vector drops
+only its own group.
+
+**The bias-block patch did not reach the single-ended chip.** Symptom: a
+capacitor added from G2 to VDD in cells/sagrin_bias.sp left the
+single-ended S21 at 15.618 dB while nfpen moved. Cause: the sign-off
+replaces the drawn sagrin_bias's schematic with its extracted netlist, so
+a schematic edit of a drawn block never reaches the sign-off's benches.
+Fix: the planted copies change the tops.
