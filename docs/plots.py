@@ -13,7 +13,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "sagrin.toml"
-DRAWN = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp")
+DIFF_CONFIG = ROOT / "signoff" / "sagrin_diff.toml"
+DRAWN = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp", "sagrin_bias2")
 
 # --------------------------------------------------------------------------
 #  Curve files and columns
@@ -205,6 +206,41 @@ def load_layout_plot():
 # --------------------------------------------------------------------------
 #  Main
 # --------------------------------------------------------------------------
+def gather_diff(roots):
+    """The differential chip's curves: Sdd11, Sdd21 (benches/mixed_mode.py
+    writes them as the single-ended sp_curves.txt) and its NF"""
+    corners, rows = config_rows(DIFF_CONFIG)
+    sp_root, sp = corner_curves(roots, "sp", corners)
+    for corner in corners:
+        cpad = run_param(sp_root / "spec" / "sp" / corner / "run.sp", "cpad")
+        if abs(cpad - 100e-15) > 1e-18:
+            raise PlotError(f"sp at {corner}: cpad {cpad:g}, expected 100 fF")
+    nf_root, nf = corner_curves(roots, "noise", corners)
+    for name in ("s11", "s21", "nf"):
+        limit(rows, name)
+    return {"corners": corners, "rows": rows, "sp": (sp_root, sp), "noise": (nf_root, nf)}
+
+
+def draw_diff(run, out_dir):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out_dir.mkdir(parents=True, exist_ok=True)
+    every = ", ".join(run["corners"])
+    rows = run["rows"]
+    root, sp = run["sp"]
+    note = f"run {shown(root)}, corners {every}, pads 100 fF, 100 ohm differential"
+    plot_corners(plt, sp, "frequency", "s11_curve_db", 1e-9, ("frequency (GHz)", "Sdd11 (dB)"),
+                 limit(rows, "s11"), out_dir / "diff_s11.png", note)
+    plot_corners(plt, sp, "frequency", "s21_curve_db", 1e-9, ("frequency (GHz)", "Sdd21 (dB)"),
+                 limit(rows, "s21"), out_dir / "diff_s21.png", note)
+    root, nf = run["noise"]
+    plot_corners(plt, nf, "frequency", "nf_curve_db", 1e-9, ("frequency (GHz)", "differential NF (dB)"),
+                 limit(rows, "nf"), out_dir / "diff_nf.png",
+                 f"run {shown(root)}, corners {every}, 100 ohm differential source")
+
+
 def gather(roots, gds_dir):
     """Every input, before any PNG"""
     corners, rows = config_rows()
@@ -264,12 +300,17 @@ def main(argv):
     parser.add_argument("runs", nargs="*", default=["build/signoff/sagrin"])
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--diff", action="store_true",
+                        help="the differential chip's curves from its run (build/signoff/sagrin_diff)")
     args = parser.parse_args(argv)
 
     # Read everything first, so a bad input leaves the old plots as they were.
     try:
-        run = gather([Path(r) for r in args.runs], args.gds)
-        draw(run, Path(args.out))
+        if args.diff:
+            draw_diff(gather_diff([Path(r) for r in args.runs]), Path(args.out))
+        else:
+            run = gather([Path(r) for r in args.runs], args.gds)
+            draw(run, Path(args.out))
     except (PlotError, OSError, ValueError, RuntimeError) as err:
         print(f"plots: {err}", file=sys.stderr)
         return 2

@@ -134,3 +134,10 @@ def test_run_param_takes_the_last_line(tmp_path):
         plots.run_param(CASES / "sp_run.sp", "qlg")
     with pytest.raises(plots.PlotError, match="no such run deck"):
         plots.run_param(tmp_path / "run.sp", "cpad")
+
+
+def test_differential_run_without_its_benches_fails(tmp_path, capsys):
+    (tmp_path / "spec").mkdir()
+    assert plots.main(["--diff", str(tmp_path), "--out", str(tmp_path / "out")]) == 2
+    assert "no spec/sp under" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
