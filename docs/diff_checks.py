@@ -120,6 +120,7 @@ def copy_with(patch, where):
 
 def run_chip(tree, chip, benches, out, jobs):
     """signoff sim at tt; a row missed is no error here, a missing figure is"""
+    out.mkdir(parents=True, exist_ok=True)
     log = out / f"{chip}.log"
     with open(log, "w") as fh:
         subprocess.run(["signoff", "sim", CONFIGS[chip], *benches, "--corner", "tt",
