@@ -87,6 +87,39 @@ every corner.
 The run ends SIGNOFF OPEN: what is not met stands in signoff/pending (the
 datasheet's section 10), which CI prints.
 
+## Differential version
+
+sagrin_diff (cells/sagrin_diff.sp) is the same amplifier built twice
+around one rail clamp and one bias block, for a differential mixer. Each
+half is the single-ended chip's signal path with the same match and
+coils; the two cascode gates share G2. A second VDD pad with its own bond
+wire and a damped thick-oxide decap (sagrin_decap) hold the supply
+impedance that both halves' common-mode current sees. Every row of the
+specification is judged in the differential mode against the same locked
+limits (signoff/sagrin_diff.toml), each figure referred to the 100 ohm
+differential source and load. The datasheet's section 11 gives its pins,
+every corner and its curves.
+
+```
+ board, each side as above                 chip: sagrin_diff (RFINP RFINN RFOUTP RFOUTN IREF VDD VSS)
+ P: 50 ohm ─ C_DCB ─ L_G ─┬─ RFINP ─ esd ─ core ─ Ld ─ VDD   follower ─ RFOUTP ─ 50 ohm ∥ 150 fF
+ N: 50 ohm ─ C_DCB ─ L_G ─┬─ RFINN ─ esd ─ core ─ Ld ─ VDD   follower ─ RFOUTN ─ 50 ohm ∥ 150 fF
+                         C_PAD each      Ls each to VSS
+ sagrin_bias2 (MB, R_B to G1P and G1N, shared G2, two M4 sinks) ─ IREF;  sagrin_clamp, sagrin_decap
+ two VDD pads, each 1 nH, 0.2 ohm to the supply
+```
+
+The following table is typed out by `python3 docs/results_table.py
+--config signoff/sagrin_diff.toml --diff --values
+build/signoff/sagrin_diff/spec/values.csv --run "signoff run
+signoff/sagrin_diff.toml" --update README.md doc/datasheet.md`.
+
+<!-- results_table.py:diff_summary -->
+<!-- /results_table.py:diff_summary -->
+
+The run ends SIGNOFF OPEN: the pin-to-pin zap's gate row (m1_gate_pin)
+stands in signoff/pending, for the reason of m1_gate_zap.
+
 ## Set-up and use
 
 Sagrin needs `signoff`, the project's sign-off tool (`signoff help`),
@@ -133,15 +166,19 @@ cells/clamp_straps.params from the clamp's GDS), `make gate-params`
 `make model`, `make model-run` (the model on the last sign-off run's
 tables), `make model-params` (copies those tables to model/params/, not
 committed), `make plots` (doc/plots/, the datasheet's curves and layout, from
-the last sign-off run).
+the last sign-off run; `--diff` with build/signoff/sagrin_diff draws the
+differential chip's curves), `make diff-checks` (both chips at tt, as
+built and on planted copies, docs/records/diff-checks-tt.txt; about 10
+minutes, outside CI).
 
 Sagrin has no logic, so no logic bench, OpenROAD flow, timing slack or
 logic fault applies to it.
 
 ## Repository
 
-- cells/: the blocks, the top and the coil model (SPICE), all
-  hand-written, and three generated parameter files, each saying so:
+- cells/: the blocks, the single-ended top (sagrin.sp), the differential
+  top (sagrin_diff.sp, with its bias block sagrin_bias2.sp and decap
+  sagrin_decap.sp) and the coil model (SPICE), all hand-written, and three generated parameter files, each saying so:
   match.params (sizing/match.py), gate_resistance.params (the RF devices'
   drawn gate resistance, layout/gate_resistance.py) and clamp_straps.params
   (the clamp's drawn straps, layout/strap_resistance.py).
@@ -152,7 +189,9 @@ logic fault applies to it.
   devices' gate resistance from the core's GDS), plot.py.
 - sizing/: the input-match sizing script, its decks and netlist_forms.py
   (the three forms of the extracted netlist, which the benches share).
-- benches/: the ngspice decks of the sign-off, the nfpen, model, fullcap
+- benches/: the ngspice decks of the sign-off (the differential chip's
+  are NAME_diff.sp; benches/mixed_mode.py turns its four-port S matrix
+  into the differential and common modes), the nfpen, model, fullcap
   and drawn command benches (one script, benches/fullcap.py, runs the sp,
   noise, nfmin and cin decks on a form of the extracted netlist: fullcap
   with pre_layout=1 restored finger by finger, the high-capacitance bound;
@@ -162,8 +201,8 @@ logic fault applies to it.
 - model/: the real-number SystemVerilog model and its testbench; its
   parameter tables come from the sign-off's model bench (model/params/ by
   `make model-params`, not committed).
-- signoff/: the chip's configuration (sagrin.toml), one for each drawn
-  block, the locked limits (sagrin.limits.toml) and the pending list.
+- signoff/: the single-ended chip's configuration (sagrin.toml), the
+  differential chip's (sagrin_diff.toml), one for each drawn block, the locked limits (sagrin.limits.toml) and the pending list.
 - crossings/: the crossings of the specification's ranges, run once
   outside CI.
 - tests/: pytest tests, tests/cases/ (their inputs and the model's cases)
@@ -171,5 +210,7 @@ logic fault applies to it.
 - doc/: datasheet.md, design_review.rst (the review findings, their tests
   and results) and plots/ (made by docs/plots.py).
 - docs/: design-notes.md (each design failure: symptom, cause, fix),
-  results_table.py, plots.py, attempts/ (the recorded attempts at a row
-  still missed) and records/ (forms-tt.txt, from `make forms`).
+  results_table.py, plots.py, diff_checks.py, attempts/ (the recorded
+  attempts at a row still missed, and the pin-to-pin zap's analysis) and
+  records/ (forms-tt.txt from `make forms`, diff-checks-tt.txt from `make
+  diff-checks`).

@@ -1,8 +1,8 @@
 # Sagrin: 2.4 GHz LNA with an ESD-absorbing input match
 
 IHP SG13G2, 1.2 V. This datasheet describes the IP as judged by `signoff
-run` on every configuration in signoff/. The tables of sections 4, 7 and 10
-are typed out of that run by docs/results_table.py, and the plots are drawn
+run` on every configuration in signoff/. The tables of sections 4, 7, 10
+and 11 are typed out of that run by docs/results_table.py, and the plots are drawn
 from it by docs/plots.py. Each table and plot names its run and netlist.
 
 ## 1. Description
@@ -366,22 +366,25 @@ the coils are not drawn, and the top level is not assembled.
 
 model/sagrin_lna.sv models the LNA at 2.45 GHz for the receiver's
 simulations, in Icarus and Verilator. It reads one parameter table
-(model/params/CORNER.params, made by `make model-params` from the model
-bench at that corner). Its ports are listed in the following table.
+(model/params/CORNER.params, or model/params/diff/CORNER.params for the
+differential chip, made by `make model-params` from the model bench at
+that corner). Each table names the reference impedance R0 of its figures
+(r0_ohm: 50 ohm for the single-ended chip, 100 ohm for the differential
+one), and the same model serves both chips. Its ports are listed in the following table.
 
 | Port | Type | Function |
 |---|---|---|
 | clk | input logic | sample clock at FS_HZ |
-| rf_in | input real | the source's available voltage (half its EMF), V |
-| rf_out | output real | the voltage across the 50 ohm load, V |
+| rf_in | input real | the source's available voltage (half its EMF), V; for the differential chip half the differential EMF |
+| rf_out | output real | the voltage across the load, V (50 ohm single-ended, 100 ohm differential) |
 
 Its parameters are PARAM_FILE (the table, overridden by the plusarg
 `+sagrin_params=PATH`), SEED (the noise sequence) and FS_HZ (19.6 GHz by
 default, 8 samples a cycle). On each rising clk edge:
 
-    a1     = 10^(gain_db/20)                       transducer gain |S21|, 50 ohm in and out
+    a1     = 10^(gain_db/20)                       transducer gain |S21| (|Sdd21|), R0 in and out
     sigma² = k·T0·(F − 1)·R0·FS_HZ/2               added input noise, F = 10^(nf_db/10), T0 = 290 K
-    A1dB   = sqrt(2·R0·P1dB),  a3 = 0.145·a1/A1dB² cubic compression, R0 = 50 ohm
+    A1dB   = sqrt(2·R0·P1dB),  a3 = 0.145·a1/A1dB² cubic compression, R0 = r0_ohm
     x      = rf_in + sigma·n,  n ~ N(0, 1)
     rf_out = a1·x − a3·x³, held at ±(2/3)·a1·x_sat beyond ±x_sat = ±sqrt(a1/(3·a3))
 
@@ -435,6 +438,7 @@ a copy of the project. Each must turn a passing check into a failing one.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_unit_as_dummy | one M4 unit drawn as a dummy | LVS of the bias block |
+| bias2_p_drains_open | the P sink's drain strips of the differential bias block stopped at the active area, short of ISNKP | LVS of sagrin_bias2 |
 | ld_copied_from_ls | Ld's line copied from Ls's and left at {ls_esd} (2.56 nH, not 2.2 nH), detuning the tank to about 2.25 GHz | s21_band (S21 at 2.45 GHz stays above 10 dB) |
 | trigger_r_rhigh | the clamp's trigger resistor drawn and typed as rhigh, not rppd | clamp_ramp, every corner |
 
@@ -453,3 +457,108 @@ run.
 | extraction_pre_layout | tool: signoff's extraction simulates every MOS finger by finger at pre_layout=0, which takes the kit's overlap and charge-length terms (lov, dlq) out of the model, and Magic's capacitance extraction does not put them back. Against the drawn devices (the same extracted netlist with each device's fingers merged back into the schematic's instances at pre_layout=1, Magic's wiring kept), benches/cin.sp at each corner's own bias reads G1's capacitance (M1, Cex, wiring) 512.7 fF on signoff's netlist and 507.7 fF drawn at tt (+1.0%; 485.3 against 478.5 fF at ss_hot), so signoff's netlist is right for M1 within 1.5%, but C_ESD 82.3 fF against 98.0 fF (-16%; 84.8 against 99.8 fF at ss_hot): signoff's netlist still leaves out a sixth of the ESD's capacitance, which the match absorbs (`signoff sim signoff/sagrin.toml drawn --corner tt --samples 0`, and at ss_hot, 2026-12-24, extracted blocks). The per-finger pre_layout=1 bound reads 589.0 fF and 110.1 fF at tt (bench fullcap). Every locked row is judged on signoff's netlist and the match is centred on the drawn devices (sizing/match.py); own check in its stead: the bench drawn (benches/fullcap.py drawn) runs the sp, noise, nfmin and cin decks on the drawn devices at every corner and pad under the project rows s11_drawn, s21_drawn, nf_drawn, stability_drawn and c_esd_drawn (at most the 98.0 fF the match is centred on plus 10%), and the bench fullcap the same decks on the high-capacitance bound under s11_fullcap, s21_fullcap, nf_fullcap and stability_fullcap |
 | netlist_label | tool: signoff's spec check and values.csv call every figure of the chip 'on the schematic' (or 'configured') although esd, core, bias and clamp are simulated from their extracted netlists (the run's cells.spice holds them, 'extracted by Magic' or 'by the project'); only the buffer is on its schematic. Own check in its stead: docs/results_table.py names the netlist from the configuration's [[cell]] layout keys, and nfpen as the schematic of both variants |
 <!-- /results_table.py:pending -->
+
+## 11. Differential version
+
+sagrin_diff is the same amplifier built twice around one rail clamp and
+one bias block, for a receiver with a differential mixer. Each half is
+the single-ended chip's signal path (ESD, core, Ls, Ld, follower) with
+the same match, coils and wiring estimates. The halves are
+pseudo-differential: each half's Ls returns to VSS, and the two cascode
+gates share G2. Every row of the specification holds in the differential
+mode, with each figure referred to the 100 ohm differential source and
+load, and the same limits apply (signoff/sagrin_diff.toml includes the
+same locked file).
+
+```
+ board, each side as in section 3               chip: sagrin_diff (RFINP RFINN RFOUTP RFOUTN IREF VDD VSS)
+ P: 50 ohm ─ C_DCB ─ L_G ─┬─ RFINP ─ esd ─ G1P ─ core ─ D2P ─ Ld ─ VDD     follower ─ RFOUTP ─ 50 ohm ∥ 150 fF
+                         C_PAD              Ls to VSS
+ N: 50 ohm ─ C_DCB ─ L_G ─┬─ RFINN ─ esd ─ G1N ─ core ─ D2N ─ Ld ─ VDD     follower ─ RFOUTN ─ 50 ohm ∥ 150 fF
+                         C_PAD              Ls to VSS
+ sagrin_bias2: MB, R_B to G1P and G1N, R_CAS and C_CAS to the shared G2, two M4 sinks ─ IREF (200 uA)
+ sagrin_clamp and sagrin_decap on VDD/VSS; two VDD pads, each 1 nH, 0.2 ohm to the supply
+```
+
+The blocks that the differential chip adds are listed in the following
+table; the others are those of section 1, twice.
+
+| Block | What it is | View |
+|---|---|---|
+| sagrin_bias2 | MB (one unit) to both M1s through two R_B (rhigh, 36 kohm), R_CAS and C_CAS for the shared G2, ten M4 units for each follower; one row of 23 units, MB at the centre, the two sinks' units alternating so that both centroids sit on MB, a dummy at each end | drawn |
+| sagrin_decap | eight thick-oxide NMOS gates (17,200 um2 in all) from VDD, each behind 12.5 ohm of rppd to VSS | see section 7 |
+
+### 11.1 Pins and conditions
+
+The pins are listed in the following table. RFINP, RFINN, both VDD pads
+and VSS are pads.
+
+| Pin | Kind | Function |
+|---|---|---|
+| RFINP, RFINN | pad | the two inputs, each as RFIN in section 2 |
+| VDD | two pads | 1.2 V supply, each pad on its own 1 nH, 0.2 ohm bond wire; clamp and decap |
+| VSS | pad | ground |
+| IREF | on-chip net | 200 uA bias reference for both halves; no ESD protection |
+| RFOUTP, RFOUTN | on-chip nets | the two follower outputs into the mixer (50 ohm and 150 fF each); no ESD protection |
+
+Both halves' common-mode current returns through VDD, so each half sees
+twice the die's |Z(VDD)|. The second VDD pad and the decap hold that
+under 5 ohm (row supply_impedance_cm). The conditions are those of
+section 3 on each side. The source is an ideal balun in the bench (bench
+equipment, not part of the IP) that splits a differential EMF onto the
+two 50 ohm sides. NF counts 4kT0·100 ohm of source noise, func's gain is
+|vP − vN| over half the differential EMF, and the tone and the 1 dB point
+are in total available power. The chip draws twice the single-ended
+currents: 14.86 mW at tt, against the specification's 15 mW.
+
+### 11.2 Electrical characteristics
+
+The following table gives each row at each corner from the differential
+chip's sign-off run. esd, core, bias2 and clamp are simulated from their
+extracted netlists, the decap and the buffer from their schematics.
+
+<!-- results_table.py:diff_corners -->
+<!-- /results_table.py:diff_corners -->
+
+The RF rows on the three forms of the netlist (section 4) are compared in
+the following table.
+
+<!-- results_table.py:diff_netlists -->
+<!-- /results_table.py:diff_netlists -->
+
+The model's parameter tables of the differential chip's run, each in
+100 ohm (r0_ohm), are given in the following table.
+
+<!-- results_table.py:diff_model -->
+<!-- /results_table.py:diff_model -->
+
+Sdd11, Sdd21 and the differential NF at each corner are plotted below.
+
+![Sdd11](plots/diff_s11.png)
+![Sdd21](plots/diff_s21.png)
+![Differential NF](plots/diff_nf.png)
+
+### 11.3 Against the single-ended chip
+
+`make diff-checks` runs both chips at tt and keeps the comparison in
+docs/records/diff-checks-tt.txt. As built, the differential chip reads
+about 0.44 dB more gain than the single-ended one: its shared G2 is a
+virtual ground for the differential mode, while the single-ended chip's
+G2 sits behind C_CAS (48 ohm at 2.45 GHz). On copies with G2 held to VDD
+in both tops the two chips agree within 0.1 dB in gain, NF and penalty,
+and the differential ip1db sits 3.25 dB above the single-ended one
+(3.09 dB with VDD held as well), the rest of the difference being the
+single-ended chip's supply ripple. A copy with the N half's drain tank
+shorted reads about 6.2 dB less Sdd21 and gain, and misses the s21 row.
+
+### 11.4 Pin-to-pin zap
+
+A 2 kV HBM zap from RFINP to RFINN, rails floating, crosses esd_p's diode
+to VDD, the clamp and esd_n's diode from VSS. M1P's gate then sits at
+RFINP with its bulk at VSS, and M1N's gate follows RFINN while M2N holds
+its drain above VSS. The row m1_gate_pin reads M1P's gate to source and
+bulk and M1N's gate to drain and bulk against 3.2 V. It is not met (4.49 V
+at ss_hot, signoff/pending), for the reason of m1_gate_zap: the series
+path through VDD (docs/attempts/m1_gate_pin-analysis.md). Every lv
+device's stress under this zap stays under 1.5 V (rows zapin_pin_m1 to
+zapin_pin_mb), M1N, M2 and M4 within 0.04 V of it at ss_hot.
