@@ -39,7 +39,10 @@ FIGURES = (
 TOLERANCE_DB = 0.1
 DEAD_HALF_DB = -6.0             # one half's gain lost: Sdd21 and func halve
 
-SUMMARY = re.compile(r"^(\w+) tt: (.*)$")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+# A bench prints into run.log (a deck), post.log (its post script) or
+# command.log (a command)
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class CheckError(Exception):
@@ -49,24 +52,38 @@ class CheckError(Exception):
 # --------------------------------------------------------------------------
 #  Figures
 # --------------------------------------------------------------------------
-def summary_figures(log_text, benches):
-    """bench.name -> value from signoff sim's `BENCH tt: a=1, b=2` lines"""
+def log_figures(text, bench):
+    """bench.name -> the text of each `name = value` line of a log"""
     found = {}
-    for line in log_text.splitlines():
-        m = SUMMARY.match(line)
-        if not m or m.group(1) not in benches:
-            continue
-        for item in m.group(2).split(", "):
-            name, sep, value = item.partition("=")
-            if not sep:
-                raise CheckError(f"unparsed figure {item!r} of bench {m.group(1)}")
-            try:
-                found[f"{m.group(1)}.{name.strip()}"] = float(value)
-            except ValueError:
-                raise CheckError(f"{m.group(1)}.{name.strip()} = {value!r} is not a number") from None
-    missing = [b for b in benches if not any(k.startswith(b + ".") for k in found)]
-    if missing:
-        raise CheckError(f"no figures of {', '.join(missing)} in the run's log")
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            found[f"{bench}.{m.group(1)}"] = m.group(2)
+    return found
+
+
+def number(figures, figure):
+    """A figure's value; a garbled one is an error"""
+    try:
+        return float(figures[figure])
+    except ValueError:
+        raise CheckError(f"{figure} = {figures[figure]!r} is not a number") from None
+
+
+def run_figures(spec_dir, benches):
+    """bench.name -> value from each bench's tt folder of a signoff sim run"""
+    found = {}
+    for bench in benches:
+        folder = Path(spec_dir) / bench / "tt"
+        logs = [folder / name for name in LOGS if (folder / name).is_file()]
+        if not logs:
+            raise CheckError(f"{folder}: no log of bench {bench}")
+        figures = {}
+        for log in logs:
+            figures.update(log_figures(log.read_text(), bench))
+        if not figures:
+            raise CheckError(f"{folder}: bench {bench} printed no figure")
+        found.update(figures)
     return found
 
 
@@ -79,8 +96,9 @@ def compare(single, diff, figures=FIGURES):
             if figure not in single and figure not in diff:
                 continue
             raise CheckError(f"{figure} is in one chip's run only")
-        delta = diff[figure] - single[figure]
-        rows.append((figure, what, single[figure], diff[figure], delta, expected,
+        s, d = number(single, figure), number(diff, figure)
+        delta = d - s
+        rows.append((figure, what, s, d, delta, expected,
                      abs(delta - expected) <= TOLERANCE_DB))
     if not rows:
         raise CheckError("no figure common to both runs")
@@ -94,7 +112,8 @@ def dead_half(sound, dead):
     for figure in ("sp.s21_db", "func.gain_db"):
         if figure not in sound or figure not in dead:
             raise CheckError(f"no {figure} in both differential runs")
-        rows.append((figure, sound[figure], dead[figure], dead[figure] - sound[figure]))
+        s, d = number(sound, figure), number(dead, figure)
+        rows.append((figure, s, d, d - s))
     return rows
 
 
@@ -126,7 +145,7 @@ def run_chip(tree, chip, benches, out, jobs):
         subprocess.run(["signoff", "sim", CONFIGS[chip], *benches, "--corner", "tt",
                         "--samples", "0", "-j", str(jobs), "--out", str(out / chip)],
                        cwd=tree, stdout=fh, stderr=subprocess.STDOUT)
-    return summary_figures(log.read_text(), benches)
+    return run_figures(out / chip / "spec", benches)
 
 
 def record(results):

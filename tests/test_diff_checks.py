@@ -15,18 +15,21 @@ spec.loader.exec_module(checks)
 
 
 def figures(name, benches=checks.BENCHES):
-    return checks.summary_figures((CASES / name).read_text(), benches)
+    return checks.run_figures(CASES / name, benches)
 
 
-def test_summary_lines_of_tt_alone():
-    f = figures("single.log")
-    # the swept line (cpad=...) is not tt's own
-    assert f["sp.s21_db"] == 15.618 and f["sp.s11_max_db"] == -18.83
-    assert f["nfpen.penalty_db"] == 0.2262 and f["p1db.ip1db_dbm"] == -23.986
+def test_figures_of_the_tt_folders():
+    f = figures("single")
+    # the swept folder (tt_cpad_8e-14) is not tt's own; a line with words is no figure
+    assert checks.number(f, "sp.s21_db") == 15.618 and checks.number(f, "sp.s11_max_db") == -18.83
+    assert checks.number(f, "nfpen.penalty_db") == 0.2262
+    assert checks.number(f, "p1db.ip1db_dbm") == -23.986 and "p1db.gain at -40 dBm" not in f
+    # a post script's log is read beside the deck's
+    assert checks.number(figures("diff"), "sp.s21_db") == 16.058
 
 
 def test_known_differences():
-    rows = {r[0]: r for r in checks.compare(figures("single.log"), figures("diff.log"))}
+    rows = {r[0]: r for r in checks.compare(figures("single"), figures("diff"))}
     # Sdd21 0.44 dB above, out of 0.1 dB; ip1db 2.654 dB above, 0.346 short of 3
     assert rows["sp.s21_db"][4] == pytest.approx(0.440, abs=1e-9) and not rows["sp.s21_db"][6]
     assert rows["noise.nf_db"][4] == pytest.approx(-0.0269, abs=1e-9) and rows["noise.nf_db"][6]
@@ -35,7 +38,7 @@ def test_known_differences():
 
 
 def test_compare_is_signed_in_both_orders():
-    single, diff = figures("single.log"), figures("diff.log")
+    single, diff = figures("single"), figures("diff")
     forward = {r[0]: r[4] for r in checks.compare(single, diff)}
     backward = {r[0]: r[4] for r in checks.compare(diff, single)}
     assert all(forward[k] == pytest.approx(-backward[k]) for k in forward)
@@ -50,18 +53,21 @@ def test_dead_half_against_the_sound_chip():
 
 
 def test_figure_in_one_run_only_fails():
-    single = figures("single.log")
-    diff = figures("diff.log", ("sp", "noise", "func", "p1db"))
+    single = figures("single")
+    diff = figures("diff", ("sp", "noise", "func", "p1db"))
     with pytest.raises(checks.CheckError, match="nfpen.penalty_db is in one chip's run only"):
         checks.compare(single, diff)
 
 
-def test_garbled_and_missing_runs_fail():
-    with pytest.raises(checks.CheckError, match="is not a number"):
-        figures("garbled.log", ("sp",))
-    with pytest.raises(checks.CheckError, match="no figures of nfpen, func, p1db"):
-        figures("garbled.log", ("noise", "nfpen", "func", "p1db"))
-    with pytest.raises(checks.CheckError, match="no figures of sp"):
-        checks.summary_figures("", ("sp",))
+def test_garbled_and_missing_runs_fail(tmp_path):
+    garbled = figures("garbled", ("sp",))
+    with pytest.raises(checks.CheckError, match="sp.s21_db = '1.60x58e\\+01' is not a number"):
+        checks.compare(garbled, garbled)
+    with pytest.raises(checks.CheckError, match="bench noise printed no figure"):
+        figures("garbled", ("noise",))
+    with pytest.raises(checks.CheckError, match="no log of bench nfpen"):
+        figures("garbled", ("sp", "nfpen"))
+    with pytest.raises(checks.CheckError, match="no log of bench sp"):
+        checks.run_figures(tmp_path, ("sp",))
     with pytest.raises(checks.CheckError, match="no sp.s21_db"):
         checks.dead_half({"func.gain_db": 1.0}, {"func.gain_db": 1.0, "sp.s21_db": 2.0})
