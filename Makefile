@@ -47,7 +47,7 @@ zapin-bound: extract
 # The differential benches against the single-ended chip at tt, on the
 # chips as committed, on copies with G2 held in both tops and with the N
 # half's tank shorted (tests/cases/diff/): docs/records/diff-checks-tt.txt
-diff-checks: $(GDS)
+diff-checks: extract
 	$(PYTHON) docs/diff_checks.py -j $(TT_JOBS)
 
 # The drawn blocks' netlists as the sign-off simulates them (Magic, through

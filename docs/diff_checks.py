@@ -121,7 +121,8 @@ def dead_half(sound, dead):
 #  Runs
 # --------------------------------------------------------------------------
 def copy_with(patch, where):
-    """The committed tree with one planted patch applied, and the GDS"""
+    """The committed tree with one planted patch applied, the GDS and the
+    clamp's merged netlist"""
     if where.exists():
         shutil.rmtree(where)
     where.mkdir(parents=True)
@@ -133,7 +134,10 @@ def copy_with(patch, where):
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise CheckError(f"{patch} does not apply: {done.stdout}{done.stderr}")
-    shutil.copytree(ROOT / "build" / "gds", where / "build" / "gds")
+    for built in ("gds", "extracted"):
+        if not (ROOT / "build" / built).is_dir():
+            raise CheckError(f"no build/{built}: run make extract first")
+        shutil.copytree(ROOT / "build" / built, where / "build" / built)
     return where
 
 
