@@ -12,7 +12,7 @@ TT_OUT  := build/make-tt
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-DRAWN    := sagrin_esd sagrin_core sagrin_bias sagrin_clamp sagrin_bias2
+DRAWN    := sagrin_esd sagrin_core sagrin_bias sagrin_clamp sagrin_bias2 sagrin_decap
 GDS      := $(DRAWN:%=build/gds/%.gds)
 
 # Every bench at typical in one run, with the drawn blocks extracted first:

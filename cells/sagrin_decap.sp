@@ -9,25 +9,73 @@
 .subckt sagrin_decap VDD VSS
 
 * --------------------------------------------------------------------------
-*  Eight branches, hv NMOS gate on VDD behind 12.5 ohm
+*  Eight branches, hv NMOS gate on VDD behind 13.3 ohm
 * --------------------------------------------------------------------------
-* 17,200 um2 of gate; 1 um channels keep the channel's own resistance
-* under the damping resistor's. 1.6 ohm in all, near sqrt(L/C) for the two
-* 1 nH bond wires in parallel.
-XM1 B1 VDD B1 VSS sg13_hv_nmos w=2150u l=1u ng=215
-XR1 B1 VSS VSS rppd w=16u l=0.5u
-XM2 B2 VDD B2 VSS sg13_hv_nmos w=2150u l=1u ng=215
-XR2 B2 VSS VSS rppd w=16u l=0.5u
-XM3 B3 VDD B3 VSS sg13_hv_nmos w=2150u l=1u ng=215
-XR3 B3 VSS VSS rppd w=16u l=0.5u
-XM4 B4 VDD B4 VSS sg13_hv_nmos w=2150u l=1u ng=215
-XR4 B4 VSS VSS rppd w=16u l=0.5u
-XM5 B5 VDD B5 VSS sg13_hv_nmos w=2150u l=1u ng=215
-XR5 B5 VSS VSS rppd w=16u l=0.5u
-XM6 B6 VDD B6 VSS sg13_hv_nmos w=2150u l=1u ng=215
-XR6 B6 VSS VSS rppd w=16u l=0.5u
-XM7 B7 VDD B7 VSS sg13_hv_nmos w=2150u l=1u ng=215
-XR7 B7 VSS VSS rppd w=16u l=0.5u
-XM8 B8 VDD B8 VSS sg13_hv_nmos w=2150u l=1u ng=215
-XR8 B8 VSS VSS rppd w=16u l=0.5u
+* 38,400 um2 of gate: the 7.4 nm thick oxide gives about 4.7 fF/um2 in
+* inversion, 180 pF at tt and 171 pF at ss_hot. 1 um channels keep the
+* channel's own resistance (0.2 to 0.3 ohm a branch, by hand) well under
+* the damping resistor's. 13.3 ohm a branch, 1.67 ohm in all, 1.59 ohm with
+* the gates' bulk capacitance across it: near sqrt(L/C) for the two 1 nH
+* bond wires in parallel (1.7 ohm).
+* Each branch is drawn as four PCells of 120 fingers, each written as its
+* fingers (ng=1, m=120): the kit's model puts a fixed 35 ohm of gate
+* resistance (rgo) on every instance whatever its ng, 4.4 ohm in all on
+* eight ng=215 instances, while the drawn gate, contacted over every
+* finger, has about 0.1 ohm a branch.
+
+* Branch 1
+XM1a B1 VDD B1  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM1b B1 VDD B1  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM1c B1 VDD B1  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM1d B1 VDD B1  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XR1  B1 VSS VSS     rppd         w=15u l=0.5u
+
+* Branch 2
+XM2a B2 VDD B2  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM2b B2 VDD B2  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM2c B2 VDD B2  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM2d B2 VDD B2  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XR2  B2 VSS VSS     rppd         w=15u l=0.5u
+
+* Branch 3
+XM3a B3 VDD B3  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM3b B3 VDD B3  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM3c B3 VDD B3  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM3d B3 VDD B3  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XR3  B3 VSS VSS     rppd         w=15u l=0.5u
+
+* Branch 4
+XM4a B4 VDD B4  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM4b B4 VDD B4  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM4c B4 VDD B4  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM4d B4 VDD B4  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XR4  B4 VSS VSS     rppd         w=15u l=0.5u
+
+* Branch 5
+XM5a B5 VDD B5  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM5b B5 VDD B5  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM5c B5 VDD B5  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM5d B5 VDD B5  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XR5  B5 VSS VSS     rppd         w=15u l=0.5u
+
+* Branch 6
+XM6a B6 VDD B6  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM6b B6 VDD B6  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM6c B6 VDD B6  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM6d B6 VDD B6  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XR6  B6 VSS VSS     rppd         w=15u l=0.5u
+
+* Branch 7
+XM7a B7 VDD B7  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM7b B7 VDD B7  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM7c B7 VDD B7  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM7d B7 VDD B7  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XR7  B7 VSS VSS     rppd         w=15u l=0.5u
+
+* Branch 8
+XM8a B8 VDD B8  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM8b B8 VDD B8  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM8c B8 VDD B8  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XM8d B8 VDD B8  VSS sg13_hv_nmos w=10u l=1u ng=1 m=120
+XR8  B8 VSS VSS     rppd         w=15u l=0.5u
 .ends sagrin_decap

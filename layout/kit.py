@@ -20,6 +20,7 @@ LAYERS = {
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
     "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
     "Via3":        (49, 0),
     "Metal4":      (50, 0),
     "Via4":        (66, 0),
