@@ -1,7 +1,8 @@
 * ==========================================================================
 *  sagrin_decap.sp  Damped supply decap of the differential chip
 * ==========================================================================
-* Hand-written. Both halves' common-mode current returns through VDD, so the
+* The header and comments are hand-written; the branch lines are typed out
+* by cells/sagrin_decap_branches.py. Both halves' common-mode current returns through VDD, so the
 * differential chip has a second VDD pad and bond wire (in every bench) and
 * this decap beside the clamp's. Thick-oxide gates, since the rail reaches
 * 2 V under a zap; no MIM, since the clamp's MIM already fills the kit's

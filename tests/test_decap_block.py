@@ -65,3 +65,14 @@ def test_failed_operating_point_no_figure(tmp_path):
     assert "aborted" in log
     for name in FIGURES:
         assert name not in f
+
+
+def test_branch_lines_are_the_generators():
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parents[1]
+    out = subprocess.run([sys.executable, str(root / "cells" / "sagrin_decap_branches.py")],
+                         capture_output=True, text=True, check=True).stdout
+    cell = (root / "cells" / "sagrin_decap.sp").read_text()
+    body = cell[cell.index("* Branch 1\n"):cell.index(".ends sagrin_decap")]
+    assert body == out
