@@ -1274,10 +1274,39 @@ ss_hot, scratch runs on copies of the sp deck), but it was drawn and
 failed the kit's recommended MIM area for a chip (MIM.gR, 174,800 um2):
 the decap alone held 193,600 um2. Fix: a second VDD pad with its own bond
 wire in every differential bench, and sagrin_decap as eight thick-oxide
-NMOS gates (17,200 um2 of gate, 1 um channels so that the channel's
-resistance stays under the damping) each behind 12.5 ohm of rppd:
-twice |Z(VDD)| 4.33 ohm at tt and 4.38 ohm at ss_hot. A 10 um channel gave
-0.6 ohm more, its channel resistance in series with each branch.
+NMOS branches with 1 um channels (a 10 um channel gave 0.6 ohm more, its
+channel resistance in series with each branch), each behind an rppd to
+VSS. The first cut (17,200 um2 of gate behind 12.5 ohm) read twice
+|Z(VDD)| 4.33 ohm at tt and 4.38 ohm at ss_hot on its schematic; the
+drawn cell is larger (below).
+
+**The decap's capacitance half the sizing's, its damping four times.**
+Symptom: the decap's block bench read 77.7 pF and 5.9 ohm at tt on the
+schematic against about 140 pF and 1.6 ohm. Causes: the thick oxide is
+7.4 nm, about 4.7 fF/um2 in inversion, not the 8 fF/um2 assumed; and the
+kit's hv NMOS model puts a fixed 35 ohm of gate resistance on every
+instance whatever its ng, 4.4 ohm over eight instances, which signoff's
+per-finger extraction would not have shown. Fix: 38,400 um2 of gate (four
+PCells of 120 fingers of 10 um x 1 um a branch), each PCell written as its
+fingers (ng=1, m=120 on the kit's device), which leaves about 0.1 ohm a
+branch as drawn; LVS reads the m (a deliberate m=100 failed it). Then
+the extracted damping read 1.41 ohm at tt, since the gates' bulk
+capacitance and 4.5 pF of wiring sit across the branches: the rppd went
+from 12.5 to 13.3 ohm (w=15u). An RC extraction of the block (scratch
+configuration, 7 minutes, not in CI) added 0.18 ohm of wiring, mostly
+VSS ties with single vias; the rppd's VSS heads now climb to Metal3
+through via arrays (0.157 ohm left). `signoff run
+signoff/sagrin_decap.toml`: 177.5 pF and 1.50 ohm at tt, 168.5 pF and
+1.36 ohm at ss_hot, extracted.
+
+**The bias block's centroid check.** A slip in sagrin_bias2's role list
+stops the layout script on its own centroid check before LVS could see
+it, so the block's planted fault opens the P sink's drain strips
+instead (bias2_p_drains_open, caught by LVS). A bench test that removed
+the follower's series resistor from the fixture, meant to leave no
+operating point, read the node's level as a 17 mA current: it stays in
+as a listed miss, and the failed-operating-point tests use a node with no
+DC solution.
 
 **The recommended MIM area is passed on the single-ended chip too.** The
 clamp holds 171,040 um2 of MIM (C_T, C_G and the damped decap), the core
