@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "sagrin.toml"
 DIFF_CONFIG = ROOT / "signoff" / "sagrin_diff.toml"
-DRAWN = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp", "sagrin_bias2")
+DRAWN = ("sagrin_esd", "sagrin_core", "sagrin_bias", "sagrin_clamp", "sagrin_bias2", "sagrin_decap")
 
 # --------------------------------------------------------------------------
 #  Curve files and columns

@@ -339,8 +339,8 @@ gives the input stage less Gm, so M1, Ld and the follower count for more.
 
 ## 7. Layout and area
 
-esd, core, bias and clamp are drawn by klayout.db scripts in layout/ with
-the kit's PCells. Each has zero DRC errors and an LVS match in its own
+esd, core, bias and clamp, and the differential chip's bias2 and decap,
+are drawn by klayout.db scripts in layout/ with the kit's PCells. Each has zero DRC errors and an LVS match in its own
 configuration (signoff/sagrin_CELL.toml), which also runs one row on the
 block alone at tt, ss_hot and ff_cold. The following table gives those rows
 and each block's drawn area, from those configurations' runs in the same
@@ -357,10 +357,18 @@ and each block's drawn area, from those configurations' runs in the same
 <!-- /results_table.py:blocks -->
 
 The bias mirror is one row of 13 units with a dummy at each end, MB at the
-centre and five M4 units on either side (common centroid). The buffer and
+centre and five M4 units on either side (common centroid). The
+differential bias block is one row of 23 units, MB at the centre and the
+two sinks' units alternating and mirrored about it, so that both sinks'
+centroids sit on MB. The single-ended chip's drawn blocks hold about
+174,100 um2 of MIM (the clamp 171,040 um2 of it), and with the buffer's
+undrawn C_OUT about 179,400 um2, 3% over the kit's recommended 174,800 um2
+for a chip (MIM.gR); the differential chip about 186,000 um2. The rule is
+checked one block at a time and no top cell is drawn, so no DRC run sees
+it (design notes). The buffer and
 the coils are not drawn, and the top level is not assembled.
 
-![The four drawn blocks](plots/layout.png)
+![The drawn blocks](plots/layout.png)
 
 ## 8. Real-number model
 
@@ -486,7 +494,7 @@ table; the others are those of section 1, twice.
 | Block | What it is | View |
 |---|---|---|
 | sagrin_bias2 | MB (one unit) to both M1s through two R_B (rhigh, 36 kohm), R_CAS and C_CAS for the shared G2, ten M4 units for each follower; one row of 23 units, MB at the centre, the two sinks' units alternating so that both centroids sit on MB, a dummy at each end | drawn |
-| sagrin_decap | eight thick-oxide NMOS gates (17,200 um2 in all) from VDD, each behind 12.5 ohm of rppd to VSS | see section 7 |
+| sagrin_decap | eight branches, each four thick-oxide NMOS PCells (120 fingers of 10 um x 1 um, 38,400 um2 of gate in all) from VDD behind 13.3 ohm of rppd to VSS; about 178 pF and 1.5 ohm at tt, no MIM | drawn |
 
 ### 11.1 Pins and conditions
 
@@ -514,8 +522,8 @@ currents: 14.86 mW at tt, against the specification's 15 mW.
 ### 11.2 Electrical characteristics
 
 The following table gives each row at each corner from the differential
-chip's sign-off run. esd, core, bias2 and clamp are simulated from their
-extracted netlists, the decap and the buffer from their schematics.
+chip's sign-off run. esd, core, bias2, decap and clamp are simulated from
+their extracted netlists, the buffer from its schematic.
 
 <!-- results_table.py:diff_corners -->
 <!-- /results_table.py:diff_corners -->
