@@ -118,6 +118,22 @@ def out_path(script_globals, cell):
     return path
 
 
+def boxes(layout, cell, name):
+    """Sorted boxes of a layer in a cell, in um"""
+    found = []
+    it = cell.begin_shapes_rec(layer(layout, name))
+    while not it.at_end():
+        found.append(it.shape().dbbox().transformed(it.dtrans()))
+        it.next()
+    return sorted(found, key=lambda b: (b.left, b.bottom))
+
+
+def expect(what, got, want):
+    """Raise where a PCell drew other than the script assumes"""
+    if any(abs(g - w) > 1e-4 for g, w in zip(got, want)) or len(got) != len(want):
+        raise RuntimeError(f"{what}: the PCell drew {got[:8]}, the script assumes {want[:8]}")
+
+
 def write(layout, path):
     """GDS written, folder made first"""
     import os

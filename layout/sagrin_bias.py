@@ -44,51 +44,35 @@ STRIP_PAD = 0.29                # strips are 0.16
 def via_stack(layout, lower, upper, columns, rows):
     """2 x 2 TopVia1"""
     cell = kit.via_stack(layout, lower, upper, columns, rows, vt1=(2, 2))
-    if not boxes(layout, cell, upper):
+    if not kit.boxes(layout, cell, upper):
         raise RuntimeError(f"via_stack {lower} to {upper}: the PCell drew nothing")
     return cell
-
-
-def boxes(layout, cell, name):
-    """Sorted boxes in um"""
-    found = []
-    it = cell.begin_shapes_rec(kit.layer(layout, name))
-    while not it.at_end():
-        found.append(it.shape().dbbox().transformed(it.dtrans()))
-        it.next()
-    return sorted(found, key=lambda b: (b.left, b.bottom))
-
-
-def expect(what, got, want):
-    """Raise on a mismatch"""
-    if any(abs(g - w) > 1e-4 for g, w in zip(got, want)) or len(got) != len(want):
-        raise RuntimeError(f"{what}: the PCell drew {got}, the script assumes {want}")
 
 
 def check_pcells(layout, nmos, rb, rcas, cap, tap):
     """Every line is placed on these constants, not read from the cells."""
 
     # Unit Activ, strips and fingers
-    activ = [b for b in boxes(layout, nmos, "Activ") if b.height() > 1.0]
-    expect("nmos Activ", [v for b in activ for v in (b.left, b.bottom, b.right, b.top)],
+    activ = [b for b in kit.boxes(layout, nmos, "Activ") if b.height() > 1.0]
+    kit.expect("nmos Activ", [v for b in activ for v in (b.left, b.bottom, b.right, b.top)],
            [0.0, 0.0, 1.42, ACTIVE_TOP])
-    strips = boxes(layout, nmos, "Metal1")
-    expect("nmos strips", [b.center().x for b in strips], STRIPS)
-    fingers = boxes(layout, nmos, "GatPoly")
-    expect("nmos fingers", [v for b in fingers for v in (b.left, b.right)],
+    strips = kit.boxes(layout, nmos, "Metal1")
+    kit.expect("nmos strips", [b.center().x for b in strips], STRIPS)
+    fingers = kit.boxes(layout, nmos, "GatPoly")
+    kit.expect("nmos fingers", [v for b in fingers for v in (b.left, b.right)],
            [v for f in FINGERS for v in f])
-    if len(boxes(layout, nmos, "Cont")) < 3 * 8:
+    if len(kit.boxes(layout, nmos, "Cont")) < 3 * 8:
         raise RuntimeError("nmos: the strips are not contacted")
 
     # Resistor heads
     for cell, length in ((rb, 11.0), (rcas, 4.0)):
-        heads = boxes(layout, cell, "Metal1")
-        expect(f"rhigh l={length} heads", [v for b in heads for v in (b.bottom, b.top)],
+        heads = kit.boxes(layout, cell, "Metal1")
+        kit.expect(f"rhigh l={length} heads", [v for b in heads for v in (b.bottom, b.top)],
                [-0.41, -0.15, length + 0.15, length + 0.41])
 
     # Cap and tap drawn
     for cell, name in ((cap, "cmim"), (tap, "ptap1")):
-        if not boxes(layout, cell, "Metal1" if name == "ptap1" else "Metal5"):
+        if not kit.boxes(layout, cell, "Metal1" if name == "ptap1" else "Metal5"):
             raise RuntimeError(f"{name}: the PCell drew nothing")
 
 

@@ -75,40 +75,24 @@ TVIA2  = (0.90, 1.06, 0.6)
 # --------------------------------------------------------------------------
 #  PCells
 # --------------------------------------------------------------------------
-def boxes(layout, cell, name):
-    """Sorted boxes in um"""
-    found = []
-    it = cell.begin_shapes_rec(kit.layer(layout, name))
-    while not it.at_end():
-        found.append(it.shape().dbbox().transformed(it.dtrans()))
-        it.next()
-    return sorted(found, key=lambda b: (b.left, b.bottom))
-
-
-def expect(what, got, want):
-    """Raise on a mismatch"""
-    if any(abs(g - w) > 1e-4 for g, w in zip(got, want)) or len(got) != len(want):
-        raise RuntimeError(f"{what}: the PCell drew {got[:8]}, the script assumes {want[:8]}")
-
-
 def check_pcells(layout, nmos, res, tap):
     """Every line is placed on these constants, not read from the cells."""
-    activ = [b for b in boxes(layout, nmos, "Activ") if b.height() > 1.0]
-    expect("nmosHV Activ", [v for b in activ for v in (b.left, b.bottom, b.right, b.top)],
+    activ = [b for b in kit.boxes(layout, nmos, "Activ") if b.height() > 1.0]
+    kit.expect("nmosHV Activ", [v for b in activ for v in (b.left, b.bottom, b.right, b.top)],
            [0.0, 0.0, ROW_W, FW])
-    strips = boxes(layout, nmos, "Metal1")
-    expect("nmosHV strips", [b.center().x for b in strips],
+    strips = kit.boxes(layout, nmos, "Metal1")
+    kit.expect("nmosHV strips", [b.center().x for b in strips],
            [0.15 + k * PITCH for k in range(NG + 1)])
-    fingers = boxes(layout, nmos, "GatPoly")
-    expect("nmosHV fingers", [v for b in fingers for v in (b.left, b.right, b.bottom, b.top)],
+    fingers = kit.boxes(layout, nmos, "GatPoly")
+    kit.expect("nmosHV fingers", [v for b in fingers for v in (b.left, b.right, b.bottom, b.top)],
            [v for k in range(NG) for v in (0.34 + k * PITCH, 0.34 + k * PITCH + L_GATE,
                                             -0.18, FW + 0.18)])
-    if len(boxes(layout, nmos, "Cont")) < (NG + 1) * 20:
+    if len(kit.boxes(layout, nmos, "Cont")) < (NG + 1) * 20:
         raise RuntimeError("nmosHV: the strips are not contacted")
-    heads = boxes(layout, res, "Metal1")
-    expect("rppd heads", [v for b in heads for v in (b.left, b.bottom, b.right, b.top)],
+    heads = kit.boxes(layout, res, "Metal1")
+    kit.expect("rppd heads", [v for b in heads for v in (b.left, b.bottom, b.right, b.top)],
            [0.02, -0.43, RES_W - 0.02, -0.13, 0.02, 0.63, RES_W - 0.02, 0.93])
-    if not boxes(layout, tap, "Metal1"):
+    if not kit.boxes(layout, tap, "Metal1"):
         raise RuntimeError("ptap1: the PCell drew nothing")
 
 
