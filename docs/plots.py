@@ -210,15 +210,20 @@ def gather_diff(roots):
     """The differential chip's curves: Sdd11, Sdd21 (benches/mixed_mode.py
     writes them as the single-ended sp_curves.txt) and its NF"""
     corners, rows = config_rows(DIFF_CONFIG)
+    for name in ("s11", "s21", "nf"):
+        limit(rows, name)
+    return {"corners": corners, "rows": rows, **rf_curves(roots, corners)}
+
+
+def rf_curves(roots, corners):
+    """sp's curves at the nominal pad and noise's, at every corner"""
     sp_root, sp = corner_curves(roots, "sp", corners)
     for corner in corners:
         cpad = run_param(sp_root / "spec" / "sp" / corner / "run.sp", "cpad")
         if abs(cpad - 100e-15) > 1e-18:
             raise PlotError(f"sp at {corner}: cpad {cpad:g}, expected 100 fF")
     nf_root, nf = corner_curves(roots, "noise", corners)
-    for name in ("s11", "s21", "nf"):
-        limit(rows, name)
-    return {"corners": corners, "rows": rows, "sp": (sp_root, sp), "noise": (nf_root, nf)}
+    return {"sp": (sp_root, sp), "noise": (nf_root, nf)}
 
 
 def draw_diff(run, out_dir):
@@ -244,12 +249,7 @@ def draw_diff(run, out_dir):
 def gather(roots, gds_dir):
     """Every input, before any PNG"""
     corners, rows = config_rows()
-    sp_root, sp = corner_curves(roots, "sp", corners)
-    for corner in corners:
-        cpad = run_param(sp_root / "spec" / "sp" / corner / "run.sp", "cpad")
-        if abs(cpad - 100e-15) > 1e-18:
-            raise PlotError(f"sp at {corner}: cpad {cpad:g}, expected 100 fF")
-    nf_root, nf = corner_curves(roots, "noise", corners)
+    curves = rf_curves(roots, corners)
     zap_root, zap = corner_curves(roots, "zap", corners)
     p1db_root, p1db = corner_curves(roots, "p1db", ["tt"])
     ip1db = read_figure(p1db_root / "spec" / "p1db" / "tt" / "run.log", "ip1db_dbm")
@@ -257,8 +257,7 @@ def gather(roots, gds_dir):
         limit(rows, name)
     layout_plot = load_layout_plot()
     layout = layout_plot.assemble([str(Path(gds_dir) / f"{cell}.gds") for cell in DRAWN])
-    return {"corners": corners, "rows": rows, "sp": (sp_root, sp), "noise": (nf_root, nf),
-            "zap": (zap_root, zap), "p1db": (p1db_root, p1db["tt"], ip1db),
+    return {"corners": corners, "rows": rows, **curves, "zap": (zap_root, zap), "p1db": (p1db_root, p1db["tt"], ip1db),
             "layout": (layout_plot, *layout)}
 
 
