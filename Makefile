@@ -51,12 +51,14 @@ diff-checks: extract
 	$(PYTHON) docs/diff_checks.py -j $(TT_JOBS)
 
 # The drawn blocks' netlists as the sign-off simulates them (Magic, through
-# signoff): build/extracted/CELL.spice. The clamp's is taken through its own
-# configuration (the chip's names the merged file, which comes after), then
-# its parallel fingers are merged.
+# signoff): build/extracted/CELL.spice. The clamp's and the decap's are
+# taken through their own configurations (the chips' name the merged files,
+# which come after), then their parallel fingers are merged.
 extract: $(GDS)
 	signoff extract signoff/sagrin_clamp.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/sagrin_clamp.spice build/extracted/merged/sagrin_clamp.spice
+	signoff extract signoff/sagrin_decap.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/sagrin_decap.spice build/extracted/merged/sagrin_decap.spice
 	signoff extract $(CONFIG) sagrin_esd sagrin_core sagrin_bias
 
 # Rebuild the input match (Ls, L_G) from AC runs at tt: both variants on the
