@@ -107,6 +107,12 @@ def port(top, layout, metal, net, x1, y1, x2, y2):
     top.shapes(layout.layer(number, TEXT_DATATYPE)).insert(db.DText(net, db.DTrans(rect.center())))
 
 
+def label(top, layout, metal, net, x, y):
+    """Text without a pin, naming an inner net"""
+    number, _ = LAYERS[metal]
+    top.shapes(layout.layer(number, TEXT_DATATYPE)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
+
 # --------------------------------------------------------------------------
 #  Output
 # --------------------------------------------------------------------------

@@ -135,17 +135,20 @@ def schematic_devices(text, what):
             cell = None
         elif cell is not None and head[:1] == "x" and len(words) >= 6 and MOS.match(words[5]):
             p = _params(words[6:], where)
-            if "m" in p:
-                raise MergeError(f"{where}: {words[0]} has m=; the schematic repeats its instances")
             for k in ("w", "l"):
                 if k not in p:
                     raise MergeError(f"{where}: {words[0]} has no {k}=")
             ng = _number(p.get("ng", "1"), where)
             if ng < 1 or ng != int(ng):
                 raise MergeError(f"{where}: {words[0]} has ng={p['ng']}, not a whole count")
+            # m= on a kit MOS: the decap's PCells written as their fingers, since
+            # the kit puts a fixed gate resistance on every instance
+            m = _number(p.get("m", "1"), where)
+            if m < 1 or m != int(m):
+                raise MergeError(f"{where}: {words[0]} has m={p['m']}, not a whole count")
             w, l = _number(p["w"], where), _number(p["l"], where)
             cell.append(dict(name=words[0], nets=words[1:5], model=words[5], params=p,
-                             ng=int(ng), key=(frozenset((words[1].lower(), words[3].lower())),
+                             ng=int(ng) * int(m), m=int(m), key=(frozenset((words[1].lower(), words[3].lower())),
                                               words[2].lower(), words[4].lower(), words[5].lower(),
                                               _size(l), _size(w / ng))))
     if not cells:
@@ -196,11 +199,11 @@ def _instances(devices, fingers):
             if not pool[0][1]:
                 pool.pop(0)
         rest = " ".join(f"{k}={v}" for k, v in dev["params"].items() if k not in SIZED)
-        p = dev["params"]
+        p, m = dev["params"], dev["m"]
         lines.append(f"{dev['name']} {spelled['d']} {spelled['g']} {spelled['s']} {spelled['b']} "
-                     f"{dev['model']} w={p['w']} l={p['l']} ng={dev['ng']} "
-                     + " ".join(f"{k}={areas[k]:.6g}" for k in AREAS)
-                     + (f" {rest}" if rest else "") + " pre_layout=1")
+                     f"{dev['model']} w={p['w']} l={p['l']} ng={dev['ng'] // m} "
+                     + " ".join(f"{k}={areas[k] / m:.6g}" for k in AREAS)
+                     + (f" {rest}" if rest else "") + " pre_layout=1" + (f" m={m}" if m > 1 else ""))
     return lines
 
 

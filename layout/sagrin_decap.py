@@ -166,7 +166,7 @@ def draw_half(top, layout, nmos, x0, y0):
                 via_at(top, layout, "Via1", x, y0 + row + yv)
 
 
-def draw_branch(top, layout, cells, y0):
+def draw_branch(top, layout, cells, y0, net):
     nmos, res = cells
     draw_half(top, layout, nmos, 0.0, y0)
     draw_half(top, layout, nmos, X_RIGHT, y0)
@@ -176,6 +176,8 @@ def draw_branch(top, layout, cells, y0):
         kit.box(top, layout, "Metal2", 0.0, y0 + row + SHEET[0], SHEET_END, y0 + row + SHEET[1])
         kit.box(top, layout, "Metal2", X_RIGHT, y0 + row + SHEET[0], X_END, y0 + row + SHEET[1])
     kit.box(top, layout, "Metal2", BAND[0], y0 + BAND[2], BAND[1], y0 + BAND[3])
+    # Bi named as in the schematic, for the drawn-device netlist
+    kit.label(top, layout, "Metal2", net, (BAND[0] + BAND[1]) / 2, y0 + (BAND[2] + BAND[3]) / 2)
 
     # VDD line over the bar
     kit.box(top, layout, "Metal3", -1.0, y0 + VDD_LINE[0], X_END + 1.0, y0 + VDD_LINE[1])
@@ -211,7 +213,7 @@ def main(out):
 
     # Branches
     for k in range(BRANCHES):
-        draw_branch(top, layout, (nmos, res), k * PAIR)
+        draw_branch(top, layout, (nmos, res), k * PAIR, f"B{k + 1}")
 
     # Ties under, between and over the pairs, VSS up to Metal3
     ties = [k * PAIR + (TIE[0] + TIE[1]) / 2 for k in range(BRANCHES + 1)]

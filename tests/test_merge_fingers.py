@@ -166,10 +166,32 @@ def test_drawn_garbled_input_fails(text, message):
         mf.drawn(text, SCHEMATIC, "case")
 
 
-def test_drawn_schematic_with_m_fails():
-    schematic = {"blk.sp": SCHEMATIC["blk.sp"].replace("ng=2 rfmode=0\nXM1b", "ng=2 m=2 rfmode=0\nXM1b")}
-    with pytest.raises(mf.MergeError, match="XM1a has m="):
-        mf.drawn((CASES / "drawn_fingers.spice").read_text(), schematic, "case")
+M_SCHEMATIC = {"dc.sp": ".subckt dc VDD VSS\nXM1 B VDD B VSS sg13_hv_nmos w=10u l=1u ng=1 m=3\n"
+                         ".ends dc\n"}
+M_FINGER = "X{n} B VDD B VSS sg13_hv_nmos ad=2p pd=10u as={a} ps=1u w=10u l=1u pre_layout=0\n"
+
+
+def test_drawn_schematic_with_m_on_a_kit_mos():
+    # three fingers into one instance of m=3: the areas per instance, a third
+    # of the fingers' sum (ad 6p / 3, as (1p + 2p + 6p) / 3)
+    text = ".subckt dc VDD VSS\n" + "".join(M_FINGER.format(n=n, a=a) for n, a in
+                                              ((0, "1p"), (1, "2p"), (2, "6p"))) + ".ends dc\n"
+    out, counts = mf.drawn(text, M_SCHEMATIC, "case")
+    line = [l for l in out.splitlines() if l.startswith("XM1 ")]
+    assert len(line) == 1 and line[0].endswith("pre_layout=1 m=3")
+    words = dict(w.split("=") for w in line[0].split()[6:])
+    assert words["ng"] == "1" and float(words["ad"]) == pytest.approx(2e-12)
+    assert float(words["as"]) == pytest.approx(3e-12)
+    assert counts == {"dc": (3, 1, 0)}
+
+
+def test_drawn_schematic_with_m_against_other_fingers_fails():
+    text = ".subckt dc VDD VSS\n" + "".join(M_FINGER.format(n=n, a="1p") for n in (0, 1)) + ".ends dc\n"
+    with pytest.raises(mf.MergeError, match="do not divide into the schematic's XM1"):
+        mf.drawn(text, M_SCHEMATIC, "case")
+    bad = {"dc.sp": M_SCHEMATIC["dc.sp"].replace("m=3", "m=1.5")}
+    with pytest.raises(mf.MergeError, match="m=1.5, not a whole count"):
+        mf.drawn(text, bad, "case")
 
 
 def test_drawn_command_line(tmp_path, capsys):
