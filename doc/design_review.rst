@@ -37,8 +37,8 @@ Runs named here:
   operating point), kept as docs/records/forms-tt.txt.
 - **differential sign-off**: ``signoff run signoff/sagrin_diff.toml`` of
   2026-12-25, the same five corners and 30 mismatch samples, with esd,
-  core, bias2 and clamp extracted and decap and buffer on their
-  schematics; nfpen on the schematic in both variants.
+  core, bias2, decap and clamp extracted and the buffer on its
+  schematic; nfpen on the schematic in both variants.
 - **diff checks**: ``make diff-checks`` (docs/diff_checks.py) at tt, the
   record docs/records/diff-checks-tt.txt.
 - **zap runs**: ``signoff sim signoff/sagrin.toml zap zapin --corner
