@@ -248,28 +248,28 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - serious
      - Every differential figure refers to the 100 ohm differential source: an ideal bench balun splits the differential EMF onto the two 50 ohm sides; Sdd from the four-port S matrix (benches/mixed_mode.py); func's gain |vP − vN| over half the differential EMF; NF with 4kT0·100 ohm; ip1db in total available power; the model's table names its reference (r0_ohm 100)
      - ``make diff-checks`` at tt: as built, with G2 held in both tops, with the N half's tank shorted; pytest (known four-port answers, the decks' control blocks over fixtures)
-     - As built Sdd21 16.06 dB against S21 15.62 dB: the shared G2 is a virtual ground for the differential mode, while the single-ended G2 sits behind C_CAS (design notes). With G2 held in both: see the record, within 0.1 dB for Sdd21, func's gain, NF and penalty; ip1db 3.25 dB above, not 3.0 (3.09 dB with VDD held too). N tank shorted: Sdd21 and func's gain about 6.2 dB lower
+     - As built Sdd21 16.06 dB against S21 15.62 dB (+0.44 dB), func +0.45 dB, NF −0.03 dB, penalty −0.01 dB, ip1db +2.59 dB: the shared G2 is a virtual ground for the differential mode, while the single-ended G2 sits behind C_CAS (design notes). With G2 held by 1 nF in both tops: Sdd21 −0.04 dB, func −0.03 dB, NF −0.01 dB against the single-ended chip, within 0.1 dB; ip1db +3.20 dB, 0.2 dB over the 3 dB expected (the single-ended chip's supply ripple, design notes). N tank shorted: Sdd21 and func's gain 6.17 dB lower, and the s21 row missed
      - diff checks; pytest
    * - D-2 The pin-to-pin zap watches the wrong half
      - RFINN 2.7 to 3.0 V below VSS while M2N holds M1N's drain near the rail: M1N's gate to drain about 3.8 to 4.2 V; M1P's gate as m1_gate_zap
      - serious
      - zapin_diff zaps RFINP to RFINN and back, rails floating, with high-current branches on both halves; it prints M1P's gate to source and bulk, M1N's gate to drain and bulk and every lv device's stress; row m1_gate_pin at 3.2 V, on signoff/pending from the start (docs/attempts/m1_gate_pin-analysis.md), and rows zapin_pin_m1 to zapin_pin_rail at 1.5 and 3.0 V
      - Rows m1_gate_pin, zapin_pin_* at every corner
-     - m1_gate_pin 4.05 V at tt, 4.49 V at ss_hot (M1P gate to bulk); M1N gate to drain 3.56 V and 3.97 V, under M1P's at every corner; unmet, pending. zapin_pin_m1 1.49 V, zapin_pin_m4 1.49 V, zapin_pin_m2 1.46 V at ss_hot, met with little margin
+     - m1_gate_pin 4.05 V at tt, 4.49 V at ss_hot (M1P gate to bulk); M1N gate to drain 3.56 V and 3.97 V, under M1P's at every corner; unmet, pending. zapin_pin_m1 1.49 V, zapin_pin_m4 1.49 V, zapin_pin_m2 1.47 V at ss_hot, met with little margin; rail 2.04 V
      - differential sign-off (zapin)
    * - D-3 CI time passes 30 minutes
      - 22 minutes then; a second configuration with twice the RF fingers reaches about 44
      - moderate
      - Each differential bench timed at tt before the configuration was written; rows that judge only the shared clamp stay in the single-ended chip's configuration; no differential fault; the time stated in the README
      - ``bash .ci/run`` in a clean clone, timed per configuration
-     - See the README's CI time
+     - 1091 s in a clean clone (18 minutes), against 524 s for the single-ended chip alone; the differential chip's rows 326 s, the single-ended chip's 173 s and its faults 131 s
      - CI
    * - D-4 The supply checks lose their meaning
      - |Z(VDD)| 3.97 ohm at ss_hot, so each half sees 7.9 ohm in the common mode; the bond-wire check on Sdd21 is blind by symmetry
      - serious
      - A second VDD pad with its own bond wire in every differential bench, and sagrin_decap (eight thick-oxide NMOS gates each behind 12.5 ohm); a MIM decap was drawn first and broke the kit's recommended MIM area (MIM.gR); rows supply_impedance_cm (2·|Z(VDD)| at most 5 ohm) and scc21_bond (Scc21 at 1 nH against 0 nH within 0.3 dB)
      - Rows supply_impedance_cm, scc21_bond, stability_cm, stability_cm_mu at every corner
-     - 2·|Z(VDD)| 4.42 ohm worst (ss_cold), 4.30 ohm at tt; Scc21 moves 0.17 dB worst (ss_hot); common-mode K 13.6 and mu 1.07 least
+     - With the drawn decap: 2·|Z(VDD)| 4.46 ohm worst (ss_hot), 4.19 ohm at tt; Scc21 moves 0.076 dB worst; common-mode K 26.8 and mu 1.07 least; the decap's block run 177.5 pF and 1.50 ohm at tt
      - differential sign-off (sp)
 
 Lesser points of the plan review: rfmode=1 on the RF devices, and the

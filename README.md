@@ -115,6 +115,57 @@ build/signoff/sagrin_diff/spec/values.csv --run "signoff run
 signoff/sagrin_diff.toml" --update README.md doc/datasheet.md`.
 
 <!-- results_table.py:diff_summary -->
+| Row | Figure | Limit | Unit | tt | Worst | Where | From | Run |
+|---|---|---|---|---|---|---|---|---|
+| s11 | sp.s11_max_db | <= -9 | dB | -17.07 | -14.88 | ff_cold cpad=8e-14 | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| s21 | sp.s21_db | >= 10 | dB | 16.06 | 14.01 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| nf | noise.nf_db | <= 4 | dB | 1.601 | 2.007 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| nf_penalty | nfpen.penalty_db | <= 0.5 | dB | 0.2205 | 0.2205 | tt | schematic, both variants | signoff run signoff/sagrin_diff.toml |
+| stability | sp.kmin | >= 1 |  | 48.94 | 34.1 | ff_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| clamp | zap.vdd_peak_v | <= 3.3 | V | 1.601 | 1.794 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| power | func.power_mw | <= 15 | mW | 14.86 | 14.86 | tt | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| function_tt | func.gain_db | >= 10 | dB | 15.98 | 15.98 | tt | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| function | func.gain_db | >= 10 | dB | 15.98 | 13.96 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| s21_mismatch | sp.s21_db | >= 10 | dB | 15.78 | 15.78 | tt sample 1 | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| nf_mismatch | noise.nf_db | <= 4 | dB | 1.629 | 1.629 | tt sample 1 | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| model_s21 | model.s21_error_db | <= 0.5 | dB | 0.0122 | 0.0122 | tt | model (Icarus), its table from the extracted blocks | signoff run signoff/sagrin_diff.toml |
+| nf_stretch (stretch) | noise.nf_db | <= 3 | dB | 1.601 | 1.601 | tt | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| ip1db (stretch) | p1db.ip1db_dbm | >= -28 | dBm | -21.37 | -21.37 | tt | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| clamp_leak (stretch) | leak.leak_na | reported | nA | 36.59 | 174.3 | ff_cold temp=85 vdd=1.26 | extracted (the deck's blocks) | signoff run signoff/sagrin_diff.toml |
+| supply_impedance_cm | sp.zvdd_cm_ohm | <= 5 | ohm | 4.192 | 4.461 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| stability_mu | sp.mu_min | >= 1 |  | 1.087 | 1.071 | ff_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| stability_cm | sp.kcm_min | >= 1 |  | 37.26 | 26.75 | ff_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| stability_cm_mu | sp.mucm_min | >= 1 |  | 1.087 | 1.071 | ff_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| scc21_bond | sp.scc21_bond_delta_db | <= 0.3 | dB | 0.076 | 0.076 | tt | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| s21_band | sp.s21_min_db | >= 10 | dB | 15.59 | 12.71 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| gain_imbalance | sp.gain_imbalance_db | <= 0.5 | dB | 0.0914 | 0.0914 | tt sample 3 | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| core_current | func.icore_error_pct | >= -3 and <= 3 | % | 2.379 | 2.379 | tt | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m1_gate_pin | zapin.m1_gate_pin_v | <= 3.2 | V | 4.053 | 4.494 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| clamp_budget | zap.vdd_peak_v | <= 3 | V | 1.601 | 1.794 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m1_vds_zap | zap.m1_vds_peak_v | <= 1.5 | V | 1.255 | 1.42 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m1_vgd_zap | zap.m1_vgd_peak_v | <= 1.5 | V | 1.239 | 1.403 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m1_vgs_zap | zap.m1_vgs_peak_v | <= 1.5 | V | 0.01504 | 0.01705 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m2_vds_zap | zap.m2_vds_peak_v | <= 1.5 | V | 0.5185 | 0.6233 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m2_vgd_zap | zap.m2_vgd_peak_v | <= 1.5 | V | 0.05048 | 0.05477 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m3_vds_zap | zap.m3_vds_peak_v | <= 1.5 | V | 0.851 | 1.094 | ff_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m3_vgs_zap | zap.m3_vgs_peak_v | <= 1.5 | V | 0.851 | 1.094 | ff_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m4_vds_zap | zap.m4_vds_peak_v | <= 1.5 | V | 1.167 | 1.334 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| m4_vgs_zap | zap.m4_vgs_peak_v | <= 1.5 | V | 0.03526 | 0.03952 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| s11_fullcap | fullcap.s11_max_db | <= -9 | dB | -15.49 | -13.2 | ss_hot | extracted (esd, core, bias2, decap, clamp) at pre_layout=1, buffer schematic | signoff run signoff/sagrin_diff.toml |
+| s21_fullcap | fullcap.s21_db | >= 10 | dB | 15.37 | 13.61 | ss_cold | extracted (esd, core, bias2, decap, clamp) at pre_layout=1, buffer schematic | signoff run signoff/sagrin_diff.toml |
+| nf_fullcap | fullcap.nf_db | <= 4 | dB | 1.854 | 2.3 | ss_hot | extracted (esd, core, bias2, decap, clamp) at pre_layout=1, buffer schematic | signoff run signoff/sagrin_diff.toml |
+| stability_fullcap | fullcap.kmin | >= 1 |  | 49.14 | 31.8 | ff_hot | extracted (esd, core, bias2, decap, clamp) at pre_layout=1, buffer schematic | signoff run signoff/sagrin_diff.toml |
+| s11_drawn | drawn.s11_max_db | <= -9 | dB | -18.29 | -16.33 | ff_cold | extracted (esd, core, bias2, decap, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin_diff.toml |
+| s21_drawn | drawn.s21_db | >= 10 | dB | 16.04 | 13.79 | ss_hot | extracted (esd, core, bias2, decap, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin_diff.toml |
+| nf_drawn | drawn.nf_db | <= 4 | dB | 1.662 | 2.082 | ss_hot | extracted (esd, core, bias2, decap, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin_diff.toml |
+| stability_drawn | drawn.kmin | >= 1 |  | 53.42 | 38.82 | ff_hot | extracted (esd, core, bias2, decap, clamp) as the drawn devices, buffer schematic | signoff run signoff/sagrin_diff.toml |
+| model_gain | model.gain_db | >= 10 | dB | 16.05 | 14 | ss_hot | model (Icarus), its table from the extracted blocks | signoff run signoff/sagrin_diff.toml |
+| zapin_pin_m1 | zapin.m1_vds_peak_v | <= 1.5 | V | 1.301 | 1.492 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| zapin_pin_m2 | zapin.m2_peak_v | <= 1.5 | V | 1.281 | 1.468 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| zapin_pin_m3 | zapin.m3_peak_v | <= 1.5 | V | 0.8869 | 0.9596 | ss_cold | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| zapin_pin_m4 | zapin.m4_peak_v | <= 1.5 | V | 1.293 | 1.49 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| zapin_pin_mb | zapin.mb_peak_v | <= 1.5 | V | 0.4157 | 0.4749 | ss_cold | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
+| zapin_pin_rail | zapin.vdd_peak_v | <= 3 | V | 1.801 | 2.036 | ss_hot | extracted (esd, core, bias2, decap, clamp), buffer schematic | signoff run signoff/sagrin_diff.toml |
 <!-- /results_table.py:diff_summary -->
 
 The run ends SIGNOFF OPEN: the pin-to-pin zap's gate row (m1_gate_pin)
@@ -138,18 +189,18 @@ configuration in signoff/ (the chip first), and last the model again on
 the parameter tables that the chip's own model bench made in that run
 (`make model-run`), so the model bench is not run twice.
 
-CI time (`bash .ci/run` in a clean clone on 8 cores with an empty HOME):
-before the model tables were taken from the sign-off's run, 1500 to 1592 s
-in earlier runs (the last landed run 1485 s), of which about 9 minutes were
-the planted faults and about 7 the model tables built before the
-sign-off. After, on 2026-12-25: 524 s. Of that, the chip's configuration
-took its benches at the five corners with 30 mismatch samples (144 s)
-and the two planted faults (87 s), and the clamp's block configuration its
-extraction, LVS and DRC (about 50 s) and its row at three corners (140 s);
-the rest is the layouts, the extraction and the match's sizing, pytest
-and the model in Icarus and Verilator. The drop is larger than the model
-tables' share; the earlier runs were not repeated on this machine, so how
-much of it is the machine is not known.
+CI time (`bash .ci/run` in a clean clone on 8 cores with an empty HOME,
+2026-12-25): 1091 s with the differential chip, against 524 s for the
+single-ended chip alone earlier the same day. The single-ended chip's
+configuration took 173 s for its rows at the five corners with 30
+mismatch samples and 131 s for its two planted faults, the differential
+chip's 326 s for its rows (twice the RF devices, and the pin-to-pin zap);
+of the block configurations the clamp's checks took 54 to 160 s each
+(extraction, LVS, DRC, its row at three corners) and the decap's 29 to
+45 s, as each run's log reports them; the rest is
+the layouts, the extraction and the match's sizing, pytest and the model
+in Icarus and Verilator. Earlier runs before the model tables were taken
+from the sign-off's run took 1500 to 1592 s.
 
 `make` builds the layouts and their extracted netlists, then runs every
 bench at typical in one `signoff sim` (four at a time, `TT_JOBS=N` to

@@ -351,8 +351,15 @@ and each block's drawn area, from those configurations' runs in the same
 |---|---|---|---|---|---|---|---|
 | sagrin_bias | m4_ratio | >= 9 and <= 11 | A/A | 10.01 | 9.629 | 10.36 | 2909.1 |
 | sagrin_bias | m4_ratio_mismatch (30 samples) | >= 9 and <= 11 | A/A | 10.81 |  |  | 2909.1 |
+| sagrin_bias2 | m4p_ratio | >= 9 and <= 11 | A/A | 10.01 | 9.629 | 10.36 | 3336.9 |
+| sagrin_bias2 | m4n_ratio | >= 9 and <= 11 | A/A | 10.01 | 9.629 | 10.36 | 3336.9 |
+| sagrin_bias2 | m4p_ratio_mismatch (30 samples) | >= 9 and <= 11 | A/A | 10.6 |  |  | 3336.9 |
+| sagrin_bias2 | m4n_ratio_mismatch (30 samples) | >= 9 and <= 11 | A/A | 9.343 |  |  | 3336.9 |
+| sagrin_bias2 | sink_imbalance (30 samples) | <= 5 | % | 3.253 |  |  | 3336.9 |
 | sagrin_clamp | clamp_vdd_peak | <= 3 | V | 1.302 | 1.434 | 1.172 | 336038.4 |
 | sagrin_core | re_zi1 | >= 50 | ohm | 116.4 | 105.3 | 136.8 | 3102.7 |
+| sagrin_decap | decap_c | >= 140 | pF | 177.5 | 168.5 | 187.1 | 82715.4 |
+| sagrin_decap | decap_r | >= 1.2 and <= 2 | ohm | 1.496 | 1.36 | 1.635 | 82715.4 |
 | sagrin_esd | c_esd | <= 90 | fF | 82.45 | 84.96 | 80.26 | 451.5 |
 <!-- /results_table.py:blocks -->
 
@@ -461,9 +468,9 @@ run.
 | sagrin:spec:m1_gate_zap | unmet after three attempts (3 of 3): M1's peak gate voltage (to source, to bulk and to drain) under a 2 kV HBM zap on RFIN, positive to VSS (PS), is 4.05 V at tt and 4.48 V at ss_hot, to bulk (`signoff sim signoff/sagrin.toml zap zapin --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, 2026-12-25, extracted blocks, the 25 mm clamp with C_G 96 pF behind the route's 0.15 ohm a side and its drawn straps) against 3.2 V; gate to drain 4.06 V in ND at ss_hot. Bound of the series path (make zapin-bound, ss_hot, the pins' rails joined by 1 mohm, which leaves out the clamp, its straps and the route): 2.50 V from the diode branch alone (junction and its 1.0 ohm hand on-resistance), which leaves 0.70 V for the clamp, its turn-on, its straps and the undrawn route, where the clamp NMOS alone takes about 1.4 V at 1.29 A with its gate at the rail. Best trial 4.48 V before the 25 mm clamp (a boosted clamp driver, attempt 3, not adopted). Records: docs/attempts/m1_gate_zap-1.md to -3.md and m1_gate_zap-bound.md; the 25 mm clamp and C_G: docs/attempts/zapin-1.md and -4.md |
 | sagrin:spec:zapin_m1 | unmet after four recorded attempts: M1's peak /Vds/ under a 2 kV HBM zap on RFIN is 1.60 V at ss_hot and 1.52 V at ff_hot in ND (VDD grounded, RFIN negative), met at tt (1.39 V) and the cold corners, against 1.5 V (`signoff sim signoff/sagrin.toml zap zapin --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, 2026-12-25, extracted blocks, buffer on its schematic). In ND M1 is off with its gate at RFIN and M2 on, so M1 takes the rail (2.07 V at ss_hot, of which about 0.47 V is the route's hand estimate and the clamp's drawn straps) less one threshold; more gate coupling on the clamp gains less each time (C_G 144 pF: 1.56 V), even a clamp gate tied to the rail leaves 1.47 V, and holding the cascode's gate between the rails moves the stress to M2 (1.91 V). Best figure of the design 1.60 V (ss_hot). Records: docs/attempts/zapin-1.md to -4.md |
 | sagrin:spec:zapin_m4 | unmet after four recorded attempts: M4's peak /Vgd/ under a 2 kV HBM zap on RFIN, negative with VDD grounded (ND), is 2.33 V at ss_hot, 2.17 V at tt and at least 2.01 V at every corner, against 1.5 V (`signoff sim signoff/sagrin.toml zap zapin --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, 2026-12-25, extracted blocks, buffer on its schematic). G1 follows RFIN below VSS and draws IREF 0.8 V below VSS through R_B, while ISNK stays charged about 1.3 to 1.56 V above VSS with M3 on and M4 off. M4's gate behind 200 kohm and 10 pF gave 1.65 V at ss_hot (1.44 V at tt) in a scratch run, not drawn; its Vds alone stays about 1.5 V at ss_hot. Best figure of the design 2.33 V (ss_hot); best trial 1.53 V (that RC with the clamp's gate tied to the rail, a bound). Records: docs/attempts/zapin-1.md to -4.md |
-| differential | not built yet: the differential version sharing one clamp |
+| sagrin_diff:spec:m1_gate_pin | unmet, no attempts of its own yet: under the pin-to-pin zap (2 kV HBM from RFINP to RFINN and back, rails floating) M1P's gate reaches 4.05 V to bulk at tt and 4.49 V at ss_hot (3.57 to 4.29 V at the other corners) against 3.2 V; M1N's gate to drain in the same zap 3.56 V at tt, 3.97 V at ss_hot, under M1P's at every corner (`signoff run signoff/sagrin_diff.toml` in a clean clone, 2026-12-25, every drawn block extracted, the buffer on its schematic). The zap crosses esd_p's PMOS junction (2.27 V at tt with its 1.0 ohm hand on-resistance), the rail (1.80 V: route, straps and the clamp units) and esd_n's NMOS junction, and M1P's gate to bulk is the first junction plus the rail: the series path of m1_gate_zap (its three attempts and bound run, docs/attempts/m1_gate_zap-1.md to -3.md and m1_gate_zap-bound.md), on which no sizing meets 3.2 V. Analysis: docs/attempts/m1_gate_pin-analysis.md |
 | extraction_pre_layout | tool: signoff's extraction simulates every MOS finger by finger at pre_layout=0, which takes the kit's overlap and charge-length terms (lov, dlq) out of the model, and Magic's capacitance extraction does not put them back. Against the drawn devices (the same extracted netlist with each device's fingers merged back into the schematic's instances at pre_layout=1, Magic's wiring kept), benches/cin.sp at each corner's own bias reads G1's capacitance (M1, Cex, wiring) 512.7 fF on signoff's netlist and 507.7 fF drawn at tt (+1.0%; 485.3 against 478.5 fF at ss_hot), so signoff's netlist is right for M1 within 1.5%, but C_ESD 82.3 fF against 98.0 fF (-16%; 84.8 against 99.8 fF at ss_hot): signoff's netlist still leaves out a sixth of the ESD's capacitance, which the match absorbs (`signoff sim signoff/sagrin.toml drawn --corner tt --samples 0`, and at ss_hot, 2026-12-24, extracted blocks). The per-finger pre_layout=1 bound reads 589.0 fF and 110.1 fF at tt (bench fullcap). Every locked row is judged on signoff's netlist and the match is centred on the drawn devices (sizing/match.py); own check in its stead: the bench drawn (benches/fullcap.py drawn) runs the sp, noise, nfmin and cin decks on the drawn devices at every corner and pad under the project rows s11_drawn, s21_drawn, nf_drawn, stability_drawn and c_esd_drawn (at most the 98.0 fF the match is centred on plus 10%), and the bench fullcap the same decks on the high-capacitance bound under s11_fullcap, s21_fullcap, nf_fullcap and stability_fullcap |
-| netlist_label | tool: signoff's spec check and values.csv call every figure of the chip 'on the schematic' (or 'configured') although esd, core, bias and clamp are simulated from their extracted netlists (the run's cells.spice holds them, 'extracted by Magic' or 'by the project'); only the buffer is on its schematic. Own check in its stead: docs/results_table.py names the netlist from the configuration's [[cell]] layout keys, and nfpen as the schematic of both variants |
+| netlist_label | tool: signoff's spec check and values.csv call every figure of either chip 'on the schematic' (or 'configured') although the drawn blocks (esd, core, bias or bias2, clamp) are simulated from their extracted netlists (the run's cells.spice holds them, 'extracted by Magic' or 'by the project'); only the blocks without a layout key (the buffer, and the differential chip's decap) are on their schematics. Own check in its stead: docs/results_table.py names the netlist from the configuration's [[cell]] layout keys, and nfpen as the schematic of both variants |
 <!-- /results_table.py:pending -->
 
 ## 11. Differential version
@@ -517,7 +524,8 @@ equipment, not part of the IP) that splits a differential EMF onto the
 two 50 ohm sides. NF counts 4kT0·100 ohm of source noise, func's gain is
 |vP − vN| over half the differential EMF, and the tone and the 1 dB point
 are in total available power. The chip draws twice the single-ended
-currents: 14.86 mW at tt, against the specification's 15 mW.
+currents: 14.86 mW at tt, against the specification's 15 mW, so the
+power row holds with 1% to spare.
 
 ### 11.2 Electrical characteristics
 
@@ -526,18 +534,84 @@ chip's sign-off run. esd, core, bias2, decap and clamp are simulated from
 their extracted netlists, the buffer from its schematic.
 
 <!-- results_table.py:diff_corners -->
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | From |
+|---|---|---|---|---|---|---|---|---|
+| s11 | <= -9 | dB | -17.07 | -17.21 | -16.82 | -14.88 | -15.41 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| s21 | >= 10 | dB | 16.06 | 14.01 | 14.45 | 14.79 | 14.76 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| nf | <= 4 | dB | 1.601 | 2.007 | 1.349 | 1.277 | 1.88 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| nf_penalty | <= 0.5 | dB | 0.2205 |  |  |  |  | schematic, both variants |
+| stability | >= 1 |  | 48.94 | 44.17 | 64.85 | 51.75 | 34.1 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| clamp | <= 3.3 | V | 1.601 | 1.794 | 1.58 | 1.401 | 1.613 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| power | <= 15 | mW | 14.86 |  |  |  |  | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| function_tt | >= 10 | dB | 15.98 |  |  |  |  | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| function | >= 10 | dB | 15.98 | 13.96 | 14.37 | 14.72 | 14.71 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| s21_mismatch | >= 10 | dB | 15.78 |  |  |  |  | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| nf_mismatch | <= 4 | dB | 1.629 |  |  |  |  | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| model_s21 | <= 0.5 | dB | 0.0122 | 0.0084 | 0.0099 | 0.0083 | 0.0075 | model (Icarus), its table from the extracted blocks |
+| nf_stretch (stretch) | <= 3 | dB | 1.601 |  |  |  |  | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| ip1db (stretch) | >= -28 | dBm | -21.37 |  |  |  |  | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| clamp_leak (stretch) | reported | nA | 36.59 | 7.972 | 7.972 | 174.3 | 174.3 | extracted (the deck's blocks) |
+| supply_impedance_cm | <= 5 | ohm | 4.192 | 4.461 | 4.194 | 3.988 | 4.252 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| stability_mu | >= 1 |  | 1.087 | 1.077 | 1.101 | 1.096 | 1.071 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| stability_cm | >= 1 |  | 37.26 | 32.1 | 40.24 | 35.72 | 26.75 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| stability_cm_mu | >= 1 |  | 1.087 | 1.077 | 1.102 | 1.097 | 1.071 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| scc21_bond | <= 0.3 | dB | 0.076 | 0.0079 | 0.0226 | 0.0203 | 0.0095 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| s21_band | >= 10 | dB | 15.59 | 12.71 | 13.05 | 13.41 | 13.48 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| gain_imbalance | <= 0.5 | dB | 0.0914 |  |  |  |  | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| core_current | >= -3 and <= 3 | % | 2.379 |  |  |  |  | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m1_gate_pin | <= 3.2 | V | 4.053 | 4.494 | 3.76 | 3.567 | 4.292 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| clamp_budget | <= 3 | V | 1.601 | 1.794 | 1.58 | 1.401 | 1.613 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m1_vds_zap | <= 1.5 | V | 1.255 | 1.42 | 1.098 | 1.058 | 1.303 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m1_vgd_zap | <= 1.5 | V | 1.239 | 1.403 | 1.084 | 1.045 | 1.289 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m1_vgs_zap | <= 1.5 | V | 0.01504 | 0.01705 | 0.01351 | 0.01275 | 0.01577 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m2_vds_zap | <= 1.5 | V | 0.5185 | 0.6233 | 0.564 | 0.4413 | 0.5028 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m2_vgd_zap | <= 1.5 | V | 0.05048 | 0.05477 | 0.05319 | 0.04422 | 0.05243 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m3_vds_zap | <= 1.5 | V | 0.851 | 1.029 | 0.6863 | 0.6508 | 1.094 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m3_vgs_zap | <= 1.5 | V | 0.851 | 1.029 | 0.6858 | 0.6508 | 1.094 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m4_vds_zap | <= 1.5 | V | 1.167 | 1.334 | 1.034 | 0.9805 | 1.279 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| m4_vgs_zap | <= 1.5 | V | 0.03526 | 0.03952 | 0.03094 | 0.02961 | 0.03814 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| s11_fullcap | <= -9 | dB | -15.49 | -13.2 | -15.87 | -17.83 | -14.24 | extracted (esd, core, bias2, decap, clamp) at pre_layout=1, buffer schematic |
+| s21_fullcap | >= 10 | dB | 15.37 | 13.61 | 13.61 | 13.96 | 14.39 | extracted (esd, core, bias2, decap, clamp) at pre_layout=1, buffer schematic |
+| nf_fullcap | <= 4 | dB | 1.854 | 2.3 | 1.577 | 1.491 | 2.151 | extracted (esd, core, bias2, decap, clamp) at pre_layout=1, buffer schematic |
+| stability_fullcap | >= 1 |  | 49.14 | 40.93 | 62.82 | 50.46 | 31.8 | extracted (esd, core, bias2, decap, clamp) at pre_layout=1, buffer schematic |
+| s11_drawn | <= -9 | dB | -18.29 | -18.16 | -18.25 | -16.33 | -16.45 | extracted (esd, core, bias2, decap, clamp) as the drawn devices, buffer schematic |
+| s21_drawn | >= 10 | dB | 16.04 | 13.79 | 14.52 | 14.86 | 14.58 | extracted (esd, core, bias2, decap, clamp) as the drawn devices, buffer schematic |
+| nf_drawn | <= 4 | dB | 1.662 | 2.082 | 1.404 | 1.329 | 1.949 | extracted (esd, core, bias2, decap, clamp) as the drawn devices, buffer schematic |
+| stability_drawn | >= 1 |  | 53.42 | 50.67 | 71.85 | 57.15 | 38.82 | extracted (esd, core, bias2, decap, clamp) as the drawn devices, buffer schematic |
+| model_gain | >= 10 | dB | 16.05 | 14 | 14.44 | 14.78 | 14.75 | model (Icarus), its table from the extracted blocks |
+| zapin_pin_m1 | <= 1.5 | V | 1.301 | 1.492 | 1.159 | 1.097 | 1.423 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| zapin_pin_m2 | <= 1.5 | V | 1.281 | 1.468 | 1.301 | 1.122 | 1.254 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| zapin_pin_m3 | <= 1.5 | V | 0.8869 | 0.9465 | 0.9596 | 0.8133 | 0.8121 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| zapin_pin_m4 | <= 1.5 | V | 1.293 | 1.49 | 1.16 | 1.082 | 1.39 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| zapin_pin_mb | <= 1.5 | V | 0.4157 | 0.4711 | 0.4749 | 0.3757 | 0.3686 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
+| zapin_pin_rail | <= 3 | V | 1.801 | 2.036 | 1.754 | 1.565 | 1.838 | extracted (esd, core, bias2, decap, clamp), buffer schematic |
 <!-- /results_table.py:diff_corners -->
 
 The RF rows on the three forms of the netlist (section 4) are compared in
 the following table.
 
 <!-- results_table.py:diff_netlists -->
+| Figure | Unit | Limit | Extracted (sp, noise) | Drawn devices (drawn) | pre_layout=1 bound (fullcap) |
+|---|---|---|---|---|---|
+| S11, worst over the band and pads | dB | <= -9 | -17.07 / -14.88 (ff_cold) | -18.29 / -16.33 (ff_cold) | -15.49 / -13.20 (ss_hot) |
+| S21 at 2.45 GHz | dB | >= 10 | 16.06 / 14.01 (ss_hot) | 16.04 / 13.79 (ss_hot) | 15.37 / 13.61 (ss_cold) |
+| NF at 2.45 GHz | dB | <= 4 | 1.60 / 2.01 (ss_hot) | 1.66 / 2.08 (ss_hot) | 1.85 / 2.30 (ss_hot) |
+| K min, 0.1 to 10 GHz |  | >= 1 | 48.94 / 34.10 (ff_hot) | 53.42 / 38.82 (ff_hot) | 49.14 / 31.80 (ff_hot) |
+
+Each cell the tt value / the worst over the corners run (its corner), the worst by the row's limit; run: signoff run signoff/sagrin_diff.toml. From the rows of the three netlists.
 <!-- /results_table.py:diff_netlists -->
 
 The model's parameter tables of the differential chip's run, each in
 100 ohm (r0_ohm), are given in the following table.
 
 <!-- results_table.py:diff_model -->
+| Corner | gain_db (dB) | nf_db (dB) | ip1db_dbm (dBm) |
+|---|---|---|---|
+| tt | 16.0625 | 1.6013 | -21.3717 |
+| ss_hot | 14.0072 | 2.0070 | -19.9235 |
+| ss_cold | 14.4470 | 1.3487 | -20.5006 |
+| ff_cold | 14.7928 | 1.2772 | -19.7629 |
+| ff_hot | 14.7586 | 1.8802 | -19.4694 |
 <!-- /results_table.py:diff_model -->
 
 Sdd11, Sdd21 and the differential NF at each corner are plotted below.
@@ -553,11 +627,13 @@ docs/records/diff-checks-tt.txt. As built, the differential chip reads
 about 0.44 dB more gain than the single-ended one: its shared G2 is a
 virtual ground for the differential mode, while the single-ended chip's
 G2 sits behind C_CAS (48 ohm at 2.45 GHz). On copies with G2 held to VDD
-in both tops the two chips agree within 0.1 dB in gain, NF and penalty,
-and the differential ip1db sits 3.25 dB above the single-ended one
-(3.09 dB with VDD held as well), the rest of the difference being the
-single-ended chip's supply ripple. A copy with the N half's drain tank
-shorted reads about 6.2 dB less Sdd21 and gain, and misses the s21 row.
+in both tops the two chips agree within 0.1 dB in S21, gain and NF
+(0.04 dB at most), and the differential ip1db sits 3.20 dB above the
+single-ended one, 0.2 dB over the 3 dB of twice the power, mostly the
+single-ended chip's supply ripple (3.09 dB with VDD held as well, in an
+earlier run). The penalty, on the schematic, agrees as built (0.221
+against 0.226 dB). A copy with the N half's drain tank shorted reads
+6.17 dB less Sdd21 and gain, and misses the s21 row.
 
 ### 11.4 Pin-to-pin zap
 
@@ -569,4 +645,4 @@ bulk and M1N's gate to drain and bulk against 3.2 V. It is not met (4.49 V
 at ss_hot, signoff/pending), for the reason of m1_gate_zap: the series
 path through VDD (docs/attempts/m1_gate_pin-analysis.md). Every lv
 device's stress under this zap stays under 1.5 V (rows zapin_pin_m1 to
-zapin_pin_mb), M1N, M2 and M4 within 0.04 V of it at ss_hot.
+zapin_pin_mb), M1, M2 and M4 within 0.04 V of it at ss_hot.

@@ -1332,9 +1332,10 @@ g2_held_top.patch, `make diff-checks`), where the two chips agree within
 0.1 dB; the single-ended chip could gain about 0.45 dB of S21 from a
 larger C_CAS, not done.
 
-**ip1db 3.25 dB above, not 3 dB.** Symptom: with G2 held in both chips
+**ip1db 3.2 dB above, not 3 dB.** Symptom: with G2 held in both chips
 the differential ip1db in total available power sits 3.25 dB above the
-single-ended one (func and p1db at tt, copies with g2_held_top.patch).
+single-ended one with 60 pF on G2 (p1db at tt on copies) and 3.20 dB with
+1 nF (`make diff-checks`, docs/records/diff-checks-tt.txt).
 Cause: the single-ended tank current returns through the bond wire and
 the die's supply, while the halves' currents cancel there; holding VDD
 by 1 nF in both chips as well (g2_vdd_held.patch) gives 3.09 dB. The last

@@ -8,6 +8,10 @@ signoff/pending with no attempts of its own yet.
 Run: `signoff sim signoff/sagrin_diff.toml zapin --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, 2026-12-25, with esd, core
 and clamp extracted and bias2, decap and buffer on their schematics. The
+clean-clone `signoff run signoff/sagrin_diff.toml` of the same day, with
+bias2 and the decap drawn and extracted, reads m1_gate_pin 4.053, 4.494,
+3.760, 3.567 and 4.292 V at the five corners below, and the rail 1.801 to
+2.036 V. The
 bench (benches/zapin_diff.sp) gives both halves' ESD junctions the same
 high-current branches as zapin.sp (1.0 ohm hand on-resistance) and runs
 both polarities; the negative zap reads as the positive one with the
