@@ -76,7 +76,7 @@ sizing: extract
 # The drawn blocks: one klayout.db script a block; no GDS is committed.
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/kit.py
+build/gds/%.gds: layout/%.py layout/kit.py layout/mirror_unit.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/$*.py -rd out=$@
 

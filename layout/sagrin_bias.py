@@ -7,68 +7,32 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
+from mirror_unit import (DRAIN, GATE_PAD, L_UNIT, PITCH, STRIPS, VIA1,  # noqa: E402
+                         W_UNIT, check_unit, draw_gate, strip_vias, via_stack)
 
 # --------------------------------------------------------------------------
 #  Mirror array
 # --------------------------------------------------------------------------
 # 13 units in one orientation, common centroid
 ROLES = ["dummy"] + ["M4"] * 5 + ["MB"] + ["M4"] * 5 + ["dummy"]
-PITCH = 2.6                     # unit pitch, Activ 1.42 wide
-W_UNIT, L_UNIT = "6u", "0.18u"
-
-# Unit as the nmos PCell draws w=6u ng=2
-STRIPS     = (0.15, 0.71, 1.27)              # Metal1 source, drain, source
-DRAIN      = 0.71
-FINGERS    = ((0.34, 0.52), (0.90, 1.08))    # poly, y -0.18 to 3.18
-ACTIVE_TOP = 3.0                             # Activ 1.42 x 3
 
 # Metal2 lines, y ranges
 GATE_LINE = (-0.90, -0.34)      # IREF, under the gate pads
 VSS_LINE  = (0.15, 1.25)        # sources, lower half
 ISNK_LINE = (1.75, 2.85)        # M4 drains, upper half
-GATE_PAD  = (-0.80, -0.44)      # poly bar and pad
 
 # Substrate tie rows
 TAP_BOTTOM = -2.00
 TAP_TOP    = 3.90
 TAP_W      = 0.78
 
-# Via1 and strip pads
-VIA1      = 0.19
-STRIP_PAD = 0.29                # strips are 0.16
-
 
 # --------------------------------------------------------------------------
 #  PCells
 # --------------------------------------------------------------------------
-def via_stack(layout, lower, upper, columns, rows):
-    """2 x 2 TopVia1"""
-    cell = kit.via_stack(layout, lower, upper, columns, rows, vt1=(2, 2))
-    if not kit.boxes(layout, cell, upper):
-        raise RuntimeError(f"via_stack {lower} to {upper}: the PCell drew nothing")
-    return cell
-
-
 def check_pcells(layout, nmos, rb, rcas, cap, tap):
     """Every line is placed on these constants, not read from the cells."""
-
-    # Unit Activ, strips and fingers
-    activ = [b for b in kit.boxes(layout, nmos, "Activ") if b.height() > 1.0]
-    kit.expect("nmos Activ", [v for b in activ for v in (b.left, b.bottom, b.right, b.top)],
-           [0.0, 0.0, 1.42, ACTIVE_TOP])
-    strips = kit.boxes(layout, nmos, "Metal1")
-    kit.expect("nmos strips", [b.center().x for b in strips], STRIPS)
-    fingers = kit.boxes(layout, nmos, "GatPoly")
-    kit.expect("nmos fingers", [v for b in fingers for v in (b.left, b.right)],
-           [v for f in FINGERS for v in f])
-    if len(kit.boxes(layout, nmos, "Cont")) < 3 * 8:
-        raise RuntimeError("nmos: the strips are not contacted")
-
-    # Resistor heads
-    for cell, length in ((rb, 11.0), (rcas, 4.0)):
-        heads = kit.boxes(layout, cell, "Metal1")
-        kit.expect(f"rhigh l={length} heads", [v for b in heads for v in (b.bottom, b.top)],
-               [-0.41, -0.15, length + 0.15, length + 0.41])
+    check_unit(layout, nmos, rb, rcas)
 
     # Cap and tap drawn
     for cell, name in ((cap, "cmim"), (tap, "ptap1")):
@@ -79,25 +43,9 @@ def check_pcells(layout, nmos, rb, rcas, cap, tap):
 # --------------------------------------------------------------------------
 #  Unit
 # --------------------------------------------------------------------------
-def strip_vias(top, layout, x, y1, y2):
-    """Via1 pair, widened strip"""
-    kit.box(top, layout, "Metal1", x - STRIP_PAD / 2, y1, x + STRIP_PAD / 2, y2)
-    ym = (y1 + y2) / 2
-    for yc in (ym - 0.21, ym + 0.21):
-        kit.box(top, layout, "Via1", x - VIA1 / 2, yc - VIA1 / 2, x + VIA1 / 2, yc + VIA1 / 2)
-
-
 def draw_unit(top, layout, nmos, x0, role):
-    kit.place(top, nmos, x0, 0.0)
-
-    # Gate bar and contacts
+    draw_gate(top, layout, nmos, x0)
     g1, g2 = GATE_PAD
-    for a, b in FINGERS:
-        kit.box(top, layout, "GatPoly", x0 + a, g2 - 0.01, x0 + b, -0.17)
-    kit.box(top, layout, "GatPoly", x0 + 0.20, g1, x0 + 1.22, g2)
-    for a, b in FINGERS:
-        c = x0 + (a + b) / 2
-        kit.box(top, layout, "Cont", c - 0.08, -0.70, c + 0.08, -0.54)
     kit.box(top, layout, "Metal1", x0 + 0.20, g1, x0 + 1.22, g2)
 
     if role in ("MB", "dummy"):
