@@ -190,7 +190,8 @@ the parameter tables that the chip's own model bench made in that run
 (`make model-run`), so the model bench is not run twice.
 
 CI time (`bash .ci/run` in a clean clone on 8 cores with an empty HOME,
-2026-12-25): 1091 s with the differential chip, against 524 s for the
+2026-12-25): 1091 s with the differential chip, and 1167 s in a second
+run after the layout scripts' shared mirror unit, against 524 s for the
 single-ended chip alone earlier the same day. The single-ended chip's
 configuration took 173 s for its rows at the five corners with 30
 mismatch samples and 131 s for its two planted faults, the differential
