@@ -220,20 +220,11 @@ def top_params(top_text):
 
 def check_diff_twin(diff_text, twin_text, what="benches/sagrin_diff_noesd.sp"):
     """Twin is the differential top, each half less its ESD"""
-    pairs = (("sagrin_half", "sagrin_half_noesd", {"xesd"}),
-             ("sagrin_diff", "sagrin_diff_noesd", set()))
-    for top, twin, drop in pairs:
-        want = [line.replace("{ls_esd}", "{ls_noesd}").replace(" sagrin_half", " sagrin_half_noesd")
-                for line in match.subckt_instances(diff_text, top, "cells/sagrin_diff.sp")
-                if line.split()[0].lower() not in drop]
-        have = match.subckt_instances(twin_text, twin, what)
-        missing = [line for line in want if line not in have]
-        extra = [line for line in have if line not in want]
-        if missing or extra:
-            raise BenchError(f"{what} ({twin}) is no longer {top}"
-                             + (f" less {', '.join(sorted(drop))}" if drop else "") + ": "
-                             + "; ".join([f"missing '{line}'" for line in missing]
-                                         + [f"extra '{line}'" for line in extra]))
+    for top, twin, drop in (("sagrin_half", "sagrin_half_noesd", {"xesd"}),
+                            ("sagrin_diff", "sagrin_diff_noesd", set())):
+        match.check_twin(diff_text, twin_text, twin, drop, "ls_noesd", what, top=top,
+                         top_what="cells/sagrin_diff.sp",
+                         renames={" sagrin_half": " sagrin_half_noesd"}, error=BenchError)
 
 
 def figures(log, variant, rs=Z0):

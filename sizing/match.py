@@ -353,18 +353,27 @@ def subckt_instances(text, name, what):
     return body
 
 
-def check_twin(top_text, twin_text, twin, drop, ls_param, what):
-    """Twin is top less drop"""
-    want = [line.replace("{ls_esd}", "{" + ls_param + "}")
-            for line in subckt_instances(top_text, "sagrin", "cells/sagrin.sp")
-            if line.split()[0].lower() not in drop]
+def check_twin(top_text, twin_text, twin, drop, ls_param, what, top="sagrin",
+               top_what="cells/sagrin.sp", renames=None, error=SizingError):
+    """Twin is the top cell (or subcircuit top) less drop, its Ls on
+    ls_param and each renames key spelled as its value"""
+    want = []
+    for line in subckt_instances(top_text, top, top_what):
+        if line.split()[0].lower() in drop:
+            continue
+        line = line.replace("{ls_esd}", "{" + ls_param + "}")
+        for old, new in (renames or {}).items():
+            line = line.replace(old, new)
+        want.append(line)
     have = subckt_instances(twin_text, twin, what)
     missing = [line for line in want if line not in have]
     extra = [line for line in have if line not in want]
     if missing or extra:
-        raise SizingError(f"{what} ({twin}) is no longer the top cell less {', '.join(sorted(drop))}: "
-                          + "; ".join([f"missing '{line}'" for line in missing]
-                                      + [f"extra '{line}'" for line in extra]))
+        cell = "the top cell" if top == "sagrin" else top
+        less = f" less {', '.join(sorted(drop))}" if drop else ""
+        raise error(f"{what} ({twin}) is no longer {cell}{less}: "
+                    + "; ".join([f"missing '{line}'" for line in missing]
+                                + [f"extra '{line}'" for line in extra]))
 
 
 # ==========================================================================
