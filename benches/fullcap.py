@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -29,10 +28,7 @@ NF_AGREE_DB = 0.01              # sp analysis's NF against the noise deck's
 # The differential chip: sp and noise only. nfmin.sp and cin.sp probe the
 # single-ended chip's one input, so NFmin and the input capacitances stay
 # single-ended figures.
-DIFF_CELLS = ("sagrin_esd", "sagrin_core", "sagrin_bias2", "sagrin_decap", "sagrin_clamp",
-              "sagrin_buffer")
 DIFF_DECKS = {"sp": "benches/sp_diff.sp", "noise": "benches/noise_diff.sp"}
-DIFF_INCLUDE = re.compile(r"^\s*\.include\s+\.\./cells/sagrin_diff\.sp\s*$", re.IGNORECASE)
 
 
 class FullCapError(Exception):
@@ -63,43 +59,19 @@ def netlist_line(path, about, origin):
             f"({model.describe_netlist(origin)}) with {about}")
 
 
-def diff_top(top_text, diff_text):
-    """Single-ended top, then the differential one less its includes"""
-    return top_text + "\n" + "\n".join(
-        line for line in diff_text.splitlines() if not line.strip().lower().startswith(".include"))
-
-
-def as_top_deck(deck_text, deck_path):
-    """A differential deck, its top include read as the single-ended one's"""
-    lines = deck_text.splitlines()
-    hits = [n for n, line in enumerate(lines) if DIFF_INCLUDE.match(line)]
-    if not hits:
-        raise FullCapError(f"{deck_path} does not include ../cells/sagrin_diff.sp")
-    for n in hits:
-        lines[n] = ".include ../cells/sagrin.sp"
-    return "\n".join(lines) + "\n"
-
-
-def corner_inputs(env, bench, cells):
-    """model.corner_inputs with the differential chip's cells"""
-    try:
-        header, netlist, rdir, cpad = (env[k] for k in
-            ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CPAD"))
-    except KeyError as e:
-        raise model.BenchError(f"{e.args[0]} is not set: the {bench} bench runs under signoff") from None
-    header, netlist, rdir = (os.path.abspath(p) for p in (header, netlist, rdir))
-    text = match.read_text(netlist, "$SIGNOFF_NETLIST")
-    return header, netlist, rdir, text, model.netlist_origin(text, cells), cpad
-
-
 # --------------------------------------------------------------------------
 #  Runs
 # --------------------------------------------------------------------------
-def run_deck(name, deck_path, header, netlist, top_text, rdir, figures, params, diff=False):
-    text = match.read_text(os.path.join(ROOT, deck_path), deck_path)
-    if diff:
-        text = as_top_deck(text, deck_path)
-    deck = model.transistor_deck(text, deck_path, header, netlist, top_text, params)
+def chip_deck(deck_path, header, netlist, top_text, params, chip):
+    """A deck on the corner's netlist, for the chip (model.VARIANTS)"""
+    v = model.VARIANTS[chip]
+    return model.transistor_deck(match.read_text(os.path.join(ROOT, deck_path), deck_path),
+                                 deck_path, header, netlist, top_text, params, top=v["top"],
+                                 cells=v["cells"])
+
+
+def run_deck(name, deck_path, header, netlist, top_text, rdir, figures, params, chip="single"):
+    deck = chip_deck(deck_path, header, netlist, top_text, params, chip)
     with open(os.path.join(rdir, f"{name}.sp"), "w") as fh:
         fh.write(deck)
     log = model.run_tool(["ngspice", "-b", f"{name}.sp"], rdir,
@@ -114,9 +86,7 @@ def run_sp_diff(name, header, netlist, top_text, rdir, params):
     for old in os.listdir(folder):
         os.remove(os.path.join(folder, old))
     deck_path = DIFF_DECKS["sp"]
-    deck = model.transistor_deck(as_top_deck(match.read_text(os.path.join(ROOT, deck_path),
-                                                             deck_path), deck_path),
-                                 deck_path, header, netlist, top_text, params)
+    deck = chip_deck(deck_path, header, netlist, top_text, params, "diff")
     with open(os.path.join(folder, f"{name}.sp"), "w") as fh:
         fh.write(deck)
     model.run_tool(["ngspice", "-b", f"{name}.sp"], folder,
@@ -132,11 +102,9 @@ def run(env=os.environ, form="full", diff=False):
     if form not in BENCHES:
         raise FullCapError(f"no bench for the netlist form {form!r}: {', '.join(BENCHES)}")
     bench = BENCHES[form]
-    if diff:
-        header, netlist, rdir, text, origin, cpad = corner_inputs(env, bench, DIFF_CELLS)
-    else:
-        header, netlist, rdir, text, origin, cpad = model.corner_inputs(
-            env, bench, ("SIGNOFF_CPAD",))
+    chip = "diff" if diff else "single"
+    header, netlist, rdir, text, origin, cpad = model.corner_inputs(
+        env, bench, ("SIGNOFF_CPAD",), model.VARIANTS[chip]["cells"])
     cpad = match.spice_number(cpad, "SIGNOFF_CPAD")
     try:
         formed, counts = netlist_forms.form(form, text, what="$SIGNOFF_NETLIST")
@@ -145,17 +113,16 @@ def run(env=os.environ, form="full", diff=False):
     path = os.path.join(rdir, f"{bench}.spice")
     with open(path, "w") as fh:
         fh.write(formed)
-    top_text = match.read_text(os.path.join(ROOT, "cells", "sagrin.sp"), "cells/sagrin.sp")
+    top = model.VARIANTS[chip]["top"]
+    top_text = match.read_text(os.path.join(ROOT, "cells", f"{top}.sp"), f"cells/{top}.sp")
     if diff:
-        top_text = diff_top(top_text, match.read_text(os.path.join(ROOT, "cells", "sagrin_diff.sp"),
-                                                      "cells/sagrin_diff.sp"))
         sp = {}
         for factor in PAD_FACTORS:
             name = f"sp_cpad{round(100 * factor)}"
             sp[factor * cpad] = run_sp_diff(name, header, path, top_text, rdir,
                                             {"cpad": factor * cpad})
         noise = run_deck("noise", DIFF_DECKS["noise"], header, path, top_text, rdir, ("nf_db",),
-                         None, diff=True)
+                         None, chip)
         return dict(path=path, about=netlist_forms.about(form, counts), origin=origin, cpad=cpad,
                     sp=sp, noise=noise, form=form, diff=True)
 

@@ -160,10 +160,8 @@ def test_diff_switch():
 #  fullcap --diff
 # --------------------------------------------------------------------------
 def test_diff_deck_takes_the_netlist_and_the_tops():
-    deck_path = "benches/sp_diff.sp"
-    text = fullcap.as_top_deck((ROOT / deck_path).read_text(), deck_path)
-    top = fullcap.diff_top((ROOT / "cells" / "sagrin.sp").read_text(), DIFF_TEXT)
-    deck = fullcap.model.transistor_deck(text, deck_path, "/h.spice", "/n.spice", top, {"cpad": 8e-14})
+    deck = fullcap.chip_deck("benches/sp_diff.sp", "/h.spice", "/n.spice", DIFF_TEXT, {"cpad": 8e-14},
+                             "diff")
     includes = [l.split()[1] for l in deck.splitlines() if l.lower().startswith(".include")]
     # the corner's netlist holds every cell; the tops' own files stay out
     assert includes[0] == "/n.spice" and "/h.spice" in includes
@@ -177,8 +175,8 @@ def test_diff_deck_takes_the_netlist_and_the_tops():
 
 
 def test_deck_without_the_diff_top_fails():
-    with pytest.raises(fullcap.FullCapError, match="does not include ../cells/sagrin_diff.sp"):
-        fullcap.as_top_deck((ROOT / "benches" / "sp.sp").read_text(), "benches/sp.sp")
+    with pytest.raises(fullcap.model.BenchError, match="does not include ../cells/sagrin_diff.sp"):
+        fullcap.chip_deck("benches/sp.sp", "/h", "/n", DIFF_TEXT, None, "diff")
 
 
 def test_diff_inputs_missing_or_single_ended(tmp_path):
@@ -201,7 +199,7 @@ def test_sp_diff_run_reads_only_its_own_files(tmp_path, monkeypatch):
     folder = tmp_path / "sp_cpad100"
     shutil.copytree(CASES / "mixed_mode" / "balanced", folder)
     monkeypatch.setattr(fullcap.model, "run_tool", lambda *a: "")
-    top = fullcap.diff_top((ROOT / "cells" / "sagrin.sp").read_text(), DIFF_TEXT)
+    top = DIFF_TEXT
     with pytest.raises(fullcap.FullCapError, match="sp_band.txt can't be read"):
         fullcap.run_sp_diff("sp_cpad100", "/h", "/n", top, str(tmp_path), {"cpad": 1e-13})
 
@@ -214,7 +212,7 @@ def test_sp_diff_run_reads_the_mixed_mode_figures(tmp_path, monkeypatch):
             shutil.copy(p, cwd)
         return ""
     monkeypatch.setattr(fullcap.model, "run_tool", run_tool)
-    top = fullcap.diff_top((ROOT / "cells" / "sagrin.sp").read_text(), DIFF_TEXT)
+    top = DIFF_TEXT
     got = fullcap.run_sp_diff("sp_cpad80", "/h", "/n", top, str(tmp_path), {"cpad": 8e-14})
     assert got == pytest.approx({"s11_max_db": -16.4782, "s21_db": 13.9794, "kmin": 4.782,
                                  "mu_min": 3.2143}, abs=1e-4)
