@@ -1299,6 +1299,26 @@ through via arrays (0.157 ohm left). `signoff run
 signoff/sagrin_decap.toml`: 177.5 pF and 1.50 ohm at tt, 168.5 pF and
 1.36 ohm at ss_hot, extracted.
 
+**Every decap finger an instance slowed each run.** Symptom: with the
+decap taken from its layout, one sp run of the differential chip at tt
+took about 2 minutes instead of seconds, and the whole configuration ran
+far past its earlier 5 minutes (stopped, not timed). Cause: Magic writes
+each of the decap's 3,840 fingers as its own instance. Fix: `make extract`
+merges the decap's parallel fingers (layout/merge_fingers.py, m = count,
+24 instances), as the clamp's, and the chip's configuration names the
+merged netlist; the decap's own configuration keeps Magic's.
+
+**The drawn-device form could not find the decap's branches.** Symptom:
+the drawn bench of the differential chip stopped: "finger X0 (net_0_0 VDD
+net_0_0 VSS sg13_hv_nmos) matches no device of the schematic's
+sagrin_decap". First it had refused the schematic's m= on the kit's MOS.
+Cause: the branch nodes were unlabelled, so Magic named them net_0_0 and
+so on, and the form matches fingers to the schematic's devices by net
+name; and the form had been written for schematics without m=. Fix: the
+decap's script labels each branch node B1 to B8 on Metal2, and the form
+counts a kit MOS's m= as that many PCells (tests: a three-finger case
+into m=3, and fingers that do not divide).
+
 **The bias block's centroid check.** A slip in sagrin_bias2's role list
 stops the layout script on its own centroid check before LVS could see
 it, so the block's planted fault opens the P sink's drain strips
