@@ -501,7 +501,7 @@ table; the others are those of section 1, twice.
 | Block | What it is | View |
 |---|---|---|
 | sagrin_bias2 | MB (one unit) to both M1s through two R_B (rhigh, 36 kohm), R_CAS and C_CAS for the shared G2, ten M4 units for each follower; one row of 23 units, MB at the centre, the two sinks' units alternating so that both centroids sit on MB, a dummy at each end | drawn |
-| sagrin_decap | eight branches, each four thick-oxide NMOS PCells (120 fingers of 10 um x 1 um, 38,400 um2 of gate in all) from VDD behind 13.3 ohm of rppd to VSS; about 178 pF and 1.5 ohm at tt, no MIM | drawn |
+| sagrin_decap | eight branches, each four thick-oxide NMOS PCells (120 fingers of 10 um x 1 um, 38,400 um2 of gate in all) from VDD behind 13.3 ohm of rppd to VSS; 177.5 pF and 1.50 ohm at tt, extracted (`signoff run signoff/sagrin_decap.toml`), no MIM | drawn |
 
 ### 11.1 Pins and conditions
 
@@ -524,7 +524,8 @@ equipment, not part of the IP) that splits a differential EMF onto the
 two 50 ohm sides. NF counts 4kT0·100 ohm of source noise, func's gain is
 |vP − vN| over half the differential EMF, and the tone and the 1 dB point
 are in total available power. The chip draws twice the single-ended
-currents: 14.86 mW at tt, against the specification's 15 mW, so the
+currents: 14.86 mW at tt (extracted blocks, `signoff run
+signoff/sagrin_diff.toml`), against the specification's 15 mW, so the
 power row holds with 1% to spare.
 
 ### 11.2 Electrical characteristics
@@ -630,8 +631,9 @@ G2 sits behind C_CAS (48 ohm at 2.45 GHz). On copies with G2 held to VDD
 in both tops the two chips agree within 0.1 dB in S21, gain and NF
 (0.04 dB at most), and the differential ip1db sits 3.20 dB above the
 single-ended one, 0.2 dB over the 3 dB of twice the power, mostly the
-single-ended chip's supply ripple (3.09 dB with VDD held as well, in an
-earlier run). The penalty, on the schematic, agrees as built (0.221
+single-ended chip's supply ripple (3.09 dB with VDD held as well:
+`signoff sim` of func and p1db at tt on copies with g2_vdd_held.patch,
+extracted blocks). The penalty, on the schematic, agrees as built (0.221
 against 0.226 dB). A copy with the N half's drain tank shorted reads
 6.17 dB less Sdd21 and gain, and misses the s21 row.
 
@@ -642,7 +644,8 @@ to VDD, the clamp and esd_n's diode from VSS. M1P's gate then sits at
 RFINP with its bulk at VSS, and M1N's gate follows RFINN while M2N holds
 its drain above VSS. The row m1_gate_pin reads M1P's gate to source and
 bulk and M1N's gate to drain and bulk against 3.2 V. It is not met (4.49 V
-at ss_hot, signoff/pending), for the reason of m1_gate_zap: the series
+at ss_hot, extracted blocks, `signoff run signoff/sagrin_diff.toml`;
+signoff/pending), for the reason of m1_gate_zap: the series
 path through VDD (docs/attempts/m1_gate_pin-analysis.md). Every lv
 device's stress under this zap stays under 1.5 V (rows zapin_pin_m1 to
 zapin_pin_mb), M1, M2 and M4 within 0.04 V of it at ss_hot.
