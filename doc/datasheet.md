@@ -633,7 +633,8 @@ in both tops the two chips agree within 0.1 dB in S21, gain and NF
 single-ended one, 0.2 dB over the 3 dB of twice the power, mostly the
 single-ended chip's supply ripple (3.09 dB with VDD held as well:
 `signoff sim` of func and p1db at tt on copies with g2_vdd_held.patch,
-extracted blocks). The penalty, on the schematic, agrees as built (0.221
+esd, core and clamp extracted, bias2 and decap still on their
+schematics). The penalty, on the schematic, agrees as built (0.221
 against 0.226 dB). A copy with the N half's drain tank shorted reads
 6.17 dB less Sdd21 and gain, and misses the s21 row.
 
