@@ -243,6 +243,13 @@ costs margin or leaves a figure unshown; *minor* is documentation.
      - drawn and fullcap at every corner; block run (sagrin_core); ``bash .ci/run`` in a clean clone
      - G1 478.5 fF at ss_hot and 543.4 fF at ff_cold on the drawn devices at each corner's bias; CI 524 s after, against 1485 to 1592 s in earlier runs (README)
      - sign-off (drawn, fullcap); block run (sagrin_core); CI
+   * - R-16 The ground connection is unstated
+     - A bond wire on VSS adds to Ls and detunes the match
+     - minor
+     - Datasheet sections 2, 3 and 11.1 name VSS the down-bonded die paddle
+     - none; benches tie VSS to ground
+     - not measured
+     - none
    * - D-1 The differential figures need the 100 ohm reference
      - −40 dBm on each side and the single-ended formula read 20.4 dB for a sound chip and 14.3 dB for one half dead; a 1:1 balun with 4kT0·50 ohm doubles F − 1
      - serious

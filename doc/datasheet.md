@@ -54,14 +54,15 @@ fault applies to it.
 
 ## 2. Pins
 
-RFIN, VDD and VSS are pads. IREF and RFOUT are on-chip nets that connect
-to the receiver's bias generator and mixer, as the following table shows.
+RFIN and VDD are pads and VSS is the die paddle. IREF and RFOUT are
+on-chip nets that connect to the receiver's bias generator and mixer, as
+the following table shows.
 
 | Pin | Kind | Function |
 |---|---|---|
 | RFIN | pad | LNA input, M1's gate through its bus; ESD diodes to VDD and VSS |
 | VDD | pad | 1.2 V supply through the bond wire; rail clamp and decap |
-| VSS | pad | ground |
+| VSS | die paddle | ground. Inductance in the ground return adds to Ls and detunes the input match, so a bond wire on VSS is not covered. |
 | IREF | on-chip net | 200 uA bias reference from the receiver; no ESD protection |
 | RFOUT | on-chip net | follower output into the mixer (50 ohm and 150 fF); no ESD protection |
 
@@ -76,6 +77,7 @@ table, which are also the sign-off benches' conditions.
 | Condition | Value |
 |---|---|
 | Supply VDD | 1.14 to 1.26 V (1.20 V typical), through a 1 nH, 0.2 ohm bond wire |
+| Ground | VSS is the die paddle, down-bonded to the board ground. Every figure is with no inductance in the ground return. |
 | Temperature | −40 to 85 °C |
 | Source | 50 ohm, 10 pF DC block, off-chip L_G of Q 30 (7.92 nH, lg_esd) |
 | Pad capacitance C_PAD | 100 fF (80 to 120 fF in the S11 row) |
@@ -505,14 +507,14 @@ table; the others are those of section 1, twice.
 
 ### 11.1 Pins and conditions
 
-The pins are listed in the following table. RFINP, RFINN, both VDD pads
-and VSS are pads.
+The pins are listed in the following table. RFINP, RFINN and both VDD
+pads are pads, and VSS is the die paddle.
 
 | Pin | Kind | Function |
 |---|---|---|
 | RFINP, RFINN | pad | the two inputs, each as RFIN in section 2 |
 | VDD | two pads | 1.2 V supply, each pad on its own 1 nH, 0.2 ohm bond wire; clamp and decap |
-| VSS | pad | ground |
+| VSS | die paddle | ground. Inductance in the ground return adds to Ls and detunes the input match, so a bond wire on VSS is not covered. |
 | IREF | on-chip net | 200 uA bias reference for both halves; no ESD protection |
 | RFOUTP, RFOUTN | on-chip nets | the two follower outputs into the mixer (50 ohm and 150 fF each); no ESD protection |
 
