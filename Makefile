@@ -80,7 +80,8 @@ build/gds/%.gds: layout/%.py layout/kit.py layout/mirror_unit.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/$*.py -rd out=$@
 
-# The project's own layout rules (LU.b, wide-metal spacing) on every drawn block.
+# The project's own layout rules (LU.b, wide-metal spacing, every via wholly
+# inside both its metals) on every drawn block.
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-#  rules.py  The project's own LU.b and wide-metal spacing checks
+#  rules.py  The project's own LU.b, wide-metal spacing and via checks
 # ==========================================================================
 
 import os
@@ -15,7 +15,9 @@ import kit  # noqa: E402
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0),
+    "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
 }
 
 # --------------------------------------------------------------------------
@@ -36,6 +38,18 @@ WIDE_RULES = [
     ("Metal4", 10.0, 10.0, 0.60),
     ("Metal5", 10.0, 10.0, 0.60),
     ("TopMetal2", 5.0, 50.0, 5.0),
+]
+
+# Via, a metal it must lie wholly inside, the kit's enclosure rule there.
+# The kit's deck, as the sign-off runs it, does not report a via partly
+# outside its metal; the amount of enclosure is left to the deck.
+VIA_METALS = [
+    ("Via1", "Metal1", "V1.c"), ("Via1", "Metal2", None),
+    ("Via2", "Metal2", "V2.c"), ("Via2", "Metal3", None),
+    ("Via3", "Metal3", "V3.c"), ("Via3", "Metal4", None),
+    ("Via4", "Metal4", "V4.c"), ("Via4", "Metal5", None),
+    ("TopVia1", "Metal5", "TV1.c"), ("TopVia1", "TopMetal1", "TV1.d"),
+    ("TopVia2", "TopMetal1", "TV2.c"), ("TopVia2", "TopMetal2", "TV2.d"),
 ]
 
 
@@ -120,10 +134,24 @@ def wide_spacing(regions, dbu):
     return found
 
 
+def via_inside(regions, dbu):
+    """Vias not wholly inside either of their metals"""
+    found = []
+    for via, metal, kit_rule in VIA_METALS:
+        out = regions[via].not_inside(regions[metal])
+        for poly in out.each():
+            box = poly.bbox()
+            rule = kit_rule or f"{via}.{metal}"
+            found.append((rule, box.center().x * dbu, box.center().y * dbu,
+                          f"{via} {box.width() * dbu:.3f} x {box.height() * dbu:.3f} um "
+                          f"not wholly inside {metal}"))
+    return found
+
+
 def check(path):
     """Rule, x, y, detail tuples"""
     _, dbu, regions = load(path)
-    return lu_b(regions, dbu) + wide_spacing(regions, dbu)
+    return lu_b(regions, dbu) + wide_spacing(regions, dbu) + via_inside(regions, dbu)
 
 
 # --------------------------------------------------------------------------
@@ -143,7 +171,8 @@ def main(argv):
             return 2
         for rule, x, y, detail in found:
             print(f"{name}: {rule} at ({x:.3f}, {y:.3f}) um: {detail}")
-        print(f"{name}: {len(found)} violation(s) of LU.b and wide-metal spacing")
+        print(f"{name}: {len(found)} violation(s) of LU.b, wide-metal spacing "
+              f"and vias inside their metals")
         total += len(found)
     return 1 if total else 0
 

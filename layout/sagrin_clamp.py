@@ -256,10 +256,14 @@ rect("TopMetal2", X_LEFT, Y_VSS[0], X_LEFT + 18, 137)     # VSS stripe, left edg
 # C_A under two VDD stripes
 CA_Y = 50.0
 rect("Metal5", -206.0, CA_Y - 0.6, -120.8, CA_Y + 82.6)
+ca_plates = []
 for cx, (sx1, sx2) in ((-205.4, (-195.0, -177.0)), (-162.4, (-152.0, -134.0))):
     tm1 = mim("41u", "82u", cx, CA_Y)
     topvia2(max(sx1, tm1.left), tm1.bottom, min(sx2, tm1.right), tm1.top)
-rect("TopMetal2", -195.0, 52.0, -177.0, Y_VDD[0])         # VDD stripes
+    ca_plates.append(tm1)
+# VDD stripes: the left one from the plate's lower edge, over its whole
+# TopVia2 array
+rect("TopMetal2", -195.0, ca_plates[0].bottom, -177.0, Y_VDD[0])
 rect("TopMetal2", -152.0, 14.0, -134.0, Y_VDD[0])         # on to the inverters
 
 # VSS plate to left stripe

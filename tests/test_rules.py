@@ -1,5 +1,5 @@
 # ==========================================================================
-#  test_rules.py  Known answers for layout/rules.py (LU.b, wide metal)
+#  test_rules.py  Known answers for layout/rules.py (LU.b, wide metal, vias)
 # ==========================================================================
 
 import os
@@ -15,7 +15,7 @@ import rules  # noqa: E402
 from layout_cases import case_gds  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "rules")
-EXTRA = {"TopMetal1": (126, 0)}
+EXTRA = {"nSD": (7, 0)}
 
 
 def draw(layout, top, words):
@@ -51,6 +51,13 @@ def found(name, tmp_path):
     ("m3_huge_close", ["wide.Metal3"]),
     ("tm2_ok", []),
     ("tm2_close", ["wide.TopMetal2"]),
+    ("tv2_inside", []),
+    ("tv2_out_of_tm2", ["TV2.d"]),
+    ("tv2_out_of_tm1", ["TV2.c"]),
+    ("via1_out_of_m2", ["Via1.Metal2"]),
+    ("via1_alone", ["V1.c", "Via1.Metal2"]),
+    ("tv1_two_one_out", ["TV1.d"]),
+    ("tv1_two_one_out_swapped", ["TV1.d"]),
 ])
 def test_known_answer(name, expect, tmp_path):
     assert found(name, tmp_path) == expect
@@ -66,6 +73,22 @@ def test_place_is_the_violation(tmp_path):
 def test_far_n_plus_is_located(tmp_path):
     (rule, x, y, _), = rules.check(build("lub_far", tmp_path))
     assert 0 <= x <= 2 and 0 <= y <= 2
+
+
+@pytest.mark.parametrize("name, x_out", [
+    ("tv1_two_one_out", 4.99),
+    ("tv1_two_one_out_swapped", 5.01),
+])
+def test_via_out_is_the_one_named(name, x_out, tmp_path):
+    """Of two vias, the one out of its metal is reported, at its centre."""
+    (rule, x, y, detail), = rules.check(build(name, tmp_path))
+    assert abs(x - x_out) < 1e-6 and abs(y - 1.01) < 1e-6
+    assert detail == "TopVia1 0.420 x 0.420 um not wholly inside TopMetal1"
+
+
+def test_via_out_below_is_located(tmp_path):
+    (rule, x, y, _), = rules.check(build("tv2_out_of_tm2", tmp_path))
+    assert abs(x - 2.45) < 1e-6 and abs(y - 1.125) < 1e-6
 
 
 def test_both_files_in_both_orders(tmp_path, capsys):

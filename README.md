@@ -234,11 +234,12 @@ logic fault applies to it.
   match.params (sizing/match.py), gate_resistance.params (the RF devices'
   drawn gate resistance, layout/gate_resistance.py) and clamp_straps.params
   (the clamp's drawn straps, layout/strap_resistance.py).
-- layout/: one klayout.db script a drawn block, kit.py, rules.py (LU.b and
-  wide-metal spacing), merge_fingers.py (parallel fingers as m=count, or
-  back into the schematic's instances), strap_resistance.py (the clamp's
-  drawn strap resistance for the zap benches), gate_resistance.py (the RF
-  devices' gate resistance from the core's GDS), plot.py.
+- layout/: one klayout.db script a drawn block, kit.py, rules.py (LU.b,
+  wide-metal spacing and every via wholly inside both its metals),
+  merge_fingers.py (parallel fingers as m=count, or back into the
+  schematic's instances), strap_resistance.py (the clamp's drawn strap
+  resistance for the zap benches), gate_resistance.py (the RF devices'
+  gate resistance from the core's GDS), plot.py.
 - sizing/: the input-match sizing script, its decks and netlist_forms.py
   (the three forms of the extracted netlist, which the benches share).
 - benches/: the ngspice decks of the sign-off (the differential chip's

@@ -343,8 +343,11 @@ gives the input stage less Gm, so M1, Ld and the follower count for more.
 
 esd, core, bias and clamp, and the differential chip's bias2 and decap,
 are drawn by klayout.db scripts in layout/ with the kit's PCells. Each has zero DRC errors and an LVS match in its own
-configuration (signoff/sagrin_CELL.toml), which also runs one row on the
-block alone at tt, ss_hot and ff_cold. The following table gives those rows
+configuration (signoff/sagrin_CELL.toml), and passes the project's own
+layout rules (`make rules`: LU.b, the wide-metal spacings, and every via
+wholly inside both its metals, since the kit's deck as the sign-off runs it
+does not report a via partly outside its metal). Each configuration also
+runs one row on the block alone at tt, ss_hot and ff_cold. The following table gives those rows
 and each block's drawn area, from those configurations' runs in the same
 `make test`.
 

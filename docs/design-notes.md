@@ -389,6 +389,20 @@ figures from benches/clamp_straps.params. `zap` at ss_hot: VDD 2.08 V,
 M4's Vds 1.30 V; worst over the five corners M3 0.96 V (ff_hot), M2's Vds
 0.63 V (ss_cold) (`signoff sim`, each corner, extracted blocks).
 
+**Nine TopVia2 of C_A stuck out of their TopMetal2 (TV2.d).**
+Symptom: on the clamp's GDS the lowest row of the TopVia2 array on C_A's
+left top plate (x -194.3 to -177.7 um) began at y 51.35 um, 0.65 um below
+the VDD stripe's lower edge at y 52 um. `signoff run
+signoff/sagrin_clamp.toml` passed DRC: the kit's deck, as the sign-off
+runs it, checks TV2.d as an enclosure of TopVia2 by TopMetal2 and reported
+none of the nine.
+Cause: layout/sagrin_clamp.py sized the array from the MIM's top plate
+(lower edge y 50.05 um) but drew the stripe from a fixed y 52 um.
+Fix: the stripe starts at the plate's lower edge, 1.3 um below the array,
+and layout/rules.py checks that every via lies wholly inside both its
+metals on every drawn block (`make rules`, in CI). The straps' figures
+(`make straps`) and the committed cells/clamp_straps.params are unchanged.
+
 ## Crossings
 
 The corners that the five locked ones leave out, once, outside CI, on the
@@ -740,7 +754,8 @@ Writes the PNG from the build; exits 2 if a layout is missing or unreadable.
 ### rules.py
 
 Two of the kit's rules, measured by the project's own script on every
-drawn block, as the Sagrin specification asks (section 6, The check):
+drawn block, as the Sagrin specification asks (section 6, The check), and
+a third check of the kit's via enclosure rules:
 
   LU.b   every part of an N+ area outside a well lies within 20 um of a
          substrate tie
@@ -749,6 +764,13 @@ drawn block, as the Sagrin specification asks (section 6, The check):
            Metal2-5   width > 0.39 um, run > 1 um   space >= 0.24 um
            Metal1-5   width > 10 um,   run > 10 um  space >= 0.60 um
            TopMetal2  width > 5 um,    run > 50 um  space >= 5.0 um
+  vias   every Via1 to Via4, TopVia1 and TopVia2 lies wholly inside the
+         metal below it and the metal above it. Named by the kit's
+         enclosure rule where the kit's deck has one (V1.c to V4.c, TV1.c,
+         TV1.d, TV2.c, TV2.d), else VIA.METAL (Via1.Metal2). The kit's
+         deck, as the sign-off runs it, does not report a via partly
+         outside its metal (see Protection, the nine TopVia2 of C_A); the
+         amount of enclosure is left to the deck.
 
     python3 layout/rules.py build/gds/CELL.gds [...]
 
