@@ -11,14 +11,11 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-# Checked layers
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-    "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0),
-    "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
-}
+# Checked layers, numbered as in kit.py
+LAYERS = {name: kit.LAYERS[name] for name in (
+    "Activ", "GatPoly", "Cont", "pSD", "NWell",
+    "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2",
+    "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")}
 
 # --------------------------------------------------------------------------
 #  Rules
